@@ -1,0 +1,32 @@
+PYTHON := .venv/bin/python
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+SOURCES := $(wildcard wurlay/*.py)
+
+.PHONY: all cells check test signoff pending clean
+
+all: cells
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+cells: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.toml $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay cell $< > /dev/null
+
+check: cells
+	$(PYTHON) -m wurlay.checks.gates $(CELLS:%=cells/%.toml)
+
+test: .venv/installed
+	$(PYTHON) -m pytest -q
+
+signoff: all check
+	signoff run signoff/vco.toml
+
+pending:
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+Design review
+=============
+
+These are the faults found in the plan before any block was built, each with the fix that the plan took and the test or run that must show it. A covering test that does not exist yet is marked "no", and the part that it belongs to is listed in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 1
+     - powerdown bench: an ideal IBIAS source that stays on with EN low forces 2 uA through the open switch and reads about 2000 nA against the 1000 nA limit
+     - high
+     - the bench's reference current follows EN and is fed from VDD, and V(IBIAS) is asserted within the rails with EN low
+     - powerdown bench at 5 corners, and the planted case fault:ibias_left_on, which must read about 2 uA and fail
+     - no
+   * - 2
+     - replica loop at tt and fs_cold_high, 16 MHz: with MS1's well on VDD the body effect pushes A1's output to its floor, VBN stays high and the swing drops to 0.21 to 0.31 V, which would also hide the replica double-W fault
+     - high
+     - MS1 in its own n-well on VBN, rings on any net, A1's output range checked by the sizing script at every corner and band edge
+     - vco/sizing.py range check, tune bench swing rows, fault:replica_double_w
+     - no
+   * - 3
+     - array ``DABBAD``: a dummy with source and drain on the bulk shares diffusion with A's drain and shorts a stage output to a rail
+     - high
+     - dummy gate tied off, dummy source and drain on the shared strip's net, arrays end on source strips where the source is the bulk
+     - LVS of every array cell, an array test that traces each dummy's terminals
+     - no
+   * - 4
+     - clean checkout: the model would be fitted, and the datasheet built, from a sign-off run that does not exist at make time, and a model fitted and checked at tt passes by construction
+     - high
+     - fitted parameters committed with their generator and run, fitting outside CI, the model checked at VC points and corners not used in the fit, the datasheet built after signoff run
+     - model bench in CI, CI from a clean clone
+     - no
+   * - 5
+     - tune bench at ff_cold_high: 16 to 24 MHz spans about 0.19 V of VC, so a uniform sweep leaves one or two in-band points and the line fit reads 0%
+     - high
+     - a coarse pass, then seven or more points placed by frequency, and the bench fails with fewer than five in-band points
+     - tune bench at 5 corners, fit tests on two and four points, which must fail
+     - no
+   * - 6
+     - tune bench at VC = 0.5 V and the V-to-I open fault: with no oscillation a failed .meas voids the run or the post script crashes, and a crossing count on noise reports a false frequency
+     - high
+     - a point oscillates only with five cycles above 50 mV, .meas is used only there and listed in may_fail, and with nothing oscillating the bench prints values that fail both tuning rows
+     - post-script tests on no oscillation, one cycle and noise alone, fault:vtoi_open
+     - no
+   * - 7
+     - CI on 2 cores: the budgets add to about 76 core-minutes, and the two spec faults rerun the five-corner tune rows
+     - high
+     - a budget table with faults and the model bench, about 9 s a point, a whole run timed under taskset on 2 cores, windows and point counts cut first
+     - the timed 2-core run in doc/results.rst (part:timed_ci)
+     - no
+   * - 8
+     - start-up with a 1 us bias time constant in a 3 us window: the final swing taken from the run's own end reads 1.93 us where the truth is 2.30 us
+     - medium
+     - final values from a window at least three times the limit after EN or a long run, a settling time near the window's end fails, drift printed
+     - settle-time tests on a slow exponential and on a run that never settles
+     - no
+   * - 9
+     - start-up from power-down: VBN comes up before I2, the loads drain the parked nodes in about 90 ns and the ring restarts from its balanced point
+     - medium
+     - VBN held low and the park closed until the replica drain first reaches VREF, a start-up budget sizes the loops
+     - tune bench's t_settle at 5 corners, a start-up run that records the first crossing after release
+     - no
+   * - 10
+     - swing_mc_low at tt: a nominal swing of 360 to 370 mV, 50 fF more on stage 3 and 3.4% mismatch sigma put the worst of 40 samples near 332 mV
+     - medium
+     - typical swing centred on 400 mV with the I1:I2 finger ratio, stage 3's Cd reduced by the load, MI1 and M12 at 60 um2 or more, A1's inputs at 20 um2 or more
+     - swing bench with 40 samples
+     - no
+   * - 11
+     - pushing at 3.3 V: with the divider's gates on VDD, Vd moves by about 6 mV/V, about 2.7%/V of frequency
+     - low
+     - the divider's gates driven from a level that does not follow VDD
+     - pushing bench at 5 corners
+     - no
+   * - 12
+     - ss_hot_low at 24 MHz: the 2/2.5 load needs VBN of 2.6 V, a five-transistor A1 clamps VBN near 2.3 V and the swing reaches 568 mV
+     - high
+     - VBN's ceiling computed from the chain at the hot corners with 50 mV to spare, wider loads or a two-stage A1, the corner spread measured again at a load that meets the ceiling
+     - vco/sizing.py ceiling check, tune bench at ss_hot_low and sf_hot_low
+     - no
+   * - 13
+     - centring tt on 400 mV puts ff_cold_high at 319 to 336 mV, and an 8:9 ratio cannot be drawn if every device must have equal fingers
+     - high
+     - centre the midpoint of the corner spread, ratioed mirrors with a declared ratio and the centroid check kept
+     - swing rows at 5 corners, a test of an 8:9 mirror's centroids
+     - no
+   * - 14
+     - start-up stretch: VBN climbs from 0 after release with the loads off, and the ring step alone takes about 0.14 us
+     - low
+     - boosted pull-up until the replica drain falls back through VREF, park released at that second crossing
+     - tune bench's t_settle
+     - no
+   * - 15
+     - area stretch: about 130 MiM units of 50 fF and their dummies take 5,900 to 6,700 um2
+     - low
+     - the Cd array placed over the device rows on met3 and met4
+     - the area row
+     - no
+
+Second review
+-------------
+
+The four cases below were found by reading the plan and the specification. Cases 1 to 3 concern the power-down and restart logic and the pins of the ring VCO, none of which is built, so they were not simulated. Each held for the plan as written, and its rule is carried in signoff/pending until the part exists. Case 4 was shown by a short ngspice run, tests/cases/transient_noise.sp, in which one g5v0d10v5 stage gave a peak-to-peak spread of exactly 0 V over 1 us of transient while ``.noise`` gave 0.96 mV rms at its output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+     - Exists
+   * - R1
+     - ss_hot_low with VC = 2.5 V at EN rising: the loads need more VBN than the chain can give, the replica drain never falls back through VREF, the park is never released and the ring stays dead, while the tune bench drops the point and every row passes
+     - high
+     - release the park at the second crossing or a fixed delay after the first, whichever comes first
+     - the tune bench, which must fail unless the ring starts from EN at VC = 2.5 V at every corner (case:restart_vc_high)
+     - no
+   * - R2
+     - EN low for 1 us, then high: nothing discharges the replica drain, so a level-sensing release fires early without I2, and an edge-sensing one never sees a first crossing and hangs
+     - high
+     - clamp the replica drain to VSS and reset the sequence logic while EN is low
+     - a run, drop EN and restart case at every corner (case:restart_after_powerdown)
+     - no
+   * - R3
+     - the parking needs VREF while EN is low, but the reference block that supplies VREF is disabled with the VCO, so all six nodes sit at 0 V and the detector can step through both crossings before VREF is present
+     - medium
+     - VREF must be valid before EN rises and stay at 400 mV while EN is low, and only the IBIAS output is disabled with the VCO
+     - the pin table of the VCO's datasheet and its benches (case:vref_during_powerdown)
+     - no
+   * - R4
+     - jitter bench: ngspice adds no MOS noise to a transient run, so a plain deck reports only time-step error and passes whatever the circuit's jitter
+     - medium
+     - seeded trnoise current sources for the ring and bias devices, scaled to their .noise densities with flicker noise, and a check that the jitter doubles when their amplitude does
+     - the jitter bench (stretch:jitter, case:jitter_without_noise), and tests/test_transient_noise.py for the premise
+     - premise only
+

@@ -1,0 +1,14 @@
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = sorted((ROOT / "cells").glob("*.toml"))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    from wurlay.cell import write_cell
+
+    folder = tmp_path_factory.mktemp("build")
+    return {path.stem: write_cell(path, folder) for path in CELLS}

@@ -1,0 +1,55 @@
+import json
+import os
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from wurlay.mos import draw_cell
+from wurlay.netlist import PORTS, subcircuit
+from wurlay.spec import read_spec
+from wurlay.tech import DBU_UM
+
+
+def build(spec):
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    cell, row = draw_cell(layout, spec)
+    box = cell.bbox()
+    record = {
+        "cell": spec.name,
+        "device": spec.device,
+        "w_um": spec.w / 1000,
+        "l_um": spec.l / 1000,
+        "fingers": spec.fingers,
+        "ports": list(PORTS),
+        "bbox_nm": [box.left, box.bottom, box.right, box.top],
+        "strips": [{"index": s.index, "net": s.net, "x_nm": [s.licon.x0, s.licon.x1]} for s in row.strips],
+        "gates": [{"finger": n, "x_nm": [g.x0, g.x1]} for n, g in enumerate(row.gates)],
+    }
+    return layout, subcircuit(spec), record
+
+
+def replace(path, write):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=path.suffix)
+    os.close(handle)
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+
+
+def write_cell(spec_path, build_dir="build"):
+    """Read a spec and write its GDS, netlist and record; nothing is written for a bad spec."""
+    spec = read_spec(spec_path)
+    layout, netlist, record = build(spec)
+    build_dir = Path(build_dir)
+    paths = {kind: build_dir / kind / f"{spec.name}.{suffix}"
+             for kind, suffix in (("gds", "gds"), ("spice", "spice"), ("cells", "json"))}
+    replace(paths["gds"], layout.write)
+    replace(paths["spice"], lambda name: Path(name).write_text(netlist))
+    replace(paths["cells"], lambda name: Path(name).write_text(json.dumps(record, indent=1) + "\n"))
+    return paths

@@ -1,0 +1,246 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from wurlay.tech import LAYERS, RULES, snap_down, snap_up
+
+R = RULES
+
+# li.5 plus one grid step, so that a strip with one licon clears li.6 (0.17 x 0.33 um is exactly 0.0561 um2)
+LI_END = R["li.5"] + 5
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def centre(self):
+        return snap_down((self.x0 + self.x1) // 2), snap_down((self.y0 + self.y1) // 2)
+
+
+def cuts(low, high, size, space, margin):
+    """Starts of as many cuts as fit in [low + margin, high - margin], centred on the grid."""
+    count = (high - low - 2 * margin + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no {size} nm cut fits in {high - low} nm with {margin} nm margins")
+    span = count * size + (count - 1) * space
+    start = low + snap_down((high - low - span) // 2)
+    return [start + n * (size + space) for n in range(count)]
+
+
+@dataclass
+class Strip:
+    index: int
+    net: str
+    licon: Box
+    li: Box
+    met1: Box
+    mcons: list = field(default_factory=list)
+    licons: list = field(default_factory=list)
+
+
+@dataclass
+class Row:
+    """One g5v0d10v5 row with its diffusion at the origin, fingers vertical."""
+    spec: object
+    pitch: int
+    diff: Box
+    gates: list
+    strips: list
+    gate_bar: Box
+    gate_licons: list
+    npc: Box
+    gate_li: Box
+
+
+def strip_net(index):
+    return "S" if index % 2 == 0 else "D"
+
+
+def plan_row(spec):
+    w, l, fingers = spec.w, spec.l, spec.fingers
+    cut = R["licon.1"]
+    pitch = l + 2 * R["licon.11"] + cut
+    edge = R["licon.5c"]
+
+    diff = Box(0, 0, fingers * pitch + cut + 2 * edge, w)
+    gates = []
+    for n in range(fingers):
+        x0 = edge + cut + R["licon.11"] + n * pitch
+        gates.append(Box(x0, 0, x0 + l, w))
+
+    # source and drain strips
+    strips = []
+    for n in range(fingers + 1):
+        x0 = edge + n * pitch
+        ys = cuts(0, w, cut, R["licon.2"], R["licon.5c"])
+        licon = Box(x0, ys[0], x0 + cut, ys[-1] + cut)
+        li = licon.grown(0, LI_END)
+        mys = cuts(li.y0, li.y1, R["ct.1"], R["ct.2"], R["met1.5"])
+        met1 = li.grown(R["met1.4"], 0)
+        strips.append(Strip(n, strip_net(n), licon, li, met1,
+                            [Box(x0, y, x0 + cut, y + R["ct.1"]) for y in mys],
+                            [Box(x0, y, x0 + cut, y + cut) for y in ys]))
+
+    # gate bar above the diffusion, contacted on npc
+    pc_y0 = w + R["licon.9+psd.5a"]
+    bar = Box(gates[0].x0, pc_y0 - R["licon.8a"], gates[-1].x1, pc_y0 + cut + R["licon.8a"])
+    xs = cuts(bar.x0, bar.x1, cut, R["licon.2"], R["licon.8"])
+    gate_licons = [Box(x, pc_y0, x + cut, pc_y0 + cut) for x in xs]
+    npc = Box(gate_licons[0].x0, pc_y0, gate_licons[-1].x1, pc_y0 + cut).grown(R["licon.15"])
+    gate_li = Box(strips[0].licon.x0, pc_y0, gate_licons[-1].x1 + LI_END, pc_y0 + cut)
+
+    return Row(spec, pitch, diff, gates, strips, bar, gate_licons, npc, gate_li)
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.boxes = {}
+
+    def add(self, name, box):
+        self.boxes.setdefault(name, []).append(box)
+        self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Text(text, db.Trans(x, y)))
+
+    def extent(self, *names):
+        found = [box for name in names for box in self.boxes.get(name, [])]
+        whole = found[0]
+        for box in found[1:]:
+            whole = whole.union(box)
+        return whole
+
+
+def draw_row(drawing, row):
+    spec = row.spec
+    drawing.add("diff", row.diff)
+    for gate in row.gates:
+        drawing.add("poly", Box(gate.x0, -R["poly.8"], gate.x1, row.gate_bar.y0))
+    drawing.add("poly", row.gate_bar)
+    for licon in row.gate_licons:
+        drawing.add("licon", licon)
+    drawing.add("npc", row.npc)
+    drawing.add("li", row.gate_li)
+
+    for strip in row.strips:
+        for licon in strip.licons:
+            drawing.add("licon", licon)
+        drawing.add("li", strip.li)
+        for mcon in strip.mcons:
+            drawing.add("mcon", mcon)
+
+    implant = "nsdm" if spec.polarity == "n" else "psdm"
+    drawing.add(implant, row.diff.grown(R["nsd.5a"]))
+    if spec.polarity == "n":
+        drawing.add("hvntm", row.diff.grown(R["hvntm.3"]))
+
+
+def draw_cell(layout, spec):
+    """A standalone device cell: row, S and D buses, gate pin and body tap."""
+    cell = layout.create_cell(spec.name)
+    drawing = Drawing(layout, cell)
+    row = plan_row(spec)
+    draw_row(drawing, row)
+    space = R["met1.2"]
+    bus = 300
+
+    # source bus below, drain bus above the gate bar
+    lowest = min(strip.met1.y0 for strip in row.strips)
+    highest = max(strip.met1.y1 for strip in row.strips)
+    source_bus = Box(row.strips[0].met1.x0, snap_down(lowest - space) - bus,
+                     row.strips[-1].met1.x1 if row.strips[-1].net == "S" else row.strips[-2].met1.x1,
+                     snap_down(lowest - space))
+    gate_mcon = Box(row.strips[0].licon.x0, row.gate_li.y0, row.strips[0].licon.x1, row.gate_li.y1)
+    drain_bottom = highest + space
+    drains = [strip for strip in row.strips if strip.net == "D"]
+    drain_bus = Box(drains[0].met1.x0, drain_bottom, drains[-1].met1.x1, drain_bottom + bus)
+    pad_y0 = gate_mcon.y0 - R["met1.5"]
+    pad_width = gate_mcon.width + 2 * R["met1.4"]
+    pad_y1 = max(drain_bus.y1, gate_mcon.y1 + R["met1.5"], pad_y0 + snap_up(-(-R["met1.6"] // pad_width)))
+    gate_pad = Box(gate_mcon.x0 - R["met1.4"], pad_y0, gate_mcon.x1 + R["met1.4"], pad_y1)
+
+    for strip in row.strips:
+        if strip.net == "S":
+            drawing.add("met1", Box(strip.met1.x0, source_bus.y0, strip.met1.x1, strip.met1.y1))
+        else:
+            drawing.add("met1", Box(strip.met1.x0, strip.met1.y0, strip.met1.x1, drain_bus.y1))
+    drawing.add("met1", source_bus)
+    drawing.add("met1", drain_bus)
+    drawing.add("mcon", gate_mcon)
+    drawing.add("met1", gate_pad)
+
+    drawing.label("met1.label", "D", *drain_bus.centre)
+    drawing.label("met1.label", "S", *source_bus.centre)
+    drawing.label("met1.label", "G", *gate_pad.centre)
+
+    if spec.body_tap:
+        tap = draw_body_tap(drawing, row, met1_top=source_bus.y0 - space)
+        if row.diff.y1 - tap.y1 >= R["LU.2"]:
+            draw_body_tap(drawing, row, met1_bottom=max(drain_bus.y1, gate_pad.y1) + space)
+
+    draw_wells(drawing, spec)
+    return cell, row
+
+
+def draw_body_tap(drawing, row, met1_top=None, met1_bottom=None):
+    """A tap strip below or above the device, on met1 pin B. Returns the span of its licons."""
+    spec = row.spec
+    cut = R["licon.1"]
+    if met1_top is not None:
+        licon_y0 = snap_down(met1_top - R["met1.4"] - cut)
+    else:
+        licon_y0 = snap_up(met1_bottom + R["met1.4"])
+    tap = Box(row.diff.x0, licon_y0 - R["licon.5c"], row.diff.x1, licon_y0 + cut + R["licon.5c"])
+    assert row.diff.y0 - tap.y1 >= R["difftap.15b"] or tap.y0 - row.diff.y1 >= R["difftap.15b"]
+
+    xs = cuts(tap.x0, tap.x1, cut, R["licon.2"], R["licon.7"])
+    li = Box(xs[0] - LI_END, licon_y0, xs[-1] + cut + LI_END, licon_y0 + cut)
+    mxs = cuts(li.x0, li.x1, R["ct.1"], R["ct.2"], 0)
+    met1 = Box(min(li.x0, mxs[0] - R["met1.5"]), licon_y0 - R["met1.4"],
+               max(li.x1, mxs[-1] + R["ct.1"] + R["met1.5"]), licon_y0 + cut + R["met1.4"])
+
+    drawing.add("tap", tap)
+    for x in xs:
+        drawing.add("licon", Box(x, licon_y0, x + cut, licon_y0 + cut))
+    drawing.add("li", li)
+    for x in mxs:
+        drawing.add("mcon", Box(x, licon_y0, x + R["ct.1"], licon_y0 + cut))
+    drawing.add("met1", met1)
+    drawing.add("psdm" if spec.polarity == "n" else "nsdm", tap.grown(R["nsd.5a"]))
+    drawing.label("met1.label", "B", *met1.centre)
+    return Box(xs[0], licon_y0, xs[-1] + cut, licon_y0 + cut)
+
+
+def draw_wells(drawing, spec):
+    """The n-well of a pFET, and hvi over the whole device."""
+    active = drawing.extent("diff", "tap")
+    feol = drawing.extent("diff", "tap", "poly", "npc")
+    if spec.polarity == "p":
+        well = active.grown(max(R["difftap.17"], R["difftap.19"])).union(feol)
+        drawing.add("nwell", well)
+        drawing.add("hvi", well)
+    else:
+        # 185 nm, as Magic grows its own hvi
+        drawing.add("hvi", active.grown(R["difftap.22"] + 5).union(feol))

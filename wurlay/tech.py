@@ -1,0 +1,117 @@
+"""SKY130 layers and the rule values that the drawer uses.
+
+Values are in nm. Each is named by the rule that bounds it, as the kit's
+KLayout deck (sky130A_mr.drc) and Magic tech file (sky130A.tech) on this
+machine name it. Where the two decks disagree the larger value is kept.
+"""
+
+DBU_UM = 0.001
+GRID = 5
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+}
+
+RULES = {
+    # device size, from the model bins of sky130_fd_pr__{n,p}fet_g5v0d10v5
+    "poly.13": 500,          # MV gate length, minimum
+    "difftap.2": 420,        # transistor width, minimum
+    "model.lmax": 20000,
+    "drawer.wmax": 25000,    # wider fingers are split, so that taps on both sides reach the whole diffusion
+    "LU.2": 15000,           # diffusion to its tap's contacts, p-tap for n-diffusion and n-tap for p-diffusion
+
+    # diffusion and tap
+    "difftap.14": 290,       # MV diffusion width
+    "difftap.15a": 300,      # MV diffusion spacing
+    "difftap.15b": 370,      # MV n-diffusion to MV p-tap
+    "difftap.17": 330,       # n-well enclosure of MV p-diffusion
+    "difftap.19": 330,       # n-well enclosure of MV n-tap
+    "difftap.22": 180,       # hvi enclosure of MV diffusion
+
+    # poly
+    "poly.1a": 150,
+    "poly.2": 210,
+    "poly.4": 75,            # non-gate poly to diffusion
+    "poly.7": 250,           # diffusion beyond gate
+    "poly.8": 130,           # poly endcap beyond diffusion
+
+    # licon
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.4": 90,           # diffusion licon to npc
+    "licon.5a": 40,
+    "licon.5c": 60,          # diffusion over licon, one direction
+    "licon.7": 120,          # tap over licon, one direction
+    "licon.8": 50,
+    "licon.8a": 80,          # poly over licon, one direction
+    "licon.9+psd.5a": 235,   # poly licon to MV p-diffusion
+    "licon.11": 55,          # diffusion licon to gate
+    "licon.14": 190,         # poly licon to diffusion
+    "licon.15": 100,         # npc enclosure of poly licon
+
+    # implants and markers
+    "npc.1": 270,
+    "npc.2": 270,
+    "nsd.5a": 125,           # nsdm or psdm enclosure of diffusion and tap
+    "nsd.1": 380,
+    "nsd.2": 380,
+    "hvi.1": 600,
+    "hvi.2a": 700,
+    "hvntm.1": 700,
+    "hvntm.2": 700,
+    "hvntm.3": 185,          # hvntm enclosure of MV n-diffusion
+    "hvntm.4": 185,          # hvntm to MV p-tap
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+
+    # li1, mcon, met1
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,              # li1 over licon, one direction
+    "li.6": 56100,           # nm2, that is 0.0561 um2
+    "ct.1": 170,
+    "ct.2": 190,
+    "met1.1": 140,
+    "met1.2": 140,
+    "met1.4": 30,
+    "met1.5": 60,            # met1 over mcon, one direction
+    "met1.6": 83000,         # nm2, that is 0.083 um2
+}
+
+# hvntm is drawn by the drawer over every MV n-diffusion, grown by hvntm.3
+# and kept hvntm.4 clear of p-taps. Magic ignores hvntm when it reads GDS
+# and generates it again when it writes, and the KLayout deck checks only
+# its width and spacing, so neither deck needs it. It is drawn because the
+# mask set taken from this GDS needs it: without it the g5v0d10v5 nFET gets
+# no tip implant.
+DRAW_HVNTM = True
+
+DEVICES = {
+    "nfet_g5v0d10v5": {"polarity": "n", "model": "sky130_fd_pr__nfet_g5v0d10v5"},
+    "pfet_g5v0d10v5": {"polarity": "p", "model": "sky130_fd_pr__pfet_g5v0d10v5"},
+}
+
+
+def snap_down(value):
+    return value // GRID * GRID
+
+
+def snap_up(value):
+    return -(-value // GRID) * GRID
