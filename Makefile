@@ -1,8 +1,9 @@
 PYTHON := .venv/bin/python
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells check test signoff pending clean
+.PHONY: all cells check sweep test signoff pending clean
 
 all: cells
 
@@ -18,6 +19,14 @@ build/gds/%.gds: cells/%.toml $(SOURCES) | .venv/installed
 
 check: cells
 	$(PYTHON) -m wurlay.checks.gates $(CELLS:%=cells/%.toml)
+
+# the drawer over odd sizes and finger counts, outside the VCO's cells
+sweep: $(SWEEP:%=build/sweep/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.gates --build build/sweep $(SWEEP:%=tests/cases/drawer_sweep/%.toml)
+	signoff run tests/cases/drawer_sweep.toml --only drc,lvs
+
+build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 test: .venv/installed
 	$(PYTHON) -m pytest -q

@@ -4,6 +4,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
+SWEEP = sorted((ROOT / "tests" / "cases" / "drawer_sweep").glob("*.toml"))
 
 
 @pytest.fixture(scope="session")
@@ -11,4 +12,4 @@ def built(tmp_path_factory):
     from wurlay.cell import write_cell
 
     folder = tmp_path_factory.mktemp("build")
-    return {path.stem: write_cell(path, folder) for path in CELLS}
+    return {path.stem: write_cell(path, folder) for path in CELLS + SWEEP}

@@ -1,11 +1,11 @@
 import pytest
 
-from tests.conftest import CELLS
+from tests.conftest import CELLS, SWEEP
 from wurlay.checks.gates import compare, measure_gates, off_grid, read_top, region
 from wurlay.spec import read_spec
 
 
-@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", CELLS + SWEEP, ids=lambda path: path.stem)
 def test_drawn_gates_equal_the_spec(built, path):
     spec = read_spec(path)
     gates = measure_gates(built[spec.name]["gds"])
@@ -14,7 +14,7 @@ def test_drawn_gates_equal_the_spec(built, path):
     assert compare(spec, gates) == []
 
 
-@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", CELLS + SWEEP, ids=lambda path: path.stem)
 def test_every_vertex_is_on_the_grid(built, path):
     assert off_grid(built[path.stem]["gds"]) == []
 
