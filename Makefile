@@ -22,7 +22,6 @@ check: cells
 
 # the drawer over odd sizes and finger counts, outside the VCO's cells
 sweep: $(SWEEP:%=build/sweep/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.gates --build build/sweep $(SWEEP:%=tests/cases/drawer_sweep/%.toml)
 	signoff run tests/cases/drawer_sweep.toml --only drc,lvs
 
 build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed

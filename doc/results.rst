@@ -82,12 +82,12 @@ The whole run took 3.6 s for DRC, 0.7 s for LVS and 0.7 s for extraction, with t
      - 0.5
      - 0.4
 
-Most of each DRC time is the start-up of KLayout and Magic, so it hardly depends on the cell's size.
+The DRC time varied little with the cell's size, from 3.1 to 4.0 s over cells of 2.8 to 69 um2.
 
 Drawer sweep
 ------------
 
-The specs in tests/cases/drawer_sweep/ test the drawer outside the VCO's cells. ``make sweep`` draws them into build/sweep/, runs the gate check on them and runs ``signoff run tests/cases/drawer_sweep.toml --only drc,lvs``, and CI runs it too. With the drawer of commit 56787ca all twelve were clean in both decks and matched in LVS.
+The specs in tests/cases/drawer_sweep/ test the drawer outside the VCO's cells. ``make sweep`` draws them into build/sweep/ and runs ``signoff run tests/cases/drawer_sweep.toml --only drc,lvs``, and CI runs it too. The unit tests compare their drawn gates with their specs. With the drawer of commit 56787ca all twelve were clean in both decks and matched in LVS.
 
 .. list-table::
    :header-rows: 1

@@ -41,3 +41,12 @@ def test_a_finger_beyond_the_latchup_reach_gets_a_second_tap(built):
     # a tap reaches 15 um (LU.2, LU.3): W = 10 um needs one, W = 25 um two
     assert taps(built["pfet_pair"]["gds"]) == 1
     assert taps(built["pfet_wide"]["gds"]) == 2
+
+
+def test_sweep_configuration_lists_every_sweep_spec():
+    import tomllib
+
+    from tests.conftest import ROOT
+
+    config = tomllib.loads((ROOT / "tests" / "cases" / "drawer_sweep.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(path.stem for path in SWEEP)
