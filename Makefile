@@ -3,9 +3,9 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells check sweep test signoff pending clean
+.PHONY: all cells schematic sizing check sweep test signoff pending clean
 
-all: cells
+all: cells schematic
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -16,6 +16,15 @@ cells: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< > /dev/null
+
+schematic: build/spice/ring_vco.spice
+
+build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py | .venv/installed
+	$(PYTHON) vco/schematic.py
+
+# the hand analysis runs ngspice at every corner; its output is committed
+sizing: | .venv/installed
+	$(PYTHON) vco/sizing.py
 
 check: cells
 	$(PYTHON) -m wurlay.checks.gates $(CELLS:%=cells/%.toml)

@@ -1,8 +1,12 @@
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# the bench scripts import their shared helpers from bench/, as they do when signoff runs them
+sys.path.insert(0, str(ROOT / "bench"))
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 SWEEP = sorted((ROOT / "tests" / "cases" / "drawer_sweep").glob("*.toml"))
 
