@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -27,7 +28,7 @@ def read_rails(path):
         ibias, vdd = float(match.group(1)), float(match.group(2))
     except ValueError:
         raise BenchError(f"{path}: unreadable line {found[0]!r}") from None
-    if not (ibias == ibias and vdd == vdd) or vdd <= 0:
+    if not (math.isfinite(ibias) and math.isfinite(vdd)) or vdd <= 0:
         raise BenchError(f"{path}: unreadable line {found[0]!r}")
     return ibias, vdd
 

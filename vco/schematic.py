@@ -26,6 +26,8 @@ def expand(template, sizing):
         text = template.format_map(devices(sizing))
     except (KeyError, AttributeError) as error:
         raise SchematicError(f"template field {error} is not in the sizing") from None
+    except (ValueError, IndexError) as error:
+        raise SchematicError(f"template: {error}") from None
 
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -51,7 +53,7 @@ def main(argv=None):
     try:
         sizing = tomllib.loads(args.sizing.read_text())
         netlist = expand(args.template.read_text(), sizing)
-    except (OSError, tomllib.TOMLDecodeError, SchematicError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, SchematicError) as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 2
     args.out.parent.mkdir(parents=True, exist_ok=True)

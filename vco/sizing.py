@@ -107,8 +107,11 @@ def read_corners(path=LIMITS):
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: corner is not a list of [[corner]] tables")
     corners = []
-    for entry in table.get("corner", []):
+    for entry in entries:
         try:
             corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                   entry.get("res", "nom"), entry.get("cap", "nom")))
@@ -139,7 +142,10 @@ def kit_parameter(text, name):
 def mim_unit(cap, folder=None):
     """Capacitance of one Cd unit at a capacitor corner, from the kit's area and edge parameters."""
     folder = folder or kit_folder()
-    text = (folder / "continuous" / f"parameters_cap_{cap}.spice").read_text()
+    try:
+        text = (folder / "continuous" / f"parameters_cap_{cap}.spice").read_text()
+    except OSError:
+        raise SizingError(f"the kit has no capacitor corner {cap!r}") from None
     area = kit_parameter(text, "sw_cap_mim_ca")
     grow = kit_parameter(text, "sw_cap_mim_dw") * 1e6
     unit = DEVICES["cd"]
@@ -270,6 +276,8 @@ def run_curves(corner, folder):
 def rising(x, y, target, what):
     """x where the rising curve y first reaches target."""
     above = np.flatnonzero(y >= target)
+    if len(above) and above[0] == 0 and y[0] == target:
+        return float(x[0])
     if len(above) == 0 or above[0] == 0:
         raise SizingError(f"{what}: {target:.4g} is outside the curve ({y.min():.4g} to {y.max():.4g})")
     k = above[0]

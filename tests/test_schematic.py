@@ -1,0 +1,164 @@
+import importlib.util
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "vco" / "schematic.py"
+
+loader = importlib.util.spec_from_file_location("schematic", SCRIPT)
+schematic = importlib.util.module_from_spec(loader)
+sys.modules["schematic"] = schematic
+loader.loader.exec_module(schematic)
+
+KIT = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"}
+OWN = {"vco_inv", "vco_nand2", "vco_nor2", "vco_ota", "vco_a1", "vco_bias", "vco_vtoi", "vco_mirror", "vco_replica",
+       "vco_stage", "vco_seq"}
+LOAD = "XM3[{load.fingers}] outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={load.w} l={load.l}\n"
+
+
+def sized(fingers=4, **extra):
+    return {"device": {"load": {"w": 2.4, "l": 2.5, "fingers": fingers, **extra}}}
+
+
+# small templates
+
+def test_count_above_one_becomes_m_and_mult():
+    netlist = schematic.expand(LOAD, sized(4))
+    assert netlist == "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5 m=4 mult=4\n"
+
+
+def test_count_of_one_is_a_plain_instance():
+    netlist = schematic.expand(LOAD, sized(1))
+    assert netlist == "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5\n"
+
+
+def test_lines_without_a_count_pass_unchanged():
+    template = "* stage load\n.subckt load d g s\n" + LOAD + "XA d g s vco_inv\n.ends load\n"
+    lines = schematic.expand(template, sized(2)).splitlines()
+    assert lines[:2] == ["* stage load", ".subckt load d g s"]
+    assert lines[3:] == ["XA d g s vco_inv", ".ends load"]
+
+
+@pytest.mark.parametrize("template", [
+    LOAD.replace("{load.l}", "{load.length}"),
+    LOAD.replace("{load.w}", "{nokit.w}"),
+])
+def test_field_missing_from_the_sizing_fails(template):
+    with pytest.raises(schematic.SchematicError, match="not in the sizing"):
+        schematic.expand(template, sized())
+
+
+def test_count_of_zero_fails():
+    with pytest.raises(schematic.SchematicError, match="XM3 has 0 instances"):
+        schematic.expand(LOAD, sized(0))
+
+
+@pytest.mark.parametrize("template, sizing", [
+    ("XM1[x] d g s b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n", sized()),
+    ("XM1[2]\n", sized()),
+    ("XM1[-2] d g s b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n", sized()),
+    (LOAD, sized("two")),
+])
+def test_garbled_count_fails(template, sizing):
+    with pytest.raises(schematic.SchematicError, match="line 1: XM.* is not NAME\\[count\\]"):
+        schematic.expand(template, sizing)
+
+
+@pytest.mark.parametrize("sizing", [{}, {"device": {}}, {"design": {"vref": 0.4}}, {"device": 3}])
+def test_sizing_without_devices_fails(sizing):
+    with pytest.raises(schematic.SchematicError, match="no \\[device\\] tables"):
+        schematic.expand(LOAD, sizing)
+
+
+def test_lone_brace_fails_as_a_schematic_error():
+    with pytest.raises(schematic.SchematicError):
+        schematic.expand(LOAD.replace("{load.l}", "{load.l"), sized())
+
+
+# the command
+
+def test_command_writes_the_netlist(tmp_path):
+    out = tmp_path / "spice" / "ring_vco.spice"
+    assert schematic.main(["--out", str(out)]) == 0
+
+    template = (ROOT / "vco" / "ring_vco.spice").read_text()
+    sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
+    assert out.read_text() == schematic.expand(template, sizing)
+
+
+@pytest.mark.parametrize("missing", ["--template", "--sizing"])
+def test_command_on_a_missing_file_writes_nothing(tmp_path, capsys, missing):
+    out = tmp_path / "spice" / "ring_vco.spice"
+    assert schematic.main([missing, str(tmp_path / "none"), "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith("schematic: ")
+    assert not out.parent.exists()
+
+
+def test_command_on_a_bad_sizing_writes_nothing(tmp_path, capsys):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("[device.load]\nw = 2.4\nl = [2.5\n")
+    out = tmp_path / "spice" / "ring_vco.spice"
+    assert schematic.main(["--sizing", str(sizing), "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith("schematic: ")
+    assert not out.parent.exists()
+
+
+def test_command_on_a_file_that_is_not_text_writes_nothing(tmp_path, capsys):
+    template = tmp_path / "ring_vco.spice"
+    template.write_bytes(b"XM1 d g s b \xff\xfe\x00\x81\n")
+    out = tmp_path / "spice" / "ring_vco.spice"
+    assert schematic.main(["--template", str(template), "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith("schematic: ")
+    assert not out.parent.exists()
+
+
+# the committed template and sizing
+
+@pytest.fixture(scope="module")
+def netlist():
+    template = (ROOT / "vco" / "ring_vco.spice").read_text()
+    sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
+    return schematic.expand(template, sizing)
+
+
+def instances(netlist):
+    """Each X line with what it instantiates: its last word that is not a parameter."""
+    for line in netlist.splitlines():
+        if line.startswith("X"):
+            yield line, [word for word in line.split()[1:] if "=" not in word][-1]
+
+
+def test_committed_netlist_has_the_block_ports(netlist):
+    assert ".subckt ring_vco VDD VSS EN VC VREF IBIAS OUTP OUTN" in netlist.splitlines()
+    assert "{" not in netlist and "}" not in netlist
+
+
+def test_committed_netlist_defines_its_own_subcircuits(netlist):
+    defined = [line.split()[1] for line in netlist.splitlines() if line.startswith(".subckt")]
+    assert sorted(defined) == sorted(OWN | {"ring_vco"})
+
+
+def test_committed_netlist_uses_only_kit_devices(netlist):
+    targets = [target for _, target in instances(netlist)]
+    assert targets
+    assert {target for target in targets if target not in OWN} <= KIT
+    assert set(targets) & KIT == KIT
+
+
+def test_own_subcircuits_carry_no_multiplier(netlist):
+    own = [line for line, target in instances(netlist) if target in OWN]
+    assert own
+    for line in own:
+        assert not any(word.startswith(("m=", "mult=")) for word in line.split()), line
+
+
+def test_committed_counts_are_expanded(netlist):
+    lines = netlist.splitlines()
+    # 18 cd units per node, one fewer at stage 3
+    assert "XC1P n1p VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=18 mult=18" in lines
+    assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=17 mult=17" in lines
+    assert "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5" in lines
+    assert not any("[" in line for line, _ in instances(netlist))

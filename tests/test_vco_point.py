@@ -1,0 +1,114 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import tune_post
+
+ROOT = Path(__file__).resolve().parent.parent
+VC = 1.47
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+WINDOW = (1.4e-6, 2.4e-6)
+
+
+def module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+sizing = module("sizing", ROOT / "vco" / "sizing.py")
+schematic = module("schematic", ROOT / "vco" / "schematic.py")
+
+
+def ngspice(folder, deck):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0 and not re.search(r"^Error", run.stdout, re.M), run.stdout[-2000:]
+    return run.stdout
+
+
+@pytest.fixture(scope="module")
+def point(tmp_path_factory):
+    """One transient of the schematic at tt from EN rising, and its operating point with EN held high."""
+    folder = tmp_path_factory.mktemp("point")
+    netlist = schematic.expand((ROOT / "vco" / "ring_vco.spice").read_text(),
+                               tomllib.loads((ROOT / "vco" / "sizing.toml").read_text()))
+    (folder / "ring_vco.spice").write_text(netlist)
+    tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
+    top = f"""{sizing.header(tt)}.include ring_vco.spice
+xdut vdd 0 en vc vref ibias outp outn ring_vco
+vdd vdd 0 {{vdd}}
+vvc vc 0 {VC}
+vref vref 0 0.4
+bref vdd ibias i = 2u * v(en) / {{vdd}}
+"""
+    transient = ngspice(folder, top + f"""ven en 0 pwl(0 0 50n 0 52n {{vdd}})
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n {WINDOW[1]}
+let d = v(outp) - v(outn)
+meas tran t_first when d=0 rise=1 from={WINDOW[0]}
+meas tran t_sixth when d=0 rise=6 from={WINDOW[0]}
+let meas_f = 5 / (t_sixth - t_first)
+print meas_f
+wrdata point.dat v(outp) v(outn) i(vdd) v(en)
+.endc
+.end
+""")
+    devices = {"tail": "xmirror.xm12a", "replica": "xmirror.xmi1", "diode": "xmirror.xmp0"}
+    names = " ".join(f"@m.xdut.{path}.m{PFET}[id]" for path in devices.values())
+    operating = ngspice(folder, top + f"""ven en 0 {{vdd}}
+.control
+save all {names}
+op
+print {names}
+.endc
+.end
+""")
+    currents = {}
+    for key, path in devices.items():
+        match = re.search(rf"^@m\.xdut\.{re.escape(path)}\.\S+\[id\] = (\S+)", operating, re.M)
+        assert match, f"no current for {path}"
+        currents[key] = float(match.group(1))
+    meas_f = float(re.search(r"^meas_f = (\S+)", transient, re.M).group(1))
+    return {"wave": tune_post.read_waveform(folder / "point.dat"), "meas_f": meas_f, "currents": currents}
+
+
+def window_figures(wave):
+    time, d = wave["time"], wave["v(outp)"] - wave["v(outn)"]
+    cycles = tune_post.find_cycles(time, d).between(*WINDOW)
+    assert not tune_post.oscillation_fault(cycles)
+    frequency = tune_post.count_frequency(cycles)
+    current = tune_post.mean_current(time, -wave["i(vdd)"], cycles.start[0], cycles.stop[-1])
+    return frequency, current
+
+
+def test_crossing_count_agrees_with_meas(point):
+    frequency, _ = window_figures(point["wave"])
+    assert 16e6 < frequency < 24e6
+    assert frequency == pytest.approx(point["meas_f"], rel=1e-3)
+
+
+def test_supply_current_against_a_hand_sum(point):
+    # three tails, the replica source and the mirror diode, plus the bias branches at their design
+    # currents: a1 8 + 8, a2 and comparator tails 4 + 4, comparator gain stage 2, ms1 pull-up 4,
+    # divider level 1, pb diode 4, cascode diode 2 and the 2 uA reference
+    design = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["device"]
+    bias = 1e-6 * (design["a1_tail"]["fingers"] + design["a1_pullup"]["fingers"] + 2 * design["ota_tail"]["fingers"]
+                   + design["cmp_pullup"]["fingers"] + design["pullup"]["fingers"] + design["vg_source"]["fingers"]
+                   + design["pb_diode"]["fingers"] + 2 + 2)
+    currents = point["currents"]
+    hand = 3 * currents["tail"] + currents["replica"] + currents["diode"] + bias
+    _, measured = window_figures(point["wave"])
+    assert measured == pytest.approx(hand, rel=0.05)
