@@ -20,13 +20,13 @@ Plan review
      - high
      - the bench's reference current follows EN and is fed from VDD, and V(IBIAS) is asserted within the rails with EN low
      - powerdown bench at 5 corners, and the planted case fault:ibias_left_on, which must read about 2 uA and fail
-     - no
+     - yes
    * - 2
      - replica loop at tt and fs_cold_high, 16 MHz: with MS1's well on VDD the body effect pushes A1's output to its floor, VBN stays high and the swing drops to 0.21 to 0.31 V, which would also hide the replica double-W fault
      - high
      - MS1 in its own n-well on VBN, rings on any net, A1's output range checked by the sizing script at every corner and band edge
      - vco/sizing.py range check, tune bench swing rows, fault:replica_double_w
-     - no
+     - partly: the sizing script's range check and the tune bench's swing rows; fault:replica_double_w needs the layout
    * - 3
      - array ``DABBAD``: a dummy with source and drain on the bulk shares diffusion with A's drain and shorts a stage output to a rail
      - high
@@ -44,31 +44,31 @@ Plan review
      - high
      - a coarse pass, then seven or more points placed by frequency, and the bench fails with fewer than five in-band points
      - tune bench at 5 corners, fit tests on two and four points, which must fail
-     - no
+     - yes
    * - 6
      - tune bench at VC = 0.5 V and the V-to-I open fault: with no oscillation a failed .meas voids the run or the post script crashes, and a crossing count on noise reports a false frequency
      - high
      - a point oscillates only with five cycles above 50 mV, .meas is used only there and listed in may_fail, and with nothing oscillating the bench prints values that fail both tuning rows
      - post-script tests on no oscillation, one cycle and noise alone, fault:vtoi_open
-     - no
+     - partly: the post-script tests; fault:vtoi_open needs the layout
    * - 7
      - CI on 2 cores: the budgets add to about 76 core-minutes, and the two spec faults rerun the five-corner tune rows
      - high
      - a budget table with faults and the model bench, about 9 s a point, a whole run timed under taskset on 2 cores, windows and point counts cut first
      - the timed 2-core run in doc/results.rst (part:timed_ci)
-     - no
+     - partly: timed with the tune and powerdown benches only
    * - 8
      - start-up with a 1 us bias time constant in a 3 us window: the final swing taken from the run's own end reads 1.93 us where the truth is 2.30 us
      - medium
      - final values from a window at least three times the limit after EN or a long run, a settling time near the window's end fails, drift printed
      - settle-time tests on a slow exponential and on a run that never settles
-     - no
+     - yes
    * - 9
      - start-up from power-down: VBN comes up before I2, the loads drain the parked nodes in about 90 ns and the ring restarts from its balanced point
      - medium
      - VBN held low and the park closed until the replica drain first reaches VREF, a start-up budget sizes the loops
      - tune bench's t_settle at 5 corners, a start-up run that records the first crossing after release
-     - no
+     - partly: t_settle at 5 corners; the bench does not print the first crossing after release
    * - 10
      - swing_mc_low at tt: a nominal swing of 360 to 370 mV, 50 fF more on stage 3 and 3.4% mismatch sigma put the worst of 40 samples near 332 mV
      - medium
@@ -86,19 +86,19 @@ Plan review
      - high
      - VBN's ceiling computed from the chain at the hot corners with 50 mV to spare, wider loads or a two-stage A1, the corner spread measured again at a load that meets the ceiling
      - vco/sizing.py ceiling check, tune bench at ss_hot_low and sf_hot_low
-     - no
+     - yes
    * - 13
      - centring tt on 400 mV puts ff_cold_high at 319 to 336 mV, and an 8:9 ratio cannot be drawn if every device must have equal fingers
      - high
      - centre the midpoint of the corner spread, ratioed mirrors with a declared ratio and the centroid check kept
      - swing rows at 5 corners, a test of an 8:9 mirror's centroids
-     - no
+     - partly: the swing rows at 5 corners; the 8:9 centroid test needs the array part
    * - 14
      - start-up stretch: VBN climbs from 0 after release with the loads off, and the ring step alone takes about 0.14 us
      - low
      - boosted pull-up until the replica drain falls back through VREF, park released at that second crossing
      - tune bench's t_settle
-     - no
+     - yes
    * - 15
      - area stretch: about 130 MiM units of 50 fF and their dummies take 5,900 to 6,700 um2
      - low
@@ -109,7 +109,7 @@ Plan review
 Second review
 -------------
 
-The four cases below were found by reading the plan and the specification. Cases 1 to 3 concern the power-down and restart logic and the pins of the ring VCO, none of which is built, so they were not simulated. Each held for the plan as written, and its rule is carried in signoff/pending until the part exists. Case 4 was shown by a short ngspice run, tests/cases/transient_noise.sp, in which one g5v0d10v5 stage gave a peak-to-peak spread of exactly 0 V over 1 us of transient while ``.noise`` gave 0.96 mV rms at its output.
+The four cases below were found by reading the plan and the specification. Cases 1 to 3 concern the power-down and restart logic and the pins of the ring VCO. They were found before the VCO existed and were not simulated then. The schematic now follows each rule, and the tune bench holds it at every corner: its coarse pass must start the ring from EN at VC = 0.5 V and 2.5 V, and its restart run drops EN for 1 us and is timed from the second edge. Case 4 was shown by a short ngspice run, tests/cases/transient_noise.sp, in which one g5v0d10v5 stage gave a peak-to-peak spread of exactly 0 V over 1 us of transient while ``.noise`` gave 0.96 mV rms at its output.
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +125,19 @@ The four cases below were found by reading the plan and the specification. Cases
      - high
      - release the park at the second crossing or a fixed delay after the first, whichever comes first
      - the tune bench, which must fail unless the ring starts from EN at VC = 2.5 V at every corner (case:restart_vc_high)
-     - no
+     - yes
    * - R2
      - EN low for 1 us, then high: nothing discharges the replica drain, so a level-sensing release fires early without I2, and an edge-sensing one never sees a first crossing and hangs
      - high
      - clamp the replica drain to VSS and reset the sequence logic while EN is low
      - a run, drop EN and restart case at every corner (case:restart_after_powerdown)
-     - no
+     - yes
    * - R3
      - the parking needs VREF while EN is low, but the reference block that supplies VREF is disabled with the VCO, so all six nodes sit at 0 V and the detector can step through both crossings before VREF is present
      - medium
      - VREF must be valid before EN rises and stay at 400 mV while EN is low, and only the IBIAS output is disabled with the VCO
      - the pin table of the VCO's datasheet and its benches (case:vref_during_powerdown)
-     - no
+     - yes, in the manual's pin table and every bench
    * - R4
      - jitter bench: ngspice adds no MOS noise to a transient run, so a plain deck reports only time-step error and passes whatever the circuit's jitter
      - medium
@@ -145,3 +145,44 @@ The four cases below were found by reading the plan and the specification. Cases
      - the jitter bench (stretch:jitter, case:jitter_without_noise), and tests/test_transient_noise.py for the premise
      - premise only
 
+
+Schematic design
+----------------
+
+Designing the VCO's schematic turned up the cases below. Each was fixed in the schematic, and the last column names what now holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Fix
+     - Held by
+   * - S1
+     - restart run of the tune bench: when EN fell, the IBIAS switch's gate pulled the floating pin about 0.25 V below VSS, and the tune bench's rail check failed at tt and ff_cold_high
+     - the pin is tied to VSS while EN is low
+     - the rail check on every tune run and on the powerdown bench
+   * - S2
+     - replica loop at the cold corners: M5 runs close to saturation, the replica drain's impedance rises and the loop with a single compensation capacitor rang
+     - a two-stage A1 with a Miller capacitor and a triode nulling resistor, and 2 pF on the replica drain
+     - the tune bench's settle and drift figures at five corners
+   * - S3
+     - ss_hot_low above 24 MHz: a five-transistor A1 reached its output ceiling, its gain fell and VBN crept for about 1 us, so the coarse runs' two frequency counts disagreed by more than 0.5%
+     - the two-stage A1, whose output reaches close to VDD
+     - the sizing script's a1_high and ceiling checks, f_check_pct at five corners
+   * - S4
+     - A1 with a long, weak first-stage load: the second stage's gate sat far from the load's, which gave a systematic offset of tens of millivolts at ss_hot_low and moved the swing
+     - the output stage sized at twice the load's W/L
+     - the swing rows at five corners
+   * - S5
+     - the replica source against the tails: with the cascode line close to the mirror devices' saturation voltage, I1:I2 moved from 1.10 at tt to 1.19 at ff_cold_high, against the 1.08 of the finger ratio
+     - a weaker cascode diode, so the mirror devices keep more headroom
+     - the swing rows at five corners
+   * - S6
+     - the swing over the band and corners: with I1 = I2 the loads' curvature at a small overdrive narrowed the swing at the cold corners' low band edge to 275 to 310 mV in runs with an ideal replica amplifier
+     - a 13:12 finger ratio and a 3 uA sink on the replica drain
+     - the swing rows at five corners
+   * - S7
+     - stage gain at sf_hot_low, 24 MHz: with six fingers in each half of the pair an AC run of one stage gave less than 3
+     - twelve fingers in each half, and a gain in the sizing script that counts the pair's output conductance
+     - the sizing script's gain check, tests/test_vco_point.py against an AC run

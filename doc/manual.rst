@@ -152,3 +152,192 @@ Own checks
 ----------
 
 ``make check`` reads each built GDS with klayout.db and compares it with its spec. Gates are found as poly over diffusion. For each gate, L is the side that has source and drain diffusion on both ends, and W the other. The check fails when the number of gates differs from the spec's fingers, when any gate's W or L differs from the spec, or when any vertex or label of the cell is off the 5 nm grid. A missing or unreadable GDS fails.
+
+Ring VCO
+--------
+
+The ring VCO is three source-coupled delay stages with one crossover at stage 1, so the ring has one net inversion. Each stage steers its tail current I2 through a pMOS pair into two nMOS triode loads that share the gate line VBN. A replica load M5 carries the replica current I1 and is held by the amplifier A1 at a drain voltage of VREF, so that each stage load drops about VREF at the tail current. The stage delay follows the reference paper's relation t_delay = Cd VREF / I2 ("A 2.4 GHz Low Power ASK Transmitter for Wireless Capsule Endoscope Applications", section 3.1), and I2 comes from VC through a linear V-to-I converter, so the frequency is linear in VC.
+
+The schematic is ``vco/ring_vco.spice``, whose sizes are fields of ``vco/sizing.toml``. ``make schematic`` fills them in with ``vco/schematic.py`` and writes ``build/spice/ring_vco.spice``. A line ``XNAME[N] ...`` is N parallel fingers of one kit device and is written as one instance with ``m=N mult=N``, so that the kit's mismatch is drawn for the whole area, as it is for N separate fingers, while the simulator handles one device. No subcircuit of the file's own carries ``m=``. The block uses only ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__cap_mim_m3_1``, with the top plate of every MiM on the signal node.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 2.8 to 3.6 V, 3.3 V nominal
+   * - VSS
+     - ground
+     - substrate and source ground
+   * - EN
+     - input
+     - active-high enable, full-swing logic from VDD
+   * - VC
+     - input
+     - control voltage, 0.5 to 2.5 V, gate load only
+   * - VREF
+     - input
+     - 400 mV swing reference, valid before EN rises and held while EN is low
+   * - IBIAS
+     - input
+     - 2 uA reference current sunk by the block while EN is high, tied to VSS while EN is low
+   * - OUTP, OUTN
+     - output
+     - differential carrier, stage 3 outputs
+
+Sub-circuits
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Contents
+   * - vco_bias
+     - IBIAS series switch and nMOS diode (line NB), pMOS diode (line PB), the cascode line PC, and the divider's gate level VG from two stacked nMOS diodes
+   * - vco_vtoi
+     - the divider (two long nMOS in triode from VREF, gates on VG), MVI in triode with VC on its gate, the cascode MCAS, amplifier A2 and the offset sink on the mirror line PM
+   * - vco_mirror
+     - MP0 with its cascode as the diode of PM, the three tail sources M12 and the replica source MI1, each with a cascode on PC
+   * - vco_replica
+     - M5, the replica sink, the replica drain's clamp and capacitor, A1, MS1 with its pull-up, the boosted pull-up and the VBN hold switch
+   * - vco_a1
+     - A1: a pMOS-input first stage, an nMOS common-source second stage whose output reaches to within a saturation voltage of VDD, and a Miller capacitor with a triode nulling resistor
+   * - vco_ota
+     - five-transistor amplifier with pMOS inputs, used as A2 and as the crossing detector's first stage
+   * - vco_stage
+     - the pair M1 and M2, the loads M3 and M4 and the two park switches
+   * - vco_seq
+     - the crossing detector, the latches of the first and second crossings, the fixed delay and the park, boost and hold outputs
+
+The divider sets Vd, the drain voltage of MVI, to about VREF/2, so that I_VI = k (VC - Vt - Vd/2) Vd, and its gates are on VG rather than VDD so that Vd does not follow the supply. An offset sink of 5 uA on PM adds to I_VI, so that the ring runs at VC = 0.5 V at every corner. MP0 carries I_VI plus the offset, and each tail carries twice that (12 fingers against 6).
+
+MS1 is a pMOS source follower from A1's output to VBN, in an n-well of its own on VBN, so that its gate-source voltage carries no body effect. With a two-stage A1 the ceiling of VBN is the pull-up's, about one overdrive below VDD, and ``vco/sizing.py`` holds VBN at least 50 mV under it at both band edges.
+
+The replica source MI1 has 13 fingers against each tail's 12, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV.
+
+A1's loop is compensated with the Miller capacitor (0.67 pF), a nulling resistor (a triode nMOS on VG) and a 2 pF capacitor on the replica drain. The loop's plant gain changes widely between the corners, because M5 runs close to saturation at the cold corners and deep in triode at the hot ones, and the capacitor on the replica drain keeps the loop stable where the plant gain is high.
+
+Start-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With EN low every path from VDD is cut: the IBIAS switch opens and the pin is tied to VSS, NB and VG are pulled to VSS, PB and PM to VDD, the cascode line PC to VSS with its diode's source switched off, and A2's output to VSS. The replica drain is clamped to VSS, the latches are reset and the delay capacitor is discharged. The positive stage outputs are parked at VREF and the negative ones at VSS through nMOS switches, a state that is inconsistent at stage 1 only.
+
+When EN rises, the bias comes up and MI1 charges the replica drain while VBN is held low. The crossing detector (an amplifier, a common-source stage and an inverter) sets the first latch when the replica drain passes VREF. VBN is then released, the boosted pull-up (10 uA) is switched on, and the fixed delay starts. The park is released when the replica drain falls back through VREF (the second latch) or when the delay ends (a 1 uA source charging 0.3 pF to an inverter's threshold), whichever comes first, and the boost is switched off with it. The ring then starts from a full-swing state.
+
+Sizing
+~~~~~~
+
+``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
+
+The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.69 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
+
+At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Holds when
+     - Where
+   * - gain
+     - stage gain at the balanced point is 3 or more
+     - 16, 20 and 24 MHz
+   * - a1_low, a1_high
+     - A1's output lies between its output stage's overdrive and VDD less its pull-up's overdrive
+     - 16 and 24 MHz
+   * - ceiling
+     - VBN lies at least 50 mV under its ceiling
+     - 16 and 24 MHz
+   * - vc_low, vc_high
+     - 16 MHz needs VC of 0.5 V or more and 24 MHz needs 2.5 V or less
+     - 16 and 24 MHz
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W/L (um)
+     - Fingers
+   * - pair M1, M2
+     - pFET, bulk on VDD
+     - 10/0.5
+     - 12 each
+   * - loads M3, M4, replica M5
+     - nFET
+     - 2.4/2.5
+     - 1 each
+   * - tails M12, replica source MI1, diode MP0
+     - pFET
+     - 2/4
+     - 12, 13, 6
+   * - their cascodes
+     - pFET
+     - 4/1
+     - as their sources
+   * - MS1
+     - pFET, well on VBN
+     - 20/0.5
+     - 1
+   * - A1 input pair, load, output stage
+     - pFET, nFET, nFET
+     - 10/8, 4/4, 4/2
+     - 1
+   * - MVI, MCAS
+     - nFET
+     - 2.8/4, 10/1
+     - 1
+   * - divider
+     - nFET
+     - 1/20
+     - 1 each
+   * - Cd unit
+     - cap_mim_m3_1
+     - 4.85/4.85
+     - 18 a node, 17 on OUTP and OUTN
+
+Benches
+~~~~~~~
+
+The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low.
+
+``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform and one line of the form
+
+::
+
+    tune: run=band_3 vc=1.36 file=band_3.dat window=1.2e-06 end=1.8e-06 edge=none start=0 meas_f=1.89e+07 ibias_low=0 ibias_high=0 vdd=3.3
+
+where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from which start-up is timed, ``start=1`` marks the coarse ends, which must oscillate, ``meas_f`` is the frequency that ``.meas`` found over the first five cycles of the window, and ``ibias_low`` and ``ibias_high`` are the extremes of V(IBIAS) while EN is low.
+
+``bench/tune_post.py`` reads these lines and waveforms. It counts rising zero crossings of V(OUTP) - V(OUTN) with a hysteresis of 10 mV. A run oscillates when its window holds five or more full cycles, each above 50 mV, with periods within 20% of their median. It prints the figures below and fails (exit status 1) when fewer than five runs lie in band, when the count and ``.meas`` differ by more than 0.5%, when a coarse end does not oscillate, when V(IBIAS) leaves the rails by more than 10 mV with EN low, or when a timed run settles within 0.2 us of its final window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - f_low_mhz, f_high_mhz
+     - lowest and highest frequency over the oscillating runs
+   * - n_band
+     - oscillating runs in 16 to 24 MHz
+   * - swing_min_mv, swing_max_mv
+     - least and greatest differential swing (mean peak-to-peak of the window's cycles) over the in-band runs
+   * - inl_pct
+     - largest residual of the least-squares line of f against VC over the in-band runs, in percent of 8 MHz
+   * - idd_20mhz_ua
+     - VDD current over whole cycles, interpolated in frequency to 20 MHz
+   * - f_check_pct
+     - largest difference between the crossing count and ``.meas``
+   * - t_settle_us
+     - worst time from the timing edge until every later cycle lies within 1% of the final frequency and 10% of the final swing, the final values taken over the window that starts 6 us after the edge
+   * - settle_drift_pct
+     - largest frequency change between the two halves of a final window
+
+``bench/powerdown.sp`` takes the operating point with EN low and VC = 2.5 V, prints ``idd_off_na`` and the line ``powerdown: ibias=... vdd=...``, and ``bench/powerdown_post.py`` fails the bench when V(IBIAS) lies outside the rails by more than 10 mV. The planted case ``tests/faults/ibias_left_on.patch`` leaves the reference on with EN low, and signoff's fault check holds that it fails ``spec:powerdown_current/schematic``.

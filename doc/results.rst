@@ -130,3 +130,170 @@ The specs in tests/cases/drawer_sweep/ test the drawer outside the VCO's cells. 
      - 1
 
 A first pass of the sweep had W = 30 and W = 100 um. Both failed Magic's latch-up rules (LU.2 for the nFET, LU.3 for the pFET), because one tap below the row did not reach the top of the diffusion. The drawer now adds a second tap above the drain bus where the first does not reach, and refuses fingers wider than 25 um.
+
+Ring VCO on the schematic
+-------------------------
+
+The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``.ci/run`` in a fresh clone of commit cbee630, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-22. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+     - Margin at the worst corner
+   * - tuning_low (MHz)
+     - at most 16
+     - 7.46
+     - 5.87
+     - 9.46
+     - 5.93
+     - 9.40
+     - 6.54 MHz
+   * - tuning_high (MHz)
+     - at least 24
+     - 39.8
+     - 27.0
+     - 58.3
+     - 28.3
+     - 55.4
+     - 2.98 MHz
+   * - swing_low (mV)
+     - at least 340
+     - 405.6
+     - 396.4
+     - 379.2
+     - 393.4
+     - 384.9
+     - 39.2 mV
+   * - swing_high (mV)
+     - at most 460
+     - 408.4
+     - 409.6
+     - 385.5
+     - 407.2
+     - 390.8
+     - 50.4 mV
+   * - supply_current (uA)
+     - at most 250
+     - 160.5
+     - 180.4
+     - 135.7
+     - 180.3
+     - 136.4
+     - 69.6 uA
+   * - startup (us)
+     - at most 2
+     - 0.654
+     - 0.803
+     - 0.607
+     - 0.761
+     - 0.614
+     - 1.20 us
+   * - powerdown_current (nA)
+     - at most 1000
+     - 1.08
+     - 1.25
+     - 1.12
+     - 6.30
+     - 1.12
+     - 994 nA
+   * - linearity (%)
+     - at most 10
+     - 0.237
+     - 0.719
+     - 0.329
+     - 0.789
+     - 0.331
+     - 9.21%
+   * - startup_fast (us), stretch
+     - at most 0.5
+     - 0.654
+     - 0.803
+     - 0.607
+     - 0.761
+     - 0.614
+     - missed by 0.30 us
+
+The tune bench's own checks held at every corner in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+   * - n_band (runs in band)
+     - 9
+     - 10
+     - 9
+     - 11
+     - 9
+   * - f_check_pct (limit 0.5)
+     - 0.073
+     - 0.179
+     - 0.205
+     - 0.068
+     - 0.210
+   * - settle_drift_pct
+     - 0.0084
+     - 0.00063
+     - 0.00023
+     - 0.00046
+     - 0.00008
+
+The fault check planted ``tests/faults/ibias_left_on.patch``, and the powerdown bench then read about 2 uA, which failed ``spec:powerdown_current/schematic`` as it must.
+
+The swing corner spread is 379 to 410 mV, with its midpoint at 394 mV, so about 40 mV of each limit is left for extraction and mismatch. The tightest rows are tuning_high at ss_hot_low, which extraction will lower as it adds node capacitance, and the stretch start-up time, which the bias start and the replica's two crossings hold above 0.5 us.
+
+Hand analysis
+~~~~~~~~~~~~~
+
+``vco/sizing.toml`` is written by ``make sizing`` on the same commit. Its checks held at every corner. The worst point of each check is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Worst point
+     - Value
+     - Limit
+   * - gain
+     - sf_hot_low, 24 MHz
+     - 3.04
+     - 3 or more
+   * - a1_low
+     - ff_cold_high, 16 MHz
+     - A1 output 0.41 V
+     - 0.26 V or more
+   * - a1_high
+     - ss_hot_low, 24 MHz
+     - A1 output 1.33 V
+     - 2.54 V or less
+   * - ceiling
+     - ss_hot_low, 24 MHz
+     - VBN 2.21 V
+     - 2.49 V or less
+   * - vc_low
+     - ff_cold_high, 16 MHz
+     - 1.16 V
+     - 0.5 V or more
+   * - vc_high
+     - ss_hot_low, 24 MHz
+     - 2.15 V
+     - 2.5 V or less
+
+The stage gain is the check with the least margin. ``tests/test_vco_point.py`` holds the hand analysis to second simulations at tt: the schematic's frequency over the delay relation's within 3% of the recorded factor of 1.69, VBN from the sizing within 3% of the schematic's operating point near 20 MHz, and the stage gain within 5% of an AC run of one stage at the sizing's operating point. The same tests hold the project's crossing count within 0.1% of ngspice's ``.meas`` on one transient of the schematic, and the supply current of that run within 5% of a hand sum of the branch currents (three tails, the replica source and the mirror diode from the operating point, and the bias branches at their design currents).
+
+Run time
+~~~~~~~~
+
+The whole ``.ci/run`` above took 4 min 42 s on 2 cores: 293 unit tests in 23 s, the build, the drawer sweep, and the sign-off run, whose spec check took 218 s for the tune and powerdown benches at five corners. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.

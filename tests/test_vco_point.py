@@ -73,6 +73,7 @@ wrdata point.dat v(outp) v(outn) i(vdd) v(en)
 save all {names}
 op
 print {names}
+print v(xdut.vbn)
 .endc
 .end
 """)
@@ -82,7 +83,9 @@ print {names}
         assert match, f"no current for {path}"
         currents[key] = float(match.group(1))
     meas_f = float(re.search(r"^meas_f = (\S+)", transient, re.M).group(1))
-    return {"wave": tune_post.read_waveform(folder / "point.dat"), "meas_f": meas_f, "currents": currents}
+    vbn = float(re.search(r"^v\(xdut\.vbn\) = (\S+)", operating, re.M).group(1))
+    return {"wave": tune_post.read_waveform(folder / "point.dat"), "meas_f": meas_f, "currents": currents,
+            "vbn": vbn, "folder": folder, "corner": tt}
 
 
 def window_figures(wave):
@@ -112,3 +115,55 @@ def test_supply_current_against_a_hand_sum(point):
     hand = 3 * currents["tail"] + currents["replica"] + currents["diode"] + bias
     _, measured = window_figures(point["wave"])
     assert measured == pytest.approx(hand, rel=0.05)
+
+
+def hand_point(frequency, corner="tt"):
+    points = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["point"]
+    return next(p for p in points if p["corner"] == corner and p["frequency"] == frequency)
+
+
+def test_delay_factor_against_the_schematic(point):
+    # the recorded factor is the schematic's frequency over the delay relation's, at the node's MiM capacitance
+    frequency, _ = window_figures(point["wave"])
+    design = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["design"]
+    cd = design["cd_units"] * design["cd_unit_ff"] * 1e-15
+    relation = point["currents"]["tail"] / (6 * cd * design["vref"])
+    assert frequency / relation == pytest.approx(design["delay_factor"], rel=0.03)
+
+
+def test_replica_gate_against_the_sizing(point):
+    # the schematic runs close to 20 MHz at this VC, where the sizing gives VBN from the load's curve
+    frequency, _ = window_figures(point["wave"])
+    assert frequency == pytest.approx(20e6, rel=0.05)
+    assert point["vbn"] == pytest.approx(hand_point(20e6)["vbn"], rel=0.03)
+
+
+def test_stage_gain_against_the_sizing(point):
+    # one stage at the sizing's 20 MHz operating point, its inputs held at the outputs' level
+    hand = hand_point(20e6)
+    design = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["device"]
+    pair, load = design["pair"], design["load"]
+    fingers = pair["fingers"]
+    deck = f"""{sizing.header(point["corner"])}it vdd t {hand["tail"]}
+xa outn inp t vdd {PFET} w={pair["w"]} l={pair["l"]} m={fingers} mult={fingers}
+xb outp inn t vdd {PFET} w={pair["w"]} l={pair["l"]} m={fingers} mult={fingers}
+xla outp vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]}
+xlb outn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]}
+vbn vbn 0 {hand["vbn"]}
+ein level 0 outp 0 1
+rhold level middle 1e9
+vinp inp middle dc 0 ac 0.5
+vinn inn middle dc 0 ac -0.5
+vdd vdd 0 {{vdd}}
+.control
+op
+ac lin 1 1k 1k
+let gain = mag(v(outp) - v(outn))
+print gain
+.endc
+.end
+"""
+    folder = point["folder"] / "stage"
+    folder.mkdir(exist_ok=True)
+    gain = float(re.search(r"^gain = (\S+)", ngspice(folder, deck), re.M).group(1))
+    assert gain == pytest.approx(hand["gain"], rel=0.05)
