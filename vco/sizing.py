@@ -159,52 +159,53 @@ def header(corner, folder=None):
              f"continuous/parameters_cap_{corner.cap}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_capacitors.spice", f"corners/{corner.process}.spice",
              f"rescap/res_{rescap.get(corner.res, corner.res)}__cap_{rescap.get(corner.cap, corner.cap)}.spice"]
-    lines = [f"* sizing curves at {corner.name}", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
+    lines = [f"* ring VCO devices at {corner.name}", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
              ".param process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {folder / name}" for name in files]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
-def device(name, nodes, model):
+def device(name, model):
+    """The model and sizes of one device of the table, fingers as m and mult as in the schematic."""
     entry = DEVICES[name]
     fingers = entry.get("fingers", 1)
     multiple = f" m={fingers} mult={fingers}" if fingers > 1 else ""
-    return f"{nodes} {model} w={entry['w']} l={entry['l']}{multiple}"
+    return f"{model} w={entry['w']} l={entry['l']}{multiple}"
 
 
 def curve_deck(corner):
     """One ngspice deck that writes every curve the hand analysis reads."""
     vdd = corner.vdd
     return header(corner) + f"""
-XLOAD ld lg 0 0 {device('load', '', NFET).strip()}
+XLOAD ld lg 0 0 {device('load', NFET)}
 VLD ld 0 {VREF}
 VLG lg 0 1
-XFAM fd fg 0 0 {device('load', '', NFET).strip()}
+XFAM fd fg 0 0 {device('load', NFET)}
 VFD fd 0 0.2
 VFG fg 0 1
-XPAIR pd pg ps vdd {device('pair', '', PFET).strip()}
+XPAIR pd pg ps vdd {device('pair', PFET)}
 VPS ps 0 1.45
 VPD pd 0 0.2
 VPG pg 0 0
-XMS1 0 mg ms ms {device('ms1', '', PFET).strip()}
+XMS1 0 mg ms ms {device('ms1', PFET)}
 VMS ms 0 2
 VMG mg 0 1
 XUNIT ud ug vdd vdd {PFET} w={DEVICES['pullup']['w']} l={DEVICES['pullup']['l']}
 VUD ud 0 {vdd - 1}
 VUG ug 0 {vdd - 1}
-XGAIN gd gg 0 0 {device('a1_gain', '', NFET).strip()}
+XGAIN gd gg 0 0 {device('a1_gain', NFET)}
 VGD gd 0 1
 VGG gg 0 1
-XMVI vd_mvi vc 0 0 {device('mvi', '', NFET).strip()}
+XMVI vd_mvi vc 0 0 {device('mvi', NFET)}
 EMVD vd_mvi 0 vdiv 0 1
 VVC vc 0 1
 IVG vdd vg {DEVICES['vg_source'].get('fingers', 1) * 1e-6}
-XG1 vg vg g2 0 {device('vg_diode', '', NFET).strip()}
-XG2 g2 g2 0 0 {device('vg_diode', '', NFET).strip()}
+XG1 vg vg g2 0 {device('vg_diode', NFET)}
+XG2 g2 g2 0 0 {device('vg_diode', NFET)}
 VREFS vref 0 {VREF}
-XDU vref vg vdiv 0 {device('divider', '', NFET).strip()}
-XDL vdiv vg 0 0 {device('divider', '', NFET).strip()}
+XDU vref vg vdiv 0 {device('divider', NFET)}
+XDL vdiv vg 0 0 {device('divider', NFET)}
 VDD vdd 0 {vdd}
 .control
 set wr_singlescale
