@@ -297,3 +297,54 @@ Run time
 ~~~~~~~~
 
 The whole ``.ci/run`` above took 4 min 42 s on 2 cores: 293 unit tests in 23 s, the build, the drawer sweep, and the sign-off run, whose spec check took 218 s for the tune and powerdown benches at five corners. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+The four crossings that CI leaves out were run once on the schematic with ``signoff sim tests/cases/crossings.toml tune --schematic`` and the same for the powerdown bench, on commit ae0120b. The configuration takes the locked rows and five corners and adds the four below. Every binding row was met at all of them, and none of them set a new worst case except swing_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, VDD, temperature, R and C
+     - f_low, f_high (MHz)
+     - Swing (mV)
+     - Current (uA)
+     - t_settle (us)
+     - INL (%)
+     - Power-down (nA)
+   * - ss_cold_low
+     - ss, 2.8 V, -20 C, high
+     - 6.99, 42.3
+     - 393 to 400
+     - 167.8
+     - 0.750
+     - 0.21
+     - 0.81
+   * - ff_hot_low
+     - ff, 2.8 V, 85 C, low
+     - 7.76, 36.7
+     - 399 to 413
+     - 149.2
+     - 0.581
+     - 0.48
+     - 3.24
+   * - ss_hot_low_caplow
+     - ss, 2.8 V, 85 C, low
+     - 7.64, 34.8
+     - 405 to 419
+     - 152.8
+     - 0.769
+     - 0.45
+     - 1.25
+   * - ff_cold_high_caphigh
+     - ff, 3.6 V, -20 C, high
+     - 7.25, 45.4
+     - 386 to 394
+     - 166.7
+     - 0.621
+     - 0.20
+     - 1.12
+
+The widest swing, 419 mV at ss_hot_low_caplow, leaves 41 mV to its limit. The crossings must be run again on the extracted netlist once the layout exists.
