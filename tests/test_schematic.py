@@ -1,17 +1,14 @@
-import importlib.util
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from tests.loading import script
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "vco" / "schematic.py"
 
-loader = importlib.util.spec_from_file_location("schematic", SCRIPT)
-schematic = importlib.util.module_from_spec(loader)
-sys.modules["schematic"] = schematic
-loader.loader.exec_module(schematic)
+schematic = script("vco/schematic.py")
 
 KIT = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"}
 OWN = {"vco_inv", "vco_nand2", "vco_nor2", "vco_ota", "vco_a1", "vco_bias", "vco_vtoi", "vco_mirror", "vco_replica",

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -8,13 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.loading import script
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "vco" / "sizing.py"
 
-loader = importlib.util.spec_from_file_location("sizing", SCRIPT)
-sizing = importlib.util.module_from_spec(loader)
-sys.modules["sizing"] = sizing
-loader.loader.exec_module(sizing)
+sizing = script("vco/sizing.py")
 
 LOW, HIGH = sizing.BAND_HZ
 MIDDLE = sizing.TARGET_HZ

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -10,13 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.loading import script
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "tune_post.py"
 
-loader = importlib.util.spec_from_file_location("tune_post", SCRIPT)
-tune = importlib.util.module_from_spec(loader)
-sys.modules["tune_post"] = tune
-loader.loader.exec_module(tune)
+tune = script("bench/tune_post.py")
 
 PERIOD = 50e-9
 HEADER = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)")

@@ -1,15 +1,13 @@
-import importlib.util
-import os
 import re
 import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import tune_post
+from tests.loading import script
 
 ROOT = Path(__file__).resolve().parent.parent
 VC = 1.47
@@ -17,15 +15,8 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
 
-def module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
-
-
-sizing = module("sizing", ROOT / "vco" / "sizing.py")
-schematic = module("schematic", ROOT / "vco" / "schematic.py")
+sizing = script("vco/sizing.py")
+schematic = script("vco/schematic.py")
 
 
 def ngspice(folder, deck):
