@@ -6,7 +6,6 @@ import pytest
 from tests.loading import script
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "vco" / "schematic.py"
 
 schematic = script("vco/schematic.py")
 
