@@ -9,12 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tests.loading import script
+import tune_post as tune
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "tune_post.py"
 
-tune = script("bench/tune_post.py")
 
 PERIOD = 50e-9
 HEADER = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)")

@@ -21,6 +21,8 @@ TARGET_HZ = 20e6
 VC_RANGE = (0.5, 2.5)
 OUTPUT_LOAD = 50e-15
 IBIAS = 2e-6
+# every pmos source on the pb line is a unit of 1 uA
+UNIT_CURRENT = 1e-6
 MIN_GAIN = 3.0
 CEILING_MARGIN = 0.05
 SATURATION = 0.95
@@ -210,8 +212,6 @@ VDD vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print v(vdiv) v(vg)
 dc vlg 0 {vdd} 0.005
 wrdata load.dat -i(vld)
 dc vfd 0 0.45 0.005 vfg 0.8 {vdd} 0.01
@@ -258,9 +258,6 @@ def run_curves(corner, folder):
         raise SizingError(f"{corner.name}: the curve deck timed out") from None
     if run.returncode or re.search(r"^Error", run.stdout + run.stderr, re.M):
         raise SizingError(f"{corner.name}: the curve deck failed:\n{(run.stdout + run.stderr)[-1500:]}")
-    operating = dict(re.findall(r"^v\((\w+)\)\s*=\s*(\S+)", run.stdout, re.M))
-    if set(operating) != {"vdiv", "vg"}:
-        raise SizingError(f"{corner.name}: no divider operating point in the log")
     curves = {name: read_columns(folder / f"{name}.dat")
               for name in ("load", "pair", "pair_high", "ms1", "unit_vgs", "gain_vgs", "mvi")}
     vds, current = read_columns(folder / "family.dat")
@@ -269,8 +266,6 @@ def run_curves(corner, folder):
         raise SizingError(f"{corner.name}: the load family is not whole sweeps of {steps} points")
     gates = np.arange(len(vds) // steps) * 0.01 + 0.8
     curves["family"] = (gates, vds[:steps], current.reshape(-1, steps))
-    curves["vd"] = float(operating["vdiv"])
-    curves["vg"] = float(operating["vg"])
     return curves
 
 
@@ -305,8 +300,8 @@ def design():
         "replica_ratio": DEVICES["mi1"]["fingers"] / DEVICES["m12"]["fingers"],
         "replica_sink_ua": DEVICES["replica_sink"]["fingers"] * unit_n * 1e6,
         "offset_ua": DEVICES["offset_sink"]["fingers"] * unit_n * 1e6,
-        "pullup_ua": DEVICES["pullup"]["fingers"] * 1.0,
-        "a1_stage2_ua": DEVICES["a1_pullup"]["fingers"] * 1.0,
+        "pullup_ua": DEVICES["pullup"]["fingers"] * UNIT_CURRENT * 1e6,
+        "a1_stage2_ua": DEVICES["a1_pullup"]["fingers"] * UNIT_CURRENT * 1e6,
     }
 
 
@@ -334,7 +329,8 @@ class Point:
 
 def analyse(corner, curves, cd, values):
     """Operating point of the block at each band edge and at 20 MHz, from the device curves."""
-    unit_current = 1e-6
+    ao_low, unit_overdrive = output_limits(corner, curves, values)
+    ao_high = corner.vdd - unit_overdrive
     points = []
     for frequency in (BAND_HZ[0], TARGET_HZ, BAND_HZ[1]):
         tail = tail_for(frequency, cd)
@@ -363,12 +359,8 @@ def analyse(corner, curves, cd, values):
         ms1_vsg = rising(drive[order], ms1_current[order], values["pullup_ua"] * 1e-6, f"{corner.name} ms1")
         ao = vbn - ms1_vsg
 
-        gain_gate, gain_current = curves["gain_vgs"]
-        ao_low = rising(gain_gate, gain_current, values["a1_stage2_ua"] * 1e-6, f"{corner.name} a1 output stage")
-        ao_low -= _threshold(curves)
-        high_unit = _unit_overdrive(corner, curves, unit_current)
-        ao_high = corner.vdd - high_unit
-        ceiling = min(corner.vdd - high_unit, ao_high + ms1_vsg)
+        # vbn can rise no higher than ms1 above a1's top, nor than its own pull-up allows
+        ceiling = min(ao_high + ms1_vsg, corner.vdd - unit_overdrive)
 
         vc_gate, vc_current = curves["mvi"]
         needed = tail / values["mirror_ratio"] - values["offset_ua"] * 1e-6
@@ -378,27 +370,26 @@ def analyse(corner, curves, cd, values):
     return points
 
 
-def _threshold(curves):
-    """Linear extrapolated threshold of the output-stage device, for its saturation voltage."""
-    gates, current = curves["gain_vgs"]
+def threshold(drive, current):
+    """Threshold extrapolated from the steepest point of the square root of a device's current."""
     root = np.sqrt(np.clip(current, 0, None))
-    slope = np.gradient(root, gates)
+    slope = np.gradient(root, drive)
     k = int(np.argmax(slope))
-    return float(gates[k] - root[k] / slope[k])
+    return float(drive[k] - root[k] / slope[k])
 
 
-def _unit_overdrive(corner, curves, current):
-    """Saturation voltage of one pMOS source unit at its bias current: its overdrive."""
+def output_limits(corner, curves, values):
+    """A1's lowest output (its output stage's overdrive) and the overdrive of one pMOS source unit."""
+    gates, current = curves["gain_vgs"]
+    stage = rising(gates, current, values["a1_stage2_ua"] * 1e-6, f"{corner.name} a1 output stage")
+    low = stage - threshold(gates, current)
+
     gates, unit = curves["unit_vgs"]
     drive = corner.vdd - gates
     order = np.argsort(drive)
     drive, unit = drive[order], unit[order]
-    vsg = rising(drive, unit, current, f"{corner.name} pmos unit")
-    root = np.sqrt(np.clip(unit, 0, None))
-    slope = np.gradient(root, drive)
-    k = int(np.argmax(slope))
-    threshold = float(drive[k] - root[k] / slope[k])
-    return max(vsg - threshold, 0.0)
+    vsg = rising(drive, unit, UNIT_CURRENT, f"{corner.name} pmos unit")
+    return low, max(vsg - threshold(drive, unit), 0.0)
 
 
 @dataclass(frozen=True)
