@@ -156,5 +156,5 @@ def test_committed_counts_are_expanded(netlist):
     # 18 cd units per node, one fewer at stage 3
     assert "XC1P n1p VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=18 mult=18" in lines
     assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=17 mult=17" in lines
-    assert "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5" in lines
+    assert "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2.5 m=4 mult=4" in lines
     assert not any("[" in line for line, _ in instances(netlist))

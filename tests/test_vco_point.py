@@ -10,7 +10,7 @@ import tune_post
 from tests.loading import script
 
 ROOT = Path(__file__).resolve().parent.parent
-VC = 1.47
+VC = 1.41
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
@@ -134,12 +134,12 @@ def test_stage_gain_against_the_sizing(point):
     hand = hand_point(20e6)
     design = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["device"]
     pair, load = design["pair"], design["load"]
-    fingers = pair["fingers"]
+    fingers, loads = pair["fingers"], load["fingers"]
     deck = f"""{sizing.header(point["corner"])}it vdd t {hand["tail"]}
 xa outn inp t vdd {PFET} w={pair["w"]} l={pair["l"]} m={fingers} mult={fingers}
 xb outp inn t vdd {PFET} w={pair["w"]} l={pair["l"]} m={fingers} mult={fingers}
-xla outp vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]}
-xlb outn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]}
+xla outp vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]} m={loads} mult={loads}
+xlb outn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={load["w"]} l={load["l"]} m={loads} mult={loads}
 vbn vbn 0 {hand["vbn"]}
 ein level 0 outp 0 1
 rhold level middle 1e9

@@ -28,14 +28,14 @@ CEILING_MARGIN = 0.05
 SATURATION = 0.95
 
 # f = DELAY_FACTOR * I2 / (6 Cd VREF), with Cd the MiM capacitance of one node; the factor is the
-# schematic tune bench's 20 MHz point at tt (I2 = 25.5 uA with 18 units), and it also covers the
+# schematic tune bench's 20 MHz point at tt (I2 = 25.7 uA with 18 units), and it also covers the
 # devices' share of each node and the waveform not settling within a half period
-DELAY_FACTOR = 1.69
+DELAY_FACTOR = 1.68
 TAIL_TARGET = 25.5e-6
 
 # swing centring, chosen from schematic runs over the five corners: the replica carries 13/12 of
 # the tail current less a constant sink, which widens the swing where the loads run at a small overdrive
-REPLICA_FINGERS = 13
+REPLICA_FINGERS = 26
 
 DEVICES = {
     "logic_n": dict(w=1, l=0.5),
@@ -50,7 +50,7 @@ DEVICES = {
     "pb_sink": dict(w=1, l=4, fingers=8),
     "pc_sink": dict(w=1, l=4, fingers=4),
     "replica_sink": dict(w=1, l=4, fingers=6),
-    "offset_sink": dict(w=1, l=4, fingers=10),
+    "offset_sink": dict(w=1, l=4, fingers=12),
     "pb_diode": dict(w=1, l=1, fingers=4),
     "vg_source": dict(w=1, l=1, fingers=1),
     "vg_diode": dict(w=1, l=4),
@@ -69,11 +69,11 @@ DEVICES = {
     "mvi": dict(w=2.8, l=4),
     "mcas": dict(w=10, l=1),
     "a2_comp": dict(w=9.85, l=9.85),
-    "mp0": dict(w=2, l=4, fingers=6),
-    "m12": dict(w=2, l=4, fingers=12),
-    "mi1": dict(w=2, l=4, fingers=REPLICA_FINGERS),
+    "mp0": dict(w=1, l=4, fingers=12),
+    "m12": dict(w=1, l=4, fingers=24),
+    "mi1": dict(w=1, l=4, fingers=REPLICA_FINGERS),
     "cascode": dict(w=4, l=1),
-    "load": dict(w=2.4, l=2.5, fingers=1),
+    "load": dict(w=0.6, l=2.5, fingers=4),
     "replica_cap": dict(w=31.5, l=31.5),
     "ms1": dict(w=20, l=0.5),
     "pullup": dict(w=1, l=1, fingers=4),
