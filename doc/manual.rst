@@ -216,11 +216,11 @@ Sub-circuits
    * - vco_seq
      - the crossing detector, the latches of the first and second crossings, the fixed delay and the park, boost and hold outputs
 
-The divider sets Vd, the drain voltage of MVI, to about VREF/2, so that I_VI = k (VC - Vt - Vd/2) Vd, and its gates are on VG rather than VDD so that Vd does not follow the supply. An offset sink of 5 uA on PM adds to I_VI, so that the ring runs at VC = 0.5 V at every corner. MP0 carries I_VI plus the offset, and each tail carries twice that (12 fingers against 6).
+The divider sets Vd, the drain voltage of MVI, to about VREF/2, so that I_VI = k (VC - Vt - Vd/2) Vd, and its gates are on VG rather than VDD so that Vd does not follow the supply. An offset sink of 6 uA on PM adds to I_VI, so that the ring runs at VC = 0.5 V at every corner, and at 6 MHz or more there, which the tune bench's coarse run needs for five whole cycles in its 1 us window. MP0 carries I_VI plus the offset, and each tail carries twice that (24 fingers against 12).
 
 MS1 is a pMOS source follower from A1's output to VBN, in an n-well of its own on VBN, so that its gate-source voltage carries no body effect. With a two-stage A1 the ceiling of VBN is the pull-up's, about one overdrive below VDD, and ``vco/sizing.py`` holds VBN at least 50 mV under it at both band edges.
 
-The replica source MI1 has 13 fingers against each tail's 12, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV.
+The replica source MI1 has 26 fingers against each tail's 24, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV.
 
 A1's loop is compensated with the Miller capacitor (0.67 pF), a nulling resistor (a triode nMOS on VG) and a 2 pF capacitor on the replica drain. The loop's plant gain changes widely between the corners, because M5 runs close to saturation at the cold corners and deep in triode at the hot ones, and the capacitor on the replica drain keeps the loop stable where the plant gain is high.
 
@@ -236,7 +236,7 @@ Sizing
 
 ``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
 
-The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.69 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
+The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.68 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
 
 At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
 
@@ -272,12 +272,12 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
      - 12 each
    * - loads M3, M4, replica M5
      - nFET
-     - 2.4/2.5
-     - 1 each
+     - 0.6/2.5
+     - 4 each
    * - tails M12, replica source MI1, diode MP0
      - pFET
-     - 2/4
-     - 12, 13, 6
+     - 1/4
+     - 24, 26, 12
    * - their cascodes
      - pFET
      - 4/1

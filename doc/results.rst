@@ -134,7 +134,9 @@ A first pass of the sweep had W = 30 and W = 100 um. Both failed Magic's latch-u
 Ring VCO on the schematic
 -------------------------
 
-The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``.ci/run`` in a fresh clone of commit cbee630, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-22. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
+The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``signoff run signoff/vco.toml`` (signoff 1.6c) in a fresh clone of commit 6903ba8 on 2026-12-23, on an 8-core machine, after the cells and the schematic were built. The unit tests passed in the same clone. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
+
+Commit 6903ba8 resized the devices that the matched arrays could not draw. The stage loads and the replica load M5 are four fingers of 0.6/2.5 in place of one of 2.4/2.5, and the tail mirror is drawn in 1/4 fingers at twice the former counts (MP0 12, M12 24, MI1 26), which keeps its ratios and its gate area. The mirror's cascodes follow their sources' finger counts at 4/1, so they are twice as wide as before. The offset sink grew from 10 to 12 fingers (5 to 6 uA). With the new loads and 10 offset fingers the ring ran at 5.76 MHz at VC = 0.5 V at ss_hot_low, and the coarse run held only four whole cycles in its 1 us window where five are needed, so the tune bench failed there. Wider load fingers raised that frequency too little (5.83, 5.91 and 6.06 MHz at 0.65, 0.7 and 0.8 um), while 12 offset fingers gave 7.28 MHz. These four figures come from single 2.4 us transients of the schematic at ss_hot_low on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -149,76 +151,76 @@ The ring VCO has no layout yet, so signoff judges each row of the tune and power
      - Margin at the worst corner
    * - tuning_low (MHz)
      - at most 16
-     - 7.46
-     - 5.87
-     - 9.46
-     - 5.93
-     - 9.40
-     - 6.54 MHz
+     - 9.23
+     - 7.28
+     - 11.8
+     - 7.40
+     - 11.6
+     - 4.21 MHz
    * - tuning_high (MHz)
      - at least 24
-     - 39.8
-     - 27.0
-     - 58.3
+     - 41.3
      - 28.3
-     - 55.4
-     - 2.98 MHz
+     - 60.2
+     - 29.6
+     - 57.1
+     - 4.28 MHz
    * - swing_low (mV)
      - at least 340
-     - 405.6
-     - 396.4
-     - 379.2
+     - 409.5
+     - 398.1
+     - 387.3
      - 393.4
-     - 384.9
-     - 39.2 mV
+     - 398.6
+     - 47.3 mV
    * - swing_high (mV)
      - at most 460
-     - 408.4
-     - 409.6
-     - 385.5
-     - 407.2
-     - 390.8
-     - 50.4 mV
+     - 416.1
+     - 414.7
+     - 391.9
+     - 408.5
+     - 401.2
+     - 43.9 mV
    * - supply_current (uA)
      - at most 250
-     - 160.5
+     - 164.6
+     - 181.4
+     - 136.8
      - 180.4
-     - 135.7
-     - 180.3
-     - 136.4
-     - 69.6 uA
+     - 137.9
+     - 68.6 uA
    * - startup (us)
      - at most 2
-     - 0.654
-     - 0.803
-     - 0.607
-     - 0.761
-     - 0.614
-     - 1.20 us
+     - 0.667
+     - 0.677
+     - 0.632
+     - 0.768
+     - 0.616
+     - 1.23 us
    * - powerdown_current (nA)
      - at most 1000
-     - 1.08
-     - 1.25
-     - 1.12
-     - 6.30
-     - 1.12
-     - 994 nA
+     - 1.43
+     - 1.55
+     - 1.50
+     - 6.60
+     - 1.50
+     - 993 nA
    * - linearity (%)
      - at most 10
-     - 0.237
-     - 0.719
-     - 0.329
-     - 0.789
-     - 0.331
-     - 9.21%
+     - 0.229
+     - 0.725
+     - 0.910
+     - 0.718
+     - 0.991
+     - 9.01%
    * - startup_fast (us), stretch
      - at most 0.5
-     - 0.654
-     - 0.803
-     - 0.607
-     - 0.761
-     - 0.614
-     - missed by 0.30 us
+     - 0.667
+     - 0.677
+     - 0.632
+     - 0.768
+     - 0.616
+     - missed by 0.27 us
 
 The tune bench's own checks held at every corner in the same run.
 
@@ -232,32 +234,32 @@ The tune bench's own checks held at every corner in the same run.
      - sf_hot_low
      - fs_cold_high
    * - n_band (runs in band)
-     - 9
      - 10
+     - 11
      - 9
      - 11
      - 9
    * - f_check_pct (limit 0.5)
-     - 0.073
-     - 0.179
-     - 0.205
-     - 0.068
-     - 0.210
+     - 0.257
+     - 0.047
+     - 0.137
+     - 0.141
+     - 0.392
    * - settle_drift_pct
-     - 0.0084
-     - 0.00063
-     - 0.00023
-     - 0.00046
-     - 0.00008
+     - 0.0113
+     - 0.00058
+     - 0.00044
+     - 0.0125
+     - 0.0222
 
 The fault check planted ``tests/faults/ibias_left_on.patch``, and the powerdown bench then read about 2 uA, which failed ``spec:powerdown_current/schematic`` as it must.
 
-The swing corner spread is 379 to 410 mV, with its midpoint at 394 mV, so about 40 mV of each limit is left for extraction and mismatch. The tightest rows are tuning_high at ss_hot_low, which extraction will lower as it adds node capacitance, and the stretch start-up time, which the bias start and the replica's two crossings hold above 0.5 us.
+The swing corner spread is 387 to 416 mV, with its midpoint at 402 mV, so at least 44 mV of each limit is left for extraction and mismatch. The tightest rows are the two tuning rows, each about 4.2 MHz from its limit, tuning_low at ff_cold_high and tuning_high at ss_hot_low. Extraction will lower both frequencies as it adds node capacitance, which helps the first and costs the second. The stretch start-up time stays above 0.5 us because the bias start and the replica's two crossings come before the park is released. The largest disagreement between the crossing count and ``.meas``, 0.39% at fs_cold_high, is on the coarse run at 35 MHz, outside the band, where ``.meas`` spans only five periods.
 
 Hand analysis
 ~~~~~~~~~~~~~
 
-``vco/sizing.toml`` is written by ``make sizing`` on the same commit. Its checks held at every corner. The worst point of each check is below.
+``vco/sizing.toml`` of commit 6903ba8 is the output of ``make sizing``, as the byte-for-byte test in the same clone confirmed. Its checks held at every corner. The worst point of each check is below.
 
 .. list-table::
    :header-rows: 1
@@ -268,35 +270,39 @@ Hand analysis
      - Limit
    * - gain
      - sf_hot_low, 24 MHz
-     - 3.04
+     - 3.05
      - 3 or more
    * - a1_low
      - ff_cold_high, 16 MHz
-     - A1 output 0.41 V
+     - A1 output 0.39 V
      - 0.26 V or more
    * - a1_high
      - ss_hot_low, 24 MHz
-     - A1 output 1.33 V
+     - A1 output 1.43 V
      - 2.54 V or less
    * - ceiling
      - ss_hot_low, 24 MHz
-     - VBN 2.21 V
+     - VBN 2.31 V
      - 2.49 V or less
    * - vc_low
      - ff_cold_high, 16 MHz
-     - 1.16 V
+     - 1.10 V
      - 0.5 V or more
    * - vc_high
      - ss_hot_low, 24 MHz
-     - 2.15 V
+     - 2.05 V
      - 2.5 V or less
 
-The stage gain is the check with the least margin. ``tests/test_vco_point.py`` holds the hand analysis to second simulations at tt: the schematic's frequency over the delay relation's within 3% of the recorded factor of 1.69, VBN from the sizing within 3% of the schematic's operating point near 20 MHz, and the stage gain within 5% of an AC run of one stage at the sizing's operating point. The same tests hold the project's crossing count within 0.1% of ngspice's ``.meas`` on one transient of the schematic, and the supply current of that run within 5% of a hand sum of the branch currents (three tails, the replica source and the mirror diode from the operating point, and the bias branches at their design currents).
+The stage gain is the check with the least margin. Four fingers of 0.6 um carry less current than one of 2.4 um at the same gate voltage, so VBN at ss_hot_low and 24 MHz rose from 2.21 V with the former loads to 2.31 V, and its margin to the ceiling fell from 0.28 V to 0.18 V.
+
+The delay factor was taken again for these sizes, as before, from the tune bench's 20 MHz point at tt. In the run above that point lies at VC = 1.409 V and 20.01 MHz, and an operating point of the same netlist at that VC (2026-12-23) gives a tail current of 25.73 uA. With 18 units of 50 fF this makes 1.68, where the former sizes gave 1.69. The unit count does not change.
+
+``tests/test_vco_point.py`` holds the hand analysis to second simulations at tt: the schematic's frequency over the delay relation's within 3% of the recorded factor of 1.68, VBN from the sizing within 3% of the schematic's operating point near 20 MHz, and the stage gain within 5% of an AC run of one stage at the sizing's operating point. The same tests hold the project's crossing count within 0.1% of ngspice's ``.meas`` on one transient of the schematic, and the supply current of that run within 5% of a hand sum of the branch currents (three tails, the replica source and the mirror diode from the operating point, and the bias branches at their design currents).
 
 Run time
 ~~~~~~~~
 
-The whole ``.ci/run`` above took 4 min 42 s on 2 cores: 293 unit tests in 23 s, the build, the drawer sweep, and the sign-off run, whose spec check took 218 s for the tune and powerdown benches at five corners. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
+The whole ``.ci/run`` of commit cbee630 took 4 min 42 s on 2 cores: 293 unit tests in 23 s, the build, the drawer sweep, and the sign-off run, whose spec check took 218 s for the tune and powerdown benches at five corners. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~
