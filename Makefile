@@ -1,5 +1,6 @@
 PYTHON := .venv/bin/python
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+ARRAYS := $(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml))))
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 SOURCES := $(wildcard wurlay/*.py)
 
@@ -14,7 +15,7 @@ all: cells schematic
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.toml $(SOURCES) | .venv/installed
+build/gds/%.gds: cells/%.toml $(SOURCES) vco/sizing.toml | .venv/installed
 	$(PYTHON) -m wurlay cell $< > /dev/null
 
 schematic: build/spice/ring_vco.spice
@@ -28,6 +29,8 @@ sizing: | .venv/installed
 
 check: cells
 	$(PYTHON) -m wurlay.checks.gates $(CELLS:%=cells/%.toml)
+	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
 
 # the drawer over odd sizes and finger counts, outside the VCO's cells
 sweep: $(SWEEP:%=build/sweep/gds/%.gds)

@@ -32,7 +32,7 @@ Plan review
      - high
      - dummy gate tied off, dummy source and drain on the shared strip's net, arrays end on source strips where the source is the bulk
      - LVS of every array cell, an array test that traces each dummy's terminals
-     - no
+     - yes: LVS of input_pair, stage_loads and tail_mirror, and tests/test_array.py, which traces every dummy of the array cells and the planted cases on klayout's extracted netlist
    * - 4
      - clean checkout: the model would be fitted, and the datasheet built, from a sign-off run that does not exist at make time, and a model fitted and checked at tt passes by construction
      - high
@@ -92,7 +92,7 @@ Plan review
      - high
      - centre the midpoint of the corner spread, ratioed mirrors with a declared ratio and the centroid check kept
      - swing rows at 5 corners, a test of an 8:9 mirror's centroids
-     - partly: the swing rows at 5 corners; the 8:9 centroid test needs the array part
+     - yes: the swing rows at 5 corners, and tests/test_matching.py on tests/cases/arrays/mirror_8_9.toml, with the refusal of counts that break the ratio in tests/test_array.py
    * - 14
      - start-up stretch: VBN climbs from 0 after release with the loads off, and the ring step alone takes about 0.14 us
      - low
@@ -186,3 +186,24 @@ Designing the VCO's schematic turned up the cases below. Each was fixed in the s
      - stage gain at sf_hot_low, 24 MHz: with six fingers in each half of the pair an AC run of one stage gave less than 3
      - twelve fingers in each half, and a gain in the sizing script that counts the pair's output conductance
      - the sizing script's gain check, tests/test_vco_point.py against an AC run
+
+Layout design
+-------------
+
+Drawing the matched arrays turned up the cases below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Fix
+     - Held by
+   * - L1
+     - a device with a drain of its own shares each drain strip only with its own fingers or with dummies on that drain, so in a row that ends on source strips it has an even number of fingers; MI1's 13 fingers and the single-finger loads and M5 could not be drawn with end dummies on the bulk, and a single finger pair per device gives no common centroid
+     - the loads and M5 as four 0.6/2.5 fingers, the tail mirror as 1/4 fingers at twice the counts (MI1 26), with the sizing and the schematic benches run again; MI1's odd count of finger pairs is centred on the axis of a middle row that is its own mirror image
+     - the array generator's refusals, the centroid check on stage_loads and tail_mirror, the tune and powerdown rows at five corners
+   * - L2
+     - input_pair's end dummies share strips with TAIL and have their gates on VDD, so they are off devices and not shorted ones, and LVS does not drop them
+     - the cell's netlist lists each such dummy as a device, so LVS compares it and simulation sees its load on TAIL
+     - LVS of input_pair, tests/test_array.py

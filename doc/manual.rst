@@ -148,10 +148,82 @@ Demonstration cells
      - 2
      - the widest finger, with a tap above and below
 
+Matched arrays
+--------------
+
+``wurlay.array`` places the fingers of several devices of one W and L from a pattern string. Each letter is one finger of the device of that letter, ``D`` is a dummy finger, and ``/`` starts a new row. Rows are drawn from the top down at one vertical pitch and are centred on one vertical axis, so that a pattern whose rows are point-symmetric gives every device the same centroid. The spec names each letter's device and its drain, gate and source nets:
+
+.. code-block:: toml
+
+   device = "pfet_g5v0d10v5"
+   sizing = "vco/sizing.toml"
+   pattern = "DAABBAABBAABBD/DBBAABBAABBAAD"
+
+   [device_map]
+   A = { name = "M1", size = "pair", drain = "OUTN", gate = "INP", source = "TAIL" }
+   B = { name = "M2", size = "pair", drain = "OUTP", gate = "INN", source = "TAIL" }
+
+With ``sizing``, W and L come from the named ``[device.*]`` entries of the sizing file (a path from the repository root), which must agree, and each device must have exactly the fingers that its entry gives. Without it the spec gives ``w`` and ``l``. ``bulk`` names the body net, VDD for pFETs and VSS for nFETs by default.
+
+Fingers share diffusion, so each strip between two fingers carries one net. Every active finger has its source on one side and its drain on the other, and a dummy has both sides on the net of the strip that it shares. The generator assigns the strips row by row and prefers rows that end on source strips. Two devices with their own drains can therefore only meet across a source strip, so such devices come in pairs of fingers around a drain strip (``AA``), and each device has an even number of fingers in every row.
+
+A dummy's gate is tied to the bulk. A dummy whose strips are on the bulk as well (in a mirror on VDD or in the loads on VSS) is a shorted device, which LVS drops and the netlist leaves out. A dummy on any other net, such as the input pair's dummies on TAIL, is a real off device that loads its net, so the netlist lists it as ``XDUMMY_n`` and LVS compares it.
+
+The generator refuses a spec, and writes nothing, when:
+
+- the pattern is not rows of capital letters separated by single slashes;
+- a letter has no device, or a device has no finger;
+- the devices have unequal finger counts and no ratio is declared, or the counts do not follow the declared ratio exactly;
+- an active finger ends a row, so that it lacks a neighbour on one side;
+- two different drains would share a strip;
+- a row ends on a drain strip while the devices' source is the bulk, which would put a dummy of a signal net where the ends should be quiet;
+- a row lies more than LU.2 (15 um) from both taps.
+
+A ratioed mirror declares its ratio in a ``[ratio]`` table of letters and whole numbers. The finger counts must be one common multiple of it, and the centroid check still holds every device to one centroid. The tail mirror is 6 : 13 : 12 : 12 : 12 for MP0, MI1 and the three M12, drawn at twice those counts. MI1 then has 13 pairs of fingers, an odd number, which only a row that is its own mirror image can centre, so the mirror has three rows and MI1's middle pair sits on the axis of the middle row.
+
+Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Nets with more than one line are joined by a met1 strap to the right of the rows, and the bulk's strap, the outermost, also joins an n-tap or p-tap strip above and below the array. Ports are labelled on their first met2 line, and the bulk on both taps. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
+
+Array cells
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - W / L (um)
+     - Pattern
+     - Ports
+   * - input_pair
+     - M1, M2 (pFET, 12 fingers each)
+     - 10 / 0.5
+     - ``DAABBAABBAABBD/DBBAABBAABBAAD``
+     - OUTN OUTP INP INN TAIL VDD
+   * - stage_loads
+     - the six loads M3 and M4 of stages A to C and the replica load M5 (nFET, 4 fingers each)
+     - 0.6 / 2.5
+     - ``DAABBCCEEFFGGRRD/DRRGGFFEECCBBAAD``
+     - OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 RI VBN VSS
+   * - tail_mirror
+     - MP0 (12), MI1 (26), M12A to M12C (24 each), pFET
+     - 1 / 4
+     - three rows, in cells/tail_mirror.toml
+     - A0 AI A1 A2 A3 PM VDD
+
 Own checks
 ----------
 
-``make check`` reads each built GDS with klayout.db and compares it with its spec. Gates are found as poly over diffusion. For each gate, L is the side that has source and drain diffusion on both ends, and W the other. The check fails when the number of gates differs from the spec's fingers, when any gate's W or L differs from the spec, or when any vertex or label of the cell is off the 5 nm grid. A missing or unreadable GDS fails.
+``make check`` reads each built GDS with klayout.db and compares it with its spec. Gates are found as poly over diffusion. For each gate, L is the side that has source and drain diffusion on both ends, and W the other. The check fails when the number of gates differs from the spec's fingers (dummies included), when any gate's W or L differs from the spec, or when any vertex or label of the cell is off the 5 nm grid. A missing or unreadable GDS fails.
+
+On every array cell ``make check`` also runs the centroid and neighbour checks. Both read the GDS alone and find transistors with klayout's LayoutToNetlist and its MOS4 extractor, over diffusion, poly, licon, li1, mcon, met1, via and met2 with their labels, and flatten the netlist. A transistor whose two diffusion sides are one net is taken as a dummy.
+
+centroid
+   The active fingers with one gate net and one pair of diffusion nets form a device, and devices of one kind and size that share a diffusion net form a matched group. Each device's centroid is the gate-area-weighted mean of its gate centres. A group passes when no two of its centroids are 2.5 nm (half the 5 nm grid) or more apart. The check prints every group with its devices, finger counts, centroids and offset, names the worst group, and fails on a cell without a group of two or more devices.
+
+neighbours
+   Fingers of one kind that span the same band across the fingers form a row, and the row's pitch is the smallest step between neighbouring gate centres. Every active finger must have a finger, active or dummy, exactly one pitch away on each side. The check prints each row's finger count and pitch and every finger that misses a neighbour.
+
+A missing or unreadable GDS fails both checks.
 
 Ring VCO
 --------

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 SWEEP = sorted((ROOT / "tests" / "cases" / "drawer_sweep").glob("*.toml"))
+ARRAYS = [path for path in CELLS if "pattern" in tomllib.loads(path.read_text())]
 
 
 @pytest.fixture(scope="session")

@@ -2,12 +2,12 @@ import pytest
 
 from tests.conftest import CELLS, SWEEP
 from wurlay.checks.gates import compare, measure_gates, off_grid, read_top, region
-from wurlay.spec import read_spec
+from wurlay.cell import read_any
 
 
 @pytest.mark.parametrize("path", CELLS + SWEEP, ids=lambda path: path.stem)
 def test_drawn_gates_equal_the_spec(built, path):
-    spec = read_spec(path)
+    spec = read_any(path)
     gates = measure_gates(built[spec.name]["gds"])
     assert len(gates) == spec.fingers
     assert {(gate.w, gate.l) for gate in gates} == {(spec.w, spec.l)}

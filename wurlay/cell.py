@@ -5,13 +5,32 @@ from pathlib import Path
 
 import klayout.db as db
 
+from wurlay import array
 from wurlay.mos import draw_cell
 from wurlay.netlist import PORTS, subcircuit
-from wurlay.spec import read_spec
+from wurlay.spec import mos_spec, read_table
 from wurlay.tech import DBU_UM
 
 
+def read_any(path):
+    """A device spec, or an array spec where the table has a pattern."""
+    path = Path(path)
+    table = read_table(path)
+    if isinstance(table, dict) and "pattern" in table:
+        return array.array_spec(table, path.stem)
+    return mos_spec(table, path.stem)
+
+
+def build_array(spec):
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    cell, rows = array.draw_array(layout, spec)
+    return layout, array.subcircuit(spec), array.record(spec, rows, cell)
+
+
 def build(spec):
+    if isinstance(spec, array.ArraySpec):
+        return build_array(spec)
     layout = db.Layout()
     layout.dbu = DBU_UM
     cell, row = draw_cell(layout, spec)
@@ -44,7 +63,7 @@ def replace(path, write):
 
 def write_cell(spec_path, build_dir="build"):
     """Read a spec and write its GDS, netlist and record; nothing is written for a bad spec."""
-    spec = read_spec(spec_path)
+    spec = read_any(spec_path)
     layout, netlist, record = build(spec)
     build_dir = Path(build_dir)
     paths = {kind: build_dir / kind / f"{spec.name}.{suffix}"

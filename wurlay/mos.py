@@ -1,50 +1,12 @@
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-from wurlay.tech import LAYERS, RULES, snap_down, snap_up
+from wurlay.geometry import Box, Drawing, cuts
+from wurlay.tech import RULES, snap_down, snap_up
 
 R = RULES
 
 # li.5 plus one grid step, so that a strip with one licon clears li.6 (0.17 x 0.33 um is exactly 0.0561 um2)
 LI_END = R["li.5"] + 5
-
-
-@dataclass(frozen=True)
-class Box:
-    x0: int
-    y0: int
-    x1: int
-    y1: int
-
-    def grown(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-
-    def union(self, other):
-        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
-
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
-    @property
-    def centre(self):
-        return snap_down((self.x0 + self.x1) // 2), snap_down((self.y0 + self.y1) // 2)
-
-
-def cuts(low, high, size, space, margin):
-    """Starts of as many cuts as fit in [low + margin, high - margin], centred on the grid."""
-    count = (high - low - 2 * margin + space) // (size + space)
-    if count < 1:
-        raise ValueError(f"no {size} nm cut fits in {high - low} nm with {margin} nm margins")
-    span = count * size + (count - 1) * space
-    start = low + snap_down((high - low - span) // 2)
-    return [start + n * (size + space) for n in range(count)]
 
 
 @dataclass
@@ -110,27 +72,6 @@ def plan_row(spec):
     gate_li = Box(strips[0].licon.x0, pc_y0, gate_licons[-1].x1 + LI_END, pc_y0 + cut)
 
     return Row(spec, pitch, diff, gates, strips, bar, gate_licons, npc, gate_li)
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.boxes = {}
-
-    def add(self, name, box):
-        self.boxes.setdefault(name, []).append(box)
-        self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-
-    def label(self, name, text, x, y):
-        self.cell.shapes(self.layout.layer(*LAYERS[name])).insert(db.Text(text, db.Trans(x, y)))
-
-    def extent(self, *names):
-        found = [box for name in names for box in self.boxes.get(name, [])]
-        whole = found[0]
-        for box in found[1:]:
-            whole = whole.union(box)
-        return whole
 
 
 def draw_row(drawing, row):
@@ -206,20 +147,28 @@ def draw_cell(layout, spec):
 
 def draw_body_tap(drawing, row, met1_top=None, met1_bottom=None):
     """A tap strip below or above the device, on met1 pin B. Returns the span of its licons."""
-    spec = row.spec
     cut = R["licon.1"]
     if met1_top is not None:
         licon_y0 = snap_down(met1_top - R["met1.4"] - cut)
     else:
         licon_y0 = snap_up(met1_bottom + R["met1.4"])
-    tap = Box(row.diff.x0, licon_y0 - R["licon.5c"], row.diff.x1, licon_y0 + cut + R["licon.5c"])
+    tap = draw_tap(drawing, row.diff.x0, row.diff.x1, licon_y0, row.spec.polarity, "B")
     assert row.diff.y0 - tap.y1 >= R["difftap.15b"] or tap.y0 - row.diff.y1 >= R["difftap.15b"]
+    return tap
 
+
+def draw_tap(drawing, x0, x1, licon_y0, polarity, net, met1_x1=None):
+    """A horizontal tap strip for devices of the given polarity, contacted up to met1 and labelled.
+
+    Returns the span of its licons. met1_x1 stretches the met1 to the right, to meet a strap.
+    """
+    cut = R["licon.1"]
+    tap = Box(x0, licon_y0 - R["licon.5c"], x1, licon_y0 + cut + R["licon.5c"])
     xs = cuts(tap.x0, tap.x1, cut, R["licon.2"], R["licon.7"])
     li = Box(xs[0] - LI_END, licon_y0, xs[-1] + cut + LI_END, licon_y0 + cut)
     mxs = cuts(li.x0, li.x1, R["ct.1"], R["ct.2"], 0)
     met1 = Box(min(li.x0, mxs[0] - R["met1.5"]), licon_y0 - R["met1.4"],
-               max(li.x1, mxs[-1] + R["ct.1"] + R["met1.5"]), licon_y0 + cut + R["met1.4"])
+               max(li.x1, mxs[-1] + R["ct.1"] + R["met1.5"], met1_x1 or 0), licon_y0 + cut + R["met1.4"])
 
     drawing.add("tap", tap)
     for x in xs:
@@ -228,8 +177,8 @@ def draw_body_tap(drawing, row, met1_top=None, met1_bottom=None):
     for x in mxs:
         drawing.add("mcon", Box(x, licon_y0, x + R["ct.1"], licon_y0 + cut))
     drawing.add("met1", met1)
-    drawing.add("psdm" if spec.polarity == "n" else "nsdm", tap.grown(R["nsd.5a"]))
-    drawing.label("met1.label", "B", *met1.centre)
+    drawing.add("psdm" if polarity == "n" else "nsdm", tap.grown(R["nsd.5a"]))
+    drawing.label("met1.label", net, *met1.centre)
     return Box(xs[0], licon_y0, xs[-1] + cut, licon_y0 + cut)
 
 

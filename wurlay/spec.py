@@ -13,14 +13,8 @@ class SpecError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class MosSpec:
-    name: str
-    device: str
-    w: int
-    l: int
-    fingers: int
-    body_tap: bool = True
+class Device:
+    """The kit device that a spec draws, by its name in DEVICES."""
 
     @property
     def polarity(self):
@@ -29,6 +23,16 @@ class MosSpec:
     @property
     def model(self):
         return DEVICES[self.device]["model"]
+
+
+@dataclass(frozen=True)
+class MosSpec(Device):
+    name: str
+    device: str
+    w: int
+    l: int
+    fingers: int
+    body_tap: bool = True
 
 
 def to_nm(key, value):
@@ -47,15 +51,19 @@ def check_range(key, nm, low_rule, high_rule):
         raise SpecError(f"{key}: {nm / 1000:g} um is above {RULES[high_rule] / 1000:g} um ({high_rule})")
 
 
+def check_keys(table, known, required, prefix=""):
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise SpecError(f"{prefix}{unknown[0]}: unknown key (known: {', '.join(sorted(known))})")
+    for key in required:
+        if key not in table:
+            raise SpecError(f"{prefix}{key}: missing")
+
+
 def mos_spec(table, default_name="cell"):
     if not isinstance(table, dict):
         raise SpecError("a cell spec is a TOML table")
-    unknown = sorted(set(table) - KEYS)
-    if unknown:
-        raise SpecError(f"{unknown[0]}: unknown key (known: {', '.join(sorted(KEYS))})")
-    for key in ("device", "w", "l", "fingers"):
-        if key not in table:
-            raise SpecError(f"{key}: missing")
+    check_keys(table, KEYS, ("device", "w", "l", "fingers"))
 
     name = table.get("name", default_name)
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
@@ -81,12 +89,11 @@ def mos_spec(table, default_name="cell"):
     return MosSpec(name, device, w, l, fingers, body_tap)
 
 
-def read_spec(path):
+def read_table(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SpecError(f"{path}: no such file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
-    return mos_spec(table, path.stem)

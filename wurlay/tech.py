@@ -93,6 +93,17 @@ RULES = {
     "met1.4": 30,
     "met1.5": 60,            # met1 over mcon, one direction
     "met1.6": 83000,         # nm2, that is 0.083 um2
+
+    # via, met2
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,            # met1 enclosure of via
+    "via.5a": 85,            # met1 enclosure of via, on two adjacent edges
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,              # met2 enclosure of via
+    "m2.5": 85,              # met2 enclosure of via, on two adjacent edges
+    "m2.6": 67600,           # nm2, that is 0.0676 um2
 }
 
 # hvntm is drawn by the drawer over every MV n-diffusion, grown by hvntm.3

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wurlay.spec import SpecError, read_spec
+from wurlay.cell import read_any
+from wurlay.spec import SpecError
 from wurlay.tech import GRID, LAYERS
 
 
@@ -111,7 +112,7 @@ def main(argv=None):
     failed = False
     for spec_path in args.specs:
         try:
-            spec = read_spec(spec_path)
+            spec = read_any(spec_path)
             gds = Path(args.build, "gds", f"{spec.name}.gds")
             lines = compare(spec, measure_gates(gds))
             lines += [f"vertex ({x}, {y}) nm on layer {layer} is off the {GRID} nm grid" for layer, x, y in off_grid(gds)[:5]]
