@@ -131,6 +131,63 @@ The specs in tests/cases/drawer_sweep/ test the drawer outside the VCO's cells. 
 
 A first pass of the sweep had W = 30 and W = 100 um. Both failed Magic's latch-up rules (LU.2 for the nFET, LU.3 for the pFET), because one tap below the row did not reach the top of the diffusion. The drawer now adds a second tap above the drain bus where the first does not reach, and refuses fingers wider than 25 um.
 
+Matched arrays
+--------------
+
+The figures below come from ``.ci/run`` in a fresh clone of commit 15cd37d, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The sign-off run ended ``SIGNOFF OPEN`` with lock, drc, lvs, pex and faults passed. Each array cell was clean in the kit's KLayout deck and in Magic's full rules and matched its netlist in LVS with sizes. input_pair's count includes its four end dummies, which sit on TAIL with their gates on VDD and are listed in its netlist. The shorted dummies of the other two cells were dropped by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices matched
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - Centroid offset (nm)
+     - Neighbours
+   * - input_pair
+     - 28
+     - 398
+     - 121
+     - 0.00 (M1 and M2 at (5605, -11410) nm)
+     - 24 active fingers in 2 rows at a 780 nm pitch, none missing
+   * - stage_loads
+     - 28
+     - 582
+     - 85.6
+     - 0.00 (all seven at (22385, -4010) nm)
+     - 28 active fingers in 2 rows at 2780 nm, none missing
+   * - tail_mirror
+     - 110
+     - 3291
+     - 899
+     - 0.00 (all five at (85745, -6720) nm)
+     - 110 active fingers in 3 rows at 4280 nm, none missing
+
+The centroid and neighbour figures are those that ``make check`` printed from the GDS in the same run. Each cell was also timed alone, in the same clone, with a configuration in build/times/ that lists only that cell, three times for each check. The table gives the middle of the three times that report.json gave, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - DRC
+     - LVS
+     - Extraction
+   * - input_pair
+     - 3.9
+     - 0.5
+     - 0.5
+   * - stage_loads
+     - 3.4
+     - 0.5
+     - 0.4
+   * - tail_mirror
+     - 3.9
+     - 0.8
+     - 0.8
+
+The checks' figures were held to hand values in tests/test_matching.py. On tests/cases/arrays/interdigitated.toml the reported centroids of both devices are (4045, -210) nm, which is the mean of the finger centres 535 + 780 n nm for A's fingers 1, 2, 7 and 8 and B's 3 to 6, at the row's middle height, and the neighbour check's pitch is L + 0.28 um = 780 nm. Moving one of two fingers by 10 nm gives an offset of 5.00 nm, as it must.
+
 Ring VCO on the schematic
 -------------------------
 
@@ -302,7 +359,7 @@ The delay factor was taken again for these sizes, as before, from the tune bench
 Run time
 ~~~~~~~~
 
-The whole ``.ci/run`` of commit cbee630 took 4 min 42 s on 2 cores: 293 unit tests in 23 s, the build, the drawer sweep, and the sign-off run, whose spec check took 218 s for the tune and powerdown benches at five corners. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
+The whole ``.ci/run`` of commit 15cd37d took 4 min 41 s on 2 cores: 359 unit tests in 22 s, the build, the drawer sweep, and the sign-off run, whose spec check took 223 s for the tune and powerdown benches at five corners. DRC, LVS and extraction of the ten cells ran beside the benches and ended within 83 s. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~

@@ -15,7 +15,7 @@ KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "
 MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
-# channel geometry: met2 lines of via width plus enclosure, at minimum met2 spacing
+# channel lines and straps
 LINE = R["via.1a"] + 2 * R["m2.4"]
 LINE_PITCH = LINE + R["m2.2"]
 STRAP = R["via.1a"] + 2 * R["via.4a"]
@@ -174,7 +174,7 @@ def array_spec(table, default_name="array"):
         raise SpecError("ratio: a table of device letters and whole numbers")
     counts = check_counts(rows, members, ratio)
 
-    # sizes, from the sizing or given here
+    # sizes
     if "sizing" in table:
         if "w" in table or "l" in table:
             raise SpecError("w and l come from the sizing; give one or the other")
@@ -323,7 +323,7 @@ def draw_array(layout, spec):
     cut = R["licon.1"]
     head_top = R["licon.9+psd.5a"] + cut + GATE_MARGIN
     margin = {"gate": head_top, "bus": BUS_MARGIN}
-    # even rows have their gates up and their strips down; odd rows are mirrored
+    # even rows have their gates up and their strips down, and odd rows are mirrored
     sides = [("gate", "bus") if row.index % 2 == 0 else ("bus", "gate") for row in rows]
 
     # every inner channel gets the height of the fullest, so that rows sit at one pitch
@@ -337,7 +337,7 @@ def draw_array(layout, spec):
         top = -row.index * pitch
         row.y = top if row.flipped else top - spec.w
 
-    # met2 lines: each row's half of a channel lies next to it
+    # met2 lines, each row's half of a channel next to it
     lines = []
     row_lines = {}
     for row in rows:
@@ -355,7 +355,7 @@ def draw_array(layout, spec):
 
     vias = draw_rows(drawing, spec, rows, lines, row_lines)
 
-    # straps: one met1 column per net with more than one line, the bulk's outermost
+    # one met1 strap for each net with more than one line, the bulk's outermost
     right = max(row.offset + row.row.diff.x1 for row in rows) + STRAP_CLEARANCE
     by_net = {}
     for number, (net, _, _) in enumerate(lines):
@@ -425,7 +425,7 @@ def draw_rows(drawing, spec, rows, lines, row_lines):
         npc = Box(every[0].x0, every[0].y0, every[-1].x1, every[0].y1).grown(R["licon.15"])
         drawing.add("npc", place(npc))
 
-        # gate stubs from the head's mcon to the gate line
+        # gate stubs
         found = row_lines[row.index, "gate"]
         for net, bar, licons, li, middle in head_list:
             number = found[net]
@@ -434,7 +434,7 @@ def draw_rows(drawing, spec, rows, lines, row_lines):
             drawing.add("met1", stub_box(mcon, x, lines[number], R["met1.5"]))
             vias.append((x, number))
 
-        # strips, each with a met1 drop to its line
+        # strips and their drops
         found = row_lines[row.index, "bus"]
         for strip, net in zip(row.row.strips, row.strips):
             for licon in strip.licons:
