@@ -100,6 +100,9 @@ def test_sizing_fixes_the_finger_count(tmp_path):
     assert (spec.w, spec.l) == (10000, 500)
     with pytest.raises(SpecError, match="MA has 10 fingers, the sizing gives pair 12"):
         array.array_spec({**entry, "pattern": "D" + "AABB" * 5 + "D"})
+    sizing.write_text("[device.pair]\nl = 0.5\nfingers = 12\n")
+    with pytest.raises(SpecError, match="pair.w: None is not a length"):
+        array.array_spec({**entry, "pattern": "D" + "AABB" * 6 + "D"})
 
 
 def test_refused_spec_writes_nothing(tmp_path):

@@ -191,7 +191,7 @@ def array_spec(table, default_name="array"):
             if counts[member.letter] != fingers:
                 raise SpecError(f"pattern: {member.name} has {counts[member.letter]} fingers, "
                                 f"the sizing gives {member.size} {fingers}")
-            sizes.add((to_nm(f"{member.size}.w", entry["w"]), to_nm(f"{member.size}.l", entry["l"])))
+            sizes.add((to_nm(f"{member.size}.w", entry.get("w")), to_nm(f"{member.size}.l", entry.get("l"))))
         if len(sizes) > 1:
             raise SpecError(f"the sizing gives these devices more than one W and L ({sorted(sizes)}); an array has one")
         w, l = sizes.pop()
