@@ -5,7 +5,7 @@ from math import gcd
 
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.mos import LI_END, draw_tap, draw_wells, plan_row
-from wurlay.netlist import um, um2
+from wurlay.netlist import strip_shares, um, um2
 from wurlay.spec import Device, MosSpec, SpecError, check_keys, check_range, read_table, to_nm
 from wurlay.tech import DEVICES, RULES, snap_down, snap_up
 
@@ -385,7 +385,7 @@ def draw_array(layout, spec):
             drawing.add("via", Box(x, y0 + R["m2.4"], x + R["via.1a"], y1 - R["m2.4"]))
     for net in spec.ports:
         if net != spec.bulk:
-            net_, y0, y1 = lines[by_net[net][0]]
+            _, y0, y1 = lines[by_net[net][0]]
             xs = sorted(x for x, line in vias if line == by_net[net][0])
             drawing.label("met2.label", net, xs[len(xs) // 2] + R["via.1a"] // 2, (y0 + y1) // 2)
     for net, x in strap_x.items():
@@ -477,22 +477,6 @@ def draw_implants(drawing, spec):
     draw_wells(drawing, spec)
 
 
-def finger_sides(row, w):
-    """For each finger of a row, its (area, perimeter) on the left and on the right, in nm.
-
-    A strip between two fingers is shared half and half, as for a single device's row.
-    """
-    geometry = row.row
-    edges = [geometry.diff.x0] + [x for gate in geometry.gates for x in (gate.x0, gate.x1)] + [geometry.diff.x1]
-    widths = [edges[2 * n + 1] - edges[2 * n] for n in range(len(geometry.strips))]
-    last = len(geometry.strips) - 1
-    shares = []
-    for n, width in enumerate(widths):
-        area, perimeter = width * w, 2 * (width + w)
-        shares.append((area, perimeter) if n in (0, last) else (area // 2, perimeter // 2))
-    return [(shares[position], shares[position + 1]) for position in range(len(row.letters))]
-
-
 def subcircuit(spec):
     """One line a finger. A dummy whose gate sits on the net of its strips is shorted, and LVS drops it;
     any other dummy is a real device that loads its strip's net, so it is listed."""
@@ -505,7 +489,8 @@ def subcircuit(spec):
     lines.append(f".subckt {spec.name} {' '.join(spec.ports)}")
     number = 0
     for row in rows:
-        for position, (left, right) in enumerate(finger_sides(row, spec.w)):
+        shares = strip_shares(row.row)
+        for position, (left, right) in enumerate(zip(shares, shares[1:])):
             letter = row.letters[position]
             if letter == DUMMY:
                 net = row.strips[position]

@@ -11,8 +11,8 @@ def um2(nm2):
     return f"{nm2 / 1e6:.6g}"
 
 
-def finger_terminals(row):
-    """The diffusion that each finger owns on its drain and source sides, as {net: (area, perimeter)}.
+def strip_shares(row):
+    """The diffusion that a finger takes from each strip of a row, as (area, perimeter) in nm.
 
     A strip between two fingers is shared half and half. Perimeters include the gate edge, as
     the models' permod = 1 takes them and as Magic extracts them.
@@ -21,17 +21,17 @@ def finger_terminals(row):
     widths = [edges[2 * n + 1] - edges[2 * n] for n in range(len(row.strips))]
     last = len(row.strips) - 1
     w = row.spec.w
-    sides = []
-    for n in range(len(row.gates)):
-        side = {}
-        for strip in (n, n + 1):
-            area, perimeter = widths[strip] * w, 2 * (widths[strip] + w)
-            if strip in (0, last):
-                side[row.strips[strip].net] = (area, perimeter)
-            else:
-                side[row.strips[strip].net] = (area // 2, perimeter // 2)
-        sides.append(side)
-    return sides
+    shares = []
+    for n, width in enumerate(widths):
+        area, perimeter = width * w, 2 * (width + w)
+        shares.append((area, perimeter) if n in (0, last) else (area // 2, perimeter // 2))
+    return shares
+
+
+def finger_terminals(row):
+    """The diffusion that each finger owns on its drain and source sides, as {net: (area, perimeter)}."""
+    shares = strip_shares(row)
+    return [{row.strips[strip].net: shares[strip] for strip in (n, n + 1)} for n in range(len(row.gates))]
 
 
 def subcircuit(spec):
