@@ -1,10 +1,13 @@
 PYTHON := .venv/bin/python
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
-ARRAYS := $(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml))))
+MIMS := $(sort $(basename $(notdir $(shell grep -l '^\[capacitors\]' cells/*.toml))))
+MOS := $(filter-out $(MIMS),$(CELLS))
+ARRAYS := $(filter-out $(MIMS),$(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml)))))
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
+MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells schematic sizing check sweep test signoff pending clean
+.PHONY: all cells schematic sizing check mim-centroid sweep test signoff pending clean
 
 all: cells schematic
 
@@ -27,16 +30,24 @@ build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py 
 sizing: | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells
-	$(PYTHON) -m wurlay.checks.gates $(CELLS:%=cells/%.toml)
+check: cells mim-centroid
+	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
 
-# the drawer over odd sizes and finger counts, outside the VCO's cells
-sweep: $(SWEEP:%=build/sweep/gds/%.gds)
+mim-centroid: $(MIMS:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.mim_centroid $^
+
+# the drawers over odd sizes, finger counts and MiM units, outside the VCO's cells
+sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds)
 	signoff run tests/cases/drawer_sweep.toml --only drc,lvs
+	signoff run tests/cases/mim_sweep.toml --only drc,lvs
+	$(PYTHON) -m wurlay.checks.mim_centroid $(MIM_SWEEP:%=build/sweep/gds/%.gds)
 
 build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
+
+build/sweep/gds/mim_%.gds: tests/cases/mim_sweep/mim_%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 test: .venv/installed

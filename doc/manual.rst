@@ -210,6 +210,69 @@ Array cells
      - three rows, in cells/tail_mirror.toml
      - A0 AI A1 A2 A3 PM VDD
 
+MiM arrays
+----------
+
+``wurlay.mim`` places equal ``cap_mim_m3_1`` units from a pattern string. Each letter is one unit of the capacitor of that letter, ``D`` is a dummy unit and ``/`` starts a new row. Units are placed at a pitch of W + 0.84 um across and L + 0.84 um down (capm.2a). With ``dummy_ring = true`` a ring of dummy units at the same pitch is added around the pattern, so that every active unit has a neighbour on each side. The spec names each letter's capacitor and its top-plate net:
+
+.. code-block:: toml
+
+   device = "cap_mim_m3_1"
+   w = 4.85
+   l = 4.85
+   pattern = "ABBA"
+   dummy_ring = true
+   bottom = "VSS"
+
+   [capacitors]
+   A = { name = "CA", top = "TA" }
+   B = { name = "CB", top = "TB" }
+
+With ``sizing`` and ``size``, W and L come from that ``[device.*]`` entry of the sizing file, and each capacitor's ``count`` names the entry's field that gives its number of units, which the pattern must match. Unequal unit counts need a ``[ratio]`` table, as in the matched arrays.
+
+Plates
+~~~~~~
+
+Each unit is a capm rectangle (89/44) over one met3 sheet (70/20), and the top plates are wired on met4 (71/20) through via3 (70/44). Labels are on 70/5 and 71/5. The sheet is the bottom plate of every unit, extends 0.84 um beyond the outer units and carries the bottom net's label. The top plate is taken up to met4 by a column of 0.2 um via3 cuts at a 0.4 um pitch, 0.14 um inside the capm (capm.4). An active unit's cuts lie under a met4 strip, 0.5 um wide and 45 nm in from the unit's left edge, that runs along its column. A dummy unit has both plates on the bottom net: a met4 tie over its right edge joins a column of cuts on its capm to a column of cuts on the sheet in the gap to its right, 0.32 um from the capm on either side (capm.5 asks for 0.14 um). A unit must be at least 1.25 um wide so that a strip and a tie fit on it side by side.
+
+Top plates are joined on met4 alone, so no capacitor's wiring crosses another's. A column carries at most two strips. The capacitor whose units lie in the upper part of the column is reached from a bar above the array, and the one in the lower part from a bar below it. A strip runs from its bar to the farthest unit of its capacitor in that column and so passes only over that capacitor's units and dummy units. Each capacitor is joined from one side. Along a side the columns of the capacitors must nest (``ABBA``) and never interleave (``ABAB``), and a capacitor whose columns span another's has its bar one level further out, at a pitch of 0.8 um. The generator tries every choice of sides for the capacitors that fill whole columns, the top first, and takes the first under which both sides nest. Each capacitor's pin is the label of its top net on its bar.
+
+The netlist has one ``sky130_fd_pr__cap_mim_m3_1`` line for each active unit, top plate first, with the drawn W and L. Dummy units have both plates on one net, so LVS drops them and the netlist leaves them out.
+
+The generator refuses a spec, and writes nothing, when:
+
+- the pattern is empty, is not rows of capital letters separated by single slashes, or has rows of unequal length;
+- a letter has no capacitor, a capacitor has no unit, or two capacitors share a name or a top net;
+- the capacitors have unequal unit counts and no ratio is declared, or the counts do not follow the declared ratio;
+- without a dummy ring, an active unit lies on the pattern's edge, so that it lacks a neighbour on one side;
+- W or L is off the 5 nm grid, under 1 um (capm.1) or over 30 um, or W is under 1.25 um;
+- a column holds more than two capacitors, or holds two that alternate, or the columns interleave on both sides under every choice of sides;
+- a top net is the bottom net, or a count differs from the sizing.
+
+MiM cells
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Capacitors
+     - Unit W / L (um)
+     - Pattern
+     - Ports
+   * - mim_demo
+     - CA, CB (2 units each)
+     - 4.85 / 4.85
+     - ``ABBA`` in a dummy ring
+     - TA TB VSS
+   * - cd_array
+     - C1P, C1N, C2P, C2N (18 units each), C3P, C3N (17 units each)
+     - 4.85 / 4.85
+     - 13 columns by 9 rows in a dummy ring, in cells/cd_array.toml
+     - n1p n1n n2p n2n OUTP OUTN VSS
+
+cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 17 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, two rows above and two rows below the middle respectively, and each takes one unit at an end of the centre column, C3P at the top and C3N at the bottom. C3P is joined from the top with the stage 1 and 2 capacitors, and C3N from the bottom. The centre column's other seven units are dummies.
+
 Own checks
 ----------
 
@@ -224,6 +287,8 @@ neighbours
    Fingers of one kind that span the same band across the fingers form a row, and the row's pitch is the smallest step between neighbouring gate centres. Every active finger must have a finger, active or dummy, exactly one pitch away on each side. The check prints each row's finger count and pitch and every finger that misses a neighbour.
 
 A missing or unreadable GDS fails both checks.
+
+On every MiM cell ``make mim-centroid``, which ``make check`` calls, runs the MiM centroid check. It reads the GDS alone and joins capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check prints each capacitor with its unit count, area, centroid and offset. It fails on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
 
 Ring VCO
 --------

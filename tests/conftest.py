@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 SWEEP = sorted((ROOT / "tests" / "cases" / "drawer_sweep").glob("*.toml"))
-ARRAYS = [path for path in CELLS if "pattern" in tomllib.loads(path.read_text())]
+MIMS = [path for path in CELLS if "capacitors" in tomllib.loads(path.read_text())]
+MOS_CELLS = [path for path in CELLS if path not in MIMS]
+ARRAYS = [path for path in CELLS if "pattern" in tomllib.loads(path.read_text()) and path not in MIMS]
 
 
 @pytest.fixture(scope="session")

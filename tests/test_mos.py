@@ -1,11 +1,11 @@
 import pytest
 
-from tests.conftest import CELLS, SWEEP
+from tests.conftest import CELLS, MOS_CELLS, SWEEP
 from wurlay.checks.gates import compare, measure_gates, off_grid, read_top, region
 from wurlay.cell import read_any
 
 
-@pytest.mark.parametrize("path", CELLS + SWEEP, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", MOS_CELLS + SWEEP, ids=lambda path: path.stem)
 def test_drawn_gates_equal_the_spec(built, path):
     spec = read_any(path)
     gates = measure_gates(built[spec.name]["gds"])

@@ -1,19 +1,17 @@
 import re
 from collections import Counter
 from dataclasses import dataclass
-from math import gcd
 
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.mos import LI_END, draw_tap, draw_wells, plan_row
 from wurlay.netlist import strip_shares, um, um2
-from wurlay.spec import Device, MosSpec, SpecError, check_keys, check_range, read_table, to_nm
+from wurlay.spec import (DUMMY, Device, MosSpec, SpecError, check_counts, check_keys, check_range, net_name,
+                         read_table, to_nm)
 from wurlay.tech import DEVICES, RULES, snap_down, snap_up
 
 R = RULES
-DUMMY = "D"
 KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio"}
 MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
-NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # channel lines and straps
 LINE = R["via.1a"] + 2 * R["m2.4"]
@@ -83,12 +81,6 @@ class RowPlan:
         return box.moved(self.offset, self.y)
 
 
-def net_name(key, value):
-    if not isinstance(value, str) or not NAME.fullmatch(value):
-        raise SpecError(f"{key}: {value!r} is not a net name (a letter, then letters, digits and _)")
-    return value
-
-
 def parse_pattern(pattern):
     if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+(/[A-Z]+)*", pattern):
         raise SpecError(f"pattern: {pattern!r} is not rows of capital letters separated by /")
@@ -123,39 +115,6 @@ def read_members(table):
     return tuple(sorted(members, key=lambda member: member.letter))
 
 
-def check_counts(rows, members, ratio):
-    counts = Counter(letter for row in rows for letter in row if letter != DUMMY)
-    letters = {member.letter for member in members}
-    unknown = sorted(set(counts) - letters)
-    if unknown:
-        raise SpecError(f"pattern: letter {unknown[0]} is not in device_map")
-    unused = sorted(letters - set(counts))
-    if unused:
-        raise SpecError(f"pattern: device {unused[0]} has no finger")
-    if not ratio:
-        if len(set(counts.values())) > 1:
-            listing = ", ".join(f"{letter} {counts[letter]}" for letter in sorted(counts))
-            raise SpecError(f"pattern: unequal finger counts ({listing}) and no ratio declared")
-        return counts
-    if set(ratio) != letters:
-        raise SpecError(f"ratio: names {', '.join(sorted(ratio))}, but the devices are {', '.join(sorted(letters))}")
-    for letter, part in ratio.items():
-        if isinstance(part, bool) or not isinstance(part, int) or part < 1:
-            raise SpecError(f"ratio.{letter}: {part!r} is not a whole number of 1 or more")
-    whole = 0
-    for part in ratio.values():
-        whole = gcd(whole, part)
-    reduced = {letter: part // whole for letter, part in ratio.items()}
-    first = next(iter(reduced))
-    scale, left = divmod(counts[first], reduced[first])
-    if left or any(counts[letter] != scale * reduced[letter] for letter in reduced):
-        declared = " : ".join(str(ratio[letter]) for letter in sorted(ratio))
-        drawn = " : ".join(str(counts[letter]) for letter in sorted(ratio))
-        raise SpecError(f"pattern: finger counts {drawn} do not follow the declared ratio {declared} "
-                        f"({' : '.join(sorted(ratio))})")
-    return counts
-
-
 def array_spec(table, default_name="array"):
     if not isinstance(table, dict):
         raise SpecError("an array spec is a TOML table")
@@ -172,7 +131,7 @@ def array_spec(table, default_name="array"):
     ratio = table.get("ratio", {})
     if not isinstance(ratio, dict):
         raise SpecError("ratio: a table of device letters and whole numbers")
-    counts = check_counts(rows, members, ratio)
+    counts = check_counts(rows, {member.letter for member in members}, ratio, ("finger", "device", "device_map"))
 
     # sizes
     if "sizing" in table:

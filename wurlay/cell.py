@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wurlay import array
+from wurlay import array, mim
 from wurlay.mos import draw_cell
 from wurlay.netlist import PORTS, subcircuit
 from wurlay.spec import mos_spec, read_table
@@ -16,6 +16,8 @@ def read_any(path):
     """A device spec, or an array spec where the table has a pattern."""
     path = Path(path)
     table = read_table(path)
+    if isinstance(table, dict) and "capacitors" in table:
+        return mim.mim_spec(table, path.stem)
     if isinstance(table, dict) and "pattern" in table:
         return array.array_spec(table, path.stem)
     return mos_spec(table, path.stem)
@@ -29,6 +31,8 @@ def build_array(spec):
 
 
 def build(spec):
+    if isinstance(spec, mim.MimSpec):
+        return mim.build(spec)
     if isinstance(spec, array.ArraySpec):
         return build_array(spec)
     layout = db.Layout()

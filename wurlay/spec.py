@@ -1,12 +1,16 @@
 import math
 import re
 import tomllib
+from collections import Counter
 from dataclasses import dataclass
+from math import gcd
 from pathlib import Path
 
 from wurlay.tech import DEVICES, GRID, RULES
 
 KEYS = {"name", "device", "w", "l", "fingers", "body_tap"}
+DUMMY = "D"
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class SpecError(ValueError):
@@ -49,6 +53,12 @@ def check_range(key, nm, low_rule, high_rule):
         raise SpecError(f"{key}: {nm / 1000:g} um is below {RULES[low_rule] / 1000:g} um ({low_rule})")
     if nm > RULES[high_rule]:
         raise SpecError(f"{key}: {nm / 1000:g} um is above {RULES[high_rule] / 1000:g} um ({high_rule})")
+
+
+def net_name(key, value):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise SpecError(f"{key}: {value!r} is not a net name (a letter, then letters, digits and _)")
+    return value
 
 
 def check_keys(table, known, required, prefix=""):
@@ -97,3 +107,41 @@ def read_table(path):
         raise SpecError(f"{path}: no such file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
+
+
+def check_counts(rows, letters, ratio, words):
+    """Counts of each letter in a pattern's rows, which must be equal or follow the declared ratio.
+
+    words names what a letter counts, what it stands for and the table that lists them, such as
+    ("finger", "device", "device_map").
+    """
+    noun, kind, table = words
+    counts = Counter(letter for row in rows for letter in row if letter != DUMMY)
+    unknown = sorted(set(counts) - letters)
+    if unknown:
+        raise SpecError(f"pattern: letter {unknown[0]} is not in {table}")
+    unused = sorted(letters - set(counts))
+    if unused:
+        raise SpecError(f"pattern: {kind} {unused[0]} has no {noun}")
+    if not ratio:
+        if len(set(counts.values())) > 1:
+            listing = ", ".join(f"{letter} {counts[letter]}" for letter in sorted(counts))
+            raise SpecError(f"pattern: unequal {noun} counts ({listing}) and no ratio declared")
+        return counts
+    if set(ratio) != letters:
+        raise SpecError(f"ratio: names {', '.join(sorted(ratio))}, but the {kind}s are {', '.join(sorted(letters))}")
+    for letter, part in ratio.items():
+        if isinstance(part, bool) or not isinstance(part, int) or part < 1:
+            raise SpecError(f"ratio.{letter}: {part!r} is not a whole number of 1 or more")
+    whole = 0
+    for part in ratio.values():
+        whole = gcd(whole, part)
+    reduced = {letter: part // whole for letter, part in ratio.items()}
+    first = next(iter(reduced))
+    scale, left = divmod(counts[first], reduced[first])
+    if left or any(counts[letter] != scale * reduced[letter] for letter in reduced):
+        declared = " : ".join(str(ratio[letter]) for letter in sorted(ratio))
+        drawn = " : ".join(str(counts[letter]) for letter in sorted(ratio))
+        raise SpecError(f"pattern: {noun} counts {drawn} do not follow the declared ratio {declared} "
+                        f"({' : '.join(sorted(ratio))})")
+    return counts

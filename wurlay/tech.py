@@ -22,6 +22,12 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2.label": (69, 5),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -104,6 +110,28 @@ RULES = {
     "m2.4": 55,              # met2 enclosure of via
     "m2.5": 85,              # met2 enclosure of via, on two adjacent edges
     "m2.6": 67600,           # nm2, that is 0.0676 um2
+
+    # MiM capacitor, met3, via3, met4
+    "capm.1": 1000,          # capm width, the unit's least W and L
+    "capm.2a": 840,
+    "capm.2b": 1200,         # between bottom plates that met3 does not join
+    "capm.3": 140,           # met3 enclosure of capm
+    "capm.4": 140,           # capm enclosure of via3
+    "capm.5": 140,           # capm to via3 outside it
+    "capm.11": 1340,         # capm to met3 that does not hold it; Magic's value, the KLayout deck has 500
+    "drawer.capmax": 30000,  # the MiM unit's largest W and L in this drawer
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,            # met3 enclosure of via3
+    "via3.5": 90,            # met3 enclosure of via3, on two adjacent edges
+    "met3.1": 300,
+    "met3.2": 300,
+    "met3.6": 240000,        # nm2, that is 0.24 um2
+    "met4.1": 300,
+    "met4.2": 300,
+    "met4.3": 65,            # met4 enclosure of via3
+    "met4.4a": 240000,       # nm2
+    "met4.5b": 400,          # met4 wider than 3 um to other met4
 }
 
 # hvntm is drawn by the drawer over every MV n-diffusion, grown by hvntm.3
@@ -117,6 +145,11 @@ DRAW_HVNTM = True
 DEVICES = {
     "nfet_g5v0d10v5": {"polarity": "n", "model": "sky130_fd_pr__nfet_g5v0d10v5"},
     "pfet_g5v0d10v5": {"polarity": "p", "model": "sky130_fd_pr__pfet_g5v0d10v5"},
+}
+
+
+MIM_DEVICES = {
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 

@@ -1,0 +1,302 @@
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tests.conftest import MIMS
+from tests.loading import script
+from wurlay import mim
+from wurlay.cell import write_cell
+from wurlay.checks import mim_centroid
+from wurlay.checks.gates import CheckError
+from wurlay.spec import SpecError
+from wurlay.tech import LAYERS
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "mim"
+PAIR = {"A": {"name": "CA", "top": "TA"}, "B": {"name": "CB", "top": "TB"}}
+
+
+def table(pattern, capacitors=PAIR, **extra):
+    fields = {"device": "cap_mim_m3_1", "w": 2, "l": 2, "pattern": pattern, "dummy_ring": True,
+              "capacitors": capacitors}
+    return {**fields, **extra}
+
+
+def refused(pattern, capacitors=PAIR, **extra):
+    with pytest.raises(SpecError) as error:
+        mim.mim_spec(table(pattern, capacitors, **extra))
+    return str(error.value)
+
+
+def write_spec(folder, text):
+    path = folder / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+# specs and patterns
+
+@pytest.mark.parametrize("pattern", ["", "AB-BA", "abba", "AB//BA", "/ABBA", "ABBA/", "AB BA", 42])
+def test_garbled_pattern_is_refused(pattern):
+    assert "not rows of capital letters" in refused(pattern)
+
+
+def test_rows_of_unequal_length_are_refused():
+    assert "rows of unequal length (4, 5 units)" in refused("ABBA/BAABD")
+
+
+def test_unequal_unit_counts_need_a_ratio():
+    assert "unequal unit counts (A 2, B 3) and no ratio declared" in refused("ABBBA")
+    spec = mim.mim_spec(table("ABBBA", ratio={"A": 2, "B": 3}))
+    assert spec.counts == {"A": 2, "B": 3}
+    assert "do not follow the declared ratio" in refused("ABBBA", ratio={"A": 1, "B": 1})
+
+
+def test_letters_must_match_the_capacitors():
+    assert "letter C is not in capacitors" in refused("ABCCBA")
+    assert "capacitor B has no unit" in refused("AA")
+    assert "one capital other than D" in refused("DD", {"D": PAIR["A"]})
+
+
+def test_an_edge_unit_needs_a_ring_or_a_dummy():
+    assert "row 1, column 1 has no neighbour on its top side" in refused("ABBA", dummy_ring=False)
+    assert "row 2, column 6 has no neighbour on its right side" in refused("DDDDDD/DABBAB/DDDDDD",
+                                                                            ratio={"A": 2, "B": 3},
+                                                                            dummy_ring=False)
+    spec = mim.mim_spec(table("DDDDDD/DABBAD/DDDDDD", dummy_ring=False))
+    assert spec.rows == ("DDDDDD", "DABBAD", "DDDDDD")
+
+
+def test_the_ring_surrounds_the_pattern():
+    spec = mim.mim_spec(table("ABBA"))
+    assert spec.rows == ("DDDDDD", "DABBAD", "DDDDDD")
+
+
+@pytest.mark.parametrize("w, message", [(2.0025, "not on the 5 nm grid"), (0.995, "below 1 um (capm.1)"),
+                                        (1.245, "no room beside the strip"), (30.005, "above 30 um")])
+def test_unit_width_is_refused(w, message):
+    assert message in refused("ABBA", w=w)
+
+
+@pytest.mark.parametrize("w", [1.25, 30])
+def test_unit_width_at_the_limits_is_drawn(w):
+    assert mim.mim_spec(table("ABBA", w=w)).w == round(w * 1000)
+
+
+def test_unit_length_under_the_kit_minimum_is_refused():
+    assert "l: 0.995 um is below 1 um (capm.1)" in refused("ABBA", l=0.995)
+
+
+def test_a_device_that_the_kit_lacks_is_refused():
+    assert "'cap_mim_nokit' is not one of cap_mim_m3_1" in refused("ABBA", device="cap_mim_nokit")
+
+
+def test_a_top_plate_on_the_bottom_net_is_refused():
+    capacitors = {"A": {"name": "CA", "top": "VSS"}, "B": PAIR["B"]}
+    assert "top plate and bottom plate are both VSS" in refused("ABBA", capacitors)
+
+
+def test_two_capacitors_on_one_net_are_refused():
+    capacitors = {"A": PAIR["A"], "B": {"name": "CB", "top": "TA"}}
+    assert "top TA is given twice" in refused("ABBA", capacitors)
+
+
+def test_a_column_of_three_capacitors_is_refused():
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
+    assert "column 1 (ABC) holds A B C" in refused("ABC/BCA/CAB", capacitors)
+
+
+def test_interleaved_columns_on_both_sides_are_refused():
+    assert "from the bottom in another (column 2 (BA))" in refused("AB/BA")
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
+    assert "interleave" in refused("ABCABC", capacitors)
+
+
+def test_interleaved_columns_take_opposite_sides():
+    strips, _ = mim.plan_strips(mim.mim_spec(table("ABAB")))
+    sides = {strip.letter: strip.side for strip in strips}
+    assert sides == {"A": "top", "B": "bottom"}
+
+
+def test_nested_capacitors_stack_their_bars():
+    _, levels = mim.plan_strips(mim.mim_spec(table("ABBA")))
+    assert levels["top"] == {"A": 1, "B": 0}
+
+
+def test_sizing_gives_the_unit_and_its_counts(tmp_path):
+    sizing = write_spec(tmp_path, "[device.cd]\nw = 4.85\nl = 4.85\nunits = 2\nout_units = 1\n")
+    capacitors = {"A": {**PAIR["A"], "count": "units"}, "B": {**PAIR["B"], "count": "units"}}
+    fields = table("ABBA", capacitors, sizing=str(sizing), size="cd")
+    del fields["w"], fields["l"]
+    spec = mim.mim_spec(fields)
+    assert (spec.w, spec.l) == (4850, 4850)
+    capacitors["B"]["count"] = "out_units"
+    with pytest.raises(SpecError, match="CB has 2 units, the sizing gives cd.out_units = 1"):
+        mim.mim_spec(fields)
+    capacitors["B"]["count"] = "w"
+    with pytest.raises(SpecError, match="'w' is not a unit count"):
+        mim.mim_spec(fields)
+    with pytest.raises(SpecError, match="give one or the other"):
+        mim.mim_spec({**fields, "w": 2})
+
+
+@pytest.mark.parametrize("text", ['device = "cap_mim_m3_1"\nw = 2\nl = 2\npattern = ""\n[capacitors]\n'
+                                  'A = { name = "CA", top = "TA" }\n',
+                                  'device = "cap_mim_m3_1"\nw = 2\nl = 2\npattern = "ABBA/AB"\ndummy_ring = true\n'
+                                  '[capacitors]\nA = { name = "CA", top = "TA" }\nB = { name = "CB", top = "TB" }\n',
+                                  'device = "cap_mim_nokit"\nw = 2\nl = 2\npattern = "AA"\ndummy_ring = true\n'
+                                  '[capacitors]\nA = { name = "CA", top = "TA" }\n',
+                                  'device = "cap_mim_m3_1"\npattern = "AA\n'])
+def test_a_refused_spec_writes_nothing(tmp_path, text):
+    spec = write_spec(tmp_path, text)
+    with pytest.raises(SpecError):
+        write_cell(spec, tmp_path / "build")
+    assert not (tmp_path / "build").exists()
+
+
+# drawn cells
+
+@pytest.mark.parametrize("path", MIMS, ids=lambda path: path.stem)
+def test_netlist_lists_each_active_unit(built, path):
+    record = json.loads(built[path.stem]["cells"].read_text())
+    lines = [line for line in built[path.stem]["spice"].read_text().splitlines() if line.startswith("X")]
+    counts = {entry["top"]: entry["units"] for entry in record["capacitors"].values()}
+    assert len(lines) == sum(counts.values())
+    for top, count in counts.items():
+        assert sum(line.split()[1:3] == [top, record["bottom"]] for line in lines) == count
+
+
+@pytest.mark.parametrize("path", MIMS, ids=lambda path: path.stem)
+def test_each_capacitor_has_one_pin(built, path):
+    layout = db.Layout()
+    layout.read(str(built[path.stem]["gds"]))
+    top = layout.top_cell()
+    labels = [shape.text.string for name in ("met3.label", "met4.label")
+              for shape in top.shapes(layout.layer(*LAYERS[name])).each() if shape.is_text()]
+    record = json.loads(built[path.stem]["cells"].read_text())
+    assert sorted(labels) == sorted(record["ports"])
+
+
+def test_cd_array_follows_the_sizing(built):
+    record = json.loads(built["cd_array"]["cells"].read_text())
+    units = {entry["name"]: entry["units"] for entry in record["capacitors"].values()}
+    assert units == {"C1P": 18, "C1N": 18, "C2P": 18, "C2N": 18, "C3P": 17, "C3N": 17}
+    assert record["w_um"] == record["l_um"] == 4.85
+
+
+# the centroid check
+
+def case_gds(name, folder):
+    return write_cell(CASES / f"{name}.toml", folder)["gds"]
+
+
+def test_centred_case_passes(tmp_path):
+    passed, summary, lines = mim_centroid.check(case_gds("centred", tmp_path))
+    assert passed, summary
+    assert any(" TA " in line for line in lines) and any(" TB " in line for line in lines)
+
+
+@pytest.mark.parametrize("name, off", [("a_off", "TA"), ("b_off", "TB")])
+def test_one_capacitor_off_centre_fails(tmp_path, name, off):
+    passed, summary, lines = mim_centroid.check(case_gds(name, tmp_path))
+    assert not passed
+    assert f"worst offset 2840.00 nm on {off}" in summary
+    assert sum("FAIL" in line for line in lines) == 1
+
+
+def moved_unit(gds, out, box, dx):
+    """The GDS with one capm rectangle moved by dx, its vias left in place."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.top_cell().shapes(layout.layer(*LAYERS["capm"]))
+    for shape in list(shapes.each()):
+        if [shape.bbox().left, shape.bbox().bottom, shape.bbox().right, shape.bbox().top] == box:
+            shape.transform(db.Trans(dx, 0))
+    layout.write(str(out))
+    return out
+
+
+def test_one_grid_step_off_centre_fails(tmp_path):
+    gds = case_gds("centred", tmp_path)
+    record = json.loads((tmp_path / "cells" / "centred.json").read_text())
+    unit = next(entry for entry in record["units"] if entry["letter"] == "A")
+    passed, summary, _ = mim_centroid.check(moved_unit(gds, tmp_path / "step.gds", unit["capm_nm"], 10))
+    assert not passed and "worst offset 5.00 nm on TA" in summary
+
+
+def test_missing_or_garbled_gds_fails(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    assert mim_centroid.main([str(tmp_path / "missing.gds"), str(garbled)]) == 1
+    out = capsys.readouterr().out
+    assert out.count("FAIL mim_centroid") == 2
+
+
+def test_a_layout_without_capm_fails(built):
+    with pytest.raises(CheckError, match="no capm"):
+        mim_centroid.check(built["nfet_min"]["gds"])
+
+
+def test_an_unlabelled_top_plate_fails(tmp_path):
+    gds = case_gds("centred", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(*LAYERS["met4.label"])).clear()
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(CheckError, match="plate on no labelled net"):
+        mim_centroid.check(tmp_path / "bare.gds")
+
+
+# each capacitor's value, by hand from the drawn plates and by ngspice from the cell's netlist
+
+sizing = script("vco/sizing.py")
+
+
+def hand_values(gds):
+    """C = ca (w + dw) (l + dw) for each unit, as the kit's cap_mim_m3_1 model takes it at the nominal corner."""
+    text = (sizing.kit_folder() / "continuous" / "parameters_cap_nom.spice").read_text()
+    area = sizing.kit_parameter(text, "sw_cap_mim_ca")
+    grow = sizing.kit_parameter(text, "sw_cap_mim_dw") * 1e6
+    values = {}
+    for unit in mim_centroid.units(gds):
+        if not unit.shorted:
+            w, l = (unit.x1 - unit.x0) / 1000, (unit.y1 - unit.y0) / 1000
+            values[unit.top] = values.get(unit.top, 0.0) + area * (w + grow) * (l + grow)
+    return values
+
+
+def simulated_value(folder, netlist, record, driven):
+    """The capacitance seen at one top-plate pin with every other pin at ground, from a 1 MHz AC run."""
+    tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
+    ports = record["ports"]
+    sources = "\n".join(f"V{n} {port} 0 dc 0{' ac 1' if port == driven else ''}" for n, port in enumerate(ports))
+    deck = (f"* {record['cell']} capacitance at {driven}\n{sizing.header(tt)}.include {netlist}\n"
+            f"X1 {' '.join(ports)} {record['cell']}\n{sources}\n"
+            f".control\nac lin 1 1e6 1e6\n"
+            f"let c = -imag(i(V{ports.index(driven)}))/(2*pi*1e6)\nprint c\n.endc\n.end\n")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    found = [line for line in run.stdout.splitlines() if line.strip().startswith("c =")]
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    return float(found[-1].split("=")[1])
+
+
+@pytest.mark.parametrize("path", MIMS, ids=lambda path: path.stem)
+def test_values_agree_by_hand_and_by_ngspice(built, tmp_path, path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    record = json.loads(built[path.stem]["cells"].read_text())
+    by_hand = hand_values(built[path.stem]["gds"])
+    assert sorted(by_hand) == sorted(entry["top"] for entry in record["capacitors"].values())
+    for entry in record["capacitors"].values():
+        simulated = simulated_value(tmp_path, built[path.stem]["spice"], record, entry["top"])
+        assert math.isclose(simulated, by_hand[entry["top"]], rel_tol=0.02), (entry["top"], simulated,
+                                                                             by_hand[entry["top"]])
+
+
+def test_demo_capacitor_is_two_50_fF_units(built):
+    assert hand_values(built["mim_demo"]["gds"]) == pytest.approx({"TA": 100e-15, "TB": 100e-15}, rel=1e-9)

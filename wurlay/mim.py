@@ -1,0 +1,422 @@
+import re
+from collections import Counter
+from dataclasses import dataclass
+from itertools import product
+
+import klayout.db as db
+
+from wurlay.geometry import Box, Drawing, cuts
+from wurlay.netlist import um
+from wurlay.spec import DUMMY, SpecError, check_counts, check_keys, check_range, net_name, read_table, to_nm
+from wurlay.tech import DBU_UM, MIM_DEVICES, RULES, snap_up
+
+R = RULES
+KEYS = {"name", "device", "w", "l", "sizing", "size", "pattern", "dummy_ring", "bottom", "capacitors", "ratio"}
+CAPACITOR_KEYS = {"name", "top", "count"}
+SIDES = ("top", "bottom")
+
+# unit spacing and cuts
+GAP = R["capm.2a"]
+CUT = R["via3.1"]
+CUT_SPACE = R["via3.2"]
+CUT_MARGIN = R["capm.4"]
+CUT_OVER = R["met4.3"]
+
+# a dummy's tie reaches from its own plate to a via3 on met3 in the gap to its right
+TIE_REACH = GAP // 2 + CUT // 2 + CUT_OVER
+STRIP = 500
+STRIP_INSET = max(0, snap_up(TIE_REACH + R["met4.2"] - GAP))
+MIN_W = STRIP_INSET + STRIP + R["met4.2"] + CUT_MARGIN + CUT + CUT_OVER
+
+# bars that join the strips above and below the array
+BAR = 500
+BAR_PITCH = BAR + R["met4.2"]
+BAR_CLEAR = 500
+SHEET_MARGIN = GAP
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    letter: str
+    name: str
+    top: str
+
+
+@dataclass(frozen=True)
+class MimSpec:
+    name: str
+    device: str
+    w: int
+    l: int
+    pattern_rows: tuple
+    dummy_ring: bool
+    bottom: str
+    capacitors: tuple
+    ratio: tuple = ()
+
+    @property
+    def model(self):
+        return MIM_DEVICES[self.device]
+
+    @property
+    def pattern(self):
+        return "/".join(self.pattern_rows)
+
+    @property
+    def rows(self):
+        """The placed rows, with the dummy ring when it is asked for."""
+        if not self.dummy_ring:
+            return self.pattern_rows
+        edge = DUMMY * (len(self.pattern_rows[0]) + 2)
+        return (edge, *(DUMMY + row + DUMMY for row in self.pattern_rows), edge)
+
+    def capacitor(self, letter):
+        return next(capacitor for capacitor in self.capacitors if capacitor.letter == letter)
+
+    @property
+    def ports(self):
+        return tuple(capacitor.top for capacitor in self.capacitors) + (self.bottom,)
+
+    @property
+    def counts(self):
+        return Counter(letter for row in self.rows for letter in row if letter != DUMMY)
+
+
+@dataclass(frozen=True)
+class Strip:
+    """The met4 line over one column that joins one capacitor's units there to its bar."""
+    column: int
+    letter: str
+    side: str
+    rows: tuple
+
+
+def parse_pattern(pattern):
+    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+(/[A-Z]+)*", pattern):
+        raise SpecError(f"pattern: {pattern!r} is not rows of capital letters separated by /")
+    rows = tuple(pattern.split("/"))
+    lengths = sorted({len(row) for row in rows})
+    if len(lengths) > 1:
+        raise SpecError(f"pattern: rows of unequal length ({', '.join(str(n) for n in lengths)} units)")
+    return rows
+
+
+def read_capacitors(table, bottom):
+    if not isinstance(table, dict) or not table:
+        raise SpecError("capacitors: a table of letters, each with name and top")
+    capacitors = []
+    counts = {}
+    for letter, entry in table.items():
+        if not re.fullmatch(r"[A-Z]", letter) or letter == DUMMY:
+            raise SpecError(f"capacitors.{letter}: a capacitor letter is one capital other than {DUMMY}")
+        if not isinstance(entry, dict):
+            raise SpecError(f"capacitors.{letter}: not a table")
+        check_keys(entry, CAPACITOR_KEYS, ("name", "top"), f"capacitors.{letter}.")
+        name = net_name(f"capacitors.{letter}.name", entry["name"])
+        top = net_name(f"capacitors.{letter}.top", entry["top"])
+        if top == bottom:
+            raise SpecError(f"capacitors.{letter}: top plate and bottom plate are both {top}")
+        if "count" in entry:
+            counts[letter] = entry["count"]
+        capacitors.append(Capacitor(letter, name, top))
+    for field in ("name", "top"):
+        seen = Counter(getattr(capacitor, field) for capacitor in capacitors)
+        twice = [value for value, count in seen.items() if count > 1]
+        if twice:
+            raise SpecError(f"capacitors: {field} {twice[0]} is given twice")
+    return tuple(sorted(capacitors, key=lambda capacitor: capacitor.letter)), counts
+
+
+def check_neighbours(rows):
+    """Without a dummy ring, the pattern must carry its own dummies on its edges."""
+    last_row, last_column = len(rows) - 1, len(rows[0]) - 1
+    for index, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            if letter == DUMMY:
+                continue
+            sides = [side for side, edge in (("top", index == 0), ("bottom", index == last_row),
+                                              ("left", column == 0), ("right", column == last_column)) if edge]
+            if sides:
+                raise SpecError(f"pattern: unit {letter} in row {index + 1}, column {column + 1} has no neighbour "
+                                f"on its {sides[0]} side; set dummy_ring = true or put a {DUMMY} there")
+
+
+def mim_spec(table, default_name="mim"):
+    if not isinstance(table, dict):
+        raise SpecError("a MiM array spec is a TOML table")
+    check_keys(table, KEYS, ("device", "pattern", "capacitors"))
+
+    name = net_name("name", table.get("name", default_name))
+    device = table["device"]
+    if device not in MIM_DEVICES:
+        raise SpecError(f"device: {device!r} is not one of {', '.join(MIM_DEVICES)}")
+    rows = parse_pattern(table["pattern"])
+    bottom = net_name("bottom", table.get("bottom", "VSS"))
+    capacitors, count_fields = read_capacitors(table["capacitors"], bottom)
+    dummy_ring = table.get("dummy_ring", False)
+    if not isinstance(dummy_ring, bool):
+        raise SpecError(f"dummy_ring: {dummy_ring!r} is not true or false")
+    ratio = table.get("ratio", {})
+    if not isinstance(ratio, dict):
+        raise SpecError("ratio: a table of capacitor letters and whole numbers")
+    letters = {capacitor.letter for capacitor in capacitors}
+    counts = check_counts(rows, letters, ratio, ("unit", "capacitor", "capacitors"))
+    if not dummy_ring:
+        check_neighbours(rows)
+
+    # unit size, given or from the sizing
+    if "sizing" in table:
+        if "w" in table or "l" in table:
+            raise SpecError("w and l come from the sizing; give one or the other")
+        if not isinstance(table.get("size"), str):
+            raise SpecError("size: name the sizing's device that gives the unit")
+        try:
+            sizing = read_table(table["sizing"])
+        except SpecError as error:
+            raise SpecError(f"sizing: {error}") from None
+        entry = sizing.get("device", {}).get(table["size"])
+        if not isinstance(entry, dict):
+            raise SpecError(f"size: {table['size']!r} is not a device of {table['sizing']}")
+        w, l = to_nm(f"{table['size']}.w", entry.get("w")), to_nm(f"{table['size']}.l", entry.get("l"))
+        for capacitor in capacitors:
+            field = count_fields.get(capacitor.letter)
+            if field is None:
+                raise SpecError(f"capacitors.{capacitor.letter}.count: name the sizing's unit count for "
+                                f"{capacitor.name}")
+            wanted = entry.get(field) if isinstance(field, str) else None
+            if isinstance(wanted, bool) or not isinstance(wanted, int):
+                raise SpecError(f"capacitors.{capacitor.letter}.count: {field!r} is not a unit count of "
+                                f"{table['size']} in {table['sizing']}")
+            if counts[capacitor.letter] != wanted:
+                raise SpecError(f"pattern: {capacitor.name} has {counts[capacitor.letter]} units, "
+                                f"the sizing gives {table['size']}.{field} = {wanted}")
+    else:
+        if "size" in table:
+            raise SpecError("size: names a device of the sizing, and no sizing is given")
+        if count_fields:
+            raise SpecError(f"capacitors.{next(iter(count_fields))}.count: names a sizing field, and no sizing is given")
+        for key in ("w", "l"):
+            if key not in table:
+                raise SpecError(f"{key}: missing (or name a sizing)")
+        w, l = to_nm("w", table["w"]), to_nm("l", table["l"])
+    check_range("w", w, "capm.1", "drawer.capmax")
+    check_range("l", l, "capm.1", "drawer.capmax")
+    if w < MIN_W:
+        raise SpecError(f"w: {w / 1000:g} um leaves no room beside the strip for a dummy's tie; "
+                        f"the drawer needs {MIN_W / 1000:g} um")
+
+    spec = MimSpec(name, device, w, l, rows, dummy_ring, bottom, capacitors, tuple(sorted(ratio.items())))
+    plan_strips(spec)
+    return spec
+
+
+def crossing(sequence):
+    """Two capacitors whose strips interleave along one side, which no bars on one layer can join."""
+    first, last = {}, {}
+    for position, letter in enumerate(sequence):
+        first.setdefault(letter, position)
+        last[letter] = position
+    for outer in first:
+        for letter in sequence[first[outer] + 1:last[outer]]:
+            if letter != outer and (first[letter] < first[outer] or last[letter] > last[outer]):
+                return outer, letter
+    return None
+
+
+def levels(sequence):
+    """Each capacitor's bar level, counted out from the array; a bar lies beyond every bar that it spans."""
+    first, last = {}, {}
+    for position, letter in enumerate(sequence):
+        first.setdefault(letter, position)
+        last[letter] = position
+    level = {}
+    for letter in sorted(first, key=lambda letter: last[letter] - first[letter]):
+        inside = {other for other in sequence[first[letter] + 1:last[letter]] if other != letter}
+        level[letter] = 1 + max((level[other] for other in inside), default=-1)
+    return level
+
+
+def plan_strips(spec):
+    """Every column's strips, with the side from which each capacitor's bar joins them.
+
+    The top plates are joined on met4 alone, so a column may serve at most two capacitors, one
+    reached from the top and one from the bottom, and along each side the capacitors' columns
+    must nest rather than interleave.
+    """
+    rows = spec.rows
+    ring = 1 if spec.dummy_ring else 0
+
+    def where(column):
+        return f"column {column + 1 - ring} ({''.join(row[column - ring] for row in spec.pattern_rows)})"
+
+    runs = []
+    forced = {}
+    for column in range(len(rows[0])):
+        order = []
+        for row in rows:
+            if row[column] != DUMMY and (not order or order[-1] != row[column]):
+                order.append(row[column])
+        runs.append(order)
+        if len(order) > 2 or len(set(order)) < len(order):
+            raise SpecError(f"pattern: {where(column)} holds {' '.join(order)}; "
+                            "a column joins at most two capacitors, one from the top and one from the bottom")
+        if len(order) == 2:
+            for letter, side in zip(order, SIDES):
+                if forced.setdefault(letter, side) != side:
+                    raise SpecError(f"pattern: capacitor {letter} must be joined from the top in one column and "
+                                    f"from the bottom in another ({where(column)})")
+
+    free = sorted(set(spec.counts) - set(forced))
+    if len(free) > 12:
+        raise SpecError(f"pattern: {len(free)} capacitors have no side set by a shared column; "
+                        "the drawer tries the sides of at most 12")
+    first_crossing = None
+    for choice in product(SIDES, repeat=len(free)):
+        sides = {**forced, **dict(zip(free, choice))}
+        sequences = {side: [letter for order in runs for letter in order if sides[letter] == side] for side in SIDES}
+        found = next((pair for pair in map(crossing, sequences.values()) if pair), None)
+        if found is None:
+            break
+        first_crossing = first_crossing or found
+    else:
+        outer, inner = first_crossing
+        raise SpecError(f"pattern: the columns of {outer} and {inner} interleave, so their top plates can't be "
+                        "joined on met4 from either side")
+
+    strips = []
+    for column, order in enumerate(runs):
+        for letter in order:
+            rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
+            strips.append(Strip(column, letter, sides[letter], rows_here))
+    return strips, {side: levels(sequences[side]) for side in SIDES}
+
+
+def unit_box(spec, row, column):
+    rows = len(spec.rows)
+    x0 = column * (spec.w + GAP)
+    y0 = (rows - 1 - row) * (spec.l + GAP)
+    return Box(x0, y0, x0 + spec.w, y0 + spec.l)
+
+
+def cut_rows(box):
+    return cuts(box.y0, box.y1, CUT, CUT_SPACE, CUT_MARGIN)
+
+
+def draw_cuts(drawing, x0, starts):
+    for y in starts:
+        drawing.add("via3", Box(x0, y, x0 + CUT, y + CUT))
+
+
+def draw_tie(drawing, box):
+    """A dummy's top plate, taken down to the bottom plate through a via3 in the gap to its right."""
+    starts = cut_rows(box)
+    inner = box.x1 - CUT_MARGIN - CUT
+    outer = box.x1 + (GAP - CUT) // 2
+    draw_cuts(drawing, inner, starts)
+    draw_cuts(drawing, outer, starts)
+    drawing.add("met4", Box(inner - CUT_OVER, starts[0] - CUT_OVER, outer + CUT + CUT_OVER, starts[-1] + CUT + CUT_OVER))
+
+
+def strip_x(box):
+    return box.x0 + STRIP_INSET, box.x0 + STRIP_INSET + STRIP
+
+
+def draw_mim(layout, spec):
+    cell = layout.create_cell(spec.name)
+    drawing = Drawing(layout, cell)
+    rows = spec.rows
+    strips, bar_levels = plan_strips(spec)
+
+    # units and dummy ties
+    for index, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            box = unit_box(spec, index, column)
+            drawing.add("capm", box)
+            if letter == DUMMY:
+                draw_tie(drawing, box)
+    units = drawing.extent("capm")
+    drawing.add("met3", units.grown(SHEET_MARGIN))
+
+    # strips, each from its farthest unit to its bar
+    edges = {"top": units.y1 + BAR_CLEAR, "bottom": units.y0 - BAR_CLEAR}
+    spans = {}
+    for strip in strips:
+        level = bar_levels[strip.side][strip.letter]
+        boxes = [unit_box(spec, row, strip.column) for row in strip.rows]
+        x0, x1 = strip_x(boxes[0])
+        via = x0 + (STRIP - CUT) // 2
+        for box in boxes:
+            draw_cuts(drawing, via, cut_rows(box))
+        if strip.side == "top":
+            far = cut_rows(boxes[-1])[0] - CUT_OVER
+            bar = edges["top"] + level * BAR_PITCH
+            drawing.add("met4", Box(x0, far, x1, bar + BAR))
+            spans.setdefault(strip.letter, []).append((x0, x1, bar, bar + BAR))
+        else:
+            far = cut_rows(boxes[0])[-1] + CUT + CUT_OVER
+            bar = edges["bottom"] - level * BAR_PITCH
+            drawing.add("met4", Box(x0, bar - BAR, x1, far))
+            spans.setdefault(strip.letter, []).append((x0, x1, bar - BAR, bar))
+
+    # bars and pins
+    for letter, pieces in sorted(spans.items()):
+        x0 = min(piece[0] for piece in pieces)
+        x1 = max(piece[1] for piece in pieces)
+        _, _, y0, y1 = pieces[0]
+        drawing.add("met4", Box(x0, y0, x1, y1))
+        drawing.label("met4.label", spec.capacitor(letter).top, (x0 + x1) // 2, (y0 + y1) // 2)
+    sheet = units.grown(SHEET_MARGIN)
+    drawing.label("met3.label", spec.bottom, sheet.x0 + SHEET_MARGIN // 2, sheet.y0 + SHEET_MARGIN // 2)
+    return cell
+
+
+def subcircuit(spec):
+    """One line a unit; a dummy has both plates on the bottom net, so LVS drops it."""
+    counts = spec.counts
+    ring = ", dummy ring" if spec.dummy_ring else ""
+    lines = [f"* {spec.name}: {spec.model} units, W = {um(spec.w)} um, L = {um(spec.l)} um, "
+             f"pattern {spec.pattern}{ring}"]
+    for capacitor in spec.capacitors:
+        lines.append(f"* {capacitor.letter} {capacitor.name}: {counts[capacitor.letter]} units, "
+                     f"top {capacitor.top}, bottom {spec.bottom}")
+    lines.append(f".subckt {spec.name} {' '.join(spec.ports)}")
+    for capacitor in spec.capacitors:
+        for number in range(counts[capacitor.letter]):
+            lines.append(f"X{capacitor.name}_{number} {capacitor.top} {spec.bottom} {spec.model} "
+                         f"w={um(spec.w)} l={um(spec.l)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def record(spec, cell):
+    box = cell.bbox()
+    strips, bar_levels = plan_strips(spec)
+    counts = spec.counts
+    units = [{"row": index, "column": column, "letter": letter,
+              "capm_nm": list(vars(unit_box(spec, index, column)).values())}
+             for index, row in enumerate(spec.rows) for column, letter in enumerate(row)]
+    sides = {strip.letter: strip.side for strip in strips}
+    return {
+        "cell": spec.name,
+        "device": spec.device,
+        "w_um": spec.w / 1000,
+        "l_um": spec.l / 1000,
+        "pattern": spec.pattern,
+        "dummy_ring": spec.dummy_ring,
+        "bottom": spec.bottom,
+        "ports": list(spec.ports),
+        "capacitors": {capacitor.letter: {"name": capacitor.name, "top": capacitor.top,
+                                          "units": counts[capacitor.letter], "side": sides[capacitor.letter],
+                                          "bar_level": bar_levels[sides[capacitor.letter]][capacitor.letter]}
+                       for capacitor in spec.capacitors},
+        "ratio": dict(spec.ratio),
+        "bbox_nm": [box.left, box.bottom, box.right, box.top],
+        "units": units,
+    }
+
+
+def build(spec):
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    cell = draw_mim(layout, spec)
+    return layout, subcircuit(spec), record(spec, cell)
