@@ -190,7 +190,7 @@ Designing the VCO's schematic turned up the cases below. Each was fixed in the s
 Layout design
 -------------
 
-Drawing the matched arrays turned up the cases below.
+Drawing the matched arrays and the MiM arrays turned up the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,11 @@ Drawing the matched arrays turned up the cases below.
      - input_pair's end dummies share strips with TAIL and have their gates on VDD, so they are off devices and not shorted ones, and LVS does not drop them
      - the cell's netlist lists each such dummy as a device, so LVS compares it and simulation sees its load on TAIL
      - LVS of input_pair, tests/test_array.py
+   * - L3
+     - top plates joined on met4 alone can't cross. With a strip along each column and bars beyond the array, a column that holds two capacitors in turn (``AB/BA``) or columns that interleave on both sides can't be joined, and the inner bars lie inside the outer ones, so their pins are not on the array's edge
+     - each column serves at most two capacitors, one from each side, the columns nest along each side, and the generator refuses any other pattern; the Cd array is drawn in mirrored whole columns, and its pins are to be taken down to met2 beside the array by the VCO's layout
+     - the MiM generator's refusals in tests/test_mim.py, the interleaved case of the MiM sweep, part:vco_layout
+   * - L4
+     - stage 3's 17 units per node: an odd count has its centroid on the array centre only in an array of odd columns and rows and with a unit off the mirrored pairs, so two mirrored columns of 9 can't hold it
+     - cd_array is 13 by 9 units; C3P and C3N each give one unit of each of their columns to a dummy, two rows above or below the middle, and take one unit at an end of the centre column
+     - the MiM centroid check on cd_array

@@ -188,6 +188,62 @@ The centroid and neighbour figures are those that ``make check`` printed from th
 
 The checks' figures were held to hand values in tests/test_matching.py. On tests/cases/arrays/interdigitated.toml the reported centroids of both devices are (4045, -210) nm, which is the mean of the finger centres 535 + 780 n nm for A's fingers 1, 2, 7 and 8 and B's 3 to 6, at the row's middle height, and the neighbour check's pitch is L + 0.28 um = 780 nm. Moving one of two fingers by 10 nm gives an offset of 5.00 nm, as it must.
 
+MiM arrays
+----------
+
+The figures below come from ``.ci/run`` in a fresh clone of commit a421961, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The run took 6 min 1 s and ended ``SIGNOFF OPEN`` with lock, drc, lvs, pex and faults passed. Both MiM cells were clean in the kit's KLayout deck and in Magic's full rules and matched their netlists in LVS with sizes. The dummy units, with both plates on VSS, were dropped by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units (active of all)
+     - Devices matched
+     - Area (um2)
+     - Capacitance of each capacitor (fF)
+     - Wiring capacitance (fF)
+     - Centroid offset (nm)
+   * - mim_demo
+     - 4 of 18
+     - 4
+     - 660
+     - 100 (TA, TB)
+     - 26.0
+     - 0.00 (TA and TB at (16650, 8115) nm)
+   * - cd_array
+     - 106 of 165
+     - 106
+     - 5770
+     - 900 (n1p, n1n, n2p, n2n), 850 (OUTP, OUTN)
+     - 256
+     - 0.00 (all six at (42255, 30875) nm)
+
+The capacitances are those of the kit's model at the nominal corner, 2 fF/um2 over (W + 0.15 um) (L + 0.15 um), which is exactly 50 fF for the 4.85 um unit. tests/test_mim.py computes each capacitor's value by hand from the capm rectangles that the centroid check's extraction finds in the GDS, and measures it with a 1 MHz AC run of the cell's netlist in ngspice at the tt corner. On this commit both gave the values above to within 0.001 fF, where the test allows 2%. The centroid figures are those that ``make check`` printed in the same run.
+
+In cd_array's extracted netlist the wiring adds 35.6 fF to n1p, 36.1 fF to n1n, 33.6 fF to n2p, 30.9 fF to n2n and 30.1 and 30.0 fF to OUTP and OUTN, 3 to 4% of each node's Cd. Of this, 8.0 fF couples n1p to n1n and 6.7 fF couples n1n to n2p, mostly between the nested bars above the array. The extracted VCO will carry these, and its rows will be judged on the extracted netlist.
+
+Each MiM cell was also timed alone in the same clone, under the same ``taskset``, with a configuration in build/times/ that lists only that cell, three times for each check. The table gives the middle of the three times that report.json gave, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - DRC
+     - LVS
+     - Extraction
+   * - mim_demo
+     - 3.5
+     - 0.6
+     - 0.5
+   * - cd_array
+     - 3.5
+     - 0.7
+     - 0.5
+
+The 165 units of cd_array took no longer than the demonstration's 18. In the whole sign-off run, where the twelve cells share two cores with the benches, drc, lvs and pex each took about 100 s.
+
+``make sweep`` also draws the specs in tests/cases/mim_sweep/ and runs ``signoff run tests/cases/mim_sweep.toml --only drc,lvs`` and the MiM centroid check on them. In the same run all four were clean in both decks, matched in LVS and passed the centroid check: the drawer's smallest unit (1.25 by 1 um), a unit of 3 by 2 um, which LVS compares with W and L the right way round, the largest unit (30 by 30 um), and a pattern whose columns interleave, so that A is joined from the top and B from the bottom.
+
 Ring VCO on the schematic
 -------------------------
 
