@@ -103,6 +103,9 @@ def test_sizing_fixes_the_finger_count(tmp_path):
     sizing.write_text("[device.pair]\nl = 0.5\nfingers = 12\n")
     with pytest.raises(SpecError, match="pair.w: None is not a length"):
         array.array_spec({**entry, "pattern": "D" + "AABB" * 6 + "D"})
+    sizing.write_text("device = 4\n")
+    with pytest.raises(SpecError, match="'pair' is not a device of"):
+        array.array_spec({**entry, "pattern": "D" + "AABB" * 6 + "D"})
 
 
 def test_refused_spec_writes_nothing(tmp_path):

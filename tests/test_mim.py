@@ -143,6 +143,9 @@ def test_sizing_gives_the_unit_and_its_counts(tmp_path):
         mim.mim_spec(fields)
     with pytest.raises(SpecError, match="give one or the other"):
         mim.mim_spec({**fields, "w": 2})
+    sizing.write_text("device = 4\n")
+    with pytest.raises(SpecError, match="'cd' is not a device of"):
+        mim.mim_spec(fields)
 
 
 @pytest.mark.parametrize("text", ['device = "cap_mim_m3_1"\nw = 2\nl = 2\npattern = ""\n[capacitors]\n'
@@ -198,7 +201,12 @@ def case_gds(name, folder):
 def test_centred_case_passes(tmp_path):
     passed, summary, lines = mim_centroid.check(case_gds("centred", tmp_path))
     assert passed, summary
-    assert any(" TA " in line for line in lines) and any(" TB " in line for line in lines)
+    # eight columns and three rows of 2 um units at a 2.84 um pitch, from (0, 0)
+    centre = ((8 * 2000 + 7 * 840) / 2, (3 * 2000 + 2 * 840) / 2)
+    assert f"array centre ({centre[0]:.1f}, {centre[1]:.1f}) nm" in lines[0]
+    for top in ("TA", "TB"):
+        assert any(f"{top}   2 units" in line and f"centroid ({centre[0]:.1f}, {centre[1]:.1f}) nm" in line
+                   for line in lines)
 
 
 @pytest.mark.parametrize("name, off", [("a_off", "TA"), ("b_off", "TB")])

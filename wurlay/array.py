@@ -141,9 +141,10 @@ def array_spec(table, default_name="array"):
             sizing = read_table(table["sizing"])
         except SpecError as error:
             raise SpecError(f"sizing: {error}") from None
+        devices = sizing.get("device")
         sizes = set()
         for member in members:
-            entry = sizing.get("device", {}).get(member.size)
+            entry = devices.get(member.size) if isinstance(devices, dict) else None
             if not member.size or not isinstance(entry, dict):
                 raise SpecError(f"device_map.{member.letter}.size: {member.size!r} is not a device of {table['sizing']}")
             fingers = entry.get("fingers", 1)

@@ -174,7 +174,8 @@ def mim_spec(table, default_name="mim"):
             sizing = read_table(table["sizing"])
         except SpecError as error:
             raise SpecError(f"sizing: {error}") from None
-        entry = sizing.get("device", {}).get(table["size"])
+        devices = sizing.get("device")
+        entry = devices.get(table["size"]) if isinstance(devices, dict) else None
         if not isinstance(entry, dict):
             raise SpecError(f"size: {table['size']!r} is not a device of {table['sizing']}")
         w, l = to_nm(f"{table['size']}.w", entry.get("w")), to_nm(f"{table['size']}.l", entry.get("l"))
