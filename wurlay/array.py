@@ -6,7 +6,7 @@ from wurlay.geometry import Box, Drawing, cuts
 from wurlay.mos import LI_END, draw_tap, draw_wells, plan_row
 from wurlay.netlist import strip_shares, um, um2
 from wurlay.spec import (DUMMY, Device, MosSpec, SpecError, check_counts, check_keys, check_range, net_name,
-                         read_table, to_nm)
+                         parse_pattern, sizing_entry, to_nm)
 from wurlay.tech import DEVICES, RULES, snap_down, snap_up
 
 R = RULES
@@ -81,12 +81,6 @@ class RowPlan:
         return box.moved(self.offset, self.y)
 
 
-def parse_pattern(pattern):
-    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+(/[A-Z]+)*", pattern):
-        raise SpecError(f"pattern: {pattern!r} is not rows of capital letters separated by /")
-    return tuple(pattern.split("/"))
-
-
 def read_members(table):
     if not isinstance(table, dict) or not table:
         raise SpecError("device_map: a table of letters, each with name, drain, gate and source")
@@ -137,15 +131,10 @@ def array_spec(table, default_name="array"):
     if "sizing" in table:
         if "w" in table or "l" in table:
             raise SpecError("w and l come from the sizing; give one or the other")
-        try:
-            sizing = read_table(table["sizing"])
-        except SpecError as error:
-            raise SpecError(f"sizing: {error}") from None
-        devices = sizing.get("device")
         sizes = set()
         for member in members:
-            entry = devices.get(member.size) if isinstance(devices, dict) else None
-            if not member.size or not isinstance(entry, dict):
+            entry = sizing_entry(table["sizing"], member.size)
+            if not member.size or entry is None:
                 raise SpecError(f"device_map.{member.letter}.size: {member.size!r} is not a device of {table['sizing']}")
             fingers = entry.get("fingers", 1)
             if counts[member.letter] != fingers:

@@ -7,7 +7,8 @@ import klayout.db as db
 
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.netlist import um
-from wurlay.spec import DUMMY, SpecError, check_counts, check_keys, check_range, net_name, read_table, to_nm
+from wurlay.spec import (DUMMY, SpecError, check_counts, check_keys, check_range, net_name, parse_pattern,
+                         sizing_entry, to_nm)
 from wurlay.tech import DBU_UM, MIM_DEVICES, RULES, snap_up
 
 R = RULES
@@ -91,10 +92,8 @@ class Strip:
     rows: tuple
 
 
-def parse_pattern(pattern):
-    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+(/[A-Z]+)*", pattern):
-        raise SpecError(f"pattern: {pattern!r} is not rows of capital letters separated by /")
-    rows = tuple(pattern.split("/"))
+def parse_rows(pattern):
+    rows = parse_pattern(pattern)
     lengths = sorted({len(row) for row in rows})
     if len(lengths) > 1:
         raise SpecError(f"pattern: rows of unequal length ({', '.join(str(n) for n in lengths)} units)")
@@ -150,7 +149,7 @@ def mim_spec(table, default_name="mim"):
     device = table["device"]
     if device not in MIM_DEVICES:
         raise SpecError(f"device: {device!r} is not one of {', '.join(MIM_DEVICES)}")
-    rows = parse_pattern(table["pattern"])
+    rows = parse_rows(table["pattern"])
     bottom = net_name("bottom", table.get("bottom", "VSS"))
     capacitors, count_fields = read_capacitors(table["capacitors"], bottom)
     dummy_ring = table.get("dummy_ring", False)
@@ -170,13 +169,8 @@ def mim_spec(table, default_name="mim"):
             raise SpecError("w and l come from the sizing; give one or the other")
         if not isinstance(table.get("size"), str):
             raise SpecError("size: name the sizing's device that gives the unit")
-        try:
-            sizing = read_table(table["sizing"])
-        except SpecError as error:
-            raise SpecError(f"sizing: {error}") from None
-        devices = sizing.get("device")
-        entry = devices.get(table["size"]) if isinstance(devices, dict) else None
-        if not isinstance(entry, dict):
+        entry = sizing_entry(table["sizing"], table["size"])
+        if entry is None:
             raise SpecError(f"size: {table['size']!r} is not a device of {table['sizing']}")
         w, l = to_nm(f"{table['size']}.w", entry.get("w")), to_nm(f"{table['size']}.l", entry.get("l"))
         for capacitor in capacitors:

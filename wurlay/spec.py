@@ -61,6 +61,23 @@ def net_name(key, value):
     return value
 
 
+def parse_pattern(pattern):
+    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+(/[A-Z]+)*", pattern):
+        raise SpecError(f"pattern: {pattern!r} is not rows of capital letters separated by /")
+    return tuple(pattern.split("/"))
+
+
+def sizing_entry(path, name):
+    """One [device.NAME] table of a sizing file, or None where the file has no such table."""
+    try:
+        sizing = read_table(path)
+    except SpecError as error:
+        raise SpecError(f"sizing: {error}") from None
+    devices = sizing.get("device")
+    entry = devices.get(name) if isinstance(devices, dict) and isinstance(name, str) else None
+    return entry if isinstance(entry, dict) else None
+
+
 def check_keys(table, known, required, prefix=""):
     unknown = sorted(set(table) - known)
     if unknown:
