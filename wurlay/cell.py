@@ -13,7 +13,7 @@ from wurlay.tech import DBU_UM
 
 
 def read_any(path):
-    """A device spec, or an array spec where the table has a pattern."""
+    """A MiM array spec where the table has capacitors, an array spec where it has a pattern, else a device spec."""
     path = Path(path)
     table = read_table(path)
     if isinstance(table, dict) and "capacitors" in table:
