@@ -89,6 +89,7 @@ def test_counts_that_break_the_ratio_are_refused():
 def test_ratio_must_name_every_device():
     assert "ratio: names A" in refused("DAABBD", MIRROR, ratio={"A": 1})
     assert "not a whole number" in refused("DAABBD", MIRROR, ratio={"A": 1, "B": 0})
+    assert "ratio: a table of device letters" in refused("DAABBD", MIRROR, ratio=3)
 
 
 def test_sizing_fixes_the_finger_count(tmp_path):

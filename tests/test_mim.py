@@ -55,6 +55,7 @@ def test_unequal_unit_counts_need_a_ratio():
     spec = mim.mim_spec(table("ABBBA", ratio={"A": 2, "B": 3}))
     assert spec.counts == {"A": 2, "B": 3}
     assert "do not follow the declared ratio" in refused("ABBBA", ratio={"A": 1, "B": 1})
+    assert "ratio: a table of capacitor letters" in refused("ABBBA", ratio=3)
 
 
 def test_letters_must_match_the_capacitors():

@@ -123,8 +123,6 @@ def array_spec(table, default_name="array"):
     polarity = DEVICES[device]["polarity"]
     bulk = net_name("bulk", table.get("bulk", "VDD" if polarity == "p" else "VSS"))
     ratio = table.get("ratio", {})
-    if not isinstance(ratio, dict):
-        raise SpecError("ratio: a table of device letters and whole numbers")
     counts = check_counts(rows, {member.letter for member in members}, ratio, ("finger", "device", "device_map"))
 
     # sizes

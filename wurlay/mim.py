@@ -156,8 +156,6 @@ def mim_spec(table, default_name="mim"):
     if not isinstance(dummy_ring, bool):
         raise SpecError(f"dummy_ring: {dummy_ring!r} is not true or false")
     ratio = table.get("ratio", {})
-    if not isinstance(ratio, dict):
-        raise SpecError("ratio: a table of capacitor letters and whole numbers")
     letters = {capacitor.letter for capacitor in capacitors}
     counts = check_counts(rows, letters, ratio, ("unit", "capacitor", "capacitors"))
     if not dummy_ring:
@@ -205,12 +203,18 @@ def mim_spec(table, default_name="mim"):
     return spec
 
 
-def crossing(sequence):
-    """Two capacitors whose strips interleave along one side, which no bars on one layer can join."""
+def spans(sequence):
+    """Each capacitor's first and last position along one side."""
     first, last = {}, {}
     for position, letter in enumerate(sequence):
         first.setdefault(letter, position)
         last[letter] = position
+    return first, last
+
+
+def crossing(sequence):
+    """Two capacitors whose strips interleave along one side, which no bars on one layer can join."""
+    first, last = spans(sequence)
     for outer in first:
         for letter in sequence[first[outer] + 1:last[outer]]:
             if letter != outer and (first[letter] < first[outer] or last[letter] > last[outer]):
@@ -220,10 +224,7 @@ def crossing(sequence):
 
 def levels(sequence):
     """Each capacitor's bar level, counted out from the array; a bar lies beyond every bar that it spans."""
-    first, last = {}, {}
-    for position, letter in enumerate(sequence):
-        first.setdefault(letter, position)
-        last[letter] = position
+    first, last = spans(sequence)
     level = {}
     for letter in sorted(first, key=lambda letter: last[letter] - first[letter]):
         inside = {other for other in sequence[first[letter] + 1:last[letter]] if other != letter}

@@ -133,6 +133,8 @@ def check_counts(rows, letters, ratio, words):
     ("finger", "device", "device_map").
     """
     noun, kind, table = words
+    if not isinstance(ratio, dict):
+        raise SpecError(f"ratio: a table of {kind} letters and whole numbers")
     counts = Counter(letter for row in rows for letter in row if letter != DUMMY)
     unknown = sorted(set(counts) - letters)
     if unknown:
