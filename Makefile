@@ -3,11 +3,14 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 MIMS := $(sort $(basename $(notdir $(shell grep -l '^\[capacitors\]' cells/*.toml))))
 MOS := $(filter-out $(MIMS),$(CELLS))
 ARRAYS := $(filter-out $(MIMS),$(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml)))))
+# every array is drawn in a ring, and a device cell where its spec asks for one
+RINGED := $(sort $(ARRAYS) $(basename $(notdir $(shell grep -l '^ring' cells/*.toml))))
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
+RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells schematic sizing check mim-centroid sweep test signoff pending clean
+.PHONY: all cells schematic sizing check mim-centroid rings sweep test signoff pending clean
 
 all: cells schematic
 
@@ -30,7 +33,7 @@ build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py 
 sizing: | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-centroid
+check: cells mim-centroid rings
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
@@ -38,16 +41,24 @@ check: cells mim-centroid
 mim-centroid: $(MIMS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.mim_centroid $^
 
-# the drawers over odd sizes, finger counts and MiM units, outside the VCO's cells
-sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds)
+rings: $(RINGED:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.rings $^
+
+# the drawers over odd sizes, finger counts, MiM units and ringed groups, outside the VCO's cells
+sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds) $(RING_SWEEP:%=build/sweep/gds/%.gds)
 	signoff run tests/cases/drawer_sweep.toml --only drc,lvs
 	signoff run tests/cases/mim_sweep.toml --only drc,lvs
+	signoff run tests/cases/ring_sweep.toml --only drc,lvs
 	$(PYTHON) -m wurlay.checks.mim_centroid $(MIM_SWEEP:%=build/sweep/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.rings $(RING_SWEEP:%=build/sweep/gds/%.gds)
 
 build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 build/sweep/gds/mim_%.gds: tests/cases/mim_sweep/mim_%.toml $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
+
+build/sweep/gds/ring_%.gds: tests/cases/ring_sweep/ring_%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 test: .venv/installed

@@ -26,7 +26,7 @@ Plan review
      - high
      - MS1 in its own n-well on VBN, rings on any net, A1's output range checked by the sizing script at every corner and band edge
      - vco/sizing.py range check, tune bench swing rows, fault:replica_double_w
-     - partly: the sizing script's range check and the tune bench's swing rows; fault:replica_double_w needs the layout
+     - partly: the sizing script's range check, the tune bench's swing rows, and rings on any net (the ring sweep draws a pFET with its n-well and ring on VBN); fault:replica_double_w needs the layout
    * - 3
      - array ``DABBAD``: a dummy with source and drain on the bulk shares diffusion with A's drain and shorts a stage output to a rail
      - high
@@ -190,7 +190,7 @@ Designing the VCO's schematic turned up the cases below. Each was fixed in the s
 Layout design
 -------------
 
-Drawing the matched arrays and the MiM arrays turned up the cases below.
+Drawing the matched arrays, the MiM arrays and the guard rings turned up the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,7 @@ Drawing the matched arrays and the MiM arrays turned up the cases below.
      - stage 3's 17 units per node: an odd count has its centroid on the array centre only in an array of odd columns and rows and with a unit off the mirrored pairs, so two mirrored columns of 9 can't hold it
      - cd_array is 13 by 9 units; C3P and C3N each give one unit of each of their columns to a dummy, two rows above or below the middle, and take one unit at an end of the centre column
      - the MiM centroid check on cd_array
+   * - L5
+     - a double guard ring, an n-tap ring inside a p-tap ring: the first ring check gave each diffusion only to the innermost ring that holds it, so it failed the outer ring as guarding no diffusion
+     - every ring that holds a diffusion counts it, and only the innermost must be of the kind that guards it
+     - the planted cases nested_ntap_inside, nested_ptap_inside and nested_wrong_inside in tests/cases/rings/

@@ -67,6 +67,9 @@ A primitive is described by a TOML table.
    * - body_tap
      - draw a body tap, default true
      -
+   * - ring
+     - a guard ring instead of the body tap, ``{kind = "ptap", net = "VSS"}``, or ``"none"`` (the default)
+     - ptap for an nFET, ntap for a pFET
 
 The upper bound of L is that of the kit's model bins. A finger wider than 25 um is refused and must be split, so that taps on both sides of a row keep every point of its diffusion within the 15 um reach of LU.2 and LU.3. ``python -m wurlay cell SPEC.toml`` writes ``build/gds/NAME.gds``, ``build/spice/NAME.spice`` and ``build/cells/NAME.json``. A bad spec stops with a message that names the key and the rule, exits with status 2 and writes nothing.
 
@@ -86,10 +89,10 @@ A device cell wires its row to four met1 ports.
      - met1 pad over strip 0, contacted to the gate bar's li1
    * - S
      - met1 bus below the diffusion, joining the even strips
-   * - B
-     - the body tap's met1, a p-tap for an nFET or an n-tap inside the n-well for a pFET
+   * - B, or the ring's net
+     - the body tap's met1, or the guard ring's met1 (see Guard rings), a p-tap for an nFET or an n-tap inside the n-well for a pFET
 
-The body tap is a horizontal tap strip under the source bus, at least difftap.15b (0.37 um) from the diffusion. Where the top of the diffusion lies 15 um or more from its contacts, a second tap is drawn above the drain bus, and both carry a B label. The taps serve the standalone cells until the guard rings replace them.
+Without a ring the body tap is a horizontal tap strip under the source bus, at least difftap.15b (0.37 um) from the diffusion. Where the top of the diffusion lies 15 um or more from its contacts, a second tap is drawn above the drain bus, and both carry a B label. A cell whose spec gives a ring is drawn inside it instead, and its body port takes the ring's net name. The body tap stays for the cells that stand for no group of the VCO and for the drawer's sweep.
 
 The netlist has one kit device for each finger, in the order of the fingers, with the drawn W and L. Its drain and source areas and perimeters are those of the drawn strips, with a shared strip split half and half and the gate edge counted in the perimeter, as the models' ``permod = 1`` takes it and as Magic extracts it.
 
@@ -122,13 +125,13 @@ Demonstration cells
      - 2
      - 2.5
      - 4
-     - the delay stage's triode load
+     - the delay stage's triode load, in a p-tap ring on VSS
    * - pfet_pair
      - pFET
      - 10
      - 0.5
      - 4
-     - one side of the delay stage's input pair
+     - one side of the delay stage's input pair, in an n-tap ring on VDD
    * - nfet_odd
      - nFET
      - 0.425
@@ -163,7 +166,7 @@ Matched arrays
    A = { name = "M1", size = "pair", drain = "OUTN", gate = "INP", source = "TAIL" }
    B = { name = "M2", size = "pair", drain = "OUTP", gate = "INN", source = "TAIL" }
 
-With ``sizing``, W and L come from the named ``[device.*]`` entries of the sizing file (a path from the repository root), which must agree, and each device must have exactly the fingers that its entry gives. Without it the spec gives ``w`` and ``l``. ``bulk`` names the body net, VDD for pFETs and VSS for nFETs by default.
+With ``sizing``, W and L come from the named ``[device.*]`` entries of the sizing file (a path from the repository root), which must agree, and each device must have exactly the fingers that its entry gives. Without it the spec gives ``w`` and ``l``. ``bulk`` names the body net, VDD for pFETs and VSS for nFETs by default. Every array is drawn inside a guard ring on its bulk. ``ring = {kind = "ntap", net = "VBN"}`` may give the ring, and its net then sets the bulk. A ring of the wrong kind for the devices, a ring on another net than a given ``bulk``, and ``ring = "none"`` are refused.
 
 Fingers share diffusion, so each strip between two fingers carries one net. Every active finger has its source on one side and its drain on the other, and a dummy has both sides on the net of the strip that it shares. The generator assigns the strips row by row and prefers rows that end on source strips. Two devices with their own drains can therefore only meet across a source strip, so such devices come in pairs of fingers around a drain strip (``AA``), and each device has an even number of fingers in every row.
 
@@ -177,11 +180,11 @@ The generator refuses a spec, and writes nothing, when:
 - an active finger ends a row, so that it lacks a neighbour on one side;
 - two different drains would share a strip;
 - a row ends on a drain strip while the devices' source is the bulk, which would put a dummy of a signal net where the ends should be quiet;
-- a row lies more than LU.2 (15 um) from both taps.
+- a point of a row's diffusion lies more than LU.2 (15 um) from the ring's contacts.
 
 A ratioed mirror declares its ratio in a ``[ratio]`` table of letters and whole numbers. The finger counts must be one common multiple of it, and the centroid check still holds every device to one centroid. The tail mirror is 6 : 13 : 12 : 12 : 12 for MP0, MI1 and the three M12, drawn at twice those counts. MI1 then has 13 pairs of fingers, an odd number, which only a row that is its own mirror image can centre, so the mirror has three rows and MI1's middle pair sits on the axis of the middle row.
 
-Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Nets with more than one line are joined by a met1 strap to the right of the rows, and the bulk's strap, the outermost, also joins an n-tap or p-tap strip above and below the array. Ports are labelled on their first met2 line, and the bulk on both taps. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
+Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Nets with more than one line are joined by a met1 strap to the right of the rows. The guard ring is drawn around the rows and the straps, and its right side is the bulk's strap: the bulk's lines reach it and drop to its met1 with one via each. Ports are labelled on their first met2 line, and the bulk on the ring. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
 
 Array cells
 ~~~~~~~~~~~
@@ -273,6 +276,75 @@ MiM cells
 
 cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 17 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, two rows above and two rows below the middle respectively, and each takes one unit at an end of the centre column, C3P at the top and C3N at the bottom. C3P is joined from the top with the stage 1 and 2 capacitors, and C3N from the bottom. The centre column's other seven units are dummies.
 
+Guard rings
+-----------
+
+``wurlay.rings`` draws a closed loop of tap around a group of devices: a p-tap ring (psdm) around nFETs, whose body is the substrate, and an n-tap ring (nsdm) inside the n-well around pFETs. The ring's net is a parameter, so an n-well and its ring can sit on VBN, as MS1's do, rather than on VDD. Every p-tap ring of a block ties the one substrate and must therefore be on its ground.
+
+The tap is 0.29 um wide (licon.1 and licon.5c on both sides) and its implant extends nsd.5a beyond it on both sides. Licons run along the whole loop at the licon.2 spacing, under a li1 loop 0.17 um wide, with mcons at the ct.2 spacing under a met1 loop 0.26 um wide. The met1 is that wide so that a via from met2 can land anywhere on the ring. Along the top and bottom sides the contacts stay li.5 inside the li1's ends, and on the left and right sides they stay licon.2 and ct.2 from those of the top and bottom. The ring's net is labelled on its met1 at the middle of the bottom side.
+
+The ring is drawn last, around everything drawn so far. Its hole, the box inside the tap's inner edge, is the smallest that keeps each layer its clearance from the tap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer inside
+     - Clearance to the tap (um)
+     - Rule
+   * - diffusion
+     - 0.37
+     - difftap.15b, which also keeps hvntm.3 and hvntm.4 and the two implants apart
+   * - poly
+     - 0.055
+     - poly.5
+   * - licon (the gate heads')
+     - 0.235
+     - licon.9 with psd.5a
+   * - npc
+     - 0.03
+     - licon.4, less the ring's licon inset
+   * - li1
+     - 0.11
+     - li.3, less the ring's licon inset
+   * - mcon
+     - 0.13
+     - ct.2, less the ring's mcon inset
+   * - met1
+     - 0.125
+     - met1.2, less the ring's met1 inset of 15 nm
+   * - hvntm
+     - 0.185
+     - hvntm.4
+
+A pFET's n-well and every device's hvi are drawn after the ring, so they grow to hold it, the n-well by difftap.19 (0.33 um) beyond the tap. The drawer refuses a group any point of whose diffusion lies more than LU.2 (15 um) from the ring's contacts. The JSON record of a ringed cell lists each ring's kind, net, outer box and hole in nm.
+
+Ringed cells
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring
+     - Net
+   * - nfet_load
+     - p-tap
+     - VSS
+   * - pfet_pair
+     - n-tap
+     - VDD
+   * - input_pair
+     - n-tap
+     - VDD
+   * - stage_loads
+     - p-tap
+     - VSS
+   * - tail_mirror
+     - n-tap
+     - VDD
+
+The ring sweep (tests/cases/ring_sweep/) draws the smallest nFET, an odd finger count, the widest finger, a 20/0.5 pFET in an n-well and ring on VBN, and two-row nFET and pFET arrays, the latter on VBN. ``make sweep`` runs it through signoff's DRC and LVS and the ring check.
+
 Own checks
 ----------
 
@@ -289,6 +361,10 @@ neighbours
 A missing or unreadable GDS fails both checks.
 
 On every MiM cell ``make mim-centroid``, which ``make check`` calls, runs the MiM centroid check. It reads the GDS alone and joins capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check prints each capacitor with its unit count, area, centroid and offset. It fails on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
+
+On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
+
+The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 
 Ring VCO
 --------

@@ -38,8 +38,8 @@ def taps(gds):
 
 
 def test_a_finger_beyond_the_latchup_reach_gets_a_second_tap(built):
-    # a tap reaches 15 um (LU.2, LU.3): W = 10 um needs one, W = 25 um two
-    assert taps(built["pfet_pair"]["gds"]) == 1
+    # a tap reaches 15 um (LU.2, LU.3): W = 1.235 um needs one, W = 25 um two
+    assert taps(built["pfet_odd"]["gds"]) == 1
     assert taps(built["pfet_wide"]["gds"]) == 2
 
 

@@ -3,14 +3,15 @@ from collections import Counter
 from dataclasses import dataclass
 
 from wurlay.geometry import Box, Drawing, cuts
-from wurlay.mos import LI_END, draw_tap, draw_wells, plan_row
+from wurlay.mos import LI_END, draw_wells, plan_row
 from wurlay.netlist import strip_shares, um, um2
-from wurlay.spec import (DUMMY, Device, MosSpec, SpecError, check_counts, check_keys, check_range, net_name,
-                         parse_pattern, sizing_entry, to_nm)
-from wurlay.tech import DEVICES, RULES, snap_down, snap_up
+from wurlay.rings import draw_ring
+from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, check_counts, check_keys, check_range,
+                         net_name, parse_pattern, ring_spec, sizing_entry, to_nm)
+from wurlay.tech import DEVICES, RULES, snap_down
 
 R = RULES
-KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio"}
+KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring"}
 MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
 
 # channel lines and straps
@@ -46,6 +47,7 @@ class ArraySpec(Device):
     members: tuple
     bulk: str
     ratio: tuple = ()
+    ring: RingSpec = None
 
     @property
     def fingers(self):
@@ -121,7 +123,12 @@ def array_spec(table, default_name="array"):
     rows = parse_pattern(table["pattern"])
     members = read_members(table["device_map"])
     polarity = DEVICES[device]["polarity"]
-    bulk = net_name("bulk", table.get("bulk", "VDD" if polarity == "p" else "VSS"))
+    ring = table.get("ring", {"kind": BODY_TAP[polarity]})
+    if ring == "none":
+        raise SpecError("ring: an array's body is tied only by its ring, so it cannot be none")
+    given = ring.get("net") if isinstance(ring, dict) else None
+    bulk = net_name("bulk", table.get("bulk", given or ("VDD" if polarity == "p" else "VSS")))
+    ring = ring_spec(ring, polarity, bulk)
     ratio = table.get("ratio", {})
     counts = check_counts(rows, {member.letter for member in members}, ratio, ("finger", "device", "device_map"))
 
@@ -150,7 +157,7 @@ def array_spec(table, default_name="array"):
     check_range("w", w, "difftap.2", "drawer.wmax")
     check_range("l", l, "poly.13", "model.lmax")
 
-    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())))
+    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring)
     for index, letters in enumerate(rows):
         solve_row(spec, index, letters)
     return spec
@@ -302,28 +309,24 @@ def draw_array(layout, spec):
 
     vias = draw_rows(drawing, spec, rows, lines, row_lines)
 
-    # one met1 strap for each net with more than one line, the bulk's outermost
+    # one met1 strap for each other net with more than one line, then the ring, whose right side is the bulk's
     right = max(row.offset + row.row.diff.x1 for row in rows) + STRAP_CLEARANCE
     by_net = {}
     for number, (net, _, _) in enumerate(lines):
         by_net.setdefault(net, []).append(number)
-    strapped = [net for net in spec.ports if len(by_net.get(net, [])) > 1 and net != spec.bulk] + [spec.bulk]
-    strap_x = {net: right + number * STRAP_PITCH for number, net in enumerate(strapped)}
-    for net in strapped:
-        for number in by_net.get(net, []):
-            vias.append((strap_x[net] + (STRAP - R["via.1a"]) // 2, number))
-
-    # taps above the top channel and below the bottom one, far enough that no strap end meets them
-    lowest = min(y0 for _, y0, _ in lines)
-    highest = max(y1 for _, _, y1 in lines)
-    left = min(row.offset for row in rows)
-    diffusion_right = max(row.offset + row.row.diff.x1 for row in rows)
+    strapped = [net for net in spec.ports if len(by_net.get(net, [])) > 1 and net != spec.bulk]
     overshoot = R["via.5a"] - R["m2.4"]
-    tap_space = snap_up(overshoot + R["met1.2"] + R["met1.4"]) + 60
-    strap_right = strap_x[spec.bulk] + STRAP
-    taps = [draw_tap(drawing, left, diffusion_right, y, spec.polarity, spec.bulk, met1_x1=strap_right)
-            for y in (highest + tap_space, lowest - tap_space - cut)]
-    check_latchup(spec, rows, taps)
+    for index, net in enumerate(strapped):
+        x = right + index * STRAP_PITCH
+        y0 = min(lines[number][1] for number in by_net[net]) - overshoot
+        y1 = max(lines[number][2] for number in by_net[net]) + overshoot
+        drawing.add("met1", Box(x, y0, x + STRAP, y1))
+        vias += [(x + (STRAP - R["via.1a"]) // 2, number) for number in by_net[net]]
+
+    ring = draw_ring(drawing, spec.ring.kind, spec.ring.net)
+    check_latchup(rows, ring)
+    side = ring.metal("right")
+    vias += [((side.x0 + side.x1 - R["via.1a"]) // 2, number) for number in by_net.get(spec.bulk, [])]
 
     for number, (net, y0, y1) in enumerate(lines):
         xs = sorted(x for x, line in vias if line == number)
@@ -335,16 +338,9 @@ def draw_array(layout, spec):
             _, y0, y1 = lines[by_net[net][0]]
             xs = sorted(x for x, line in vias if line == by_net[net][0])
             drawing.label("met2.label", net, xs[len(xs) // 2] + R["via.1a"] // 2, (y0 + y1) // 2)
-    for net, x in strap_x.items():
-        if net == spec.bulk:
-            y0, y1 = taps[1].y0 - R["met1.4"], taps[0].y1 + R["met1.4"]
-        else:
-            y0 = min(lines[number][1] for number in by_net[net]) - overshoot
-            y1 = max(lines[number][2] for number in by_net[net]) + overshoot
-        drawing.add("met1", Box(x, y0, x + STRAP, y1))
 
     draw_implants(drawing, spec)
-    return cell, rows
+    return cell, rows, [ring]
 
 
 def draw_rows(drawing, spec, rows, lines, row_lines):
@@ -408,12 +404,11 @@ def stub_box(start, x, line, enclosure):
     return Box(x0, via_y0 - R["via.5a"], x1, start.y1 + enclosure)
 
 
-def check_latchup(spec, rows, taps):
+def check_latchup(rows, ring):
     for row in rows:
-        diff = row.place(row.row.diff)
-        reach = min(max(abs(tap.y0 - diff.y1), abs(tap.y1 - diff.y0)) for tap in taps)
+        reach = ring.reach(row.place(row.row.diff))
         if reach > R["LU.2"]:
-            raise SpecError(f"row {row.index + 1} reaches {reach / 1000:g} um from the nearest tap, "
+            raise SpecError(f"row {row.index + 1} has diffusion {reach / 1000:g} um from its ring, "
                             f"more than {R['LU.2'] / 1000:g} um (LU.2); use fewer or narrower rows")
 
 
@@ -456,7 +451,7 @@ def subcircuit(spec):
     return "\n".join(lines) + "\n"
 
 
-def record(spec, rows, cell):
+def record(spec, rows, cell, rings):
     box = cell.bbox()
     fingers = []
     for row in rows:
@@ -478,4 +473,5 @@ def record(spec, rows, cell):
         "strips": [{"row": row.index, "nets": row.strips} for row in rows],
         "bbox_nm": [box.left, box.bottom, box.right, box.top],
         "fingers": fingers,
+        "rings": [ring.record() for ring in rings],
     }

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from wurlay import array, mim
 from wurlay.mos import draw_cell
-from wurlay.netlist import PORTS, subcircuit
+from wurlay.netlist import ports, subcircuit
 from wurlay.spec import mos_spec, read_table
 from wurlay.tech import DBU_UM
 
@@ -26,8 +26,8 @@ def read_any(path):
 def build_array(spec):
     layout = db.Layout()
     layout.dbu = DBU_UM
-    cell, rows = array.draw_array(layout, spec)
-    return layout, array.subcircuit(spec), array.record(spec, rows, cell)
+    cell, rows, rings = array.draw_array(layout, spec)
+    return layout, array.subcircuit(spec), array.record(spec, rows, cell, rings)
 
 
 def build(spec):
@@ -37,7 +37,7 @@ def build(spec):
         return build_array(spec)
     layout = db.Layout()
     layout.dbu = DBU_UM
-    cell, row = draw_cell(layout, spec)
+    cell, row, rings = draw_cell(layout, spec)
     box = cell.bbox()
     record = {
         "cell": spec.name,
@@ -45,10 +45,11 @@ def build(spec):
         "w_um": spec.w / 1000,
         "l_um": spec.l / 1000,
         "fingers": spec.fingers,
-        "ports": list(PORTS),
+        "ports": list(ports(spec)),
         "bbox_nm": [box.left, box.bottom, box.right, box.top],
         "strips": [{"index": s.index, "net": s.net, "x_nm": [s.licon.x0, s.licon.x1]} for s in row.strips],
         "gates": [{"finger": n, "x_nm": [g.x0, g.x1]} for n, g in enumerate(row.gates)],
+        "rings": [ring.record() for ring in rings],
     }
     return layout, subcircuit(spec), record
 

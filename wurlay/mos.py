@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from wurlay.geometry import Box, Drawing, cuts
+from wurlay.rings import draw_ring
 from wurlay.tech import RULES, snap_down, snap_up
 
 R = RULES
@@ -99,7 +100,10 @@ def draw_row(drawing, row):
 
 
 def draw_cell(layout, spec):
-    """A standalone device cell: row, S and D buses, gate pin and body tap."""
+    """A standalone device cell: row, S and D buses, gate pin, and a guard ring or a body tap.
+
+    Returns the cell, its row and its rings.
+    """
     cell = layout.create_cell(spec.name)
     drawing = Drawing(layout, cell)
     row = plan_row(spec)
@@ -136,13 +140,16 @@ def draw_cell(layout, spec):
     drawing.label("met1.label", "S", *source_bus.centre)
     drawing.label("met1.label", "G", *gate_pad.centre)
 
-    if spec.body_tap:
+    rings = []
+    if spec.ring:
+        rings.append(draw_ring(drawing, spec.ring.kind, spec.ring.net))
+    elif spec.body_tap:
         tap = draw_body_tap(drawing, row, met1_top=source_bus.y0 - space)
         if row.diff.y1 - tap.y1 >= R["LU.2"]:
             draw_body_tap(drawing, row, met1_bottom=max(drain_bus.y1, gate_pad.y1) + space)
 
     draw_wells(drawing, spec)
-    return cell, row
+    return cell, row, rings
 
 
 def draw_body_tap(drawing, row, met1_top=None, met1_bottom=None):

@@ -1,6 +1,8 @@
 from wurlay.mos import plan_row
 
-PORTS = ("D", "G", "S", "B")
+
+def ports(spec):
+    return ("D", "G", "S", spec.bulk)
 
 
 def um(nm):
@@ -38,10 +40,10 @@ def subcircuit(spec):
     row = plan_row(spec)
     fingers = "finger" if spec.fingers == 1 else "fingers"
     lines = [f"* {spec.name}: {spec.model}, W = {um(spec.w)} um, L = {um(spec.l)} um, {spec.fingers} {fingers}",
-             f".subckt {spec.name} {' '.join(PORTS)}"]
+             f".subckt {spec.name} {' '.join(ports(spec))}"]
     for n, side in enumerate(finger_terminals(row)):
         (ad, pd), (area_s, ps) = side["D"], side["S"]
-        lines.append(f"X{n} D G S B {spec.model} w={um(spec.w)} l={um(spec.l)} "
+        lines.append(f"X{n} D G S {spec.bulk} {spec.model} w={um(spec.w)} l={um(spec.l)} "
                      f"ad={um2(ad)} as={um2(area_s)} pd={um(pd)} ps={um(ps)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -8,8 +8,10 @@ from pathlib import Path
 
 from wurlay.tech import DEVICES, GRID, RULES
 
-KEYS = {"name", "device", "w", "l", "fingers", "body_tap"}
+KEYS = {"name", "device", "w", "l", "fingers", "body_tap", "ring"}
 DUMMY = "D"
+# the tap that ties each polarity's body
+BODY_TAP = {"n": "ptap", "p": "ntap"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
@@ -30,6 +32,12 @@ class Device:
 
 
 @dataclass(frozen=True)
+class RingSpec:
+    kind: str
+    net: str
+
+
+@dataclass(frozen=True)
 class MosSpec(Device):
     name: str
     device: str
@@ -37,6 +45,11 @@ class MosSpec(Device):
     l: int
     fingers: int
     body_tap: bool = True
+    ring: RingSpec = None
+
+    @property
+    def bulk(self):
+        return self.ring.net if self.ring else "B"
 
 
 def to_nm(key, value):
@@ -113,7 +126,34 @@ def mos_spec(table, default_name="cell"):
     if not isinstance(body_tap, bool):
         raise SpecError(f"body_tap: {body_tap!r} is not true or false")
 
-    return MosSpec(name, device, w, l, fingers, body_tap)
+    ring = ring_spec(table.get("ring", "none"), DEVICES[device]["polarity"])
+    if ring:
+        if "body_tap" in table:
+            raise SpecError("body_tap: a ringed device has no body tap; give ring or body_tap")
+        if ring.net in ("D", "G", "S"):
+            raise SpecError(f"ring.net: {ring.net} is a port of the device")
+        body_tap = False
+
+    return MosSpec(name, device, w, l, fingers, body_tap, ring)
+
+
+def ring_spec(value, polarity, bulk=None):
+    """A guard ring from {kind, net}, or None for "none". Where the bulk is known the net may be left out."""
+    if value == "none":
+        return None
+    if not isinstance(value, dict):
+        raise SpecError(f"ring: {value!r} is neither a table of kind and net nor \"none\"")
+    check_keys(value, {"kind", "net"}, ("kind",) if bulk else ("kind", "net"), "ring.")
+    kind = value["kind"]
+    if kind not in BODY_TAP.values():
+        raise SpecError(f"ring.kind: {kind!r} is not ptap or ntap")
+    if kind != BODY_TAP[polarity]:
+        raise SpecError(f"ring.kind: a {kind} ring cannot tie the body of {polarity}FETs, "
+                        f"which takes a {BODY_TAP[polarity]} ring")
+    net = net_name("ring.net", value.get("net", bulk))
+    if bulk and net != bulk:
+        raise SpecError(f"ring.net: the ring ties the body, so it is on the bulk {bulk}, not {net}")
+    return RingSpec(kind, net)
 
 
 def read_table(path):

@@ -55,6 +55,7 @@ RULES = {
     "poly.1a": 150,
     "poly.2": 210,
     "poly.4": 75,            # non-gate poly to diffusion
+    "poly.5": 55,            # non-gate poly to tap
     "poly.7": 250,           # diffusion beyond gate
     "poly.8": 130,           # poly endcap beyond diffusion
 

@@ -1,0 +1,6 @@
+# an odd finger count, which ends on a drain strip, in an n-tap ring
+device = "pfet_g5v0d10v5"
+w = 1.235
+l = 0.55
+fingers = 3
+ring = { kind = "ntap", net = "VDD" }
