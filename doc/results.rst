@@ -244,6 +244,51 @@ The 165 units of cd_array took no longer than the demonstration's 18. In the who
 
 ``make sweep`` also draws the specs in tests/cases/mim_sweep/ and runs ``signoff run tests/cases/mim_sweep.toml --only drc,lvs`` and the MiM centroid check on them. In the same run all four were clean in both decks, matched in LVS and passed the centroid check: the drawer's smallest unit (1.25 by 1 um), a unit of 3 by 2 um, which LVS compares with W and L the right way round, the largest unit (30 by 30 um), and a pattern whose columns interleave, so that A is joined from the top and B from the bottom.
 
+Guard rings
+-----------
+
+The figures below come from ``.ci/run`` in a fresh clone of commit a95fcb4 beside ../shared, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The run took 6 min 1 s and ended ``SIGNOFF OPEN`` with lock, drc, lvs, pex and faults passed, and 462 unit tests passed. The five ringed cells were clean in the kit's KLayout deck and in Magic's full rules, matched their netlists in LVS with sizes and were extracted. ``make rings`` found one closed ring with one hole in each, of the right kind, around every diffusion of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring
+     - Hole (um)
+     - Area with tap strips, with the ring (um2)
+     - Wiring capacitance with tap strips, with the ring (fF)
+   * - nfet_load
+     - p-tap on VSS
+     - (-0.37, -0.585) to (11.78, 2.665)
+     - 42.2, 55.0
+     - 7.55, 8.70
+   * - pfet_pair
+     - n-tap on VDD
+     - (-0.37, -0.495) to (3.78, 10.665)
+     - 47.4, 66.8
+     - 16.3, 21.9
+   * - input_pair
+     - n-tap on VDD
+     - (-0.37, -24.64) to (13.695, 1.82)
+     - 398, 424
+     - 121, 137
+   * - stage_loads
+     - p-tap on VSS
+     - (-0.37, -9.44) to (48.455, 1.42)
+     - 582, 588
+     - 85.6, 85.9
+   * - tail_mirror
+     - n-tap on VDD
+     - (-0.37, -16.055) to (174.375, 1.42)
+     - 3291, 3294
+     - 899, 908
+
+The figures with tap strips are those of the sign-off run of commit c41b40b in a fresh clone on the same day. The arrays grew little, because their ring takes the place of the two tap strips and its right side is the bulk's strap. The device cells grew more, because a ring adds a tap on every side of a small cell.
+
+The added wiring capacitance lies almost all on the ring's own net (VDD in input_pair rose from 63.0 to 80.9 fF). The stage nodes moved by less than 0.2 fF: input_pair's OUTP and OUTN from 23.47 and 21.51 to 23.55 and 21.61 fF, and every output of stage_loads by 0.01 fF. These are sums of the capacitors on each net in the two runs' extracted netlists, so the node capacitance that the sizing counts does not change with the rings.
+
+In the same run ``make sweep`` drew the six specs of tests/cases/ring_sweep/ and all were clean in both decks, matched in LVS and passed the ring check: the smallest nFET (hole 1.81 by 1.61 um), three pFET fingers ending on a drain strip, the widest pFET finger (25 um), whose ring alone keeps it within the latch-up reach, a 20/0.5 pFET with its n-well and ring on VBN, and two-row nFET and pFET arrays, the latter on VBN. signoff's fault check planted tests/faults/pair_ring_cut.patch in a copy, and ``make rings`` there reported input_pair's ring open.
+
 Ring VCO on the schematic
 -------------------------
 

@@ -35,6 +35,22 @@ class Finger(Gate):
         return self.x0 + self.x1, self.y0 + self.y1
 
 
+def network(layout, top):
+    """A single-threaded LayoutToNetlist over the top cell, and a function that makes its layers by name.
+
+    A layer that the layout lacks is made empty, so that a missing layer reads as no shapes.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+
+    def layer(name, text=False):
+        index = layout.find_layer(*LAYERS[name])
+        index = layout.layer() if index is None else index
+        return l2n.make_text_layer(index, name) if text else l2n.make_layer(index, name)
+
+    return l2n, layer
+
+
 def extract(path):
     """Every transistor of the top cell, found by klayout's MOS extraction of the GDS."""
     layout, top = read_top(path)
@@ -43,17 +59,7 @@ def extract(path):
     # the substrate that the nFETs sit in, on a new layer of the layout read
     substrate = layout.layer()
     top.shapes(substrate).insert(top.bbox().enlarged(1000))
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    l2n.threads = 1
-
-    def layer(name):
-        index = layout.find_layer(*LAYERS[name])
-        return l2n.make_layer(layout.layer() if index is None else index, name)
-
-    def texts(name):
-        index = layout.find_layer(*LAYERS[name])
-        return l2n.make_text_layer(layout.layer() if index is None else index, name)
-
+    l2n, layer = network(layout, top)
     nwell, diff, tap = layer("nwell"), layer("diff"), layer("tap")
     conductors = [layer(name) for name in CONDUCTORS]
     poly, licon, li, mcon, met1, via, met2 = conductors
@@ -76,7 +82,7 @@ def extract(path):
                          (li, mcon), (mcon, met1), (met1, via), (via, met2), (nwell, ntap), (bulk, ptap)):
         l2n.connect(lower, upper)
     for name, label in LABELS.items():
-        l2n.connect(conductors[CONDUCTORS.index(name)], texts(label))
+        l2n.connect(conductors[CONDUCTORS.index(name)], layer(label, text=True))
     l2n.extract_netlist()
     netlist = l2n.netlist()
     netlist.flatten()

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from wurlay.checks import extract
 from wurlay.checks.gates import CheckError, read_top
-from wurlay.tech import GRID, LAYERS
+from wurlay.tech import GRID
 
 # centroids closer than half a grid step coincide on the grid
 LIMIT = GRID / 2
@@ -56,14 +56,7 @@ def units(path):
     layout, top = read_top(path)
     if layout.dbu != 0.001:
         raise CheckError(f"{path}: database unit {layout.dbu} um, 0.001 expected")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    l2n.threads = 1
-
-    def layer(name, text=False):
-        index = layout.find_layer(*LAYERS[name])
-        index = layout.layer() if index is None else index
-        return l2n.make_text_layer(index, name) if text else l2n.make_layer(index, name)
-
+    l2n, layer = extract.network(layout, top)
     capm, met3, via3, met4 = layer("capm"), layer("met3"), layer("via3"), layer("met4")
     via3_top, via3_bottom = via3 & capm, via3 - capm
     l2n.register(via3_top, "via3_top")

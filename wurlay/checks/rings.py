@@ -5,7 +5,6 @@ import klayout.db as db
 
 from wurlay.checks import extract
 from wurlay.checks.gates import CheckError, read_top, region
-from wurlay.tech import LAYERS
 
 CONDUCTORS = ("tap", "licon", "li", "mcon", "met1", "via", "met2")
 LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
@@ -47,14 +46,7 @@ def inner_point(polygon):
 
 def tap_nets(layout, top, taps):
     """The net of each tap polygon, from the labels that tap, licon, li, mcon, met1, via and met2 join it to."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    l2n.threads = 1
-
-    def layer(name, text=False):
-        index = layout.find_layer(*LAYERS[name])
-        index = layout.layer() if index is None else index
-        return l2n.make_text_layer(index, name) if text else l2n.make_layer(index, name)
-
+    l2n, layer = extract.network(layout, top)
     conductors = [layer(name) for name in CONDUCTORS]
     for conductor in conductors:
         l2n.connect(conductor)
