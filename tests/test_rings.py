@@ -2,7 +2,6 @@ import json
 import re
 import tomllib
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -133,7 +132,7 @@ def test_planted_ring(case, tmp_path, capsys):
         assert re.search(r"(^|\s)" + re.escape(table["expect"]), out, re.MULTILINE), out
 
 
-def test_every_planted_fault_also_fails_the_summary(tmp_path, capsys):
+def test_a_failing_report_names_the_cell_and_the_ring(tmp_path, capsys):
     # the first line of a failing report names the cell and says FAIL
     paths = write_cell(ROOT / "cells" / "nfet_load.toml", tmp_path)
     record = json.loads(paths["cells"].read_text())
@@ -245,12 +244,24 @@ def test_latchup_reach_at_the_limit(reach, refused):
     # a square hole whose centre lies at the given reach from the licons
     half = reach - drawer.CUT_INSET
     ring = drawer.Ring("ptap", "VSS", Box(-half, -half, half, half))
-    row = SimpleNamespace(index=0, place=lambda box: box, row=SimpleNamespace(diff=Box(-10, -10, 10, 10)))
+    diffusion = Box(-10, -10, 10, 10)
     if refused:
-        with pytest.raises(SpecError, match=r"row 1 has diffusion 15.005 um from its ring.*\(LU.2\)"):
-            array.check_latchup([row], ring)
+        with pytest.raises(SpecError, match=r"\(-0.01, -0.01\) um reaches 15.005 um from its ring.*\(LU.2\)"):
+            drawer.check_latchup(ring, [diffusion])
     else:
-        array.check_latchup([row], ring)
+        drawer.check_latchup(ring, [diffusion])
+
+
+def test_an_array_beyond_the_latchup_reach_is_refused(tmp_path):
+    # three rows of 25 um fingers, 33 um long: the middle row's centre lies more than 15 um from every side
+    row = "D" + "AABB" * 10 + "D"
+    path = tmp_path / "wide.toml"
+    path.write_text(f'device = "nfet_g5v0d10v5"\nw = 25\nl = 0.5\npattern = "{row}/{row}/{row}"\n'
+                    '[device_map]\nA = { name = "MA", drain = "XA", gate = "G", source = "VSS" }\n'
+                    'B = { name = "MB", drain = "XB", gate = "G", source = "VSS" }\n')
+    with pytest.raises(SpecError, match=r"reaches .* um from its ring, more than 15 um \(LU.2\)"):
+        write_cell(path, tmp_path / "build")
+    assert not (tmp_path / "build").exists()
 
 
 # specs

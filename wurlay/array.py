@@ -324,7 +324,6 @@ def draw_array(layout, spec):
         vias += [(x + (STRAP - R["via.1a"]) // 2, number) for number in by_net[net]]
 
     ring = draw_ring(drawing, spec.ring.kind, spec.ring.net)
-    check_latchup(rows, ring)
     side = ring.metal("right")
     vias += [((side.x0 + side.x1 - R["via.1a"]) // 2, number) for number in by_net.get(spec.bulk, [])]
 
@@ -402,14 +401,6 @@ def stub_box(start, x, line, enclosure):
     if via_y0 >= start.y1:
         return Box(x0, start.y0 - enclosure, x1, via_y1 + R["via.5a"])
     return Box(x0, via_y0 - R["via.5a"], x1, start.y1 + enclosure)
-
-
-def check_latchup(rows, ring):
-    for row in rows:
-        reach = ring.reach(row.place(row.row.diff))
-        if reach > R["LU.2"]:
-            raise SpecError(f"row {row.index + 1} has diffusion {reach / 1000:g} um from its ring, "
-                            f"more than {R['LU.2'] / 1000:g} um (LU.2); use fewer or narrower rows")
 
 
 def draw_implants(drawing, spec):

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from wurlay.geometry import Box, cuts
+from wurlay.spec import SpecError
 from wurlay.tech import RULES
 
 R = RULES
@@ -59,11 +60,14 @@ class Ring:
                 "hole_nm": [hole.x0, hole.y0, hole.x1, hole.y1]}
 
     def reach(self, box):
-        """The farthest that a point of box lies from the ring's licons."""
-        low, high = self.hole.grown(CUT_INSET), self.hole
-        x = min(max((high.x0 + high.x1) // 2, box.x0), box.x1)
-        y = min(max((high.y0 + high.y1) // 2, box.y0), box.y1)
-        return min(x - low.x0, low.x1 - x, y - low.y0, low.y1 - y)
+        """The farthest that a point of box lies from the ring's licons.
+
+        The point of box nearest the hole's centre is the farthest from every side at once.
+        """
+        contacts = self.hole.grown(CUT_INSET)
+        x = min(max((contacts.x0 + contacts.x1) // 2, box.x0), box.x1)
+        y = min(max((contacts.y0 + contacts.y1) // 2, box.y0), box.y1)
+        return min(x - contacts.x0, contacts.x1 - x, y - contacts.y0, contacts.y1 - y)
 
 
 def hole_around(drawing):
@@ -109,4 +113,13 @@ def draw_ring(drawing, kind, net, hole=None):
 
     bottom = ring.metal("bottom")
     drawing.label("met1.label", net, *bottom.centre)
+    check_latchup(ring, drawing.boxes.get("diff", []))
     return ring
+
+
+def check_latchup(ring, diffusions):
+    for box in diffusions:
+        reach = ring.reach(box)
+        if reach > R["LU.2"]:
+            raise SpecError(f"diffusion at ({box.x0 / 1000:g}, {box.y0 / 1000:g}) um reaches {reach / 1000:g} um "
+                            f"from its ring, more than {R['LU.2'] / 1000:g} um (LU.2); use fewer or narrower rows")
