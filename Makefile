@@ -8,9 +8,11 @@ RINGED := $(sort $(ARRAYS) $(basename $(notdir $(shell grep -l '^ring' cells/*.t
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
+# a routed cell is a placement script and its net list of the same name
+ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells schematic sizing check mim-centroid rings sweep test signoff pending clean
+.PHONY: all cells schematic sizing check mim-centroid rings routes route-benchmark sweep test signoff pending clean
 
 all: cells schematic
 
@@ -19,10 +21,13 @@ all: cells schematic
 	.venv/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-cells: $(CELLS:%=build/gds/%.gds)
+cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.toml $(SOURCES) vco/sizing.toml | .venv/installed
 	$(PYTHON) -m wurlay cell $< > /dev/null
+
+build/gds/%.gds: cells/routed/%.py cells/routed/%.toml $(CELLS:%=build/gds/%.gds) $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay route $< > /dev/null
 
 schematic: build/spice/ring_vco.spice
 
@@ -33,7 +38,7 @@ build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py 
 sizing: | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-centroid rings
+check: cells mim-centroid rings routes
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
@@ -44,13 +49,24 @@ mim-centroid: $(MIMS:%=build/gds/%.gds)
 rings: $(RINGED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.rings $^
 
-# the drawers over odd sizes, finger counts, MiM units and ringed groups, outside the VCO's cells
+routes: $(ROUTED:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.routes $^
+
+# times the router on the routed cells and on a larger made-up case; not part of CI
+route-benchmark: cells
+	$(PYTHON) bench/route_benchmark.py
+
+# the drawers over odd sizes, finger counts, MiM units and ringed groups, and the router over a field of
+# made-up nets, outside the VCO's cells
 sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds) $(RING_SWEEP:%=build/sweep/gds/%.gds)
 	signoff run tests/cases/drawer_sweep.toml --only drc,lvs
 	signoff run tests/cases/mim_sweep.toml --only drc,lvs
 	signoff run tests/cases/ring_sweep.toml --only drc,lvs
 	$(PYTHON) -m wurlay.checks.mim_centroid $(MIM_SWEEP:%=build/sweep/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.rings $(RING_SWEEP:%=build/sweep/gds/%.gds)
+	$(PYTHON) bench/route_benchmark.py --case field --build build/sweep/route > /dev/null
+	signoff run tests/cases/route_sweep.toml --only drc
+	$(PYTHON) -m wurlay.checks.routes build/sweep/route/field/gds/field.gds --nets build/sweep/route/field
 
 build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null

@@ -219,3 +219,7 @@ Drawing the matched arrays, the MiM arrays and the guard rings turned up the cas
      - a double guard ring, an n-tap ring inside a p-tap ring: the first ring check gave each diffusion only to the innermost ring that holds it, so it failed the outer ring as guarding no diffusion
      - every ring that holds a diffusion counts it, and only the innermost must be of the kind that guards it
      - the planted cases nested_ntap_inside, nested_ptap_inside and nested_wrong_inside in tests/cases/rings/
+   * - L6
+     - an array's ports were labelled on met2 lines inside its ring, where no route can reach them: the ring's met1 loop closes them off on met1, and a met2 approach from outside crosses the lines of other nets, such as the dummies' gate line on the bulk, which runs the whole width of the array
+     - every port other than the bulk has a strap on a column of the router's grid that runs past the outermost lines to a via, and from there a met2 pin crosses the ring above and below and ends on a grid node outside it, where the port is labelled
+     - stage_demo, routed from input_pair's lower pins to load_pair's upper pins, clean in DRC and matched in LVS with sizes

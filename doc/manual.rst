@@ -184,7 +184,9 @@ The generator refuses a spec, and writes nothing, when:
 
 A ratioed mirror declares its ratio in a ``[ratio]`` table of letters and whole numbers. The finger counts must be one common multiple of it, and the centroid check still holds every device to one centroid. The tail mirror is 6 : 13 : 12 : 12 : 12 for MP0, MI1 and the three M12, drawn at twice those counts. MI1 then has 13 pairs of fingers, an odd number, which only a row that is its own mirror image can centre, so the mirror has three rows and MI1's middle pair sits on the axis of the middle row.
 
-Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Nets with more than one line are joined by a met1 strap to the right of the rows. The guard ring is drawn around the rows and the straps, and its right side is the bulk's strap: the bulk's lines reach it and drop to its met1 with one via each. Ports are labelled on their first met2 line, and the bulk on the ring. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
+Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Every port other than the bulk has a met1 strap to the right of the rows that joins its lines, one strap on each column of the router's grid. The guard ring is drawn around the rows and the straps, and its right side is the bulk's strap: the bulk's lines reach it and drop to its met1 with one via each. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
+
+Each strap runs past the outermost lines, above and below, to a via 0.225 um clear of them, and from each via a met2 pin 0.26 um wide crosses the ring. The pin ends on a node of the grid at least 0.3 um outside the ring's met1, so that a via there keeps met1.2 from the ring, and runs 0.16 um past that node, as the router's own wires do. A port is therefore labelled twice, at the end node of each of its pins, and the bulk is labelled on the ring. The router reaches an array only through these pins, because inside the ring every other track is taken.
 
 Array cells
 ~~~~~~~~~~~
@@ -212,6 +214,11 @@ Array cells
      - 1 / 4
      - three rows, in cells/tail_mirror.toml
      - A0 AI A1 A2 A3 PM VDD
+   * - load_pair
+     - the two loads of one stage, M4 and M3 (nFET, 4 fingers each), for the routed stage
+     - 0.6 / 2.5
+     - ``DAABBD/DBBAAD``
+     - OUTN OUTP VBN VSS
 
 MiM arrays
 ----------
@@ -342,8 +349,55 @@ Ringed cells
    * - tail_mirror
      - n-tap
      - VDD
+   * - load_pair
+     - p-tap
+     - VSS
 
 The ring sweep (tests/cases/ring_sweep/) draws the smallest nFET, an odd finger count, the widest finger, a 20/0.5 pFET in an n-well and ring on VBN, and two-row nFET and pFET arrays, the latter on VBN. ``make sweep`` runs it through signoff's DRC and LVS and the ring check.
+
+Router
+------
+
+``wurlay.router`` joins the pins of placed cells on a uniform grid of 0.46 um over li1, met1 and met2, with met1 horizontal, met2 vertical and li1 in both directions at four times the cost of a metal step. Grid nodes are the multiples of the pitch in the routed cell, and every placed cell's origin must be one. A node is free on a layer when a via landing there, 0.26 x 0.32 um on met1 and met2 and 0.17 um square on li1, keeps the layer's spacing from every placed shape. A cut is free where it keeps via.2 or ct.2 from every placed cut. Two landings on neighbouring nodes are 0.14 um apart, which is met1.2 and m2.2, so routes on neighbouring tracks and nodes never need a check of their own.
+
+A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
+
+Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
+
+The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, routes the net list of the same name and writes the GDS, netlist and a JSON record of each route's steps and cuts into build/. An error names the net or pin and writes nothing.
+
+Net lists
+~~~~~~~~~
+
+.. code-block:: toml
+
+   ports = ["OUTP", "OUTN", "INP", "INN", "TAIL", "VBN", "VDD", "VSS"]
+   pairs = [["OUTP", "OUTN"]]
+
+   [nets]
+   OUTP = ["pair/OUTP", "loads/OUTP"]
+   OUTN = ["pair/OUTN", "loads/OUTN"]
+
+   [exported]
+   INP = "pair/INP"
+   VSS = "loads/VSS"
+
+A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins, ``exported`` makes a single pin a port without a route, and ``ports`` gives the routed cell's ports in order. The router refuses, and writes nothing, when:
+
+- the file is not TOML, or has an unknown key, or lacks ``ports`` or ``nets``
+- a pin is not INSTANCE/LABEL, names no placed instance, or names a label that the cell does not have or that is not a port of the cell's netlist
+- a pin's label lies on no metal of its own layer, as when nfet_odd's met1 gate pad is deleted and its G label falls through to li1
+- a pin is labelled only on met3 or met4
+- a net has one pin, or a pin is on two nets, or a port of a placed cell is on no net and not exported
+- a pair names a net with itself, a net that is not routed, or a net that is in another pair
+- a port is neither a net nor exported, or an exported pin is not a port
+- a placement's origin is off the grid, or two placements have one name
+- the metal of two nets' pins is one polygon, or a pin has no free node, or a net has no path, or a pair cannot be routed alike
+
+Routed cells
+~~~~~~~~~~~~
+
+stage_demo is one delay stage: input_pair with load_pair centred 3 um below it, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie seven columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
 
 Own checks
 ----------
@@ -363,6 +417,10 @@ A missing or unreadable GDS fails both checks.
 On every MiM cell ``make mim-centroid``, which ``make check`` calls, runs the MiM centroid check. It reads the GDS alone and joins capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check prints each capacitor with its unit count, area, centroid and offset. It fails on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
 
 On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
+
+On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A wire's length is its centreline, each merged polygon's area over the wire width less the two end caps, summed over the three layers. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire whose area is not a whole multiple of its layer's width, on a net list without pairs, and on a missing or unreadable GDS or net list.
+
+The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from stage_demo's OUTN pin one column aside, and ``make routes`` must then report the pair unequal.
 
 The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 

@@ -8,7 +8,7 @@ from wurlay.netlist import strip_shares, um, um2
 from wurlay.rings import draw_ring
 from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, check_counts, check_keys, check_range,
                          net_name, parse_pattern, ring_spec, sizing_entry, to_nm)
-from wurlay.tech import DEVICES, RULES, snap_down
+from wurlay.tech import DEVICES, ROUTE_PITCH, RULES, snap_down
 
 R = RULES
 KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring"}
@@ -25,6 +25,10 @@ GATE_MARGIN = 200
 # between the two halves of a shared channel, so that met1 ends facing across it clear met1.2
 HALF_GAP = 300
 STRAP_CLEARANCE = 500
+# from the outermost line to a strap's pin via, so that the via's met2 landing keeps m2.2 from the line
+PIN_LANDING = R["m2.2"] + R["m2.5"]
+# a pin's end node lies this far past the ring's met1 at least, so that a via there keeps met1.2 from the ring
+PIN_REACH = R["met1.2"] + R["via.1a"] // 2 + R["via.5a"]
 
 
 @dataclass(frozen=True)
@@ -309,19 +313,24 @@ def draw_array(layout, spec):
 
     vias = draw_rows(drawing, spec, rows, lines, row_lines)
 
-    # one met1 strap for each other net with more than one line, then the ring, whose right side is the bulk's
+    # a met1 strap on a grid column for every other net, then the ring, whose right side is the bulk's
     right = max(row.offset + row.row.diff.x1 for row in rows) + STRAP_CLEARANCE
     by_net = {}
     for number, (net, _, _) in enumerate(lines):
         by_net.setdefault(net, []).append(number)
-    strapped = [net for net in spec.ports if len(by_net.get(net, [])) > 1 and net != spec.bulk]
-    overshoot = R["via.5a"] - R["m2.4"]
-    for index, net in enumerate(strapped):
-        x = right + index * STRAP_PITCH
-        y0 = min(lines[number][1] for number in by_net[net]) - overshoot
-        y1 = max(lines[number][2] for number in by_net[net]) + overshoot
-        drawing.add("met1", Box(x, y0, x + STRAP, y1))
+    ported = [net for net in spec.ports if net != spec.bulk]
+    first = -(-(right + STRAP // 2) // ROUTE_PITCH) * ROUTE_PITCH
+    top = max(y1 for _, _, y1 in lines) + PIN_LANDING
+    bottom = min(y0 for _, y0, _ in lines) - PIN_LANDING
+    centres = {}
+    for index, net in enumerate(ported):
+        centre = first + index * ROUTE_PITCH
+        centres[net] = centre
+        x = centre - STRAP // 2
+        drawing.add("met1", Box(x, bottom - R["via.1a"] - R["via.5a"], x + STRAP, top + R["via.1a"] + R["via.5a"]))
         vias += [(x + (STRAP - R["via.1a"]) // 2, number) for number in by_net[net]]
+        for y in (bottom - R["via.1a"], top):
+            drawing.add("via", Box(centre - R["via.1a"] // 2, y, centre + R["via.1a"] // 2, y + R["via.1a"]))
 
     ring = draw_ring(drawing, spec.ring.kind, spec.ring.net)
     side = ring.metal("right")
@@ -332,14 +341,31 @@ def draw_array(layout, spec):
         drawing.add("met2", Box(xs[0] - R["m2.5"], y0, xs[-1] + R["via.1a"] + R["m2.5"], y1))
         for x in xs:
             drawing.add("via", Box(x, y0 + R["m2.4"], x + R["via.1a"], y1 - R["m2.4"]))
-    for net in spec.ports:
-        if net != spec.bulk:
-            _, y0, y1 = lines[by_net[net][0]]
-            xs = sorted(x for x, line in vias if line == by_net[net][0])
-            drawing.label("met2.label", net, xs[len(xs) // 2] + R["via.1a"] // 2, (y0 + y1) // 2)
+    pins = draw_pins(drawing, ring, centres, bottom - R["via.1a"], top + R["via.1a"])
 
     draw_implants(drawing, spec)
-    return cell, rows, [ring]
+    return cell, rows, [ring], pins
+
+
+def draw_pins(drawing, ring, centres, low, high):
+    """A met2 pin from each strap's end vias out across the ring, above and below, ending on a router node.
+
+    low and high are the bottom via's lower edge and the top via's upper edge. Returns the pins as
+    (net, side, box), each labelled at its end node.
+    """
+    half = STRAP // 2
+    cap = R["via.1a"] // 2 + R["via.5a"]
+    top = -(-(ring.metal("top").y1 + PIN_REACH) // ROUTE_PITCH) * ROUTE_PITCH
+    bottom = (ring.metal("bottom").y0 - PIN_REACH) // ROUTE_PITCH * ROUTE_PITCH
+    pins = []
+    for net, centre in centres.items():
+        above = Box(centre - half, high - R["via.1a"] - R["m2.5"], centre + half, top + cap)
+        below = Box(centre - half, bottom - cap, centre + half, low + R["via.1a"] + R["m2.5"])
+        for side, box, node in (("top", above, top), ("bottom", below, bottom)):
+            drawing.add("met2", box)
+            drawing.label("met2.label", net, centre, node)
+            pins.append((net, side, box))
+    return pins
 
 
 def draw_rows(drawing, spec, rows, lines, row_lines):
@@ -442,7 +468,7 @@ def subcircuit(spec):
     return "\n".join(lines) + "\n"
 
 
-def record(spec, rows, cell, rings):
+def record(spec, rows, cell, rings, pins):
     box = cell.bbox()
     fingers = []
     for row in rows:
@@ -465,4 +491,6 @@ def record(spec, rows, cell, rings):
         "bbox_nm": [box.left, box.bottom, box.right, box.top],
         "fingers": fingers,
         "rings": [ring.record() for ring in rings],
+        "pins": [{"net": net, "side": side, "layer": "met2", "box_nm": [box.x0, box.y0, box.x1, box.y1]}
+                 for net, side, box in pins],
     }

@@ -26,8 +26,8 @@ def read_any(path):
 def build_array(spec):
     layout = db.Layout()
     layout.dbu = DBU_UM
-    cell, rows, rings = array.draw_array(layout, spec)
-    return layout, array.subcircuit(spec), array.record(spec, rows, cell, rings)
+    cell, rows, rings, pins = array.draw_array(layout, spec)
+    return layout, array.subcircuit(spec), array.record(spec, rows, cell, rings, pins)
 
 
 def build(spec):
@@ -66,14 +66,19 @@ def replace(path, write):
             os.remove(temporary)
 
 
+def write_views(name, layout, netlist, record, build_dir="build"):
+    """The cell's GDS, netlist and record under build_dir, each replaced whole."""
+    build_dir = Path(build_dir)
+    paths = {kind: build_dir / kind / f"{name}.{suffix}"
+             for kind, suffix in (("gds", "gds"), ("spice", "spice"), ("cells", "json"))}
+    replace(paths["gds"], layout.write)
+    replace(paths["spice"], lambda path: Path(path).write_text(netlist))
+    replace(paths["cells"], lambda path: Path(path).write_text(json.dumps(record, indent=1) + "\n"))
+    return paths
+
+
 def write_cell(spec_path, build_dir="build"):
     """Read a spec and write its GDS, netlist and record; nothing is written for a bad spec."""
     spec = read_any(spec_path)
     layout, netlist, record = build(spec)
-    build_dir = Path(build_dir)
-    paths = {kind: build_dir / kind / f"{spec.name}.{suffix}"
-             for kind, suffix in (("gds", "gds"), ("spice", "spice"), ("cells", "json"))}
-    replace(paths["gds"], layout.write)
-    replace(paths["spice"], lambda name: Path(name).write_text(netlist))
-    replace(paths["cells"], lambda name: Path(name).write_text(json.dumps(record, indent=1) + "\n"))
-    return paths
+    return write_views(spec.name, layout, netlist, record, build_dir)

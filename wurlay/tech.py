@@ -135,6 +135,11 @@ RULES = {
     "met4.5b": 400,          # met4 wider than 3 um to other met4
 }
 
+# The router's grid, shared by every layer. A via's landing on met1 or met2 is 0.26 x 0.32 um
+# (via.4a on the sides, via.5a at the ends), and two landings on neighbouring nodes clear met1.2 and
+# m2.2 in either direction. Cells put their pins' ends on this grid.
+ROUTE_PITCH = 460
+
 # hvntm is drawn by the drawer over every MV n-diffusion, grown by hvntm.3
 # and kept hvntm.4 clear of p-taps. Magic ignores hvntm when it reads GDS
 # and generates it again when it writes, and the KLayout deck checks only

@@ -1,0 +1,8 @@
+# equal lengths, but OUTN ends on a via down to met1
+passes = false
+says = "cut counts 2 and 3 differ"
+pairs = [["OUTP", "OUTN"]]
+
+[nets]
+OUTP = [["met2", 2, 8], ["met2", 2, 4], ["met1", 2, 4], ["met1", 0, 4], ["met2", 0, 4], ["met2", 0, 0]]
+OUTN = [["met2", 8, 8], ["met2", 8, 4], ["met1", 8, 4], ["met1", 10, 4], ["met2", 10, 4], ["met2", 10, 0], ["met1", 10, 0]]

@@ -1,0 +1,7 @@
+# both nets cross on li1 between two via stacks, mirror images
+passes = true
+pairs = [["OUTP", "OUTN"]]
+
+[nets]
+OUTP = [["met2", 2, 8], ["met2", 2, 4], ["met1", 2, 4], ["li", 2, 4], ["li", 0, 4], ["met1", 0, 4], ["met2", 0, 4], ["met2", 0, 0]]
+OUTN = [["met2", 8, 8], ["met2", 8, 4], ["met1", 8, 4], ["li", 8, 4], ["li", 10, 4], ["met1", 10, 4], ["met2", 10, 4], ["met2", 10, 0]]

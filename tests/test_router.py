@@ -1,0 +1,341 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wurlay import router
+from wurlay.cell import write_cell
+from wurlay.checks import routes
+from wurlay.router import MET1, MET2, Placement, RouteError, read_netlist
+from wurlay.spec import SpecError
+from wurlay.tech import LAYERS, ROUTE_PITCH as P
+
+ROOT = Path(__file__).resolve().parent.parent
+DEMO = ROOT / "cells" / "routed" / "stage_demo.py"
+
+
+def pin_box(i, j):
+    """A met2 pin the size of a via landing, centred on node (i, j) of the cell."""
+    return db.Box(i * P - 130, j * P - 160, i * P + 130, j * P + 160)
+
+
+def make_cell(build, name, pins, blocks=()):
+    """A made-up cell of met2 pins, each labelled, and of blocking boxes given as (layer, box)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for label, (i, j) in pins.items():
+        cell.shapes(layout.layer(*LAYERS["met2"])).insert(pin_box(i, j))
+        cell.shapes(layout.layer(*LAYERS["met2.label"])).insert(db.Text(label, db.Trans(i * P, j * P)))
+    for layer, box in blocks:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    for kind in ("gds", "spice"):
+        (build / kind).mkdir(parents=True, exist_ok=True)
+    layout.write(str(build / "gds" / f"{name}.gds"))
+    (build / "spice" / f"{name}.spice").write_text(f".subckt {name} {' '.join(pins)}\n.ends\n")
+
+
+def frame(i0, j0, i1, j1, layers=("li", "met1", "met2")):
+    """A closed square of metal on every routing layer, between nodes (i0, j0) and (i1, j1)."""
+    outer = db.Box(i0 * P - 100, j0 * P - 100, i1 * P + 100, j1 * P + 100)
+    inner = outer.enlarged(-200, -200)
+    found = []
+    for layer in layers:
+        for box in (db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+                    db.Box(outer.left, inner.top, outer.right, outer.top),
+                    db.Box(outer.left, outer.bottom, inner.left, outer.top),
+                    db.Box(inner.right, outer.bottom, outer.right, outer.top)):
+            found.append((layer, box))
+    return found
+
+
+def write_netlist(path, text):
+    path.write_text(text)
+    return path
+
+
+PAIR_NETS = '''ports = ["A", "B"]
+pairs = [["A", "B"]]
+
+[nets]
+A = ["top/A", "bottom/A"]
+B = ["top/B", "bottom/B"]
+'''
+
+
+def route(tmp_path, top_pins, bottom_pins, blocks=(), nets=PAIR_NETS):
+    build = tmp_path / "build"
+    make_cell(build, "top_pins", top_pins)
+    make_cell(build, "bottom_pins", bottom_pins)
+    placements = [Placement("top", "top_pins", 0, 10 * P), Placement("bottom", "bottom_pins", 0, 0)]
+    if blocks:
+        make_cell(build, "blocks", {}, blocks)
+        (build / "spice" / "blocks.spice").write_text(".subckt blocks\n.ends\n")
+        placements.append(Placement("walls", "blocks", 0, 0))
+    netlist = write_netlist(tmp_path / "routed.toml", nets)
+    paths = router.build("routed", placements, netlist, build)
+    return json.loads(paths["cells"].read_text())["routes"], paths
+
+
+# routing
+
+def test_mirrored_pins_route_equal(tmp_path):
+    found, paths = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (0, 0), "B": (10, 0)})
+    assert found["A"]["steps"] == found["B"]["steps"] == 12
+    assert found["A"]["cuts"] == found["B"]["cuts"] == 2
+    passed, summary, _ = routes.check_pairs(paths["gds"], [("A", "B")])
+    assert passed, summary
+
+
+def test_obstruction_on_one_side_is_mirrored(tmp_path):
+    # a wall across A's straight way down; the mirror takes B round its image
+    wall = [(layer, db.Box(-1 * P, 4 * P, 4 * P, 6 * P)) for layer in ("li", "met1", "met2")]
+    found, paths = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (0, 0), "B": (10, 0)}, wall)
+    assert found["A"] == found["B"]
+    assert found["A"]["steps"] > 12
+    assert routes.check_pairs(paths["gds"], [("A", "B")])[0]
+
+
+def test_obstruction_that_lengthens_one_side_is_refused(tmp_path):
+    # the pins do not mirror, so each net takes its own way, and the wall lengthens only A's
+    wall = [(layer, db.Box(-3 * P, 4 * P, 4 * P, 6 * P)) for layer in ("li", "met1", "met2")]
+    with pytest.raises(RouteError, match="pair A, B: the lengths cannot be made equal"):
+        route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (1, 0), "B": (10, 0)}, wall)
+    assert not (tmp_path / "build" / "gds" / "routed.gds").exists()
+
+
+def test_unequal_pins_without_a_wall_route_equal(tmp_path):
+    found, _ = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (1, 0), "B": (10, 0)})
+    assert abs(found["A"]["steps"] - found["B"]["steps"]) <= 1
+    assert found["A"]["cuts"] == found["B"]["cuts"]
+
+
+def test_walled_in_pin_is_a_clear_error(tmp_path):
+    walls = frame(-2, -2, 2, 2)
+    with pytest.raises(RouteError, match="A: no path to bottom/A"):
+        route(tmp_path, {"A": (0, 0), "B": (8, 0)}, {"A": (0, 0), "B": (10, 0)}, walls,
+              nets=PAIR_NETS.replace('pairs = [["A", "B"]]\n', ""))
+
+
+@pytest.mark.parametrize("order", [("top/A", "bottom/A"), ("bottom/A", "top/A")])
+def test_pin_order_does_not_change_the_route(tmp_path, order):
+    nets = PAIR_NETS.replace('A = ["top/A", "bottom/A"]', f'A = ["{order[0]}", "{order[1]}"]')
+    found, _ = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (0, 0), "B": (10, 0)}, nets=nets)
+    assert found["A"] == {"steps": 12, "cuts": 2, "length_um": pytest.approx(12 * P / 1000)}
+
+
+def test_pair_in_either_order_routes_alike(tmp_path):
+    nets = PAIR_NETS.replace('pairs = [["A", "B"]]', 'pairs = [["B", "A"]]')
+    found, _ = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (1, 0), "B": (10, 0)}, nets=nets)
+    assert abs(found["A"]["steps"] - found["B"]["steps"]) <= 1
+
+
+def test_node_beside_its_own_pin_is_blocked(tmp_path):
+    # a met1 pin off the grid: the node inside it lands, the node just outside would leave a gap under met1.2
+    build = tmp_path / "build"
+    make_cell(build, "pad", {}, [("met1", db.Box(100, -130, 700, 130))])
+    layout, top = router.assemble("routed", [Placement("p", "pad", 0, 0)], build)
+    child = layout.cell("pad")
+    child.shapes(layout.layer(*LAYERS["met1.label"])).insert(db.Text("A", db.Trans(400, 0)))
+    points = router.find_pin(layout, [Placement("p", "pad", 0, 0)], router.Pin("p", "A"))
+    grid = router.Grid(layout, top, [("A", metal, point) for metal, point in points])
+    assert grid.usable("A", (MET1, 1, 0))
+    assert not grid.usable("A", (MET1, 0, 0)) and not grid.usable("A", (MET1, 2, 0))
+    assert not grid.usable("B", (MET1, 1, 0))
+    assert grid.usable("B", (MET1, 3, 0)) and grid.usable("A", (MET2, 1, 0))
+
+
+def test_wires_keep_to_their_directions():
+    grid_route = router.Route("A", {(MET2, 0, 0), (MET2, 0, 3), (MET1, 0, 3), (MET1, 4, 3)})
+    grid_route.edges = {((MET2, 0, 0), (MET2, 0, 1)), ((MET2, 0, 1), (MET2, 0, 2)), ((MET2, 0, 2), (MET2, 0, 3)),
+                        ((MET1, 0, 3), (MET2, 0, 3))} | {((MET1, i, 3), (MET1, i + 1, 3)) for i in range(4)}
+    boxes = router.wire_boxes(grid_route)
+    (met1,), (met2,) = boxes[MET1], boxes[MET2]
+    assert met1.width() == 4 * P + 320 and met1.height() == 260
+    assert met2.height() == 3 * P + 320 and met2.width() == 260
+
+
+# the net list
+
+GOOD = '''ports = ["OUT", "IN"]
+pairs = []
+
+[nets]
+OUT = ["a/D", "b/D"]
+
+[exported]
+IN = "a/G"
+'''
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ports = [\n", "not TOML"),
+    (GOOD.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D"]'), "1 pin; a routed net joins two or more"),
+    (GOOD.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "a/D"]'), "1 pin"),
+    (GOOD.replace("pairs = []", 'pairs = [["OUT", "OUT"]]'), "OUT is paired with itself"),
+    (GOOD.replace("pairs = []", 'pairs = [["OUT", "IN"]]'), "IN is not a net of nets"),
+    (GOOD.replace("pairs = []", 'pairs = ["OUT"]'), "is not \\[NET, NET\\]"),
+    (GOOD.replace('"a/D", "b/D"', '"a.D", "b/D"'), "'a.D' is not a pin"),
+    (GOOD.replace('IN = "a/G"', 'IN = "a/D"'), "a/D is on OUT too"),
+    (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT", "IN", "X"]'), "X is neither a net nor exported"),
+    (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT"]'), "exported.IN: not in ports"),
+    ("width = 2\n" + GOOD, "width: unknown key"),
+    (GOOD.replace('ports = ["OUT", "IN"]\n', ""), "ports: missing"),
+])
+def test_bad_netlist_is_refused(tmp_path, text, message):
+    with pytest.raises(SpecError, match=message):
+        read_netlist(write_netlist(tmp_path / "nets.toml", text))
+
+
+def test_good_netlist_reads(tmp_path):
+    netlist = read_netlist(write_netlist(tmp_path / "nets.toml", GOOD))
+    assert netlist.nets == {"OUT": [router.Pin("a", "D"), router.Pin("b", "D")]}
+    assert netlist.exported == {"IN": router.Pin("a", "G")} and netlist.ports == ["OUT", "IN"]
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(SpecError, match="no such file"):
+        read_netlist(tmp_path / "none.toml")
+
+
+def build_odd(tmp_path, strip_gate_pad=False):
+    build = tmp_path / "build"
+    write_cell(ROOT / "cells" / "nfet_odd.toml", build)
+    if strip_gate_pad:
+        # the nfet_odd perturbation: the met1 under the G label goes, so the label lies on li1 alone
+        layout = db.Layout()
+        layout.read(str(build / "gds" / "nfet_odd.gds"))
+        top = layout.top_cell()
+        label = next(shape.text for shape in top.each_shape(layout.layer(*LAYERS["met1.label"]))
+                     if shape.text.string == "G")
+        met1 = top.shapes(layout.layer(*LAYERS["met1"]))
+        for shape in [shape for shape in met1.each() if shape.box.contains(label.trans.disp.to_p())]:
+            met1.erase(shape)
+        layout.write(str(build / "gds" / "nfet_odd.gds"))
+    return build
+
+
+ODD_NETS = '''ports = ["G", "D1", "S1", "B1", "D2", "S2", "B2"]
+
+[nets]
+G = ["m/G", "n/G"]
+
+[exported]
+D1 = "m/D"
+S1 = "m/S"
+B1 = "m/B"
+D2 = "n/D"
+S2 = "n/S"
+B2 = "n/B"
+'''
+
+
+def odd_placements():
+    return [Placement("m", "nfet_odd", 0, 0), Placement("n", "nfet_odd", 0, 20 * P)]
+
+
+def test_label_without_metal_of_its_layer_is_refused(tmp_path):
+    build = build_odd(tmp_path, strip_gate_pad=True)
+    netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
+    with pytest.raises(RouteError, match=r"m/G: the label at .* has no met1 under it"):
+        router.build("odd", odd_placements(), netlist, build)
+    assert not (build / "gds" / "odd.gds").exists() and not (build / "spice" / "odd.spice").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (("m/G", "x/G"), "x/G: no placed instance x"),
+    (("n/G", "n/Q"), "n/Q: Q is not a port of nfet_odd's netlist"),
+    (('S2 = "n/S"\n', ""), "n/S: on no net and not exported"),
+])
+def test_pin_that_no_placed_cell_has_is_refused(tmp_path, change, message):
+    build = build_odd(tmp_path)
+    text = ODD_NETS.replace(*change)
+    if change[0] == 'S2 = "n/S"\n':
+        text = text.replace('"S2", ', "")
+    netlist = write_netlist(tmp_path / "odd.toml", text)
+    with pytest.raises(RouteError, match=message):
+        router.build("odd", odd_placements(), netlist, build)
+    assert not (build / "gds" / "odd.gds").exists()
+
+
+def test_label_that_the_cell_lacks_is_refused(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "pins", {"A": (0, 0), "B": (4, 0)})
+    (build / "spice" / "pins.spice").write_text(".subckt pins A B C\n.ends\n")
+    netlist = write_netlist(tmp_path / "n.toml", 'ports = ["C"]\n[nets]\nC = ["p/C", "q/C"]\n'
+                                                 '[exported]\n')
+    placements = [Placement("p", "pins", 0, 0), Placement("q", "pins", 0, 10 * P)]
+    with pytest.raises(RouteError, match="p/A: on no net and not exported"):
+        router.build("n", placements, netlist, build)
+    netlist.write_text('ports = ["A1", "A2", "B1", "B2", "C"]\n[nets]\nC = ["p/C", "q/C"]\n'
+                       '[exported]\nA1 = "p/A"\nA2 = "q/A"\nB1 = "p/B"\nB2 = "q/B"\n')
+    with pytest.raises(RouteError, match="p/C: pins has no label C"):
+        router.build("n", placements, netlist, build)
+
+
+def test_origin_off_the_grid_is_refused(tmp_path):
+    build = build_odd(tmp_path)
+    netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
+    with pytest.raises(RouteError, match="off the 460 nm grid"):
+        router.build("odd", [Placement("m", "nfet_odd", 5, 0), Placement("n", "nfet_odd", 0, 20 * P)], netlist,
+                     build)
+
+
+# the demonstration stage
+
+def test_demo_stage_routes_its_outputs_alike(tmp_path):
+    build = tmp_path / "build"
+    for cell in ("input_pair", "load_pair"):
+        write_cell(ROOT / "cells" / f"{cell}.toml", build)
+    from runpy import run_path
+    placements = run_path(str(DEMO))["placements"](build)
+    paths = router.build("stage_demo", placements, DEMO.with_suffix(".toml"), build)
+    record = json.loads(paths["cells"].read_text())
+    passed, summary, lines = routes.check_pairs(paths["gds"], [("OUTP", "OUTN")])
+    assert passed, summary
+    wiring = routes.measure(paths["gds"], ["OUTP", "OUTN"])
+    for net in ("OUTP", "OUTN"):
+        # the check reads the same length from the GDS that the router counted in steps
+        assert wiring[net].length == record["routes"][net]["steps"] * P
+        assert wiring[net].cuts == record["routes"][net]["cuts"]
+    spice = paths["spice"].read_text()
+    assert "Xpair OUTN OUTP INP INN TAIL VDD input_pair" in spice
+    assert "Xloads OUTN OUTP VBN VSS load_pair" in spice
+
+
+def test_field_routes_join_every_pin_and_short_none(tmp_path):
+    from runpy import run_path
+    bench = run_path(str(ROOT / "bench" / "route_benchmark.py"))
+    build = tmp_path / "field"
+    placements, netlist = bench["field"](build)
+    paths = router.build("field", placements, netlist, build)
+    nets = read_netlist(netlist).nets
+
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+    order = ("li", "mcon", "met1", "via", "met2")
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in order}
+    for region in layers.values():
+        l2n.connect(region)
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+
+    pins = {}
+    child = layout.cell("field_pins")
+    for shape in child.each_shape(layout.layer(*LAYERS["met2.label"])):
+        pins[shape.text.string] = shape.text.trans.disp.to_p()
+    found = {}
+    for net, members in nets.items():
+        ids = set()
+        for pin in members:
+            probed = l2n.probe_net(layers["met2"], db.DPoint(pins[pin.label].x / 1000, pins[pin.label].y / 1000))
+            assert probed is not None, f"{pin}: no net"
+            ids.add(probed.cluster_id)
+        assert len(ids) == 1, f"{net}: its pins are on {len(ids)} nets"
+        found[net] = ids.pop()
+    assert len(set(found.values())) == len(found), "two nets are shorted"

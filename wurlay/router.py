@@ -1,0 +1,605 @@
+import heapq
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from wurlay.cell import write_views
+from wurlay.spec import SpecError, check_keys, net_name, read_table
+from wurlay.tech import DBU_UM, LAYERS, ROUTE_PITCH, RULES
+
+R = RULES
+P = ROUTE_PITCH
+
+# routing layers from the bottom, with met1 horizontal and met2 vertical
+METALS = ("li", "met1", "met2")
+LI, MET1, MET2 = range(3)
+WIDTH = {LI: R["li.1"], MET1: R["via.1a"] + 2 * R["via.4a"], MET2: R["via.1a"] + 2 * R["m2.4"]}
+SPACE = {LI: R["li.3"], MET1: R["met1.2"], MET2: R["m2.2"]}
+# a wire runs this far past its end node, enough for via.5a and m2.5 at a via
+CAP = {LI: R["li.1"] // 2, MET1: R["via.1a"] // 2 + R["via.5a"], MET2: R["via.1a"] // 2 + R["m2.5"]}
+# the cut between a layer and the one above it: layer, size, spacing
+CUTS = {LI: ("mcon", R["ct.1"], R["ct.2"]), MET1: ("via", R["via.1a"], R["via.2"])}
+LABEL_LAYERS = {"li.label": LI, "met1.label": MET1, "met2.label": MET2}
+# li1 is about a hundred times more resistive than met1, so it is a last resort
+STEP_COST = {LI: 40, MET1: 10, MET2: 10}
+CUT_COST = 20
+MARGIN = 4
+
+PIN = re.compile(r"([A-Za-z][A-Za-z0-9_]*)/([A-Za-z][A-Za-z0-9_]*)")
+NETLIST_KEYS = {"ports", "pairs", "nets", "exported"}
+
+
+class RouteError(SpecError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    instance: str
+    label: str
+
+    def __str__(self):
+        return f"{self.instance}/{self.label}"
+
+
+@dataclass
+class Netlist:
+    nets: dict
+    pairs: list
+    ports: list
+    exported: dict
+
+
+@dataclass(frozen=True)
+class Placement:
+    """An instance of a built cell with its origin at (x, y) nm, both multiples of the route pitch."""
+    name: str
+    cell: str
+    x: int
+    y: int
+
+
+@dataclass
+class Route:
+    net: str
+    nodes: set = field(default_factory=set)
+    edges: set = field(default_factory=set)
+
+    @property
+    def steps(self):
+        return sum(1 for a, b in self.edges if a[0] == b[0])
+
+    @property
+    def cuts(self):
+        return sum(1 for a, b in self.edges if a[0] != b[0])
+
+
+def read_pin(where, text):
+    match = PIN.fullmatch(text) if isinstance(text, str) else None
+    if not match:
+        raise RouteError(f"{where}: {text!r} is not a pin (INSTANCE/LABEL)")
+    return Pin(*match.groups())
+
+
+def read_netlist(path):
+    """The nets, pairs, ports and exported pins of a routed cell; a bad line stops with its key."""
+    table = read_table(path)
+    check_keys(table, NETLIST_KEYS, ("ports", "nets"))
+    nets, seen = {}, {}
+    if not isinstance(table["nets"], dict):
+        raise RouteError("nets: a table of nets, each a list of pins")
+    for name, pins in table["nets"].items():
+        net_name(f"nets.{name}", name)
+        if not isinstance(pins, list):
+            raise RouteError(f"nets.{name}: a list of pins")
+        found = [read_pin(f"nets.{name}", text) for text in pins]
+        if len(set(found)) < 2:
+            raise RouteError(f"nets.{name}: {len(set(found))} pin; a routed net joins two or more")
+        for pin in found:
+            if pin in seen and seen[pin] != name:
+                raise RouteError(f"nets.{name}: {pin} is on {seen[pin]} too")
+            seen[pin] = name
+        nets[name] = list(dict.fromkeys(found))
+
+    exported = {}
+    given = table.get("exported", {})
+    if not isinstance(given, dict):
+        raise RouteError("exported: a table of port names, each one pin")
+    for name, text in given.items():
+        net_name(f"exported.{name}", name)
+        pin = read_pin(f"exported.{name}", text)
+        if name in nets:
+            raise RouteError(f"exported.{name}: {name} is a routed net; list its pin there")
+        if pin in seen:
+            raise RouteError(f"exported.{name}: {pin} is on {seen[pin]} too")
+        seen[pin] = name
+        exported[name] = pin
+
+    ports = table["ports"]
+    if not isinstance(ports, list) or not ports:
+        raise RouteError("ports: a list of the routed cell's ports, in order")
+    for name in ports:
+        net_name("ports", name)
+        if name not in nets and name not in exported:
+            raise RouteError(f"ports: {name} is neither a net nor exported")
+    if len(set(ports)) != len(ports):
+        raise RouteError("ports: a port is listed twice")
+    for name in exported:
+        if name not in ports:
+            raise RouteError(f"exported.{name}: not in ports")
+
+    pairs = []
+    paired = set()
+    given = table.get("pairs", [])
+    if not isinstance(given, list):
+        raise RouteError("pairs: a list of [NET, NET]")
+    for pair in given:
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair):
+            raise RouteError(f"pairs: {pair!r} is not [NET, NET]")
+        first, second = pair
+        if first == second:
+            raise RouteError(f"pairs: {first} is paired with itself")
+        for name in pair:
+            if name not in nets:
+                raise RouteError(f"pairs: {name} is not a net of nets")
+            if name in paired:
+                raise RouteError(f"pairs: {name} is in two pairs")
+            paired.add(name)
+        pairs.append((first, second))
+    return Netlist(nets, pairs, list(ports), exported)
+
+
+def subckt_ports(path, cell):
+    """The port order of a cell's subcircuit in its netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise RouteError(f"{path}: no such file; build {cell} first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise RouteError(f"{path}: no .subckt {cell}")
+
+
+def assemble(name, placements, build_dir):
+    """A new layout whose top cell holds one instance of each placed cell's built GDS."""
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    top = layout.create_cell(name)
+    cells = {}
+    names = [placement.name for placement in placements]
+    if len(set(names)) != len(names):
+        raise RouteError("two placements have one name")
+    for placement in placements:
+        if placement.x % P or placement.y % P:
+            raise RouteError(f"{placement.name}: origin ({placement.x}, {placement.y}) nm is off the {P} nm grid")
+        if placement.cell not in cells:
+            path = Path(build_dir) / "gds" / f"{placement.cell}.gds"
+            if not path.is_file():
+                raise RouteError(f"{path}: no such file; build {placement.cell} first")
+            source = db.Layout()
+            source.read(str(path))
+            child = layout.create_cell(placement.cell)
+            child.copy_tree(source.top_cell())
+            cells[placement.cell] = child
+        top.insert(db.CellInstArray(cells[placement.cell].cell_index(), db.Trans(placement.x, placement.y)))
+    return layout, top
+
+
+def layer_region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def find_pin(layout, placements, pin):
+    """The label points of a pin in the top cell, as (layer, point), each checked to lie on its layer's metal."""
+    placement = next((placement for placement in placements if placement.name == pin.instance), None)
+    if placement is None:
+        raise RouteError(f"{pin}: no placed instance {pin.instance}")
+    child = layout.cell(placement.cell)
+    shift = db.Trans(placement.x, placement.y)
+    found = []
+    for name, metal in LABEL_LAYERS.items():
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        polygons = None
+        labels = child.begin_shapes_rec(index)
+        while not labels.at_end():
+            shape = labels.shape()
+            if shape.is_text() and shape.text.string == pin.label:
+                point = labels.trans() * shape.text.trans.disp.to_p()
+                if polygons is None:
+                    polygons = list(layer_region(layout, child, METALS[metal]).merged().each())
+                if not any(polygon.inside(point) for polygon in polygons):
+                    where = shift * point
+                    raise RouteError(f"{pin}: the label at ({where.x * DBU_UM:g}, {where.y * DBU_UM:g}) um has no "
+                                     f"{METALS[metal]} under it")
+                found.append((metal, shift * point))
+            labels.next()
+    if not found:
+        for name in ("met3.label", "met4.label"):
+            index = layout.find_layer(*LAYERS[name])
+            if index is not None and any(shape.is_text() and shape.text.string == pin.label
+                                         for shape in child.each_shape(index)):
+                raise RouteError(f"{pin}: labelled only on {name.split('.')[0]}, which the router does not use")
+        raise RouteError(f"{pin}: {placement.cell} has no label {pin.label}")
+    return found
+
+
+class Grid:
+    """Nodes at every multiple of the pitch over the placed cells, with what blocks each on each layer.
+
+    A node is blocked on a layer when a via landing there would come closer than the layer's spacing to
+    a placed shape. The metal under a pin's labels blocks the other nets, and its own net everywhere but
+    on the nodes inside it, where a landing merges with it; beside it a landing could leave a gap under
+    the spacing.
+    """
+
+    def __init__(self, layout, top, points):
+        box = top.bbox()
+        self.i0, self.j0 = box.left // P - MARGIN, box.bottom // P - MARGIN
+        self.i1, self.j1 = -(-box.right // P) + MARGIN, -(-box.top // P) + MARGIN
+        self.blocks = {metal: {} for metal in (LI, MET1, MET2)}
+        self.cut_blocks = {LI: set(), MET1: set()}
+        self.owner = {}
+        self.landing = {}
+        self.inside = set()
+
+        for metal in (LI, MET1, MET2):
+            reach = CAP[metal] + SPACE[metal] - 1
+            for polygon in layer_region(layout, top, METALS[metal]).merged().each():
+                inside = [(net, point) for net, layer, point in points
+                          if layer == metal and polygon.inside(point)]
+                owners = sorted({net for net, _ in inside})
+                if len(owners) > 1:
+                    raise RouteError(f"{owners[0]} and {owners[1]} are joined by {METALS[metal]} of the placed cells")
+                tag = owners[0] if owners else None
+                if inside:
+                    nodes = [(metal, i, j) for i, j in self.nodes_inside(polygon.bbox())
+                             if polygon.inside(db.Point(i * P, j * P))]
+                    for _, point in inside:
+                        self.landing[metal, point.x, point.y] = nodes
+                    self.inside.update((tag, node) for node in nodes)
+                for piece in polygon.decompose_trapezoids():
+                    near = self.nodes_inside(piece.bbox().enlarged(reach, reach))
+                    if not piece.is_box():
+                        near = [(i, j) for i, j in near
+                                if piece.touches(db.Box(i * P - reach, j * P - reach, i * P + reach, j * P + reach))]
+                    for node in near:
+                        self.blocks[metal].setdefault(node, set()).add(tag)
+        for metal, (name, size, space) in CUTS.items():
+            reach = size // 2 + space - 1
+            for cut in layer_region(layout, top, name).each():
+                self.cut_blocks[metal].update(self.nodes_inside(cut.bbox().enlarged(reach, reach)))
+
+    def nodes_inside(self, box):
+        i_low = max(-(-box.left // P), self.i0)
+        i_high = min(box.right // P, self.i1)
+        j_low = max(-(-box.bottom // P), self.j0)
+        j_high = min(box.top // P, self.j1)
+        return [(i, j) for i in range(i_low, i_high + 1) for j in range(j_low, j_high + 1)]
+
+    def usable(self, net, node):
+        metal, i, j = node
+        if not (self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1):
+            return False
+        if self.owner.get(node, net) != net:
+            return False
+        tags = self.blocks[metal].get((i, j))
+        return not tags or (tags == {net} and (net, node) in self.inside)
+
+    def cut_free(self, lower, i, j):
+        return (i, j) not in self.cut_blocks[lower]
+
+    def neighbours(self, node):
+        metal, i, j = node
+        if metal == MET1:
+            yield (MET1, i - 1, j), STEP_COST[MET1]
+            yield (MET1, i + 1, j), STEP_COST[MET1]
+        elif metal == MET2:
+            yield (MET2, i, j - 1), STEP_COST[MET2]
+            yield (MET2, i, j + 1), STEP_COST[MET2]
+        else:
+            for di, dj in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+                yield (LI, i + di, j + dj), STEP_COST[LI]
+        for other in (metal - 1, metal + 1):
+            if LI <= other <= MET2 and self.cut_free(min(metal, other), i, j):
+                yield (other, i, j), CUT_COST
+
+    def search(self, net, sources, goals, allowed=None):
+        """The cheapest path from any source node to any goal node, or None.
+
+        allowed, where given, is asked of every step as (from, to) on top of the grid's own blocks.
+        """
+        goals = set(goals)
+        i_low = min(i for _, i, _ in goals)
+        i_high = max(i for _, i, _ in goals)
+        j_low = min(j for _, _, j in goals)
+        j_high = max(j for _, _, j in goals)
+
+        def estimate(node):
+            _, i, j = node
+            return STEP_COST[MET1] * (max(i_low - i, 0, i - i_high) + max(j_low - j, 0, j - j_high))
+
+        queue = []
+        cost = {}
+        previous = {}
+        for node in sorted(sources):
+            cost[node] = 0
+            previous[node] = None
+            heapq.heappush(queue, (estimate(node), 0, node))
+        while queue:
+            _, spent, node = heapq.heappop(queue)
+            if spent > cost[node]:
+                continue
+            if node in goals:
+                path = [node]
+                while previous[path[-1]] is not None:
+                    path.append(previous[path[-1]])
+                return path[::-1]
+            for step, price in self.neighbours(node):
+                if not self.usable(net, step) or (allowed and not allowed(node, step)):
+                    continue
+                total = spent + price
+                if total < cost.get(step, total + 1):
+                    cost[step] = total
+                    previous[step] = node
+                    heapq.heappush(queue, (total + estimate(step), total, step))
+        return None
+
+
+def pin_groups(grid, pins, net):
+    """The nodes that land on each pin of a net, in the net list's order; a pin with none cannot be reached."""
+    groups = []
+    for pin, points in pins:
+        nodes = set()
+        for metal, point in points:
+            nodes.update(grid.landing.get((metal, point.x, point.y), ()))
+        nodes = {node for node in nodes if grid.usable(net, node)}
+        if not nodes:
+            raise RouteError(f"{net}: no grid node on {pin} is free to land on")
+        groups.append((pin, nodes))
+    return groups
+
+
+def route_net(grid, net, groups, allowed=None):
+    """Joins the pins of one net, each to the tree of those before it; the route is not yet claimed."""
+    route = Route(net)
+    tree = set(groups[0][1])
+    left = list(groups[1:])
+    while left:
+        # the pin nearest to the tree next, so that a net of many pins grows as a short tree
+        def distance(group):
+            return min(abs(a[1] - b[1]) + abs(a[2] - b[2]) for a in group[1] for b in tree)
+        left.sort(key=distance)
+        pin, goals = left.pop(0)
+        path = grid.search(net, tree, goals, allowed)
+        if path is None:
+            raise RouteError(f"{net}: no path to {pin} on the grid")
+        route.nodes.update(path)
+        route.edges.update(tuple(sorted(edge)) for edge in zip(path, path[1:]))
+        tree |= set(path) | goals
+    return route
+
+
+def claim(grid, route):
+    for node in route.nodes:
+        grid.owner[node] = route.net
+
+
+def reflection(first, second):
+    """The reflection across a grid line or midway between two that maps each pin of the first net onto one
+    of the second's, with the first's pins all on one side. Returns it and the side's test, or None."""
+    ours = set().union(*(nodes for _, nodes in first))
+    theirs = set().union(*(nodes for _, nodes in second))
+    wanted = sorted(sorted(nodes) for _, nodes in second)
+    for index in (1, 2):
+        for twice in (min(node[index] for node in ours) + max(node[index] for node in theirs),
+                      max(node[index] for node in ours) + min(node[index] for node in theirs)):
+            def reflect(node, index=index, twice=twice):
+                moved = list(node)
+                moved[index] = twice - node[index]
+                return tuple(moved)
+
+            if sorted(sorted(map(reflect, nodes)) for _, nodes in first) != wanted:
+                continue
+            below = {2 * node[index] < twice for node in ours}
+            if len(below) == 1 and all(2 * node[index] != twice for node in ours):
+                low = below.pop()
+                return reflect, lambda node, index=index, twice=twice, low=low: (2 * node[index] < twice) == low
+    return None
+
+
+def route_pair(grid, pair, groups):
+    """Routes two nets alike: as mirror images where their pins mirror, else each beside the other.
+
+    A pair whose lengths differ by more than one grid step, or whose cut counts differ, is refused.
+    """
+    first, second = pair
+    mirror = reflection(groups[first], groups[second])
+    if mirror:
+        reflect, same_side = mirror
+
+        def allowed(node, step):
+            image = reflect(step)
+            if step[0] != node[0] and not grid.cut_free(min(step[0], node[0]), image[1], image[2]):
+                return False
+            return same_side(step) and grid.usable(second, image)
+
+        route = route_net(grid, first, groups[first], allowed)
+        image = Route(second, {reflect(node) for node in route.nodes},
+                      {tuple(sorted((reflect(a), reflect(b)))) for a, b in route.edges})
+        claim(grid, route)
+        claim(grid, image)
+        return route, image
+
+    failures = []
+    for order in (pair, pair[::-1]):
+        routes = []
+        for net in order:
+            try:
+                route = route_net(grid, net, groups[net])
+            except RouteError as error:
+                failures.append(str(error))
+                break
+            claim(grid, route)
+            routes.append(route)
+        if len(routes) == 2:
+            a, b = routes
+            if abs(a.steps - b.steps) <= 1 and a.cuts == b.cuts:
+                return tuple(sorted(routes, key=lambda route: pair.index(route.net)))
+            failures.append(f"{a.net} takes {a.steps} steps and {a.cuts} cuts, {b.net} {b.steps} and {b.cuts}")
+        for route in routes:
+            for node in route.nodes:
+                del grid.owner[node]
+    raise RouteError(f"pair {first}, {second}: the lengths cannot be made equal within one grid step with equal "
+                     f"cuts ({'; '.join(failures)})")
+
+
+def route_all(grid, netlist, pins):
+    """Every pair first, then the other nets from the shortest; returns the routes by net."""
+    groups = {net: pin_groups(grid, pins[net], net) for net in netlist.nets}
+    routes = {}
+    for pair in netlist.pairs:
+        for route in route_pair(grid, pair, groups):
+            routes[route.net] = route
+    rest = [net for net in netlist.nets if net not in routes]
+
+    def spread(net):
+        nodes = set().union(*(nodes for _, nodes in groups[net]))
+        return (max(i for _, i, _ in nodes) - min(i for _, i, _ in nodes)
+                + max(j for _, _, j in nodes) - min(j for _, _, j in nodes))
+
+    for net in sorted(rest, key=lambda net: (spread(net), net)):
+        route = route_net(grid, net, groups[net])
+        claim(grid, route)
+        routes[net] = route
+    return routes
+
+
+def wire_boxes(route):
+    """The route's metal as boxes by layer: runs along each track, and a landing where a node has no run."""
+    boxes = {metal: [] for metal in (LI, MET1, MET2)}
+    runs = {}
+    for a, b in route.edges:
+        if a[0] != b[0]:
+            continue
+        metal = a[0]
+        axis = "x" if a[2] == b[2] else "y"
+        runs.setdefault((metal, axis), []).append((a, b))
+    covered = set()
+    for (metal, axis), edges in runs.items():
+        lines = {}
+        for a, b in edges:
+            key = a[2] if axis == "x" else a[1]
+            low, high = sorted((a[1], b[1]) if axis == "x" else (a[2], b[2]))
+            lines.setdefault(key, []).append((low, high))
+            covered.update((a, b))
+        for key, spans in lines.items():
+            spans.sort()
+            merged = [list(spans[0])]
+            for low, high in spans[1:]:
+                if low <= merged[-1][1]:
+                    merged[-1][1] = max(merged[-1][1], high)
+                else:
+                    merged.append([low, high])
+            half, cap = WIDTH[metal] // 2, CAP[metal]
+            for low, high in merged:
+                if axis == "x":
+                    boxes[metal].append(db.Box(low * P - cap, key * P - half, high * P + cap, key * P + half))
+                else:
+                    boxes[metal].append(db.Box(key * P - half, low * P - cap, key * P + half, high * P + cap))
+    for node in route.nodes - covered:
+        metal, i, j = node
+        half, cap = WIDTH[metal] // 2, CAP[metal]
+        along_x = metal != MET2
+        boxes[metal].append(db.Box(i * P - (cap if along_x else half), j * P - (half if along_x else cap),
+                                   i * P + (cap if along_x else half), j * P + (half if along_x else cap)))
+    return boxes
+
+
+def cut_boxes(route):
+    found = {LI: [], MET1: []}
+    for a, b in route.edges:
+        if a[0] != b[0]:
+            lower = min(a[0], b[0])
+            half = CUTS[lower][1] // 2
+            found[lower].append(db.Box(a[1] * P - half, a[2] * P - half, a[1] * P + half, a[2] * P + half))
+    return found
+
+
+def draw(layout, top, routes, exported):
+    """Writes the routes into the top cell, with a label on each routed net and on each exported pin."""
+    def layer(name):
+        return layout.layer(*LAYERS[name])
+
+    for net, route in routes.items():
+        for metal, boxes in wire_boxes(route).items():
+            for box in boxes:
+                top.shapes(layer(METALS[metal])).insert(box)
+        for lower, boxes in cut_boxes(route).items():
+            for box in boxes:
+                top.shapes(layer(CUTS[lower][0])).insert(box)
+        metal, i, j = min(route.nodes, key=lambda node: (-node[0], node[1], node[2]))
+        top.shapes(layer(f"{METALS[metal]}.label")).insert(db.Text(net, db.Trans(i * P, j * P)))
+    for name, (metal, point) in exported.items():
+        top.shapes(layer(f"{METALS[metal]}.label")).insert(db.Text(name, db.Trans(point.x, point.y)))
+
+
+def subcircuit(name, netlist, placements, child_ports, children):
+    """The routed cell's netlist, from the net list and the placements, never from the routes."""
+    net_of = {}
+    for net, pins in netlist.nets.items():
+        for pin in pins:
+            net_of[pin] = net
+    for port, pin in netlist.exported.items():
+        net_of[pin] = port
+    lines = [f"* {name}: routed by wurlay.router from its net list", f".subckt {name} {' '.join(netlist.ports)}"]
+    for placement in placements:
+        nets = []
+        for port in child_ports[placement.cell]:
+            pin = Pin(placement.name, port)
+            if pin not in net_of:
+                raise RouteError(f"{pin}: on no net and not exported")
+            nets.append(net_of[pin])
+        lines.append(f"X{placement.name} {' '.join(nets)} {placement.cell}")
+    lines.append(".ends")
+    return "".join(text for text in children) + "\n" + "\n".join(lines) + "\n"
+
+
+def build(name, placements, netlist_path, build_dir="build"):
+    """Places, routes and writes a routed cell's GDS, netlist and record; nothing is written on an error."""
+    netlist = read_netlist(netlist_path)
+    layout, top = assemble(name, placements, build_dir)
+    child_ports, children = {}, []
+    for cell in dict.fromkeys(placement.cell for placement in placements):
+        path = Path(build_dir) / "spice" / f"{cell}.spice"
+        child_ports[cell] = subckt_ports(path, cell)
+        children.append(path.read_text())
+    for net, pins in list(netlist.nets.items()) + [(port, [pin]) for port, pin in netlist.exported.items()]:
+        for pin in pins:
+            cell = next((p.cell for p in placements if p.name == pin.instance), None)
+            if cell is None:
+                raise RouteError(f"{pin}: no placed instance {pin.instance}")
+            if pin.label not in child_ports[cell]:
+                raise RouteError(f"{pin}: {pin.label} is not a port of {cell}'s netlist")
+    spice = subcircuit(name, netlist, placements, child_ports, children)
+
+    pins = {net: [(pin, find_pin(layout, placements, pin)) for pin in found] for net, found in netlist.nets.items()}
+    exported = {port: find_pin(layout, placements, pin)[0] for port, pin in netlist.exported.items()}
+    grid = Grid(layout, top, [(net, metal, point) for net, found in pins.items()
+                              for _, points in found for metal, point in points])
+    routes = route_all(grid, netlist, pins)
+    draw(layout, top, routes, exported)
+
+    record = {"cell": name, "pitch_nm": P,
+              "placements": [{"name": p.name, "cell": p.cell, "x_nm": p.x, "y_nm": p.y} for p in placements],
+              "routes": {net: {"steps": route.steps, "cuts": route.cuts,
+                               "length_um": round(route.steps * P * DBU_UM, 3)} for net, route in sorted(routes.items())},
+              "pairs": [list(pair) for pair in netlist.pairs]}
+    return write_views(name, layout, spice, record, build_dir)
