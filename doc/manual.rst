@@ -186,7 +186,7 @@ A ratioed mirror declares its ratio in a ``[ratio]`` table of letters and whole 
 
 Each row is a drawer row (see Device drawer) whose gate bar is split into one poly head for each run of neighbouring fingers with one gate net. Even rows have their heads above and their strips running down, odd rows are mirrored, so two neighbouring rows share one channel of met2 lines between them. Each row has its own half of the channel, with one line for each net that it brings there. A met1 column drops from each strip, or rises from each head's mcon, to its net's line with one via. Every port other than the bulk has a met1 strap to the right of the rows that joins its lines, one strap on each column of the router's grid. The guard ring is drawn around the rows and the straps, and its right side is the bulk's strap: the bulk's lines reach it and drop to its met1 with one via each. Lines are 0.26 um wide at a 0.40 um pitch, and the halves of a shared channel are 0.3 um apart so that the met1 ends that face across the gap keep met1.2.
 
-Each strap runs past the outermost lines, above and below, to a via 0.225 um clear of them, and from each via a met2 pin 0.26 um wide crosses the ring. The pin ends on a node of the grid at least 0.3 um outside the ring's met1, so that a via there keeps met1.2 from the ring, and runs 0.16 um past that node, as the router's own wires do. A port is therefore labelled twice, at the end node of each of its pins, and the bulk is labelled on the ring. The router reaches an array only through these pins, because inside the ring every other track is taken.
+Each strap runs past the outermost lines, above and below, to a via 0.225 um clear of them, and from each via a met2 pin 0.26 um wide crosses the ring. The pin ends on a node of the grid at least 0.3 um outside the ring's met1, so that a via there keeps met1.2 from the ring, and runs 0.16 um past that node, as the router's own wires do. A port is therefore labelled twice, at the end node of each of its pins, and the bulk is labelled on the ring. The router reaches an array only through these pins, because the ring closes the inside off on met1 and the lines of other nets cross every way in on met2.
 
 Array cells
 ~~~~~~~~~~~

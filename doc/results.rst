@@ -289,6 +289,73 @@ The added wiring capacitance lies almost all on the ring's own net (VDD in input
 
 In the same run ``make sweep`` drew the six specs of tests/cases/ring_sweep/ and all were clean in both decks, matched in LVS and passed the ring check: the smallest nFET (hole 1.81 by 1.61 um), three pFET fingers ending on a drain strip, the widest pFET finger (25 um), whose ring alone keeps it within the latch-up reach, a 20/0.5 pFET with its n-well and ring on VBN, and two-row nFET and pFET arrays, the latter on VBN. signoff's fault check planted tests/faults/pair_ring_cut.patch in a copy, and ``make rings`` there reported input_pair's ring open.
 
+Router
+------
+
+The figures below come from ``.ci/run`` in a fresh clone of commit 708c853 beside ../shared, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The run took 6 min 29 s and ended ``SIGNOFF OPEN`` with lock, drc, lvs, pex and faults passed, and 516 unit tests passed. stage_demo and load_pair were clean in the kit's KLayout deck and in Magic's full rules, matched their netlists in LVS with sizes and were extracted. ``make routes`` printed for stage_demo:
+
+.. code-block:: text
+
+   pass routes build/gds/stage_demo.gds: 1 pair equal within one grid step (0.460 um) with equal cuts
+       pair OUTP, OUTN: OUTP 6.900 um (met1 3.220, met2 3.680), 2 cuts (2 via, 0 mcon); OUTN 6.900 um (met1 3.220, met2 3.680), 2 cuts (2 via, 0 mcon)
+
+Each output drops 8 grid steps on met2 in all and jogs 7 steps on met1, which is 15 steps of 0.46 um, the count in the router's record. The unit tests hold the check's lengths to the router's step counts on stage_demo, and to hand counts of grid segments on two planted cases, one of them with its turn on li1.
+
+The areas and wiring capacitances are the figures of the same run. The times come from the working checkout of the same commit, each cell alone in a configuration in build/times/ and each check run three times under ``taskset -c 4,5`` while the CI run held cores 0 and 1. The table gives the middle of the three times that report.json gave, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - DRC (s)
+     - LVS (s)
+     - Extraction (s)
+   * - input_pair
+     - 459
+     - 152.9
+     - 4.9
+     - 0.7
+     - 0.6
+   * - load_pair
+     - 204
+     - 21.1
+     - 5.1
+     - 0.7
+     - 0.6
+   * - stage_demo
+     - 871
+     - 175.1
+     - 5.2
+     - 0.9
+     - 0.7
+
+The arrays' met2 pins and full-height straps made them larger: input_pair from 424 to 459 um2, stage_loads from 588 to 688 um2 and tail_mirror from 3294 to 3632 um2, against the guard-ring run above. They also load the stage nodes. In the extracted netlists of the working checkout of commit 708c853 (``signoff extract``, summed capacitors on each net), input_pair's OUTP and OUTN rose from 23.55 and 21.61 fF to 29.85 and 26.48 fF, and stage_loads' six outputs lie between 11.45 and 16.39 fF. In stage_demo OUTP carries 38.56 fF and OUTN 33.18 fF, of which 0.94 and 0.97 fF are the routes, the rest being input_pair's and load_pair's own. The sizing must count the pins' share with the cells' other wiring.
+
+The router was timed by ``make route-benchmark`` (bench/route_benchmark.py), which routes each case in a process of its own. The made-up field is 100 by 100 tracks (46 um square) with 22 nets of two or three pins, two mirrored pairs and eight blocks of met1 and met2, drawn from a fixed seed. It was run three times in the working checkout of commit 708c853 under ``taskset -c 4,5``. The table gives the middle of the three times. The peak memory is the process's largest resident size, of which 75.1 MiB is the interpreter with klayout and wurlay loaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Nets
+     - Grid steps routed
+     - Time (s)
+     - Peak memory (MiB)
+   * - stage_demo
+     - 2
+     - 30
+     - 0.04
+     - 83.3
+   * - field
+     - 26
+     - 1815
+     - 0.57
+     - 83.8
+
+In the CI run ``make sweep`` routed the field again, signoff's KLayout and Magic DRC found it clean in 4 s, and the routes check passed its two pairs, 28.52 and 18.40 um long with four vias each. The field's cell of pins has no device, so LVS cannot match it. tests/test_router.py routes it instead and extracts it with klayout, and every net's pins were on one net and no two nets were joined. signoff's fault check planted tests/faults/unequal_pair_routes.patch in a copy, and ``make routes`` there measured OUTN at 7.820 um with 4 cuts against OUTP's 6.900 um with 2 cuts and reported the pair unequal.
+
 Ring VCO on the schematic
 -------------------------
 

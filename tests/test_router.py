@@ -181,6 +181,10 @@ IN = "a/G"
     (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT", "IN", "X"]'), "X is neither a net nor exported"),
     (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT"]'), "exported.IN: not in ports"),
     ("width = 2\n" + GOOD, "width: unknown key"),
+    (GOOD.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nIN = ["a/G", "b/G"]'), "IN is a routed net"),
+    (GOOD.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nX = ["a/S", "b/S"]\nY = ["a/B", "b/B"]')
+         .replace("pairs = []", 'pairs = [["OUT", "X"], ["Y", "X"]]'), "X is in two pairs"),
+    (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT", "IN", "OUT"]'), "a port is listed twice"),
     (GOOD.replace('ports = ["OUT", "IN"]\n', ""), "ports: missing"),
 ])
 def test_bad_netlist_is_refused(tmp_path, text, message):
@@ -272,6 +276,23 @@ def test_label_that_the_cell_lacks_is_refused(tmp_path):
                        '[exported]\nA1 = "p/A"\nA2 = "q/A"\nB1 = "p/B"\nB2 = "q/B"\n')
     with pytest.raises(RouteError, match="p/C: pins has no label C"):
         router.build("n", placements, netlist, build)
+
+
+def test_two_nets_on_one_polygon_are_refused(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "pins", {"A": (0, 0), "B": (4, 0)}, [("met2", db.Box(0, -130, 4 * P, 130))])
+    netlist = write_netlist(tmp_path / "n.toml", PAIR_NETS.replace("top/", "p/").replace("bottom/", "q/"))
+    placements = [Placement("p", "pins", 0, 0), Placement("q", "pins", 0, 10 * P)]
+    with pytest.raises(RouteError, match="A and B are joined by met2 of the placed cells"):
+        router.build("n", placements, netlist, build)
+
+
+def test_two_placements_of_one_name_are_refused(tmp_path):
+    build = build_odd(tmp_path)
+    netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
+    with pytest.raises(RouteError, match="two placements have one name"):
+        router.build("odd", [Placement("m", "nfet_odd", 0, 0), Placement("m", "nfet_odd", 0, 20 * P)], netlist,
+                     build)
 
 
 def test_origin_off_the_grid_is_refused(tmp_path):

@@ -18,7 +18,6 @@ MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
 LINE = R["via.1a"] + 2 * R["m2.4"]
 LINE_PITCH = LINE + R["m2.2"]
 STRAP = R["via.1a"] + 2 * R["via.4a"]
-STRAP_PITCH = STRAP + R["met1.2"]
 # from the diffusion edge to the first line, on the bus side and past the gate heads
 BUS_MARGIN = 200
 GATE_MARGIN = 200
@@ -341,7 +340,7 @@ def draw_array(layout, spec):
         drawing.add("met2", Box(xs[0] - R["m2.5"], y0, xs[-1] + R["via.1a"] + R["m2.5"], y1))
         for x in xs:
             drawing.add("via", Box(x, y0 + R["m2.4"], x + R["via.1a"], y1 - R["m2.4"]))
-    pins = draw_pins(drawing, ring, centres, bottom - R["via.1a"], top + R["via.1a"])
+    pins = draw_pins(drawing, ring, centres, bottom, top)
 
     draw_implants(drawing, spec)
     return cell, rows, [ring], pins
@@ -350,8 +349,8 @@ def draw_array(layout, spec):
 def draw_pins(drawing, ring, centres, low, high):
     """A met2 pin from each strap's end vias out across the ring, above and below, ending on a router node.
 
-    low and high are the bottom via's lower edge and the top via's upper edge. Returns the pins as
-    (net, side, box), each labelled at its end node.
+    low and high are the inner edges of the bottom and top vias. Returns the pins as (net, side, box),
+    each labelled at its end node.
     """
     half = STRAP // 2
     cap = R["via.1a"] // 2 + R["via.5a"]
@@ -359,8 +358,8 @@ def draw_pins(drawing, ring, centres, low, high):
     bottom = (ring.metal("bottom").y0 - PIN_REACH) // ROUTE_PITCH * ROUTE_PITCH
     pins = []
     for net, centre in centres.items():
-        above = Box(centre - half, high - R["via.1a"] - R["m2.5"], centre + half, top + cap)
-        below = Box(centre - half, bottom - cap, centre + half, low + R["via.1a"] + R["m2.5"])
+        above = Box(centre - half, high - R["m2.5"], centre + half, top + cap)
+        below = Box(centre - half, bottom - cap, centre + half, low + R["m2.5"])
         for side, box, node in (("top", above, top), ("bottom", below, bottom)):
             drawing.add("met2", box)
             drawing.label("met2.label", net, centre, node)
