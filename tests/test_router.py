@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from runpy import run_path
 
 import klayout.db as db
 import pytest
@@ -287,20 +288,15 @@ def test_two_nets_on_one_polygon_are_refused(tmp_path):
         router.build("n", placements, netlist, build)
 
 
-def test_two_placements_of_one_name_are_refused(tmp_path):
+@pytest.mark.parametrize("placements, message", [
+    ([Placement("m", "nfet_odd", 0, 0), Placement("m", "nfet_odd", 0, 20 * P)], "two placements have one name"),
+    ([Placement("m", "nfet_odd", 5, 0), Placement("n", "nfet_odd", 0, 20 * P)], "off the 460 nm grid"),
+])
+def test_bad_placement_is_refused(tmp_path, placements, message):
     build = build_odd(tmp_path)
     netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
-    with pytest.raises(RouteError, match="two placements have one name"):
-        router.build("odd", [Placement("m", "nfet_odd", 0, 0), Placement("m", "nfet_odd", 0, 20 * P)], netlist,
-                     build)
-
-
-def test_origin_off_the_grid_is_refused(tmp_path):
-    build = build_odd(tmp_path)
-    netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
-    with pytest.raises(RouteError, match="off the 460 nm grid"):
-        router.build("odd", [Placement("m", "nfet_odd", 5, 0), Placement("n", "nfet_odd", 0, 20 * P)], netlist,
-                     build)
+    with pytest.raises(RouteError, match=message):
+        router.build("odd", placements, netlist, build)
 
 
 # the demonstration stage
@@ -309,7 +305,6 @@ def test_demo_stage_routes_its_outputs_alike(tmp_path):
     build = tmp_path / "build"
     for cell in ("input_pair", "load_pair"):
         write_cell(ROOT / "cells" / f"{cell}.toml", build)
-    from runpy import run_path
     placements = run_path(str(DEMO))["placements"](build)
     paths = router.build("stage_demo", placements, DEMO.with_suffix(".toml"), build)
     record = json.loads(paths["cells"].read_text())
@@ -326,7 +321,6 @@ def test_demo_stage_routes_its_outputs_alike(tmp_path):
 
 
 def test_field_routes_join_every_pin_and_short_none(tmp_path):
-    from runpy import run_path
     bench = run_path(str(ROOT / "bench" / "route_benchmark.py"))
     build = tmp_path / "field"
     placements, netlist = bench["field"](build)
