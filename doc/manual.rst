@@ -362,7 +362,7 @@ Router
 
 A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
 
-Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
+Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise, or where no such route exists, each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
 
 The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, routes the net list of the same name and writes the GDS, netlist and a JSON record of each route's steps and cuts into build/. An error names the net or pin and writes nothing.
 

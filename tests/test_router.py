@@ -106,6 +106,18 @@ def test_obstruction_that_lengthens_one_side_is_refused(tmp_path):
     assert not (tmp_path / "build" / "gds" / "routed.gds").exists()
 
 
+def test_pair_whose_mirror_is_blocked_tries_both_ways(tmp_path):
+    # the lower pins sit in a frame whose gaps, at columns 1 and 8, are no mirror of each other
+    sides = [(-2 * P - 100, -2 * P - 100, 12 * P + 100, -2 * P + 100),
+             (-2 * P - 100, -2 * P - 100, -2 * P + 100, 3 * P + 100),
+             (12 * P - 100, -2 * P - 100, 12 * P + 100, 3 * P + 100)]
+    sides += [(x0, 3 * P - 100, x1, 3 * P + 100)
+              for x0, x1 in ((-2 * P - 100, P - 400), (P + 400, 8 * P - 400), (8 * P + 400, 12 * P + 100))]
+    walls = [(layer, db.Box(*side)) for side in sides for layer in ("li", "met1", "met2")]
+    with pytest.raises(RouteError, match=r"as mirror images, A: no path to bottom/A.*A takes 12 steps and 4 cuts"):
+        route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (0, 0), "B": (10, 0)}, walls)
+
+
 def test_unequal_pins_without_a_wall_route_equal(tmp_path):
     found, _ = route(tmp_path, {"A": (2, 0), "B": (8, 0)}, {"A": (1, 0), "B": (10, 0)})
     assert abs(found["A"]["steps"] - found["B"]["steps"]) <= 1

@@ -421,6 +421,7 @@ def route_pair(grid, pair, groups):
     A pair whose lengths differ by more than one grid step, or whose cut counts differ, is refused.
     """
     first, second = pair
+    failures = []
     mirror = reflection(groups[first], groups[second])
     if mirror:
         reflect, same_side = mirror
@@ -431,14 +432,17 @@ def route_pair(grid, pair, groups):
                 return False
             return same_side(step) and grid.usable(second, image)
 
-        route = route_net(grid, first, groups[first], allowed)
-        image = Route(second, {reflect(node) for node in route.nodes},
-                      {tuple(sorted((reflect(a), reflect(b)))) for a, b in route.edges})
-        claim(grid, route)
-        claim(grid, image)
-        return route, image
+        try:
+            route = route_net(grid, first, groups[first], allowed)
+        except RouteError as error:
+            failures.append(f"as mirror images, {error}")
+        else:
+            image = Route(second, {reflect(node) for node in route.nodes},
+                          {tuple(sorted((reflect(a), reflect(b)))) for a, b in route.edges})
+            claim(grid, route)
+            claim(grid, image)
+            return route, image
 
-    failures = []
     for order in (pair, pair[::-1]):
         routes = []
         for net in order:
