@@ -360,7 +360,7 @@ Router
 
 ``wurlay.router`` joins the pins of placed cells on a uniform grid of 0.46 um over li1, met1 and met2, with met1 horizontal, met2 vertical and li1 in both directions at four times the cost of a metal step. Grid nodes are the multiples of the pitch in the routed cell, and every placed cell's origin must be one. A node is free on a layer when a via landing there, 0.26 x 0.32 um on met1 and met2 and 0.17 um square on li1, keeps the layer's spacing from every placed shape. A cut is free where it keeps via.2 or ct.2 from every placed cut. Two landings on neighbouring nodes are 0.14 um apart, which is met1.2 and m2.2, so routes on neighbouring tracks and nodes never need a check of their own.
 
-A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
+A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Beside it, where a landing would leave a gap under the spacing, it blocks its own net too. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
 
 Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise, or where no such route exists, each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
 
@@ -397,7 +397,7 @@ A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins, ``expo
 Routed cells
 ~~~~~~~~~~~~
 
-stage_demo is one delay stage: input_pair with load_pair centred 3 um below it, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie seven columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
+stage_demo is one delay stage: input_pair with load_pair centred under it, at least 3 um below, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie seven columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
 
 Own checks
 ----------
