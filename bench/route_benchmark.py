@@ -17,17 +17,13 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay import router
-from wurlay.router import Placement
+from wurlay.router import MET2, Placement
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
 
 ROOT = Path(__file__).resolve().parent.parent
 TRACKS = 100
 NETS = 22
 SEED = 20261223
-
-
-def pin_box(i, j):
-    return db.Box(i * P - 130, j * P - 160, i * P + 130, j * P + 160)
 
 
 def field(build):
@@ -59,7 +55,7 @@ def field(build):
             i, j = rng.randrange(2, TRACKS - 2), rng.randrange(2, TRACKS - 2)
             if free(i, j):
                 taken.add((i, j))
-                cell.shapes(layout.layer(*LAYERS["met2"])).insert(pin_box(i, j))
+                cell.shapes(layout.layer(*LAYERS["met2"])).insert(router.landing((MET2, i, j)))
                 cell.shapes(layout.layer(*LAYERS["met2.label"])).insert(db.Text(label, db.Trans(i * P, j * P)))
                 return i, j
 
@@ -79,7 +75,7 @@ def field(build):
                     break
             for label, x in ((f"P{number}_{pin}", i), (f"Q{number}_{pin}", image)):
                 taken.add((x, j))
-                cell.shapes(layout.layer(*LAYERS["met2"])).insert(pin_box(x, j))
+                cell.shapes(layout.layer(*LAYERS["met2"])).insert(router.landing((MET2, x, j)))
                 cell.shapes(layout.layer(*LAYERS["met2.label"])).insert(db.Text(label, db.Trans(x * P, j * P)))
         nets[f"P{number}"] = [f"f/P{number}_0", f"f/P{number}_1"]
         nets[f"Q{number}"] = [f"f/Q{number}_0", f"f/Q{number}_1"]

@@ -7,7 +7,7 @@ import pytest
 
 from wurlay import router
 from wurlay.cell import write_cell
-from wurlay.checks import routes
+from wurlay.checks import extract, routes
 from wurlay.router import MET1, MET2, Placement, RouteError, read_netlist
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
@@ -16,18 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DEMO = ROOT / "cells" / "routed" / "stage_demo.py"
 
 
-def pin_box(i, j):
-    """A met2 pin the size of a via landing, centred on node (i, j) of the cell."""
-    return db.Box(i * P - 130, j * P - 160, i * P + 130, j * P + 160)
-
-
 def make_cell(build, name, pins, blocks=()):
     """A made-up cell of met2 pins, each labelled, and of blocking boxes given as (layer, box)."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     for label, (i, j) in pins.items():
-        cell.shapes(layout.layer(*LAYERS["met2"])).insert(pin_box(i, j))
+        cell.shapes(layout.layer(*LAYERS["met2"])).insert(router.landing((MET2, i, j)))
         cell.shapes(layout.layer(*LAYERS["met2.label"])).insert(db.Text(label, db.Trans(i * P, j * P)))
     for layer, box in blocks:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
@@ -300,6 +295,21 @@ def test_two_nets_on_one_polygon_are_refused(tmp_path):
         router.build("n", placements, netlist, build)
 
 
+def test_pin_on_met4_alone_is_refused(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "top_pins", {"B": (0, 0)}, [("met4", db.Box(-500, -500, 500, 500))])
+    layout = db.Layout()
+    layout.read(str(build / "gds" / "top_pins.gds"))
+    layout.top_cell().shapes(layout.layer(*LAYERS["met4.label"])).insert(db.Text("A", db.Trans(0, 0)))
+    layout.write(str(build / "gds" / "top_pins.gds"))
+    (build / "spice" / "top_pins.spice").write_text(".subckt top_pins A B\n.ends\n")
+    make_cell(build, "bottom_pins", {"A": (0, 0), "B": (10, 0)})
+    placements = [Placement("top", "top_pins", 0, 10 * P), Placement("bottom", "bottom_pins", 0, 0)]
+    netlist = write_netlist(tmp_path / "n.toml", PAIR_NETS)
+    with pytest.raises(RouteError, match="top/A: labelled only on met4, which the router does not use"):
+        router.build("n", placements, netlist, build)
+
+
 @pytest.mark.parametrize("placements, message", [
     ([Placement("m", "nfet_odd", 0, 0), Placement("m", "nfet_odd", 0, 20 * P)], "two placements have one name"),
     ([Placement("m", "nfet_odd", 5, 0), Placement("n", "nfet_odd", 0, 20 * P)], "off the 460 nm grid"),
@@ -342,14 +352,7 @@ def test_field_routes_join_every_pin_and_short_none(tmp_path):
     layout = db.Layout()
     layout.read(str(paths["gds"]))
     top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    l2n.threads = 1
-    order = ("li", "mcon", "met1", "via", "met2")
-    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in order}
-    for region in layers.values():
-        l2n.connect(region)
-    for lower, upper in zip(order, order[1:]):
-        l2n.connect(layers[lower], layers[upper])
+    l2n, layers = extract.stack(layout, top, ("li", "mcon", "met1", "via", "met2"))
     l2n.extract_netlist()
 
     pins = {}

@@ -353,7 +353,7 @@ def draw_pins(drawing, ring, centres, low, high):
     each labelled at its end node.
     """
     half = STRAP // 2
-    cap = R["via.1a"] // 2 + R["via.5a"]
+    cap = R["via.1a"] // 2 + R["m2.5"]
     top = -(-(ring.metal("top").y1 + PIN_REACH) // ROUTE_PITCH) * ROUTE_PITCH
     bottom = (ring.metal("bottom").y0 - PIN_REACH) // ROUTE_PITCH * ROUTE_PITCH
     pins = []

@@ -195,6 +195,19 @@ def layer_region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def texts(layout, cell, name):
+    """Each label of a layer in the cell and below it, as (text, point in the cell)."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_text():
+            text = shapes.shape().text
+            yield text.string, shapes.trans() * text.trans.disp.to_p()
+        shapes.next()
+
+
 def find_pin(layout, placements, pin):
     """The label points of a pin in the top cell, as (layer, point), each checked to lie on its layer's metal."""
     placement = next((placement for placement in placements if placement.name == pin.instance), None)
@@ -204,28 +217,17 @@ def find_pin(layout, placements, pin):
     shift = db.Trans(placement.x, placement.y)
     found = []
     for name, metal in LABEL_LAYERS.items():
-        index = layout.find_layer(*LAYERS[name])
-        if index is None:
-            continue
-        polygons = None
-        labels = child.begin_shapes_rec(index)
-        while not labels.at_end():
-            shape = labels.shape()
-            if shape.is_text() and shape.text.string == pin.label:
-                point = labels.trans() * shape.text.trans.disp.to_p()
-                if polygons is None:
-                    polygons = list(layer_region(layout, child, METALS[metal]).merged().each())
-                if not any(polygon.inside(point) for polygon in polygons):
-                    where = shift * point
-                    raise RouteError(f"{pin}: the label at ({where.x * DBU_UM:g}, {where.y * DBU_UM:g}) um has no "
-                                     f"{METALS[metal]} under it")
-                found.append((metal, shift * point))
-            labels.next()
+        points = [point for text, point in texts(layout, child, name) if text == pin.label]
+        polygons = list(layer_region(layout, child, METALS[metal]).merged().each()) if points else []
+        for point in points:
+            where = shift * point
+            if not any(polygon.inside(point) for polygon in polygons):
+                raise RouteError(f"{pin}: the label at ({where.x * DBU_UM:g}, {where.y * DBU_UM:g}) um has no "
+                                 f"{METALS[metal]} under it")
+            found.append((metal, where))
     if not found:
         for name in ("met3.label", "met4.label"):
-            index = layout.find_layer(*LAYERS[name])
-            if index is not None and any(shape.is_text() and shape.text.string == pin.label
-                                         for shape in child.each_shape(index)):
+            if any(text == pin.label for text, _ in texts(layout, child, name)):
                 raise RouteError(f"{pin}: labelled only on {name.split('.')[0]}, which the router does not use")
         raise RouteError(f"{pin}: {placement.cell} has no label {pin.label}")
     return found
@@ -519,12 +521,16 @@ def wire_boxes(route):
                 else:
                     boxes[metal].append(db.Box(key * P - half, low * P - cap, key * P + half, high * P + cap))
     for node in route.nodes - covered:
-        metal, i, j = node
-        half, cap = WIDTH[metal] // 2, CAP[metal]
-        along_x = metal != MET2
-        boxes[metal].append(db.Box(i * P - (cap if along_x else half), j * P - (half if along_x else cap),
-                                   i * P + (cap if along_x else half), j * P + (half if along_x else cap)))
+        boxes[node[0]].append(landing(node))
     return boxes
+
+
+def landing(node):
+    """The metal of a via landing on a node, long along the layer's direction (met1's on li1)."""
+    metal, i, j = node
+    half, cap = WIDTH[metal] // 2, CAP[metal]
+    dx, dy = (half, cap) if metal == MET2 else (cap, half)
+    return db.Box(i * P - dx, j * P - dy, i * P + dx, j * P + dy)
 
 
 def cut_boxes(route):

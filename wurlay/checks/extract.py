@@ -51,6 +51,23 @@ def network(layout, top):
     return l2n, layer
 
 
+def stack(layout, top, names):
+    """A LayoutToNetlist that joins the named layers, each to the next, with the li1, met1 and met2 labels.
+
+    Returns it, not yet extracted, with its layers by name.
+    """
+    l2n, layer = network(layout, top)
+    layers = {name: layer(name) for name in names}
+    for region in layers.values():
+        l2n.connect(region)
+    for lower, upper in zip(names, names[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for name, label in LABELS.items():
+        if name in layers:
+            l2n.connect(layers[name], layer(label, text=True))
+    return l2n, layers
+
+
 def extract(path):
     """Every transistor of the top cell, found by klayout's MOS extraction of the GDS."""
     layout, top = read_top(path)

@@ -7,7 +7,6 @@ from wurlay.checks import extract
 from wurlay.checks.gates import CheckError, read_top, region
 
 CONDUCTORS = ("tap", "licon", "li", "mcon", "met1", "via", "met2")
-LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
 # the diffusion that each kind of tap guards
 GUARDS = {"ptap": "n", "ntap": "p"}
 
@@ -46,20 +45,13 @@ def inner_point(polygon):
 
 def tap_nets(layout, top, taps):
     """The net of each tap polygon, from the labels that tap, licon, li, mcon, met1, via and met2 join it to."""
-    l2n, layer = extract.network(layout, top)
-    conductors = [layer(name) for name in CONDUCTORS]
-    for conductor in conductors:
-        l2n.connect(conductor)
-    for lower, upper in zip(conductors, conductors[1:]):
-        l2n.connect(lower, upper)
-    for name, label in LABELS.items():
-        l2n.connect(conductors[CONDUCTORS.index(name)], layer(label, text=True))
+    l2n, layers = extract.stack(layout, top, CONDUCTORS)
     l2n.extract_netlist()
 
     names = []
     for polygon in taps:
         point = inner_point(polygon)
-        net = l2n.probe_net(conductors[0], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+        net = l2n.probe_net(layers["tap"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
         names.append(net.name if net is not None and net.name else "")
     return names
 

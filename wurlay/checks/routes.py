@@ -11,7 +11,6 @@ from wurlay.tech import ROUTE_PITCH
 
 CONDUCTORS = ("li", "mcon", "met1", "via", "met2")
 METALS = {"li": LI, "met1": MET1, "met2": MET2}
-LABELS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
 
 
 @dataclass(frozen=True)
@@ -56,14 +55,7 @@ def measure(path, nets):
     layout, top = read_top(path)
     if layout.dbu != 0.001:
         raise CheckError(f"{path}: database unit {layout.dbu} um, 0.001 expected")
-    l2n, layer = extract.network(layout, top)
-    conductors = {name: layer(name) for name in CONDUCTORS}
-    for region in conductors.values():
-        l2n.connect(region)
-    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
-        l2n.connect(conductors[lower], conductors[upper])
-    for name, label in LABELS.items():
-        l2n.connect(conductors[name], layer(label, text=True))
+    l2n, conductors = extract.stack(layout, top, CONDUCTORS)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:
