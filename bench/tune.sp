@@ -1,6 +1,9 @@
 * ring VCO tune bench: coarse VC pass, in-band points placed by frequency, start-up and restart
 .param ton=50n toff=1 tre=2
 xdut vdd 0 en vc vref ibias outp outn ring_vco
+* the ASK switch network's 50 fF on each output
+cloadp outp 0 50f
+cloadn outn 0 50f
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0 {tre} 0 {tre+2n} {vdd})
 vvc vc 0 1.5

@@ -319,10 +319,28 @@ def f_check(f_count, meas_f):
     return abs(f_count - meas_f) / meas_f * 100
 
 
+FIGURES = ("f_low_mhz", "f_high_mhz", "n_band", "swing_min_mv", "swing_max_mv", "inl_pct", "idd_20mhz_ua",
+           "f_check_pct", "t_settle_us", "settle_drift_pct")
+FREQUENCIES = ("f_low_mhz", "f_high_mhz")
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A condition of the bench that the circuit misses, and the figures that depend on it."""
+    reason: str
+    leaves_out: tuple
+
+    def line(self):
+        return f"tune bench leaves out {', '.join(self.leaves_out) or 'nothing'}: {self.reason}"
+
+
 def evaluate(results):
-    """The figures in print order, and the reasons for which the bench fails."""
+    """The figures in print order, the misses (each leaving out the figures that depend on it), and the
+    faults, for which the bench fails. Only a rail fault is a fault: a missed condition of the circuit
+    leaves its figures out, and signoff fails the rows that miss a figure."""
     figures = {}
-    reasons = []
+    misses = []
+    faults = []
     oscillating = [result for result in results if not result.fault]
     band = [result for result in oscillating if BAND_HZ[0] <= result.frequency <= BAND_HZ[1]]
 
@@ -331,22 +349,28 @@ def evaluate(results):
         for level in (result.run.ibias_low, result.run.ibias_high):
             fault = rail_fault(level, result.run.vdd)
             if fault:
-                reasons.append(f"run {result.run.name}: {fault}")
+                faults.append(f"run {result.run.name}: {fault}")
                 break
 
-    # start-up of the coarse ends
-    for result in results:
-        if result.run.start and result.fault:
-            reasons.append(f"run {result.run.name} at vc {result.run.vc:g} V must start and does not ({result.fault})")
-
-    # range
+    # range; with nothing oscillating f_high_mhz is 0, so that both tuning rows fail
     if oscillating:
         figures["f_low_mhz"] = min(result.frequency for result in oscillating) / 1e6
         figures["f_high_mhz"] = max(result.frequency for result in oscillating) / 1e6
     else:
         figures["f_high_mhz"] = 0.0
-        reasons.append("no run oscillates")
+        misses.append(Miss("no run oscillates", ("f_low_mhz",)))
     figures["n_band"] = len(band)
+
+    # start-up of the coarse ends: a dead end leaves out the range figure of its side
+    starts = [result for result in results if result.run.start]
+    if oscillating and starts:
+        low = min(result.run.vc for result in starts)
+        high = max(result.run.vc for result in starts)
+        for result in starts:
+            if result.fault:
+                ends = tuple(name for name, vc in (("f_low_mhz", low), ("f_high_mhz", high)) if result.run.vc == vc)
+                misses.append(Miss(f"run {result.run.name} at vc {result.run.vc:g} V must start and does not "
+                                   f"({result.fault})", ends))
 
     # in-band swing and linearity
     if band:
@@ -355,41 +379,46 @@ def evaluate(results):
     try:
         figures["inl_pct"] = line_inl([result.run.vc for result in band], [result.frequency / 1e6 for result in band])
     except BenchError as error:
-        reasons.append(str(error))
+        misses.append(Miss(str(error), ("inl_pct",)))
 
     # supply current
     if oscillating:
         try:
             figures["idd_20mhz_ua"] = current_at([(result.frequency, result.current) for result in oscillating]) * 1e6
         except BenchError as error:
-            reasons.append(str(error))
+            misses.append(Miss(str(error), ("idd_20mhz_ua",)))
+    else:
+        misses.append(Miss("no run oscillates, so no current is read at 20 MHz", ("idd_20mhz_ua",)))
 
     # count against .meas
     checks = []
     for result in oscillating:
         if result.run.meas_f == 0:
-            reasons.append(f"run {result.run.name} oscillates at {result.frequency / 1e6:.4g} MHz "
-                           f"and its .meas found no frequency")
+            misses.append(Miss(f"run {result.run.name} oscillates at {result.frequency / 1e6:.4g} MHz "
+                               f"and its .meas found no frequency", FREQUENCIES))
         else:
             checks.append(f_check(result.frequency, result.run.meas_f))
     if checks:
         figures["f_check_pct"] = max(checks)
         if not within(figures["f_check_pct"], F_CHECK_MAX_PCT):
-            reasons.append(f"the crossing count and .meas differ by {figures['f_check_pct']:.3g}%, "
-                           f"{F_CHECK_MAX_PCT}% allowed")
+            misses.append(Miss(f"the crossing count and .meas differ by {figures['f_check_pct']:.3g}%, "
+                               f"{F_CHECK_MAX_PCT}% allowed", FREQUENCIES))
 
     # start-up timing
     timed = [result for result in results if result.run.edge is not None]
     if not timed:
-        reasons.append("no timed run")
-    reasons += [f"run {result.run.name} {result.settle_fault}" for result in timed if result.settle_fault]
+        misses.append(Miss("no timed run", ("t_settle_us",)))
+    misses += [Miss(f"run {result.run.name} {result.settle_fault}", ("t_settle_us",))
+               for result in timed if result.settle_fault]
     if timed and all(result.settle is not None for result in timed):
         figures["t_settle_us"] = max(result.settle for result in timed) * 1e6
     drifts = [result.drift for result in timed if result.drift is not None]
     if drifts:
         figures["settle_drift_pct"] = max(drifts)
 
-    return figures, reasons
+    left_out = {name for miss in misses for name in miss.leaves_out}
+    figures = {name: figures[name] for name in FIGURES if name in figures and name not in left_out}
+    return figures, misses, faults
 
 
 def describe(result):
@@ -420,11 +449,13 @@ def main():
     # per-run detail goes to stderr so that only figures reach the judge
     for result in results:
         print(describe(result), file=sys.stderr)
-    figures, reasons = evaluate(results)
+    figures, misses, faults = evaluate(results)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if reasons:
-        print(f"tune bench fails: {'; '.join(reasons)}")
+    for miss in misses:
+        print(miss.line(), file=sys.stderr)
+    if faults:
+        print(f"tune bench fails: {'; '.join(faults)}")
         return 1
     return 0
 

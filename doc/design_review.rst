@@ -146,6 +146,63 @@ The four cases below were found by reading the plan and the specification. Cases
      - premise only
 
 
+Third review
+------------
+
+Once the schematic, the arrays and the MiM array had landed, they were measured on their own terms and the plan for the VCO's layout was read once more. Cases 20 and 21 come from the measurements, 22 to 26 from the reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 20
+     - every tune run: the bench had no 50 fF on OUTP and OUTN, so stage 3, one MiM unit short for that load, ran about 6% light, the frequency read 1.5 to 1.9% high and the swing 6 to 8 mV high at every corner, and the delay factor, the finger ratio and the replica sink had been chosen on the unloaded ring
+     - high
+     - every bench that runs the ring loads both outputs with 50 fF; the delay factor taken again on the loaded bench and the sizing run again
+     - ``bench/loads.py`` on every deck in bench/ (tests/test_loads.py, with the planted decks in tests/cases/loads/), the tune and powerdown benches at 5 corners with the load, tests/test_vco_point.py on a loaded deck
+     - yes
+   * - 21
+     - mim_demo with one ring dummy deleted beside an active unit passes DRC, LVS and the MiM centroid check, and with an active unit deleted the check reports one capacitor fewer and still passes
+     - medium
+     - the MiM check compares the capacitors and unit counts that it finds with the spec, and every active unit has a unit on each of its four sides
+     - planted MiM cases: a lost dummy, a lost active unit, a unit moved to another capacitor
+     - no (review:mim_spec_check)
+   * - 22
+     - ss_hot_low at 24 MHz after layout: the schematic has no junction capacitance and no wiring, while the extracted cells add 80 to 96 fF a node, which moves VBN to about 2.47 V against the 2.49 V bar and tuning_high to about 25 MHz
+     - high
+     - each finger's areas and perimeters in the schematic, the cells' wiring and a route allowance in the sizing, the delay factor taken again on that schematic, VBN's headroom printed by the tune bench
+     - the tune bench at 5 corners on that schematic with its headroom figure, the sizing's ceiling check
+     - no (review:node_capacitance)
+   * - 23
+     - the V-to-I opened or the replica at double W: no run in band and 20 MHz not bracketed, so the tune post script exited 1 at every corner, signoff voided the runs' figures, and the row became an error, which a fault check does not count as a catch
+     - high
+     - a post script exits non-zero only for unreadable input or a rail fault, and otherwise prints what it can and leaves out what depends on the missed condition
+     - tests/test_tune_post.py, one case for each missed condition and the unreadable and rail exits; fault:replica_double_w and fault:vtoi_open planted on the schematic and caught by signoff's fault check
+     - yes, on the schematic; both faults move to the layout generator with the layout
+   * - 24
+     - CI on 2 cores once the block is extracted: Magic keeps one device per finger, and a transient with every finger written out took five times as long, past the budget
+     - high
+     - sign off on the project's own reduction of Magic's netlist, parallel fingers merged and every capacitor kept, faults budgeted as a tail, the tune bench's coarse pass and windows cut first
+     - the reduction's tests, a timed 2-core run whenever a bench is added
+     - no (review:finger_reduction)
+   * - 25
+     - a wrong model fit with CI green: signoff runs only benches whose figures a row names, and no row names the model bench's
+     - medium
+     - the project's own rows in signoff/vco.toml for model_f_err_pct (at most 3%) and model_restart_err_pct (at most 10%)
+     - the model bench in every sign-off run
+     - no (part:model)
+   * - 26
+     - the replica's capacitor given as one 31.5 um square, which the MiM drawer refuses, and a single unit with no dummy ring
+     - low
+     - the replica and timer capacitors drawn as arrays of units with their rings
+     - their sub-block cells' DRC, LVS and MiM check
+     - no (part:vco_layout)
+
 Schematic design
 ----------------
 

@@ -507,7 +507,7 @@ Sizing
 
 ``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
 
-The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.68 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
+The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.65 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt with the 50 fF output load. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
 
 At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
 
@@ -577,7 +577,9 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low.
+The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors.
+
+``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors from that net to node 0, gnd or the ring's VSS net. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes and a file that cannot be read. A deck without the ring is not judged. ``tests/test_loads.py`` runs it on every deck in bench/ and on the planted decks in tests/cases/loads/.
 
 ``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform and one line of the form
 
@@ -587,7 +589,25 @@ The benches are ngspice decks that signoff runs at every corner. Each one feeds 
 
 where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from which start-up is timed, ``start=1`` marks the coarse ends, which must oscillate, ``meas_f`` is the frequency that ``.meas`` found over the first five cycles of the window, and ``ibias_low`` and ``ibias_high`` are the extremes of V(IBIAS) while EN is low.
 
-``bench/tune_post.py`` reads these lines and waveforms. It counts rising zero crossings of V(OUTP) - V(OUTN) with a hysteresis of 10 mV. A run oscillates when its window holds five or more full cycles, each above 50 mV, with periods within 20% of their median. It prints the figures below and fails (exit status 1) when fewer than five runs lie in band, when the count and ``.meas`` differ by more than 0.5%, when a coarse end does not oscillate, when V(IBIAS) leaves the rails by more than 10 mV with EN low, or when a timed run settles within 0.2 us of its final window.
+``bench/tune_post.py`` reads these lines and waveforms. It counts rising zero crossings of V(OUTP) - V(OUTN) with a hysteresis of 10 mV. A run oscillates when its window holds five or more full cycles, each above 50 mV, with periods within 20% of their median. It prints the figures below. It fails (exit status 1) only when it cannot read what the deck wrote (a missing or garbled run.log or waveform, a run that stopped short of its window) or when V(IBIAS) leaves the rails by more than 10 mV with EN low. signoff voids every figure of a run whose post script fails, so a circuit that misses one of the bench's own conditions does not fail the script. It prints every figure that it still can, leaves out each figure that depends on the missed condition, and says why on its error stream, in a line ``tune bench leaves out FIGURES: REASON``. signoff fails a row whose figure is missing, so each miss still fails a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Missed condition
+     - Figures left out
+   * - no run oscillates
+     - f_low_mhz, idd_20mhz_ua, inl_pct and t_settle_us; f_high_mhz is printed as 0 and n_band as 0, so both tuning rows fail
+   * - a coarse end (``start=1``) does not oscillate
+     - the range figure of its side: f_low_mhz for the lower VC end, f_high_mhz for the upper
+   * - fewer than five in-band runs, or all at one VC
+     - inl_pct
+   * - 20 MHz not bracketed by oscillating runs
+     - idd_20mhz_ua
+   * - no timed run, or a timed run that does not oscillate, never settles or settles within 0.2 us of its final window
+     - t_settle_us
+   * - an oscillating run whose ``.meas`` found no frequency, or a crossing count and ``.meas`` more than 0.5% apart
+     - f_low_mhz and f_high_mhz
 
 .. list-table::
    :header-rows: 1
@@ -611,4 +631,6 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
    * - settle_drift_pct
      - largest frequency change between the two halves of a final window
 
-``bench/powerdown.sp`` takes the operating point with EN low and VC = 2.5 V, prints ``idd_off_na`` and the line ``powerdown: ibias=... vdd=...``, and ``bench/powerdown_post.py`` fails the bench when V(IBIAS) lies outside the rails by more than 10 mV. The planted case ``tests/faults/ibias_left_on.patch`` leaves the reference on with EN low, and signoff's fault check holds that it fails ``spec:powerdown_current/schematic``.
+``bench/powerdown.sp`` takes the operating point with EN low and VC = 2.5 V, prints ``idd_off_na`` and the line ``powerdown: ibias=... vdd=...``, and ``bench/powerdown_post.py`` fails the bench when V(IBIAS) lies outside the rails by more than 10 mV or when it cannot read that line. It follows the tune script's rule: these are its only exits with status 1, and ``idd_off_na`` is the deck's own figure, which the script never holds back. The planted case ``tests/faults/ibias_left_on.patch`` leaves the reference on with EN low, and signoff's fault check holds that it fails ``spec:powerdown_current/schematic``.
+
+Two planted cases of the plan are patches to the schematic's template, ``vco/ring_vco.spice``, and their fault entries rebuild the schematic with ``make schematic``. ``tests/faults/replica_double_w.patch`` gives the replica load M5 twice the stage loads' W, and must fail ``spec:swing_high/schematic``. ``tests/faults/vtoi_open.patch`` cuts the V-to-I cascode's drain from the mirror, so that only the offset current feeds the ring, and must fail ``spec:tuning_high/schematic``. Once the VCO's layout exists both move to the layout generator.

@@ -32,13 +32,13 @@ def verdicts(points):
 # delay relation
 
 def test_hand_frequency_by_hand():
-    # 1.68 * 25.5 uA / (6 * 18 * 50 fF * 0.4 V) = 42.84e-6 / 2.16e-12
-    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.8333e6, rel=1e-5)
+    # 1.65 * 25.5 uA / (6 * 18 * 50 fF * 0.4 V) = 42.075e-6 / 2.16e-12
+    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.4792e6, rel=1e-5)
 
 
 def test_tail_for_by_hand():
-    # 20 MHz * 6 * 900 fF * 0.4 V / 1.68 = 43.2e-6 / 1.68
-    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(25.7143e-6, rel=1e-5)
+    # 20 MHz * 6 * 900 fF * 0.4 V / 1.65 = 43.2e-6 / 1.65
+    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(26.1818e-6, rel=1e-5)
 
 
 @pytest.mark.parametrize("frequency", [LOW, MIDDLE, HIGH])

@@ -111,6 +111,16 @@ def passing_set():
     return runs
 
 
+def left_out(runs):
+    """The figures of the passing set that evaluate leaves out for runs, which must raise no fault."""
+    figures, misses, faults = tune.evaluate(runs)
+    assert faults == []
+    named = {name for miss in misses for name in miss.leaves_out}
+    # the drift is a figure of the timed runs that no miss names, and goes with them
+    assert named == set(tune.FIGURES) - set(figures) - {"settle_drift_pct"}, misses
+    return set(tune.FIGURES) - set(figures), misses
+
+
 # frequency and crossings
 
 @pytest.mark.parametrize("shape", ["sine", "triangle"])
@@ -249,10 +259,12 @@ def test_drifting_run_never_settles():
 
     runs = passing_set()
     runs[4] = outcome
-    figures, reasons = tune.evaluate(runs)
-    assert "t_settle_us" not in figures
+    figures, misses, faults = tune.evaluate(runs)
+    assert faults == []
+    assert set(tune.FIGURES) - set(figures) == {"t_settle_us"}
     assert figures["settle_drift_pct"] == pytest.approx(outcome.drift)
-    assert any("run drift never settles" in reason for reason in reasons)
+    assert [miss.leaves_out for miss in misses] == [("t_settle_us",)]
+    assert misses[0].reason.startswith("run drift never settles")
 
 
 @pytest.mark.parametrize("lead, passes", [(0.19e-6, False), (0.25e-6, True)])
@@ -276,33 +288,34 @@ def test_worst_settle_over_two_timed_runs(order):
     runs = passing_set()
     runs[4] = result("band_2", 1.5, 20.2, current_ua=180, settle_us=0.8)
     runs.append(result("timed", 1.55, 20.9, current_ua=185, settle_us=1.3))
-    figures, reasons = tune.evaluate(runs[::order])
+    figures, misses, faults = tune.evaluate(runs[::order])
     assert figures["t_settle_us"] == pytest.approx(1.3)
-    assert reasons == []
+    assert (misses, faults) == ([], [])
 
 
-def test_no_timed_run_fails():
+def test_no_timed_run_leaves_out_the_settling_time():
     runs = [outcome for outcome in passing_set() if outcome.run.edge is None]
     runs.append(result("band_2", 1.5, 20.2))
-    figures, reasons = tune.evaluate(runs)
-    assert "t_settle_us" not in figures
-    assert reasons == ["no timed run"]
+    missing, misses = left_out(runs)
+    assert missing == {"t_settle_us", "settle_drift_pct"}
+    assert misses == [tune.Miss("no timed run", ("t_settle_us",))]
 
 
-def test_timed_run_without_oscillation_fails():
+def test_timed_run_without_oscillation_leaves_out_the_settling_time():
     runs = passing_set()
     runs[4] = result("band_2", 1.5, 20.2, settle_us=1.0)
     runs[4].settle_fault = "does not oscillate in its window (3 full cycles in the window, 5 needed)"
     runs[4].settle = None
-    _, reasons = tune.evaluate(runs)
-    assert any(reason.startswith("run band_2 does not oscillate") for reason in reasons)
+    missing, misses = left_out(runs)
+    assert missing == {"t_settle_us"}
+    assert [miss.reason.split(" (")[0] for miss in misses] == ["run band_2 does not oscillate in its window"]
 
 
 # figures over runs
 
 def test_passing_set_passes():
-    figures, reasons = tune.evaluate(passing_set())
-    assert reasons == []
+    figures, misses, faults = tune.evaluate(passing_set())
+    assert (misses, faults) == ([], [])
     assert list(figures) == ["f_low_mhz", "f_high_mhz", "n_band", "swing_min_mv", "swing_max_mv", "inl_pct",
                              "idd_20mhz_ua", "f_check_pct", "t_settle_us", "settle_drift_pct"]
 
@@ -313,7 +326,7 @@ def test_swing_least_and_greatest(order):
             for k, swing in enumerate([380, 455, 350, 420, 400])]
     runs.append(result("timed", 1.5, 20.1, settle_us=1.0))
     runs.append(result("wide", 2.5, 25.0, swing_mv=300))
-    figures, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order])
     assert figures["swing_min_mv"] == pytest.approx(350)
     assert figures["swing_max_mv"] == pytest.approx(455)
 
@@ -322,24 +335,30 @@ def test_swing_least_and_greatest(order):
 def test_frequency_low_and_high(order):
     runs = passing_set()
     runs += [result("coarse_mid", 1.0, 15.1), result("top", 2.4, 25.7)]
-    figures, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order])
     assert figures["f_low_mhz"] == pytest.approx(14.0)
     assert figures["f_high_mhz"] == pytest.approx(26.0)
 
 
 def test_no_oscillation_prints_zero_high():
-    runs = [result(name, vc, 0, fault="0 full cycles in the window, 5 needed") for name, vc in [("a", 0.5), ("b", 2.5)]]
-    figures, reasons = tune.evaluate(runs)
+    runs = [result(name, vc, 0, start=True, fault="0 full cycles in the window, 5 needed")
+            for name, vc in [("a", 0.5), ("b", 2.5)]]
+    figures, misses, faults = tune.evaluate(runs)
     assert figures == {"f_high_mhz": 0.0, "n_band": 0}
-    assert "no run oscillates" in reasons
+    assert faults == []
+    assert tune.Miss("no run oscillates", ("f_low_mhz",)) in misses
+    assert {name for miss in misses for name in miss.leaves_out} == {"f_low_mhz", "inl_pct", "idd_20mhz_ua",
+                                                                       "t_settle_us"}
 
 
-def test_start_run_must_oscillate():
+@pytest.mark.parametrize("dead, missing", [(0, "f_low_mhz"), (1, "f_high_mhz")])
+def test_a_dead_end_leaves_out_its_side_of_the_range(dead, missing):
     runs = passing_set()
-    runs[0] = result("coarse_low", 0.5, 0, start=True, fault="0 full cycles in the window, 5 needed")
-    figures, reasons = tune.evaluate(runs)
-    assert figures["f_low_mhz"] == pytest.approx(17.2)
-    assert reasons[0].startswith("run coarse_low at vc 0.5 V must start")
+    name, vc = runs[dead].run.name, runs[dead].run.vc
+    runs[dead] = result(name, vc, 0, start=True, fault="0 full cycles in the window, 5 needed")
+    left, misses = left_out(runs)
+    assert left == {missing}
+    assert [miss.reason.split(" (")[0] for miss in misses] == [f"run {name} at vc {vc:g} V must start and does not"]
 
 
 @pytest.mark.parametrize("in_band, passes", [(4, False), (5, True)])
@@ -347,19 +366,22 @@ def test_five_in_band_runs_are_the_least(in_band, passes):
     runs = passing_set()
     if in_band == 4:
         runs = [outcome for outcome in runs if outcome.run.name != "band_4"]
-    figures, reasons = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs)
     assert figures["n_band"] == in_band
-    assert ("inl_pct" in figures) is passes
-    assert (reasons == []) is passes
+    assert faults == []
+    assert left_out(runs)[0] == (set() if passes else {"inl_pct"})
+    assert (misses == []) is passes
 
 
 @pytest.mark.parametrize("error_pct, passes", [(0.51, False), (0.49, True)])
 def test_f_check_limit(error_pct, passes):
     runs = passing_set()
     runs[3] = result("band_1", 1.35, 18.7, meas_f=18.7e6 / (1 + error_pct / 100), current_ua=170)
-    figures, reasons = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs)
     assert figures["f_check_pct"] == pytest.approx(error_pct)
-    assert (reasons == []) is passes
+    assert faults == []
+    assert left_out(runs)[0] == (set() if passes else {"f_low_mhz", "f_high_mhz"})
+    assert (misses == []) is passes
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -367,15 +389,17 @@ def test_worst_f_check(order):
     runs = passing_set()
     runs[2] = result("band_0", 1.2, 17.2, meas_f=17.2e6 / 1.001, current_ua=160)
     runs[3] = result("band_1", 1.35, 18.7, meas_f=18.7e6 / 1.003, current_ua=170)
-    figures, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order])
     assert figures["f_check_pct"] == pytest.approx(0.3)
 
 
-def test_oscillating_run_without_meas_fails():
+def test_oscillating_run_without_meas_leaves_out_the_range():
     runs = passing_set()
     runs[3] = result("band_1", 1.35, 18.7, meas_f=0.0, current_ua=170)
-    _, reasons = tune.evaluate(runs)
-    assert reasons == ["run band_1 oscillates at 18.7 MHz and its .meas found no frequency"]
+    left, misses = left_out(runs)
+    assert left == {"f_low_mhz", "f_high_mhz"}
+    assert misses == [tune.Miss("run band_1 oscillates at 18.7 MHz and its .meas found no frequency",
+                                ("f_low_mhz", "f_high_mhz"))]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -390,9 +414,10 @@ def test_unbracketed_current_fails():
         tune.current_at([(17e6, 120e-6), (19.5e6, 150e-6)])
     runs = [outcome for outcome in passing_set() if outcome.frequency < 20e6]
     runs.append(result("timed", 1.5, 19.8, settle_us=1.0))
-    figures, reasons = tune.evaluate(runs)
-    assert "idd_20mhz_ua" not in figures
-    assert any("not bracketed" in reason for reason in reasons)
+    left, misses = left_out(runs)
+    assert left == {"idd_20mhz_ua", "inl_pct"}
+    assert [miss.leaves_out for miss in misses] == [("inl_pct",), ("idd_20mhz_ua",)]
+    assert "not bracketed" in misses[1].reason
 
 
 # line fit
@@ -451,8 +476,11 @@ def test_bad_tune_line_fails(line):
 def test_reference_pin_within_the_rails(ibias, passes):
     runs = passing_set()
     runs[0] = result("coarse_low", 0.5, 14.0, start=True, ibias=ibias)
-    figures, reasons = tune.evaluate(runs)
-    assert (not any("V(IBIAS)" in reason for reason in reasons)) == passes
+    figures, misses, faults = tune.evaluate(runs)
+    assert misses == []
+    assert list(figures) == list(tune.FIGURES)
+    assert (faults == []) is passes
+    assert all("V(IBIAS)" in fault for fault in faults)
 
 
 def test_repeated_run_name_fails(tmp_path):
@@ -598,7 +626,7 @@ def test_script_fails_on_bad_input(passing_folder, tmp_path, change, says):
     assert printed(run.stdout) == {}
 
 
-def test_script_fails_without_oscillation(tmp_path):
+def test_script_without_oscillation_prints_zero_high(tmp_path):
     time = uneven_time(1.6e-6)
     lines = []
     for name, vc in [("coarse_low", 0.5), ("coarse_high", 2.5)]:
@@ -606,7 +634,34 @@ def test_script_fails_without_oscillation(tmp_path):
         lines.append(tune_line(name, vc, 1e-6, 1.6e-6, 0.0, start=1))
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     run = run_script(tmp_path)
-    assert run.returncode == 1
+    assert run.returncode == 0, run.stdout + run.stderr
     assert printed(run.stdout) == {"f_high_mhz": 0.0, "n_band": 0}
+    assert "tune bench leaves out f_low_mhz: no run oscillates" in run.stderr.splitlines()
+    assert "fails" not in run.stdout
+
+
+def drop_band_run(folder):
+    path = folder / "run.log"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "run=band_4 " not in line))
+
+
+def raise_reference_pin(folder):
+    path = folder / "run.log"
+    path.write_text(path.read_text().replace("ibias_high=2.000000e-15", "ibias_high=3.400000e+00", 1))
+
+
+def test_script_leaves_out_what_a_miss_voids(passing_folder, tmp_path):
+    run = run_script(broken(passing_folder, tmp_path / "run", drop_band_run))
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = printed(run.stdout)
+    assert set(tune.FIGURES) - set(figures) == {"inl_pct"}
+    assert figures["n_band"] == 4
+    assert "tune bench leaves out inl_pct: 4 in-band runs, 5 needed for the line fit" in run.stderr.splitlines()
+
+
+def test_script_fails_on_a_rail_fault(passing_folder, tmp_path):
+    run = run_script(broken(passing_folder, tmp_path / "run", raise_reference_pin))
+    assert run.returncode == 1
+    assert set(printed(run.stdout)) == set(tune.FIGURES)
     last = run.stdout.strip().splitlines()[-1]
-    assert "coarse_low" in last and "coarse_high" in last and "no run oscillates" in last
+    assert last == "tune bench fails: run coarse_low: V(IBIAS) is 3.4 V with EN low, outside 0 to 3.3 V"

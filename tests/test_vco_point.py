@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
+import loads
 import tune_post
 from tests.loading import script
 
 ROOT = Path(__file__).resolve().parent.parent
-VC = 1.41
+VC = 1.42
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
@@ -38,6 +39,8 @@ def point(tmp_path_factory):
     tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
     top = f"""{sizing.header(tt)}.include ring_vco.spice
 xdut vdd 0 en vc vref ibias outp outn ring_vco
+cloadp outp 0 50f
+cloadn outn 0 50f
 vdd vdd 0 {{vdd}}
 vvc vc 0 {VC}
 vref vref 0 0.4
@@ -76,7 +79,7 @@ print v(xdut.vbn)
     meas_f = float(re.search(r"^meas_f = (\S+)", transient, re.M).group(1))
     vbn = float(re.search(r"^v\(xdut\.vbn\) = (\S+)", operating, re.M).group(1))
     return {"wave": tune_post.read_waveform(folder / "point.dat"), "meas_f": meas_f, "currents": currents,
-            "vbn": vbn, "folder": folder, "corner": tt}
+            "vbn": vbn, "folder": folder, "corner": tt, "deck": top}
 
 
 def window_figures(wave):
@@ -86,6 +89,10 @@ def window_figures(wave):
     frequency = tune_post.count_frequency(cycles)
     current = tune_post.mean_current(time, -wave["i(vdd)"], cycles.start[0], cycles.stop[-1])
     return frequency, current
+
+
+def test_the_point_carries_the_output_load(point):
+    assert loads.load_faults(point["deck"]) == []
 
 
 def test_crossing_count_agrees_with_meas(point):

@@ -28,9 +28,9 @@ CEILING_MARGIN = 0.05
 SATURATION = 0.95
 
 # f = DELAY_FACTOR * I2 / (6 Cd VREF), with Cd the MiM capacitance of one node; the factor is the
-# schematic tune bench's 20 MHz point at tt (I2 = 25.7 uA with 18 units), and it also covers the
-# devices' share of each node and the waveform not settling within a half period
-DELAY_FACTOR = 1.68
+# schematic tune bench's 20 MHz point at tt with 50 fF on each output (I2 = 26.2 uA with 18 units),
+# and it also covers the devices' share of each node and the waveform not settling within a half period
+DELAY_FACTOR = 1.65
 TAIL_TARGET = 25.5e-6
 
 # swing centring, chosen from schematic runs over the five corners: the replica carries 13/12 of

@@ -1,0 +1,138 @@
+"""The output load of every deck that runs the ring: 50 fF from OUTP and from OUTN to ground.
+
+    python bench/loads.py bench/*.sp
+
+A deck with no ring_vco instance is not judged. The check exits 1 when a ring deck lacks a load,
+carries another value, or cannot be read."""
+import re
+import sys
+from pathlib import Path
+
+LOAD = 50e-15
+# the load is one plain value; 0.1% allows its printing and nothing more
+TOLERANCE = 1e-3
+PORTS = ("VDD", "VSS", "EN", "VC", "VREF", "IBIAS", "OUTP", "OUTN")
+GROUNDS = {"0", "gnd"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?$")
+
+
+class DeckError(ValueError):
+    pass
+
+
+def spice_value(text, where):
+    """A plain SPICE number with its scale letter, in SI units; an expression or a word is refused."""
+    match = VALUE.match(text.lower())
+    if not match:
+        raise DeckError(f"{where}: capacitor value {text!r} is not a plain number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def statements(text):
+    """The deck's element lines at its top level, continuations joined, comments and .control dropped,
+    each with its first line's number."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise DeckError(f"line {number}: a continuation with nothing to continue")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:].strip()}")
+        else:
+            joined.append((number, line))
+
+    # the title line is the deck's first line, whatever it reads
+    first = next((n for n, raw in enumerate(text.splitlines(), 1) if raw.strip()), None)
+    depth, control = 0, False
+    kept = []
+    for number, line in joined:
+        word = line.split()[0].lower()
+        if number == first:
+            continue
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif not control and depth == 0:
+            kept.append((number, line))
+    return kept
+
+
+def rings(kept):
+    """(line, OUTP net, OUTN net, VSS net) of every ring_vco instance."""
+    found = []
+    for number, line in kept:
+        tokens = [token for token in line.split() if "=" not in token]
+        if tokens[0][0].lower() != "x" or tokens[-1].lower() != "ring_vco":
+            continue
+        nodes = [node.lower() for node in tokens[1:-1]]
+        if len(nodes) != len(PORTS):
+            raise DeckError(f"line {number}: ring_vco has {len(nodes)} nodes, {len(PORTS)} expected "
+                            f"({' '.join(PORTS)})")
+        ports = dict(zip(PORTS, nodes))
+        found.append((number, ports["OUTP"], ports["OUTN"], ports["VSS"]))
+    return found
+
+
+def load_faults(text):
+    """Why the deck's ring outputs do not carry 50 fF each, one reason per output; empty when they do
+    or when the deck has no ring. An unreadable deck raises DeckError."""
+    kept = statements(text)
+    instances = rings(kept)
+    capacitors = []
+    for number, line in kept:
+        tokens = line.split()
+        if tokens[0][0].lower() != "c":
+            continue
+        if len(tokens) < 4:
+            raise DeckError(f"line {number}: capacitor {tokens[0]} has no value")
+        capacitors.append((tokens[1].lower(), tokens[2].lower(), spice_value(tokens[3], f"line {number}")))
+
+    faults = []
+    for number, outp, outn, vss in instances:
+        grounds = GROUNDS | {vss}
+        for port, net in (("OUTP", outp), ("OUTN", outn)):
+            if net in grounds:
+                faults.append(f"line {number}: ring_vco's {port} is on ground")
+                continue
+            total = sum(value for a, b, value in capacitors
+                        if (a == net and b in grounds) or (b == net and a in grounds))
+            if abs(total - LOAD) > LOAD * TOLERANCE:
+                faults.append(f"line {number}: ring_vco's {port} ({net}) carries {total * 1e15:.4g} fF to ground, "
+                              f"{LOAD * 1e15:.0f} fF needed")
+    return faults
+
+
+def has_ring(text):
+    return bool(rings(statements(text)))
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("loads: no deck named", file=sys.stderr)
+        return 1
+    failed = False
+    for name in paths:
+        path = Path(name)
+        try:
+            faults = load_faults(path.read_text())
+        except (OSError, UnicodeDecodeError, DeckError) as error:
+            print(f"{path}: {error}")
+            failed = True
+            continue
+        for fault in faults:
+            print(f"{path}: {fault}")
+        failed |= bool(faults)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+* a ring deck whose OUTN has no load
+xdut vdd 0 en vc vref ibias outp outn ring_vco
+cloadp outp 0 50f
+.end

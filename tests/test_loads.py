@@ -1,0 +1,83 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import loads
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "loads"
+RING_DECKS = [path for path in sorted((ROOT / "bench").glob("*.sp")) if loads.has_ring(path.read_text())]
+
+
+def test_the_ring_benches_are_found():
+    assert {path.name for path in RING_DECKS} >= {"tune.sp", "powerdown.sp"}
+
+
+@pytest.mark.parametrize("deck", RING_DECKS, ids=lambda path: path.name)
+def test_every_ring_bench_loads_both_outputs(deck):
+    assert loads.load_faults(deck.read_text()) == []
+
+
+@pytest.mark.parametrize("case", ["loaded", "near_tolerance", "no_ring"])
+def test_loaded_cases_pass(case):
+    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == []
+
+
+@pytest.mark.parametrize("case, faults", [
+    ("one_missing", ["line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
+    ("just_under", ["line 2: ring_vco's OUTN (outn) carries 49.9 fF to ground, 50 fF needed"]),
+    ("just_over", ["line 2: ring_vco's OUTP (outp) carries 50.1 fF to ground, 50 fF needed"]),
+    ("differential", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
+                      "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
+    ("in_control", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
+                    "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
+])
+def test_unloaded_cases_fail(case, faults):
+    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == faults
+
+
+@pytest.mark.parametrize("case, says", [
+    ("expression", "capacitor value '{cl}' is not a plain number"),
+    ("short_instance", "ring_vco has 7 nodes, 8 expected"),
+])
+def test_unreadable_cases_fail(case, says):
+    with pytest.raises(loads.DeckError, match=says.replace("{", r"\{").replace("}", r"\}")):
+        loads.load_faults((CASES / f"{case}.sp").read_text())
+
+
+@pytest.mark.parametrize("text, value", [
+    ("50f", 50e-15), ("50fF", 50e-15), ("0.05p", 50e-15), ("5e-14", 50e-15), ("1meg", 1e6), ("2m", 2e-3),
+])
+def test_spice_values(text, value):
+    assert loads.spice_value(text, "here") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["50x", "", "f50", "5..0f"])
+def test_garbled_values_fail(text):
+    with pytest.raises(loads.DeckError, match="not a plain number"):
+        loads.spice_value(text, "here")
+
+
+def run_script(*paths):
+    return subprocess.run([sys.executable, "bench/loads.py", *map(str, paths)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_script_passes_on_the_benches():
+    run = run_script(*sorted((ROOT / "bench").glob("*.sp")))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("paths", [
+    [CASES / "loaded.sp", CASES / "one_missing.sp"],
+    [CASES / "expression.sp"],
+    [CASES / "absent.sp"],
+    [],
+])
+def test_script_fails(paths):
+    run = run_script(*paths)
+    assert run.returncode == 1
+    assert run.stdout or run.stderr
