@@ -42,6 +42,7 @@ check: cells mim-centroid rings routes
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) bench/loads.py $(wildcard bench/*.sp)
 
 mim-centroid: $(MIMS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.mim_centroid $^

@@ -26,7 +26,7 @@ Plan review
      - high
      - MS1 in its own n-well on VBN, rings on any net, A1's output range checked by the sizing script at every corner and band edge
      - vco/sizing.py range check, tune bench swing rows, fault:replica_double_w
-     - partly: the sizing script's range check, the tune bench's swing rows, and rings on any net (the ring sweep draws a pFET with its n-well and ring on VBN); fault:replica_double_w needs the layout
+     - partly: the sizing script's range check, the tune bench's swing rows, and rings on any net (the ring sweep draws a pFET with its n-well and ring on VBN); fault:replica_double_w is planted on the schematic and caught on swing_high there, and must move to the layout generator
    * - 3
      - array ``DABBAD``: a dummy with source and drain on the bulk shares diffusion with A's drain and shorts a stage output to a rail
      - high
@@ -50,13 +50,13 @@ Plan review
      - high
      - a point oscillates only with five cycles above 50 mV, .meas is used only there and listed in may_fail, and with nothing oscillating the bench prints values that fail both tuning rows
      - post-script tests on no oscillation, one cycle and noise alone, fault:vtoi_open
-     - partly: the post-script tests; fault:vtoi_open needs the layout
+     - partly: the post-script tests, and fault:vtoi_open planted on the schematic and caught on tuning_high there; it must move to the layout generator
    * - 7
      - CI on 2 cores: the budgets add to about 76 core-minutes, and the two spec faults rerun the five-corner tune rows
      - high
      - a budget table with faults and the model bench, about 9 s a point, a whole run timed under taskset on 2 cores, windows and point counts cut first
      - the timed 2-core run in doc/results.rst (part:timed_ci)
-     - partly: timed with the tune and powerdown benches only
+     - partly: timed with the tune and powerdown benches and the two spec faults on the schematic
    * - 8
      - start-up with a 1 us bias time constant in a 3 us window: the final swing taken from the run's own end reads 1.93 us where the truth is 2.30 us
      - medium

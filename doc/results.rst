@@ -359,9 +359,9 @@ In the CI run ``make sweep`` routed the field again, signoff's KLayout and Magic
 Ring VCO on the schematic
 -------------------------
 
-The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``signoff run signoff/vco.toml`` (signoff 1.6c) in a fresh clone of commit 6903ba8 on 2026-12-23, on an 8-core machine, after the cells and the schematic were built. The unit tests passed in the same clone. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
+The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``.ci/run`` in a fresh clone of commit 60395fb beside ../shared, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. Every bench that runs the ring now loads OUTP and OUTN with 50 fF each. The unit tests passed in the same run. The sign-off run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
 
-Commit 6903ba8 resized the devices that the matched arrays could not draw. The stage loads and the replica load M5 are four fingers of 0.6/2.5 in place of one of 2.4/2.5, and the tail mirror is drawn in 1/4 fingers at twice the former counts (MP0 12, M12 24, MI1 26), which keeps its ratios and its gate area. The mirror's cascodes follow their sources' finger counts at 4/1, so they are twice as wide as before. The offset sink grew from 10 to 12 fingers (5 to 6 uA). With the new loads and 10 offset fingers the ring ran at 5.76 MHz at VC = 0.5 V at ss_hot_low, and the coarse run held only four whole cycles in its 1 us window where five are needed, so the tune bench failed there. Wider load fingers raised that frequency too little (5.83, 5.91 and 6.06 MHz at 0.65, 0.7 and 0.8 um), while 12 offset fingers gave 7.28 MHz. These four figures come from single 2.4 us transients of the schematic at ss_hot_low on the same day.
+Commit 6903ba8 resized the devices that the matched arrays could not draw. The stage loads and the replica load M5 are four fingers of 0.6/2.5 in place of one of 2.4/2.5, and the tail mirror is drawn in 1/4 fingers at twice the former counts (MP0 12, M12 24, MI1 26), which keeps its ratios and its gate area. The mirror's cascodes follow their sources' finger counts at 4/1, so they are twice as wide as before. The offset sink grew from 10 to 12 fingers (5 to 6 uA). With the new loads and 10 offset fingers the ring ran at 5.76 MHz at VC = 0.5 V at ss_hot_low, and the coarse run held only four whole cycles in its 1 us window where five are needed, so the tune bench failed there. Wider load fingers raised that frequency too little (5.83, 5.91 and 6.06 MHz at 0.65, 0.7 and 0.8 um), while 12 offset fingers gave 7.28 MHz. These four figures come from single 2.4 us transients of the schematic at ss_hot_low on the same day, without the output load.
 
 .. list-table::
    :header-rows: 1
@@ -376,51 +376,51 @@ Commit 6903ba8 resized the devices that the matched arrays could not draw. The s
      - Margin at the worst corner
    * - tuning_low (MHz)
      - at most 16
-     - 9.23
-     - 7.28
-     - 11.8
-     - 7.40
-     - 11.6
-     - 4.21 MHz
+     - 9.07
+     - 7.18
+     - 11.57
+     - 7.29
+     - 11.36
+     - 4.43 MHz
    * - tuning_high (MHz)
      - at least 24
-     - 41.3
-     - 28.3
-     - 60.2
-     - 29.6
-     - 57.1
-     - 4.28 MHz
+     - 40.6
+     - 27.9
+     - 59.1
+     - 29.2
+     - 56.0
+     - 3.88 MHz
    * - swing_low (mV)
      - at least 340
-     - 409.5
-     - 398.1
-     - 387.3
-     - 393.4
-     - 398.6
-     - 47.3 mV
+     - 401.8
+     - 391.7
+     - 379.0
+     - 387.7
+     - 390.1
+     - 39.0 mV
    * - swing_high (mV)
      - at most 460
-     - 416.1
-     - 414.7
-     - 391.9
-     - 408.5
-     - 401.2
-     - 43.9 mV
+     - 408.3
+     - 406.7
+     - 383.9
+     - 401.7
+     - 392.8
+     - 51.7 mV
    * - supply_current (uA)
      - at most 250
-     - 164.6
-     - 181.4
-     - 136.8
-     - 180.4
-     - 137.9
-     - 68.6 uA
+     - 167.3
+     - 182.5
+     - 138.9
+     - 182.4
+     - 139.8
+     - 67.5 uA
    * - startup (us)
      - at most 2
-     - 0.667
+     - 0.666
      - 0.677
-     - 0.632
-     - 0.768
-     - 0.616
+     - 0.627
+     - 0.767
+     - 0.612
      - 1.23 us
    * - powerdown_current (nA)
      - at most 1000
@@ -432,22 +432,22 @@ Commit 6903ba8 resized the devices that the matched arrays could not draw. The s
      - 993 nA
    * - linearity (%)
      - at most 10
-     - 0.229
-     - 0.725
-     - 0.910
-     - 0.718
-     - 0.991
-     - 9.01%
+     - 0.243
+     - 0.684
+     - 0.609
+     - 0.649
+     - 0.660
+     - 9.32%
    * - startup_fast (us), stretch
      - at most 0.5
-     - 0.667
+     - 0.666
      - 0.677
-     - 0.632
-     - 0.768
-     - 0.616
+     - 0.627
+     - 0.767
+     - 0.612
      - missed by 0.27 us
 
-The tune bench's own checks held at every corner in the same run.
+The tune bench's own checks held at every corner in the same run, and its post script left out no figure at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -460,31 +460,40 @@ The tune bench's own checks held at every corner in the same run.
      - fs_cold_high
    * - n_band (runs in band)
      - 10
-     - 11
+     - 10
      - 9
      - 11
      - 9
    * - f_check_pct (limit 0.5)
-     - 0.257
-     - 0.047
-     - 0.137
-     - 0.141
-     - 0.392
+     - 0.211
+     - 0.039
+     - 0.159
+     - 0.095
+     - 0.381
    * - settle_drift_pct
-     - 0.0113
-     - 0.00058
-     - 0.00044
-     - 0.0125
-     - 0.0222
+     - 0.0126
+     - 0.0033
+     - 0.00016
+     - 0.00027
+     - 0.0121
 
-The fault check planted ``tests/faults/ibias_left_on.patch``, and the powerdown bench then read about 2 uA, which failed ``spec:powerdown_current/schematic`` as it must.
+The fault check planted ``tests/faults/ibias_left_on.patch``, and the powerdown bench then read 2001 to 2007 nA, which failed ``spec:powerdown_current/schematic`` as it must. It planted the two spec faults of the plan on the schematic, with ``make schematic`` as their build, and reported both caught. With ``tests/faults/vtoi_open.patch`` the ring ran at its offset current alone, 7.18 to 11.57 MHz at every VC, and tuning_high failed at every corner. With ``tests/faults/replica_double_w.patch`` the swing grew past a volt and the ring slowed. At tt, ss_hot_low and sf_hot_low no run lay in the band, so the post script left out swing_max_mv there, and at ff_cold_high and fs_cold_high it printed 1425 and 1648 mV, so swing_high failed at every corner. Every post script of these fault runs exited 0, so their figures reached the judge, which those of a run whose post script fails do not.
 
-The swing corner spread is 387 to 416 mV, with its midpoint at 402 mV, so at least 44 mV of each limit is left for extraction and mismatch. The tightest rows are the two tuning rows, each about 4.2 MHz from its limit, tuning_low at ff_cold_high and tuning_high at ss_hot_low. Extraction will lower both frequencies as it adds node capacitance, which helps the first and costs the second. The stretch start-up time stays above 0.5 us because the bias start and the replica's two crossings come before the park is released. The largest disagreement between the crossing count and ``.meas``, 0.39% at fs_cold_high, is on the coarse run at 35 MHz, outside the band, where ``.meas`` spans only five periods.
+The output load
+~~~~~~~~~~~~~~~
+
+Against the unloaded run of commit 6903ba8 (``signoff run`` in a fresh clone, 2026-12-23), whose figures this section gave to three or four digits, the 50 fF load lowered the highest frequency by 1.2 to 1.9% and the lowest by 1.4 to 2.1%, and the swing by 5.7 to 8.5 mV, at every corner. ff_cold_high's swing_min fell from 387.3 to 379.0 mV, and tuning_high at ss_hot_low from 28.3 to 27.9 MHz. Every binding row still holds.
+
+With the load, the swing spread over the corners is 379.0 to 408.3 mV, and its midpoint, 393.7 mV, lies 6.3 mV below 400 mV. The replica sink's step is one finger of the NB line, 0.5 uA. A run of ``signoff sim signoff/vco.toml tune --schematic`` on the same day, in the working checkout with the sink at seven fingers (3.5 uA) and nothing else changed, gave a spread of 395.4 to 422.6 mV, whose midpoint of 409.0 mV lies 9.0 mV above 400 mV, and it lowered tuning_high at ss_hot_low to 27.6 MHz and raised the supply current there to 189.0 uA. One MI1 finger more or less moves I1 by about 1 uA, twice the sink's step. The finger ratio (26 to 24) and the six-finger sink therefore stay, the setting nearer to 400 mV, with 39.0 mV to swing_low and 51.7 mV to swing_high.
+
+The largest disagreement between the crossing count and ``.meas``, 0.38% at fs_cold_high, is on the coarse run at 35 MHz, outside the band, where ``.meas`` spans only five periods. The tightest rows are the two tuning rows, tuning_high at ss_hot_low with 3.88 MHz to its limit and tuning_low at ff_cold_high with 4.43 MHz. Extraction will lower both frequencies as it adds node capacitance, which helps the second and costs the first. The stretch start-up time stays above 0.5 us because the bias start and the replica's two crossings come before the park is released.
 
 Hand analysis
 ~~~~~~~~~~~~~
 
-``vco/sizing.toml`` of commit 6903ba8 is the output of ``make sizing``, as the byte-for-byte test in the same clone confirmed. Its checks held at every corner. The worst point of each check is below.
+The delay factor was taken again on the loaded bench, from its 20 MHz point at tt. In the run above that point (band_4) lies at VC = 1.4246 V and 20.008 MHz, and an operating point of the same netlist at that VC with EN held high (ngspice, 2026-12-23) gives a tail current of 26.17 uA. With 18 units of 50 fF on a node this makes 20.008 MHz x 6 x 900 fF x 0.4 V / 26.17 uA = 1.65, where the unloaded bench gave 1.68. At the 25.5 uA tail target it asks for 877 fF a node, which still rounds to 18 units, so the Cd arrays do not change.
+
+``vco/sizing.toml`` of commit 60395fb is the output of ``make sizing`` with the factor of 1.65, as the byte-for-byte test in the same clone confirmed. Its checks held at every corner. The worst point of each check is below. Each tail current in the sizing is 1.8% above its former value for the same frequency, which raised VBN at ss_hot_low and 24 MHz from 2.31 to 2.33 V.
 
 .. list-table::
    :header-rows: 1
@@ -495,39 +504,67 @@ Hand analysis
      - Limit
    * - gain
      - sf_hot_low, 24 MHz
-     - 3.05
+     - 3.04
      - 3 or more
    * - a1_low
      - ff_cold_high, 16 MHz
-     - A1 output 0.39 V
+     - A1 output 0.40 V
      - 0.26 V or more
    * - a1_high
      - ss_hot_low, 24 MHz
-     - A1 output 1.43 V
+     - A1 output 1.46 V
      - 2.54 V or less
    * - ceiling
      - ss_hot_low, 24 MHz
-     - VBN 2.31 V
+     - VBN 2.33 V
      - 2.49 V or less
    * - vc_low
      - ff_cold_high, 16 MHz
-     - 1.10 V
+     - 1.11 V
      - 0.5 V or more
    * - vc_high
      - ss_hot_low, 24 MHz
-     - 2.05 V
+     - 2.08 V
      - 2.5 V or less
 
-The stage gain is the check with the least margin. Four fingers of 0.6 um carry less current than one of 2.4 um at the same gate voltage, so VBN at ss_hot_low and 24 MHz rose from 2.21 V with the former loads to 2.31 V, and its margin to the ceiling fell from 0.28 V to 0.18 V.
+The stage gain is the check with the least margin. Four fingers of 0.6 um carry less current than one of 2.4 um at the same gate voltage, so VBN at ss_hot_low and 24 MHz rose from 2.21 V with the former loads to 2.31 V, and with the delay factor of the loaded bench to 2.33 V, 0.16 V under its ceiling.
 
-The delay factor was taken again for these sizes, as before, from the tune bench's 20 MHz point at tt. In the run above that point lies at VC = 1.409 V and 20.01 MHz, and an operating point of the same netlist at that VC (2026-12-23) gives a tail current of 25.73 uA. With 18 units of 50 fF this makes 1.68, where the former sizes gave 1.69. The unit count does not change.
-
-``tests/test_vco_point.py`` holds the hand analysis to second simulations at tt: the schematic's frequency over the delay relation's within 3% of the recorded factor of 1.68, VBN from the sizing within 3% of the schematic's operating point near 20 MHz, and the stage gain within 5% of an AC run of one stage at the sizing's operating point. The same tests hold the project's crossing count within 0.1% of ngspice's ``.meas`` on one transient of the schematic, and the supply current of that run within 5% of a hand sum of the branch currents (three tails, the replica source and the mirror diode from the operating point, and the bias branches at their design currents).
+``tests/test_vco_point.py`` holds the hand analysis to second simulations at tt, on a transient of the schematic at VC = 1.42 V that carries the output load: the schematic's frequency over the delay relation's within 3% of the recorded factor of 1.65, VBN from the sizing within 3% of the schematic's operating point near 20 MHz, and the stage gain within 5% of an AC run of one stage at the sizing's operating point. The same tests hold the project's crossing count within 0.1% of ngspice's ``.meas`` on that transient, and the supply current of that run within 5% of a hand sum of the branch currents (three tails, the replica source and the mirror diode from the operating point, and the bias branches at their design currents).
 
 Run time
 ~~~~~~~~
 
-The whole ``.ci/run`` of commit 15cd37d took 4 min 41 s on 2 cores: 359 unit tests in 22 s, the build, the drawer sweep, and the sign-off run, whose spec check took 223 s for the tune and powerdown benches at five corners. DRC, LVS and extraction of the ten cells ran beside the benches and ended within 83 s. The swing, pushing, jitter and model benches are still to come, so this time does not yet test the plan's budget.
+The whole ``.ci/run`` of commit 60395fb took 11 min 38 s on 2 cores (``taskset -c 0,1``, wall time from ``/usr/bin/time``), with all five faults in, the two spec faults of the plan among them. The times of its parts come from the files' modification times in the clone and from signoff's report. The plan's budget counts minutes of one core on the extracted block, which does not exist yet, so the measured times are those of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Measured, 2 cores, schematic
+     - Budget (minutes of one core, extracted)
+   * - install of the virtual environment
+     - 31 s
+     - (in the build)
+   * - unit tests, 555
+     - 43 s
+     - 3
+   * - build, ``make check`` and the sweeps
+     - 44 s
+     - 1 for the build
+   * - DRC, LVS and extraction of 14 cells
+     - 94 to 96 s each, beside the benches
+     - 6
+   * - tune and powerdown benches, 5 corners
+     - 5 min 0 s for the spec check
+     - 21 for tune, 8 for powerdown, pushing and jitter
+   * - faults: two spec faults, ibias_left_on and two by command
+     - 4 min 38 s, run last
+     - 42, run last as a tail
+   * - total
+     - 11 min 38 s
+     - about 120, which is about 60 minutes on 2 cores
+
+The swing, pushing, jitter and model benches are still to come, and the block is not yet extracted, so this time does not yet test the plan's budget.
 
 Corner crossings
 ~~~~~~~~~~~~~~~~
@@ -578,4 +615,4 @@ The four crossings that CI leaves out were run once on the schematic with ``sign
      - 0.20
      - 1.12
 
-The widest swing, 419 mV at ss_hot_low_caplow, leaves 41 mV to its limit. The crossings must be run again on the extracted netlist once the layout exists.
+The widest swing, 419 mV at ss_hot_low_caplow, leaves 41 mV to its limit. These runs had neither the device sizes of commit 6903ba8 nor the 50 fF output load. The crossings must be run again on the extracted netlist once the layout exists.

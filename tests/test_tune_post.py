@@ -351,12 +351,13 @@ def test_no_oscillation_prints_zero_high():
                                                                        "t_settle_us"}
 
 
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("dead, missing", [(0, "f_low_mhz"), (1, "f_high_mhz")])
-def test_a_dead_end_leaves_out_its_side_of_the_range(dead, missing):
+def test_a_dead_end_leaves_out_its_side_of_the_range(dead, missing, order):
     runs = passing_set()
     name, vc = runs[dead].run.name, runs[dead].run.vc
     runs[dead] = result(name, vc, 0, start=True, fault="0 full cycles in the window, 5 needed")
-    left, misses = left_out(runs)
+    left, misses = left_out(runs[::order])
     assert left == {missing}
     assert [miss.reason.split(" (")[0] for miss in misses] == [f"run {name} at vc {vc:g} V must start and does not"]
 
@@ -650,13 +651,37 @@ def raise_reference_pin(folder):
     path.write_text(path.read_text().replace("ibias_high=2.000000e-15", "ibias_high=3.400000e+00", 1))
 
 
-def test_script_leaves_out_what_a_miss_voids(passing_folder, tmp_path):
-    run = run_script(broken(passing_folder, tmp_path / "run", drop_band_run))
+def move_meas(folder):
+    path = folder / "run.log"
+    path.write_text(re.sub(r"(run=band_3 .*?meas_f=)(\S+)", lambda m: f"{m[1]}{float(m[2]) * 1.01:.6e}",
+                           path.read_text()))
+
+
+def kill_low_end(folder):
+    path = folder / "coarse_low.dat"
+    wave = tune.read_waveform(path)
+    wave["v(outp)"] = wave["v(outn)"] = np.full_like(wave["time"], 0.4)
+    write_dat(path, wave)
+
+
+def untime(folder):
+    path = folder / "run.log"
+    path.write_text(re.sub(r"(run=band_2 .*?edge=)\S+", r"\1none", path.read_text()))
+
+
+@pytest.mark.parametrize("change, missing, says", [
+    (drop_band_run, {"inl_pct"}, "inl_pct: 4 in-band runs, 5 needed for the line fit"),
+    (move_meas, {"f_low_mhz", "f_high_mhz"}, "f_low_mhz, f_high_mhz: the crossing count and .meas differ by"),
+    (kill_low_end, {"f_low_mhz"}, "f_low_mhz: run coarse_low at vc 0.5 V must start and does not"),
+    (untime, {"t_settle_us", "settle_drift_pct"}, "t_settle_us: no timed run"),
+])
+def test_script_leaves_out_what_a_miss_voids(passing_folder, tmp_path, change, missing, says):
+    run = run_script(broken(passing_folder, tmp_path / "run", change))
     assert run.returncode == 0, run.stdout + run.stderr
-    figures = printed(run.stdout)
-    assert set(tune.FIGURES) - set(figures) == {"inl_pct"}
-    assert figures["n_band"] == 4
-    assert "tune bench leaves out inl_pct: 4 in-band runs, 5 needed for the line fit" in run.stderr.splitlines()
+    assert set(tune.FIGURES) - set(printed(run.stdout)) == missing
+    assert [line for line in run.stderr.splitlines() if "leaves out" in line][0].startswith(
+        f"tune bench leaves out {says}"), run.stderr
+    assert "fails" not in run.stdout
 
 
 def test_script_fails_on_a_rail_fault(passing_folder, tmp_path):
