@@ -30,11 +30,16 @@ def spice_value(text, where):
 
 
 def statements(text):
-    """The deck's element lines at its top level, continuations joined, comments and .control dropped,
-    each with its first line's number."""
+    """The deck's element lines at its top level, continuations joined, the title, comments and .control
+    dropped, each with its first line's number. A subcircuit or control section left open is refused."""
     joined = []
+    title = True
     for number, raw in enumerate(text.splitlines(), 1):
         line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+        # the title is the deck's first line, whatever it reads
+        if title and raw.strip():
+            title = False
+            continue
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -44,24 +49,26 @@ def statements(text):
         else:
             joined.append((number, line))
 
-    # the title line is the deck's first line, whatever it reads
-    first = next((n for n, raw in enumerate(text.splitlines(), 1) if raw.strip()), None)
-    depth, control = 0, False
+    depth, control = 0, None
     kept = []
     for number, line in joined:
         word = line.split()[0].lower()
-        if number == first:
-            continue
         if word == ".control":
-            control = True
+            control = number
         elif word == ".endc":
-            control = False
+            control = None
         elif word == ".subckt":
             depth += 1
         elif word == ".ends":
             depth -= 1
-        elif not control and depth == 0:
+            if depth < 0:
+                raise DeckError(f"line {number}: .ends without its .subckt")
+        elif control is None and depth == 0:
             kept.append((number, line))
+    if depth:
+        raise DeckError("a .subckt is not closed by .ends")
+    if control is not None:
+        raise DeckError(f"line {control}: .control is not closed by .endc")
     return kept
 
 

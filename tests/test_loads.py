@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,6 +46,29 @@ def test_unloaded_cases_fail(case, faults):
 def test_unreadable_cases_fail(case, says):
     with pytest.raises(loads.DeckError, match=says.replace("{", r"\{").replace("}", r"\}")):
         loads.load_faults((CASES / f"{case}.sp").read_text())
+
+
+DECK = "* title\nxdut vdd 0 en vc vref ibias outp outn ring_vco\ncp outp 0 50f\ncn outn 0 50f\n"
+
+
+def test_an_output_on_ground_fails():
+    deck = DECK.replace("ibias outp outn", "ibias 0 outn")
+    assert loads.load_faults(deck) == ["line 2: ring_vco's OUTP is on ground"]
+
+
+def test_the_title_line_is_no_element():
+    assert loads.load_faults(DECK) == []
+    assert not loads.has_ring("xdut vdd 0 en vc vref ibias outp outn ring_vco\n.end\n")
+
+
+@pytest.mark.parametrize("tail, says", [
+    (".ends\n", ".ends without its .subckt"),
+    (".subckt other a b\n", "a .subckt is not closed by .ends"),
+    (".control\nop\n", "line 5: .control is not closed by .endc"),
+])
+def test_an_open_section_fails(tail, says):
+    with pytest.raises(loads.DeckError, match=re.escape(says)):
+        loads.load_faults(DECK + tail)
 
 
 @pytest.mark.parametrize("text, value", [
