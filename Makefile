@@ -12,7 +12,7 @@ RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.tom
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
 SOURCES := $(wildcard wurlay/*.py)
 
-.PHONY: all cells schematic sizing check mim-centroid rings routes route-benchmark sweep test signoff pending clean
+.PHONY: all cells schematic sizing check mim-checks rings routes route-benchmark sweep test signoff pending clean
 
 all: cells schematic
 
@@ -38,14 +38,16 @@ build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py 
 sizing: | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-centroid rings routes
+check: cells mim-checks rings routes
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) bench/loads.py $(wildcard bench/*.sp)
 
-mim-centroid: $(MIMS:%=build/gds/%.gds)
+# each MiM check reads the cell's record beside its GDS for the spec's capacitors
+mim-checks: $(MIMS:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.mim_centroid $^
+	$(PYTHON) -m wurlay.checks.mim_neighbours $^
 
 rings: $(RINGED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.rings $^
@@ -64,6 +66,7 @@ sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds) $(R
 	signoff run tests/cases/mim_sweep.toml --only drc,lvs
 	signoff run tests/cases/ring_sweep.toml --only drc,lvs
 	$(PYTHON) -m wurlay.checks.mim_centroid $(MIM_SWEEP:%=build/sweep/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.mim_neighbours $(MIM_SWEEP:%=build/sweep/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.rings $(RING_SWEEP:%=build/sweep/gds/%.gds)
 	$(PYTHON) bench/route_benchmark.py --case field --build build/sweep/route > /dev/null
 	signoff run tests/cases/route_sweep.toml --only drc

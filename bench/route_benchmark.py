@@ -17,6 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay import router
+from wurlay.cell import write_gds
 from wurlay.router import MET2, Placement
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
 
@@ -83,7 +84,7 @@ def field(build):
     labels = [pin.split("/")[1] for pins in nets.values() for pin in pins]
     for kind in ("gds", "spice"):
         (build / kind).mkdir(parents=True, exist_ok=True)
-    layout.write(str(build / "gds" / "field_pins.gds"))
+    write_gds(layout, build / "gds" / "field_pins.gds")
     (build / "spice" / "field_pins.spice").write_text(f".subckt field_pins {' '.join(labels)}\n.ends\n")
     lines = [f"ports = {json.dumps(list(nets))}", 'pairs = [["P0", "Q0"], ["P1", "Q1"]]', "", "[nets]"]
     lines += [f"{net} = {json.dumps(pins)}" for net, pins in nets.items()]

@@ -170,8 +170,8 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - mim_demo with one ring dummy deleted beside an active unit passes DRC, LVS and the MiM centroid check, and with an active unit deleted the check reports one capacitor fewer and still passes
      - medium
      - the MiM check compares the capacitors and unit counts that it finds with the spec, and every active unit has a unit on each of its four sides
-     - planted MiM cases: a lost dummy, a lost active unit, a unit moved to another capacitor
-     - no (review:mim_spec_check)
+     - ``make mim-checks``: the MiM centroid check reads the cell's record beside the GDS and compares capacitors, unit counts, dummies and bottom net with it, and the MiM neighbour check; the planted cases in tests/cases/mim/ (a lost ring dummy, a lost active unit, a unit drawn into the other capacitor, a lost dummy inside cd_array), each failing, in tests/test_mim.py
+     - yes
    * - 22
      - ss_hot_low at 24 MHz after layout: the schematic has no junction capacitance and no wiring, while the extracted cells add 80 to 96 fF a node, which moves VBN to about 2.47 V against the 2.49 V bar and tuning_high to about 25 MHz
      - high

@@ -71,7 +71,7 @@ A primitive is described by a TOML table.
      - a guard ring instead of the body tap, ``{kind = "ptap", net = "VSS"}``, or ``"none"`` (the default)
      - ptap for an nFET, ntap for a pFET
 
-The upper bound of L is that of the kit's model bins. A finger wider than 25 um is refused and must be split, so that taps on both sides of a row keep every point of its diffusion within the 15 um reach of LU.2 and LU.3. ``python -m wurlay cell SPEC.toml`` writes ``build/gds/NAME.gds``, ``build/spice/NAME.spice`` and ``build/cells/NAME.json``. A bad spec stops with a message that names the key and the rule, exits with status 2 and writes nothing.
+The upper bound of L is that of the kit's model bins. A finger wider than 25 um is refused and must be split, so that taps on both sides of a row keep every point of its diffusion within the 15 um reach of LU.2 and LU.3. ``python -m wurlay cell SPEC.toml`` writes ``build/gds/NAME.gds``, ``build/spice/NAME.spice`` and ``build/cells/NAME.json``. Each file is written whole to a temporary name and then renamed, and it gets the mode that the umask gives a new file. The GDS carries no time stamps, so a rebuild of one spec gives the same bytes. A bad spec stops with a message that names the key and the rule, exits with status 2 and writes nothing.
 
 Standalone device cells
 -----------------------
@@ -168,7 +168,7 @@ Matched arrays
 
 With ``sizing``, W and L come from the named ``[device.*]`` entries of the sizing file (a path from the repository root), which must agree, and each device must have exactly the fingers that its entry gives. Without it the spec gives ``w`` and ``l``. ``bulk`` names the body net, VDD for pFETs and VSS for nFETs by default. Every array is drawn inside a guard ring on its bulk. ``ring = {kind = "ntap", net = "VBN"}`` may give the ring, and its net then sets the bulk. A ring of the wrong kind for the devices, a ring on another net than a given ``bulk``, and ``ring = "none"`` are refused.
 
-Fingers share diffusion, so each strip between two fingers carries one net. Every active finger has its source on one side and its drain on the other, and a dummy has both sides on the net of the strip that it shares. The generator assigns the strips row by row and prefers rows that end on source strips. Two devices with their own drains can therefore only meet across a source strip, so such devices come in pairs of fingers around a drain strip (``AA``), and each device has an even number of fingers in every row.
+Fingers share diffusion, so each strip between two fingers carries one net. Every active finger has its source on one side and its drain on the other, and a dummy has both sides on the net of the strip that it shares. The generator assigns the strips row by row and prefers rows that end on source strips. Fingers of different devices can therefore only meet on a source strip that both devices share, so each device's fingers sit in pairs around a drain strip (``AA``). An even number of fingers in a row is not enough: ``DABCCBAD`` has two fingers of each device and is refused, while its paired form ``DAABBCCCCBBAAD`` is drawn.
 
 A dummy's gate is tied to the bulk. A dummy whose strips are on the bulk as well (in a mirror on VDD or in the loads on VSS) is a shorted device, which LVS drops and the netlist leaves out. A dummy on any other net, such as the input pair's dummies on TAIL, is a real off device that loads its net, so the netlist lists it as ``XDUMMY_n`` and LVS compares it.
 
@@ -178,7 +178,7 @@ The generator refuses a spec, and writes nothing, when:
 - a letter has no device, or a device has no finger;
 - the devices have unequal finger counts and no ratio is declared, or the counts do not follow the declared ratio exactly;
 - an active finger ends a row, so that it lacks a neighbour on one side;
-- two different drains would share a strip;
+- fingers of different devices would meet on a strip that is not a source of both, in which case the message gives the row's paired form when that form can be drawn;
 - a row ends on a drain strip while the devices' source is the bulk, which would put a dummy of a signal net where the ends should be quiet;
 - a point of a row's diffusion lies more than LU.2 (15 um) from the ring's contacts.
 
@@ -414,7 +414,15 @@ neighbours
 
 A missing or unreadable GDS fails both checks.
 
-On every MiM cell ``make mim-centroid``, which ``make check`` calls, runs the MiM centroid check. It reads the GDS alone and joins capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check prints each capacitor with its unit count, area, centroid and offset. It fails on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
+On every MiM cell ``make mim-checks``, which ``make check`` calls, runs the MiM centroid and neighbour checks. Both read the GDS and join capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Both checks fail on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
+
+mim_centroid
+   Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check also reads the cell's record that the drawer writes beside the GDS (``build/cells/NAME.json`` for ``build/gds/NAME.gds``), which carries the spec's capacitors, unit counts, dummies and bottom net. It fails when a capacitor of the spec is not found or has another number of units, when units are found on a top net that the spec does not name, when the number of dummies differs, and when the bottom plate is on another net. A missing or garbled record fails. The check prints each capacitor with its unit count, area, centroid and offset, and every difference from the spec.
+
+mim_neighbours
+   Units whose capm spans the same band across an axis form a row or a column, and the array's pitch along each axis is the smallest step between units of one row or column. Every active unit must have a unit of its own size, active or dummy, exactly one pitch away on each of its four sides. The check prints the two pitches and every side of an active unit without such a unit.
+
+The planted cases in tests/cases/mim/ replace a built cell's GDS with an edited or redrawn one and keep its record and netlist as the spec wrote them: mim_demo with the ring dummy left of the first TA unit removed, with that TA unit's capm removed (the strip's cuts then land on the bottom plate, so the other TA unit reads as a dummy), and drawn from ``ABBB`` so that one unit of TA belongs to TB, and cd_array with a dummy inside the array, between two OUTP units, removed. Each must fail ``make mim-checks``, and mim_demo as drawn must pass. DRC and LVS pass the lost dummies, because LVS drops dummy units whose plates are shorted.
 
 On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
 

@@ -55,6 +55,21 @@ def test_two_drains_on_one_strip_are_refused():
     assert "no way to share diffusion" in refused("DABABD")
 
 
+def test_a_refused_row_names_its_paired_form():
+    members = {**PAIR, "C": {"name": "MC", "drain": "DC", "gate": "GC", "source": "S"}}
+    message = refused("DABCCBAD", members)
+    assert "Fingers of different devices meet only on a source that both share" in message
+    assert "the paired form of this row is DAABBCCCCBBAAD" in message
+    assert "MC at finger 4 would share a strip on DB" in message
+    assert array.array_spec(table("DAABBCCCCBBAAD", members)).rows == ("DAABBCCCCBBAAD",)
+
+
+def test_devices_on_different_sources_get_no_paired_form():
+    members = {"A": PAIR["A"], "B": {**PAIR["B"], "source": "S2"}}
+    message = refused("DABBAD", members)
+    assert "meet only on a source that both share" in message and "paired form" not in message
+
+
 def test_dummy_on_a_drain_strip_where_the_source_is_the_bulk_is_refused():
     message = refused("DABBAD", MIRROR)
     assert "ends on a drain strip" in message and "arrays end on source strips" in message

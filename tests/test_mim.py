@@ -2,6 +2,7 @@ import json
 import math
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -10,14 +11,17 @@ import pytest
 from tests.conftest import MIMS
 from tests.loading import script
 from wurlay import mim
-from wurlay.cell import write_cell
-from wurlay.checks import mim_centroid
+from wurlay.cell import build, write_cell, write_gds
+from wurlay.checks import mim_centroid, mim_neighbours
 from wurlay.checks.gates import CheckError
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mim"
+# the planted cases edit a built cell; the other files here are specs
+PLANTED = sorted(path for path in CASES.glob("*.toml") if "cell" in tomllib.loads(path.read_text()))
+MIM_SWEEP = sorted((ROOT / "tests" / "cases" / "mim_sweep").glob("*.toml"))
 PAIR = {"A": {"name": "CA", "top": "TA"}, "B": {"name": "CB", "top": "TB"}}
 
 
@@ -218,37 +222,45 @@ def test_one_capacitor_off_centre_fails(tmp_path, name, off):
     assert sum("FAIL" in line for line in lines) == 1
 
 
-def moved_unit(gds, out, box, dx):
-    """The GDS with one capm rectangle moved by dx, its vias left in place."""
+def edit_unit(gds, box, change):
+    """The GDS with change(shapes, shape) made to the one capm rectangle at box, written over itself."""
     layout = db.Layout()
     layout.read(str(gds))
     shapes = layout.top_cell().shapes(layout.layer(*LAYERS["capm"]))
-    for shape in list(shapes.each()):
-        if [shape.bbox().left, shape.bbox().bottom, shape.bbox().right, shape.bbox().top] == box:
-            shape.transform(db.Trans(dx, 0))
-    layout.write(str(out))
-    return out
+    found = [shape for shape in shapes.each() if [shape.bbox().left, shape.bbox().bottom, shape.bbox().right,
+                                                   shape.bbox().top] == box]
+    assert len(found) == 1, box
+    change(shapes, found[0])
+    layout.write(str(gds))
+    return gds
+
+
+def moved_unit(gds, box, dx):
+    """The GDS with one capm rectangle moved by dx, its vias left in place."""
+    return edit_unit(gds, box, lambda shapes, shape: shape.transform(db.Trans(dx, 0)))
 
 
 def test_one_grid_step_off_centre_fails(tmp_path):
     gds = case_gds("centred", tmp_path)
     record = json.loads((tmp_path / "cells" / "centred.json").read_text())
     unit = next(entry for entry in record["units"] if entry["letter"] == "A")
-    passed, summary, _ = mim_centroid.check(moved_unit(gds, tmp_path / "step.gds", unit["capm_nm"], 10))
+    passed, summary, _ = mim_centroid.check(moved_unit(gds, unit["capm_nm"], 10))
     assert not passed and "worst offset 5.00 nm on TA" in summary
 
 
 def test_missing_or_garbled_gds_fails(tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a stream file")
-    assert mim_centroid.main([str(tmp_path / "missing.gds"), str(garbled)]) == 1
+    for check in (mim_centroid, mim_neighbours):
+        assert check.main([str(tmp_path / "missing.gds"), str(garbled)]) == 1
     out = capsys.readouterr().out
-    assert out.count("FAIL mim_centroid") == 2
+    assert out.count("FAIL mim_centroid") == 2 and out.count("FAIL mim_neighbours") == 2
 
 
 def test_a_layout_without_capm_fails(built):
-    with pytest.raises(CheckError, match="no capm"):
-        mim_centroid.check(built["nfet_min"]["gds"])
+    for check in (mim_centroid, mim_neighbours):
+        with pytest.raises(CheckError, match="no capm"):
+            check.check(built["nfet_min"]["gds"])
 
 
 def test_an_unlabelled_top_plate_fails(tmp_path):
@@ -256,9 +268,176 @@ def test_an_unlabelled_top_plate_fails(tmp_path):
     layout = db.Layout()
     layout.read(str(gds))
     layout.top_cell().shapes(layout.layer(*LAYERS["met4.label"])).clear()
-    layout.write(str(tmp_path / "bare.gds"))
+    layout.write(str(gds))
     with pytest.raises(CheckError, match="plate on no labelled net"):
-        mim_centroid.check(tmp_path / "bare.gds")
+        mim_centroid.check(gds)
+
+
+# the spec beside the GDS
+
+def edited_record(tmp_path, edit):
+    gds = case_gds("centred", tmp_path)
+    path = tmp_path / "cells" / "centred.json"
+    record = json.loads(path.read_text())
+    edit(record)
+    path.write_text(json.dumps(record))
+    return mim_centroid.check(gds)
+
+
+def test_the_built_case_matches_its_spec(tmp_path):
+    passed, summary, lines = mim_centroid.check(case_gds("centred", tmp_path))
+    assert passed and "0 differences from the spec" in summary
+    assert not any("not as the spec" in line for line in lines)
+
+
+def test_a_capacitor_renamed_in_the_spec_fails_both_ways(tmp_path):
+    def rename(record):
+        record["capacitors"]["A"]["top"] = "TX"
+    passed, summary, lines = edited_record(tmp_path, rename)
+    assert not passed and "2 differences from the spec" in summary
+    assert "    not as the spec: TX: 2 units in the spec, none found" in lines
+    assert "    not as the spec: TA: 2 units found on a net that the spec does not name" in lines
+
+
+@pytest.mark.parametrize("units", [1, 3])
+def test_one_unit_more_or_fewer_in_the_spec_fails(tmp_path, units):
+    def count(record):
+        record["capacitors"]["B"]["units"] = units
+    passed, _, lines = edited_record(tmp_path, count)
+    assert not passed
+    assert f"    not as the spec: TB: {units} units in the spec, 2 found" in lines
+
+
+def test_a_dummy_more_in_the_spec_fails(tmp_path):
+    def dummy(record):
+        record["units"].append({"row": 9, "column": 9, "letter": "D", "capm_nm": [0, 0, 0, 0]})
+    passed, _, lines = edited_record(tmp_path, dummy)
+    assert not passed and "    not as the spec: dummies: 21 in the spec, 20 found" in lines
+
+
+def test_another_bottom_net_in_the_spec_fails(tmp_path):
+    def bottom(record):
+        record["bottom"] = "VGND"
+    passed, _, lines = edited_record(tmp_path, bottom)
+    assert not passed and "    not as the spec: bottom plate: VGND in the spec, VSS found" in lines
+
+
+def test_a_missing_record_fails(tmp_path):
+    gds = case_gds("centred", tmp_path)
+    (tmp_path / "cells" / "centred.json").unlink()
+    with pytest.raises(CheckError, match="no record of the cell's spec"):
+        mim_centroid.check(gds)
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"capacitors": {}, "units": [], "bottom": "VSS"}',
+                                  '{"capacitors": {"A": {"top": "TA", "units": "2"}}, "units": [], "bottom": "VSS"}',
+                                  '{"capacitors": {"A": {"top": "TA", "units": 2}}, "bottom": "VSS"}'])
+def test_a_garbled_record_fails(tmp_path, text):
+    gds = case_gds("centred", tmp_path)
+    (tmp_path / "cells" / "centred.json").write_text(text)
+    with pytest.raises(CheckError, match="not a MiM cell record"):
+        mim_centroid.check(gds)
+
+
+# the neighbour rule
+
+def test_the_centred_case_has_every_neighbour(tmp_path):
+    passed, summary, lines = mim_neighbours.check(case_gds("centred", tmp_path))
+    # eight columns and three rows of 2 um units, 0.84 um apart
+    assert passed and summary == "4 active units of 24, pitch 2.84 um by 2.84 um, 0 sides without a unit of its size"
+    assert lines == []
+
+
+@pytest.mark.parametrize("dx, missing", [(-5, ["TA unit at (2840, 2840) nm has no unit on its left"]),
+                                         (5, None)])
+def test_a_dummy_one_grid_step_off_its_place_fails(tmp_path, dx, missing):
+    gds = case_gds("centred", tmp_path)
+    record = json.loads((tmp_path / "cells" / "centred.json").read_text())
+    beside = next(entry for entry in record["units"] if entry["row"] == 1 and entry["column"] == 0)
+    assert beside["letter"] == "D"
+    passed, summary, lines = mim_neighbours.check(moved_unit(gds, beside["capm_nm"], dx))
+    assert not passed
+    if missing:
+        assert [line.strip() for line in lines] == missing
+    else:
+        # a step closer sets a pitch of 2.835 um, which only the moved dummy keeps
+        assert "pitch 2.835 um by 2.84 um" in summary and len(lines) == 7
+
+
+def test_a_neighbour_one_grid_step_narrower_fails(tmp_path):
+    gds = case_gds("centred", tmp_path)
+    record = json.loads((tmp_path / "cells" / "centred.json").read_text())
+    beside = next(entry for entry in record["units"] if entry["row"] == 1 and entry["column"] == 0)
+    x0, y0, x1, y1 = beside["capm_nm"]
+
+    def narrow(shapes, shape):
+        shape.box = db.Box(x0, y0, x1 - 5, y1)
+    passed, _, lines = mim_neighbours.check(edit_unit(gds, beside["capm_nm"], narrow))
+    assert not passed
+    assert [line.strip() for line in lines] == ["TA unit at (2840, 2840) nm has a unit of another size on its left "
+                                                "(1995 by 2000 nm)"]
+
+
+def test_the_pitch_is_the_least_step_along_each_axis():
+    units = [mim_centroid.Unit(x, y, x + 10, y + 10, "D", "D", True) for x, y in ((0, 0), (30, 0), (50, 0),
+                                                                                     (0, 70), (0, 30))]
+    assert mim_neighbours.pitch(units, "x") == 20
+    assert mim_neighbours.pitch(list(reversed(units)), "x") == 20
+    assert mim_neighbours.pitch(units, "y") == 30
+    assert mim_neighbours.pitch(units[:1], "x") is None
+
+
+def test_a_lone_active_unit_misses_every_side():
+    lone = mim_centroid.Unit(0, 0, 10, 10, "TA", "VSS", False)
+    lines, pitches = mim_neighbours.misses([lone])
+    assert pitches == (None, None) and len(lines) == 4
+
+
+# planted cases, each a built cell with its GDS edited
+
+def plant(table, folder):
+    """The case's cell built under folder, with the edits made to its GDS alone."""
+    paths = write_cell(ROOT / table["cell"], folder / "build")
+    record = json.loads(paths["cells"].read_text())
+    for edit in table.get("edit", []):
+        if "remove" in edit:
+            where = (edit["remove"]["row"], edit["remove"]["column"])
+            unit = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == where)
+            edit_unit(paths["gds"], unit["capm_nm"], lambda shapes, shape: shapes.erase(shape))
+        elif "drawn" in edit:
+            spec = mim.mim_spec({**tomllib.loads((ROOT / table["cell"]).read_text()), **edit["drawn"]},
+                                paths["gds"].stem)
+            write_gds(build(spec)[0], paths["gds"])
+        else:
+            raise ValueError(f"unknown edit {edit}")
+    return paths["gds"]
+
+
+@pytest.mark.parametrize("case", PLANTED, ids=lambda path: path.stem)
+def test_planted_mim_case(case, tmp_path, capsys):
+    table = tomllib.loads(case.read_text())
+    gds = plant(table, tmp_path)
+    for check in (mim_centroid, mim_neighbours):
+        name = check.__name__.rsplit(".", 1)[1]
+        code = check.main([str(gds)])
+        out = capsys.readouterr().out
+        if table["expect"][name] == "pass":
+            assert code == 0, out
+        else:
+            assert code == 1 and table["expect"][name] in out, out
+
+
+def test_every_planted_fault_fails_some_check():
+    for case in PLANTED:
+        expect = tomllib.loads(case.read_text())["expect"]
+        assert case.stem == "as_drawn" or set(expect.values()) != {"pass"}, case
+
+
+@pytest.mark.parametrize("path", MIMS + MIM_SWEEP, ids=lambda path: path.stem)
+def test_every_mim_cell_passes_both_checks(tmp_path, path, capsys):
+    gds = write_cell(path, tmp_path)["gds"]
+    for check in (mim_centroid, mim_neighbours):
+        assert check.main([str(gds)]) == 0, capsys.readouterr().out
 
 
 # each capacitor's value, by hand from the drawn plates and by ngspice from the cell's netlist

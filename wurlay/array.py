@@ -166,18 +166,8 @@ def array_spec(table, default_name="array"):
     return spec
 
 
-def solve_row(spec, index, letters):
-    """Nets of the row's strips, and for each finger whether its source is on its left.
-
-    Fingers share diffusion, so each strip carries one net. An active finger has its source on
-    one side and its drain on the other. A dummy has both sides on the net of the strip it shares.
-    """
-    where = f"row {index + 1} ({letters})"
-    for end in (0, len(letters) - 1):
-        if letters[end] != DUMMY:
-            raise SpecError(f"{where}: finger {end + 1} ({spec.member(letters[end]).name}) has no neighbour "
-                            "on one side; end each row with a dummy")
-
+def strip_nets(spec, letters):
+    """Every way to give the row's strips nets, and the furthest failure as (finger, reason) where none works."""
     nets = sorted({net for member in spec.members for net in (member.source, member.drain)})
     solutions = []
     furthest = (-1, "")
@@ -203,8 +193,33 @@ def solve_row(spec, index, letters):
                 break
         else:
             solutions.append((strips, source_left))
+    return solutions, furthest
+
+
+def paired(letters):
+    """The row with every active finger doubled, so that each device's fingers sit in pairs around a drain."""
+    return "".join(letter if letter == DUMMY else letter * 2 for letter in letters)
+
+
+def solve_row(spec, index, letters):
+    """Nets of the row's strips, and for each finger whether its source is on its left.
+
+    Fingers share diffusion, so each strip carries one net. An active finger has its source on
+    one side and its drain on the other. A dummy has both sides on the net of the strip it shares.
+    """
+    where = f"row {index + 1} ({letters})"
+    for end in (0, len(letters) - 1):
+        if letters[end] != DUMMY:
+            raise SpecError(f"{where}: finger {end + 1} ({spec.member(letters[end]).name}) has no neighbour "
+                            "on one side; end each row with a dummy")
+
+    solutions, furthest = strip_nets(spec, letters)
     if not solutions:
-        raise SpecError(f"{where}: no way to share diffusion; {furthest[1]}")
+        message = (f"{where}: no way to share diffusion. Fingers of different devices meet only on a source "
+                   "that both share, so each device's fingers sit in pairs around a drain")
+        if strip_nets(spec, paired(letters))[0]:
+            message += f" (the paired form of this row is {paired(letters)})"
+        raise SpecError(f"{message}. Here {furthest[1]}")
 
     sources = {member.source for member in spec.members}
     on_bulk = any(spec.member(letter).source == spec.bulk for letter in letters if letter != DUMMY)

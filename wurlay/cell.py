@@ -54,12 +54,28 @@ def build(spec):
     return layout, subcircuit(spec), record
 
 
+def new_file_mode():
+    """The mode that the umask gives a new file; os.umask can only be read by setting it."""
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return 0o666 & ~mask
+
+
+def write_gds(layout, path):
+    """GDS without time stamps, so that equal geometry gives equal bytes."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
 def replace(path, write):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=path.suffix)
     os.close(handle)
     try:
         write(temporary)
+        # mkstemp makes the file 0600
+        os.chmod(temporary, new_file_mode())
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):
@@ -71,7 +87,7 @@ def write_views(name, layout, netlist, record, build_dir="build"):
     build_dir = Path(build_dir)
     paths = {kind: build_dir / kind / f"{name}.{suffix}"
              for kind, suffix in (("gds", "gds"), ("spice", "spice"), ("cells", "json"))}
-    replace(paths["gds"], layout.write)
+    replace(paths["gds"], lambda path: write_gds(layout, path))
     replace(paths["spice"], lambda path: Path(path).write_text(netlist))
     replace(paths["cells"], lambda path: Path(path).write_text(json.dumps(record, indent=1) + "\n"))
     return paths

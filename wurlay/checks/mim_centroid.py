@@ -1,11 +1,14 @@
+import json
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
 from wurlay.checks import extract
 from wurlay.checks.gates import CheckError, read_top
+from wurlay.spec import DUMMY
 from wurlay.tech import GRID
 
 # centroids closer than half a grid step coincide on the grid
@@ -104,12 +107,57 @@ def capacitors(found):
     return [Capacitor(top, members) for top, members in sorted(joined.items())]
 
 
+def read_record(path):
+    """The record that the drawer writes with the GDS (build/cells/<cell>.json for build/gds/<cell>.gds).
+
+    It carries the spec's capacitors with their unit counts and every placed unit's letter.
+    """
+    path = Path(path)
+    record_path = path.parent.parent / "cells" / f"{path.stem}.json"
+    if not record_path.is_file():
+        raise CheckError(f"{path}: no record of the cell's spec at {record_path}")
+    try:
+        record = json.loads(record_path.read_text())
+        expected = {entry["top"]: entry["units"] for entry in record["capacitors"].values()}
+        letters = [unit["letter"] for unit in record["units"]]
+        bottom = record["bottom"]
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{record_path}: not a MiM cell record ({type(error).__name__}: {error})") from None
+    if (not expected or not all(isinstance(top, str) for top in expected)
+            or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0
+                       for count in expected.values())
+            or not isinstance(bottom, str) or not all(isinstance(letter, str) for letter in letters)):
+        raise CheckError(f"{record_path}: not a MiM cell record (capacitors, units or bottom garbled)")
+    return expected, letters.count(DUMMY), bottom
+
+
+def spec_misses(path, found, active, bottoms):
+    """Where the capacitors, unit counts, dummies and bottom net found differ from the cell's spec."""
+    expected, dummies, bottom = read_record(path)
+    counts = {capacitor.top: len(capacitor.units) for capacitor in active}
+    lines = []
+    for top, count in sorted(expected.items()):
+        if top not in counts:
+            lines.append(f"{top}: {count} units in the spec, none found")
+        elif counts[top] != count:
+            lines.append(f"{top}: {count} units in the spec, {counts[top]} found")
+    for top in sorted(set(counts) - set(expected)):
+        lines.append(f"{top}: {counts[top]} units found on a net that the spec does not name")
+    found_dummies = len(found) - sum(counts.values())
+    if found_dummies != dummies:
+        lines.append(f"dummies: {dummies} in the spec, {found_dummies} found")
+    if bottoms != [bottom]:
+        lines.append(f"bottom plate: {bottom} in the spec, {'/'.join(bottoms) or 'none'} found")
+    return lines
+
+
 def check(path):
     found = units(path)
     active = capacitors(found)
     if not active:
         raise CheckError(f"{path}: every unit has both plates on one net")
     bottoms = sorted({unit.bottom for unit in found if not unit.shorted})
+    misses = spec_misses(path, found, active, bottoms)
     x0 = min(unit.x0 for unit in found)
     y0 = min(unit.y0 for unit in found)
     x1 = max(unit.x1 for unit in found)
@@ -126,15 +174,16 @@ def check(path):
         verdict = "pass" if offset < LIMIT else "FAIL"
         lines.append(f"    {capacitor.top:>8} {len(capacitor.units):3d} units {capacitor.area / 1e6:9.3f} um2  "
                      f"centroid ({x:.1f}, {y:.1f}) nm  offset {offset:.2f} nm  {verdict}")
+    lines += [f"    not as the spec: {line}" for line in misses]
     worst = max(range(len(active)), key=lambda n: offsets[n])
     summary = (f"worst offset {offsets[worst]:.2f} nm on {active[worst].top} "
-               f"(limit under {LIMIT:g} nm), {len(active)} capacitors")
-    return offsets[worst] < LIMIT, summary, lines
+               f"(limit under {LIMIT:g} nm), {len(active)} capacitors, {len(misses)} differences from the spec")
+    return offsets[worst] < LIMIT and not misses, summary, lines
 
 
 def main(argv=None):
-    return extract.main("mim_centroid", "unit centroids of every MiM capacitor against the array centre, from the GDS",
-                        check, argv)
+    return extract.main("mim_centroid", "unit centroids of every MiM capacitor against the array centre, and the "
+                        "capacitors against the spec", check, argv)
 
 
 if __name__ == "__main__":
