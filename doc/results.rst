@@ -244,6 +244,8 @@ The 165 units of cd_array took no longer than the demonstration's 18. In the who
 
 ``make sweep`` also draws the specs in tests/cases/mim_sweep/ and runs ``signoff run tests/cases/mim_sweep.toml --only drc,lvs`` and the MiM centroid check on them. In the same run all four were clean in both decks, matched in LVS and passed the centroid check: the drawer's smallest unit (1.25 by 1 um), a unit of 3 by 2 um, which LVS compares with W and L the right way round, the largest unit (30 by 30 um), and a pattern whose columns interleave, so that A is joined from the top and B from the bottom.
 
+In ``.ci/run`` of commit 0334b0f, in a fresh clone beside ../shared with an empty HOME and under ``taskset -c 0,1`` (10 min 5 s, ``SIGNOFF OPEN`` with lock, drc, lvs, pex and faults passed, 603 unit tests passed), ``make mim-checks`` found both MiM cells as their records give them, with no difference from the spec, and every active unit with a unit on each side at a pitch of 5.69 um along both axes. ``make sweep`` ran both checks on the four sweep cells, which passed at pitches from 2.09 by 1.84 um to 30.84 by 30.84 um. In the unit tests of the same run, each of the four planted faults in tests/cases/mim/ failed the MiM checks with the lines that its case names (the unit drawn into TB fails the centroid check alone, since every unit keeps its four neighbours), and mim_demo as drawn passed both.
+
 Guard rings
 -----------
 
