@@ -5,16 +5,20 @@ MOS := $(filter-out $(MIMS),$(CELLS))
 ARRAYS := $(filter-out $(MIMS),$(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml)))))
 # every array is drawn in a ring, and a device cell where its spec asks for one
 RINGED := $(sort $(ARRAYS) $(basename $(notdir $(shell grep -l '^ring' cells/*.toml))))
+# signoff simulates these cells from their extraction with equal fingers merged
+REDUCED := $(ARRAYS) cd_array
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
 # a routed cell is a placement script and its net list of the same name
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
-SOURCES := $(wildcard wurlay/*.py)
+SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
+# the cells whose extracted wiring the sizing counts on each stage node
+WIRED := cd_array input_pair stage_loads
 
-.PHONY: all cells schematic sizing check mim-checks rings routes route-benchmark sweep test signoff pending clean
+.PHONY: all cells schematic sizing check mim-checks rings routes route-benchmark sweep reduced test signoff pending clean
 
-all: cells schematic
+all: cells schematic reduced
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -31,11 +35,24 @@ build/gds/%.gds: cells/routed/%.py cells/routed/%.toml $(CELLS:%=build/gds/%.gds
 
 schematic: build/spice/ring_vco.spice
 
-build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py | .venv/installed
+# the expander takes each array device's diffusion from the cell that draws it
+build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
 	$(PYTHON) vco/schematic.py
 
-# the hand analysis runs ngspice at every corner; its output is committed
-sizing: | .venv/installed
+reduced: $(REDUCED:%=build/reduced/%.spice)
+
+.PRECIOUS: build/extracted/%.spice
+
+# Magic's netlist of a cell, with the schematic's port order and net names; where the configuration
+# names the project's own netlist, signoff extract writes that one back, so the path is emptied here
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract -D reduced= signoff/vco.toml $*
+
+build/reduced/%.spice: build/extracted/%.spice wurlay/reduce.py | .venv/installed
+	$(PYTHON) -m wurlay.reduce $< $@
+
+# the hand analysis runs ngspice at every corner and reads the cells' wiring; its output is committed
+sizing: $(WIRED:%=build/extracted/%.spice) | .venv/installed
 	$(PYTHON) vco/sizing.py
 
 check: cells mim-checks rings routes

@@ -3,6 +3,14 @@ xdut vdd 0 en vc vref ibias outp outn ring_vco
 * the ASK switch network's 50 fF on each output
 cloadp outp 0 50f
 cloadn outn 0 50f
+* wiring stand-ins: each stage node's cell wiring and route allowance from vco/sizing.toml, until the
+* ring is laid out and extracted
+cwire1p xdut.n1p 0 134.3f
+cwire1n xdut.n1n 0 137.8f
+cwire2p xdut.n2p 0 136.7f
+cwire2n xdut.n2n 0 133.1f
+cwire3p outp 0 136.5f
+cwire3n outn 0 131.9f
 vdd vdd 0 {vdd}
 ven en 0 0
 vvc vc 0 2.5

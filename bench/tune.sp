@@ -4,6 +4,14 @@ xdut vdd 0 en vc vref ibias outp outn ring_vco
 * the ASK switch network's 50 fF on each output
 cloadp outp 0 50f
 cloadn outn 0 50f
+* wiring stand-ins: each stage node's cell wiring and route allowance from vco/sizing.toml, until the
+* ring is laid out and extracted
+cwire1p xdut.n1p 0 134.3f
+cwire1n xdut.n1n 0 137.8f
+cwire2p xdut.n2p 0 136.7f
+cwire2n xdut.n2n 0 133.1f
+cwire3p outp 0 136.5f
+cwire3n outn 0 131.9f
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0 {tre} 0 {tre+2n} {vdd})
 vvc vc 0 1.5
@@ -50,7 +58,7 @@ while k < 9
   if k = 8
     let start = 1
   end
-  wrdata coarse_{$&k}.dat v(outp) v(outn) i(vdd) v(en)
+  wrdata coarse_{$&k}.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
   echo "tune: run=coarse_$&k vc=$&vcx file=coarse_{$&k}.dat window=1.4e-06 end=2.4e-06 edge=none start=$&start meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
   setplot const
   destroy all
@@ -146,7 +154,7 @@ while j < 10
     if j = 9
       set run = restart
     end
-    wrdata {$run}.dat v(outp) v(outn) i(vdd) v(en)
+    wrdata {$run}.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
     if edge > 0
       echo "tune: run=$run vc=$&vcx file={$run}.dat window=$&window end=$&tend edge=$&edge start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
     else

@@ -5,12 +5,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 
 from rails import rail_fault
 
 KEYS = ("run", "vc", "file", "window", "end", "edge", "start", "meas_f", "ibias_low", "ibias_high", "vdd")
-COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)")
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(xdut.vbn)")
+SIZING = Path(__file__).resolve().parent.parent / "vco" / "sizing.toml"
 
 HYSTERESIS = 10e-3
 MIN_CYCLES = 5
@@ -78,6 +81,7 @@ class Result:
     frequency: float = math.nan
     swing: float = math.nan
     current: float = math.nan
+    vbn: float = math.nan
     settle: float | None = None
     drift: float | None = None
     settle_fault: str = ""
@@ -228,7 +232,7 @@ def count_frequency(cycles):
 
 
 def mean_current(time, current, begin, finish):
-    """Time average of current from begin to finish, trapezoidal."""
+    """Time average of current (or of any waveform) from begin to finish, trapezoidal."""
     inside = (time > begin) & (time < finish)
     points = np.concatenate(([begin], time[inside], [finish]))
     return np.trapezoid(np.interp(points, time, current), points) / (finish - begin)
@@ -272,6 +276,7 @@ def measure_run(run, waveform):
         result.frequency = count_frequency(final)
         result.swing = final.swing.mean()
         result.current = mean_current(time, -waveform["i(vdd)"], final.start[0], final.stop[-1])
+        result.vbn = mean_current(time, waveform["v(xdut.vbn)"], final.start[0], final.stop[-1])
 
     # settling
     if run.edge is None:
@@ -320,7 +325,7 @@ def f_check(f_count, meas_f):
 
 
 FIGURES = ("f_low_mhz", "f_high_mhz", "n_band", "swing_min_mv", "swing_max_mv", "inl_pct", "idd_20mhz_ua",
-           "f_check_pct", "t_settle_us", "settle_drift_pct")
+           "f_check_pct", "t_settle_us", "settle_drift_pct", "vbn_headroom_mv")
 FREQUENCIES = ("f_low_mhz", "f_high_mhz")
 
 
@@ -334,10 +339,25 @@ class Miss:
         return f"tune bench leaves out {', '.join(self.leaves_out) or 'nothing'}: {self.reason}"
 
 
-def evaluate(results):
+def read_ceiling(corner, path=SIZING):
+    """The chain's ceiling for VBN at a corner, from the sizing's hand analysis, or None where the
+    sizing has none for that corner."""
+    try:
+        value = tomllib.loads(Path(path).read_text())["ceiling"][corner]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    except (KeyError, TypeError):
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{path}: the ceiling at {corner} is {value!r}, not a voltage")
+    return float(value)
+
+
+def evaluate(results, ceiling=None):
     """The figures in print order, the misses (each leaving out the figures that depend on it), and the
     faults, for which the bench fails. Only a rail fault is a fault: a missed condition of the circuit
-    leaves its figures out, and signoff fails the rows that miss a figure."""
+    leaves its figures out, and signoff fails the rows that miss a figure. ceiling is the corner's
+    highest VBN, against which the highest in-band run's VBN is read."""
     figures = {}
     misses = []
     faults = []
@@ -416,6 +436,14 @@ def evaluate(results):
     if drifts:
         figures["settle_drift_pct"] = max(drifts)
 
+    # vbn's headroom at the highest in-band run
+    if ceiling is None:
+        misses.append(Miss("the sizing gives no ceiling at this corner", ("vbn_headroom_mv",)))
+    elif band:
+        figures["vbn_headroom_mv"] = (ceiling - max(band, key=lambda result: result.frequency).vbn) * 1e3
+    else:
+        misses.append(Miss("no run lies in the band", ("vbn_headroom_mv",)))
+
     left_out = {name for miss in misses for name in miss.leaves_out}
     figures = {name: figures[name] for name in FIGURES if name in figures and name not in left_out}
     return figures, misses, faults
@@ -426,7 +454,7 @@ def describe(result):
     if result.fault:
         return f"{run.name}: vc {run.vc:g} V, no oscillation, {result.fault}"
     text = (f"{run.name}: vc {run.vc:g} V, {result.frequency / 1e6:.5g} MHz, {result.swing * 1e3:.4g} mV, "
-            f"{result.current * 1e6:.4g} uA")
+            f"{result.current * 1e6:.4g} uA, vbn {result.vbn:.4g} V")
     if result.settle is not None:
         text += f", settles in {result.settle * 1e6:.4g} us"
     return text
@@ -439,9 +467,14 @@ def main():
         return 1
     folder = Path(folder)
 
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("tune bench fails: SIGNOFF_CORNER is not set")
+        return 1
     try:
         runs = read_runs(folder / "run.log")
         results = [measure_run(run, read_waveform(folder / run.file)) for run in runs]
+        ceiling = read_ceiling(corner)
     except BenchError as error:
         print(f"tune bench fails: {error}")
         return 1
@@ -449,7 +482,7 @@ def main():
     # per-run detail goes to stderr so that only figures reach the judge
     for result in results:
         print(describe(result), file=sys.stderr)
-    figures, misses, faults = evaluate(results)
+    figures, misses, faults = evaluate(results, ceiling)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for miss in misses:

@@ -176,8 +176,8 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - ss_hot_low at 24 MHz after layout: the schematic has no junction capacitance and no wiring, while the extracted cells add 80 to 96 fF a node, which moves VBN to about 2.47 V against the 2.49 V bar and tuning_high to about 25 MHz
      - high
      - each finger's areas and perimeters in the schematic, the cells' wiring and a route allowance in the sizing, the delay factor taken again on that schematic, VBN's headroom printed by the tune bench
-     - the tune bench at 5 corners on that schematic with its headroom figure, the sizing's ceiling check
-     - no (review:node_capacitance)
+     - ``vco/schematic.py`` writing every transistor's mean drain and source areas and perimeters, held within 5% of Magic's extraction of input_pair and stage_loads in tests/test_schematic.py; ``vco/sizing.py`` counting each node's junctions, the wiring of cd_array, input_pair and stage_loads from their extracted netlists and a 40 fF route allowance, choosing the Cd units on them, with tests/test_sizing.py comparing the committed sizing with a run on the same checkout's extraction; a wiring stand-in on each stage node of every ring bench, held to the sizing by ``bench/loads.py``; the delay factor taken again by ``vco/delay_factor.py``; the tune bench's vbn_headroom_mv at 5 corners and the sizing's ceiling check
+     - yes, on the schematic with stand-ins; the extracted block replaces them
    * - 23
      - the V-to-I opened or the replica at double W: no run in band and 20 MHz not bracketed, so the tune post script exited 1 at every corner, signoff voided the runs' figures, and the row became an error, which a fault check does not count as a catch
      - high
@@ -188,8 +188,8 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - CI on 2 cores once the block is extracted: Magic keeps one device per finger, and a transient with every finger written out took five times as long, past the budget
      - high
      - sign off on the project's own reduction of Magic's netlist, parallel fingers merged and every capacitor kept, faults budgeted as a tail, the tune bench's coarse pass and windows cut first
-     - the reduction's tests, a timed 2-core run whenever a bench is added
-     - no (review:finger_reduction)
+     - ``wurlay/reduce.py``, run by ``make reduced`` after ``signoff extract`` on every array cell and cd_array, with ``extracted =`` in signoff/vco.toml so that signoff's LVS and pex checks hold the reduced netlists on every run; tests/test_reduce.py (device counts of tail_mirror and input_pair, a step and an AC run before and after reduction within 0.1%, a finger apart for each differing terminal, W, L or area, garbled and missing netlists refused); a timed 2-core run whenever a bench is added
+     - yes for the cells; ring_vco's extraction is reduced with its layout
    * - 25
      - a wrong model fit with CI green: signoff runs only benches whose figures a row names, and no row names the model bench's
      - medium

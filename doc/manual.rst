@@ -276,12 +276,12 @@ MiM cells
      - ``ABBA`` in a dummy ring
      - TA TB VSS
    * - cd_array
-     - C1P, C1N, C2P, C2N (18 units each), C3P, C3N (17 units each)
+     - C1P, C1N, C2P, C2N (14 units each), C3P, C3N (13 units each)
      - 4.85 / 4.85
-     - 13 columns by 9 rows in a dummy ring, in cells/cd_array.toml
+     - 13 columns by 7 rows in a dummy ring, in cells/cd_array.toml
      - n1p n1n n2p n2n OUTP OUTN VSS
 
-cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 17 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, two rows above and two rows below the middle respectively, and each takes one unit at an end of the centre column, C3P at the top and C3N at the bottom. C3P is joined from the top with the stage 1 and 2 capacitors, and C3N from the bottom. The centre column's other seven units are dummies.
+cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 13 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, one row above and one row below the middle respectively, and each takes the unit of the centre column two rows off the middle on the same side. C3P is joined from the top with the stage 1 and 2 capacitors, and C3N from the bottom. The centre column's other five units are dummies. Since a column's bars reach two capacitors only, one from each end, no other capacitor can take a unit there, and the sizing keeps the stage 1 and 2 counts even.
 
 Guard rings
 -----------
@@ -399,6 +399,15 @@ Routed cells
 
 stage_demo is one delay stage: input_pair with load_pair centred under it, at least 3 um below, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie seven columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
 
+Extracted netlists
+------------------
+
+Magic's extraction keeps one transistor per finger, which a transient of the block could not afford. ``make reduced``, which ``make all`` calls, extracts every array cell and cd_array with ``signoff extract`` into ``build/extracted/CELL.spice`` and writes ``build/reduced/CELL.spice`` with ``python -m wurlay.reduce IN OUT``. signoff/vco.toml names the reduced netlists with ``extracted = "$reduced"``, so signoff's LVS and pex checks match each of them against the schematic and hold its capacitance against Magic's on every run, and the benches simulate them. Once a cell names its own netlist, ``signoff extract`` writes that one back, so the Makefile empties the variable (``-D reduced=``) to get Magic's.
+
+Transistor fingers (X lines of a ``sky130_fd_pr__`` nFET or pFET) merge into one instance with ``m=N mult=N`` when they lie in the same subcircuit and have the same model, W, L, gate and bulk, the same two diffusion nets in either order with the same areas and perimeters on each net, and the same other parameters. The merged line keeps the first finger's name, orientation and per-finger values, in the first finger's place. Fingers whose areas differ stay apart, because the models drop a sidewall perimeter shorter than the gate width, so an average of unequal perimeters would not be exact. A finger that already carries ``m`` or ``mult`` is kept as it is. Every other line, capacitors, resistors, MiM units and comments included, is written unchanged and in order, and the output's first line gives the device counts before and after.
+
+The reduction refuses (exit status 2, nothing written) a missing or unreadable file, a netlist without ``.subckt`` or with one left open, an ``.ends`` that closes nothing or another subcircuit, a transistor with other than four nodes or without W or L, a parameter that is not ``key=value`` or is given twice, a W, L, area or perimeter that is not a plain number, and a continuation with nothing to continue. Net names are compared as written, so nets that differ only in case are not merged.
+
 Own checks
 ----------
 
@@ -437,7 +446,7 @@ Ring VCO
 
 The ring VCO is three source-coupled delay stages with one crossover at stage 1, so the ring has one net inversion. Each stage steers its tail current I2 through a pMOS pair into two nMOS triode loads that share the gate line VBN. A replica load M5 carries the replica current I1 and is held by the amplifier A1 at a drain voltage of VREF, so that each stage load drops about VREF at the tail current. The stage delay follows the reference paper's relation t_delay = Cd VREF / I2 ("A 2.4 GHz Low Power ASK Transmitter for Wireless Capsule Endoscope Applications", section 3.1), and I2 comes from VC through a linear V-to-I converter, so the frequency is linear in VC.
 
-The schematic is ``vco/ring_vco.spice``, whose sizes are fields of ``vco/sizing.toml``. ``make schematic`` fills them in with ``vco/schematic.py`` and writes ``build/spice/ring_vco.spice``. A line ``XNAME[N] ...`` is N parallel fingers of one kit device and is written as one instance with ``m=N mult=N``, so that the kit's mismatch is drawn for the whole area, as it is for N separate fingers, while the simulator handles one device. No subcircuit of the file's own carries ``m=``. The block uses only ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__cap_mim_m3_1``, with the top plate of every MiM on the signal node.
+The schematic is ``vco/ring_vco.spice``, whose sizes are fields of ``vco/sizing.toml``. ``make schematic`` fills them in with ``vco/schematic.py`` and writes ``build/spice/ring_vco.spice``. A line ``XNAME[N] ...`` is N parallel fingers of one kit device and is written as one instance with ``m=N mult=N``, so that the kit's mismatch is drawn for the whole area, as it is for N separate fingers, while the simulator handles one device. No subcircuit of the file's own carries ``m=``. Every transistor line is given its fingers' mean drain and source areas and perimeters (``ad``, ``as``, ``pd``, ``ps``), because the kit's models default to none and would leave out the junctions. A device whose size is drawn in one of the array cells of cells/ takes them from that array, where every finger has a neighbour or a dummy on each side and so shares both its strips. Any other device takes them from a row of its own fingers as the device drawer plans it, with the two end strips whole and the inner strips shared. The expander refuses a line that gives its own areas and a size that two arrays draw with different diffusion. The block uses only ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__cap_mim_m3_1``, with the top plate of every MiM on the signal node.
 
 Pins
 ~~~~
@@ -515,7 +524,11 @@ Sizing
 
 ``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
 
-The tail current needed at a frequency is I2 = 6 f Cd VREF / K, where Cd is the MiM capacitance of one node and K = 1.65 is the ratio of the schematic's frequency to the delay relation's, taken at the 20 MHz point of the tune bench at tt with the 50 fF output load. With a tail target of 25.5 uA at 20 MHz this gives 18 units of 50 fF on each node, and 17 on stage 3's outputs, which carry the 50 fF load.
+``make sizing`` first extracts the three cells whose wiring it counts (``build/extracted/CELL.spice``), so the sizing follows the cells as drawn. ``vco/sizing.toml`` records each node's capacitance by part under ``[node]``, the stand-in of each node, and under ``[ceiling]`` VBN's ceiling at every corner of the specification and of tests/cases/crossings.toml. tests/test_sizing.py runs the script on Magic's extraction of the same checkout and compares its output with the committed file byte for byte.
+
+The tail current needed at a frequency is I2 = 6 f C VREF / K, where C is the capacitance of one stage node and K is the ratio of the schematic's frequency to the delay relation's. C is the node's MiM, the drain junctions of its pair, loads and park switch, and its wiring. The junctions are taken from the kit's models at each corner (the ``capbd`` of each device with its schematic areas, the node at 0.2 V). The wiring is the sum of every capacitor on the node's nets in the extracted netlists of cd_array, input_pair and stage_loads, written by ``signoff extract``: the node's Cd bar, its stage's drain line, the next stage's gate line and its load's drain. Coupling to another net is counted as if to ground. To this the sizing adds 40 fF for the block's routes, about 300 um of met1 and met2 at the 0.136 fF/um that stage_demo's routes measured. K = 1.672 covers the gates on each node and the waveform not settling within a half period. It is taken at the 20 MHz point of the tune bench at tt, with the 50 fF output load and the wiring stand-ins below, by ``vco/delay_factor.py RUN``, which reads the run folder that ``signoff sim`` leaves, finds the band run nearest 20 MHz and takes I2 from an operating point of the same netlist at its VC with EN high.
+
+The Cd units make MiM plus junctions and wiring come nearest the node capacitance that gives 20 MHz at a tail target of 25.5 uA, within whole pairs of units. An odd capacitor needs a unit in cd_array's centre column, whose bars reach two capacitors only, so only stage 3's two capacitors can be odd. Stage 3's outputs carry the 50 fF load and take one unit fewer.
 
 At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
 
@@ -580,16 +593,16 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
    * - Cd unit
      - cap_mim_m3_1
      - 4.85/4.85
-     - 18 a node, 17 on OUTP and OUTN
+     - 14 a node, 13 on OUTP and OUTN
 
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors.
+The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 134.3f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
 
-``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors from that net to node 0, gnd or the ring's VSS net. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
+``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails when a stage node's stand-ins to ground differ from the sizing's value by more than 0.1%, and on a stand-in on any other net. A sizing without the stand-in table fails. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
-``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform and one line of the form
+``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
 
 ::
 
@@ -616,6 +629,8 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
      - t_settle_us
    * - an oscillating run whose ``.meas`` found no frequency, or a crossing count and ``.meas`` more than 0.5% apart
      - f_low_mhz and f_high_mhz
+   * - no run in the band, or no ceiling in ``vco/sizing.toml`` for the corner
+     - vbn_headroom_mv
 
 .. list-table::
    :header-rows: 1
@@ -638,6 +653,8 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
      - worst time from the timing edge until every later cycle lies within 1% of the final frequency and 10% of the final swing, the final values taken over the window that starts 6 us after the edge
    * - settle_drift_pct
      - largest frequency change between the two halves of a final window
+   * - vbn_headroom_mv
+     - VBN's ceiling at the corner (``[ceiling]`` of ``vco/sizing.toml``, read by ``SIGNOFF_CORNER``) less VBN's mean over the window of the in-band run with the highest frequency
 
 ``bench/powerdown.sp`` takes the operating point with EN low and VC = 2.5 V, prints ``idd_off_na`` and the line ``powerdown: ibias=... vdd=...``, and ``bench/powerdown_post.py`` fails the bench when V(IBIAS) lies outside the rails by more than 10 mV or when it cannot read that line. It follows the tune script's rule: these are its only exits with status 1, and ``idd_off_na`` is the deck's own figure, which the script never holds back. The planted case ``tests/faults/ibias_left_on.patch`` leaves the reference on with EN low, and signoff's fault check holds that it fails ``spec:powerdown_current/schematic``.
 

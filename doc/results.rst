@@ -361,7 +361,7 @@ In the CI run ``make sweep`` routed the field again, signoff's KLayout and Magic
 Ring VCO on the schematic
 -------------------------
 
-The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The figures below come from ``.ci/run`` in a fresh clone of commit 60395fb beside ../shared, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. Every bench that runs the ring now loads OUTP and OUTN with 50 fF each. The unit tests passed in the same run. The sign-off run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
+The ring VCO has no layout yet, so signoff judges each row of the tune and powerdown benches on the schematic, as the item ROW/schematic. The schematic has since been given junction areas, the benches wiring stand-ins and the Cd arrays new counts, and the section Node capacitance gives the figures of that schematic. The figures below come from ``.ci/run`` in a fresh clone of commit 60395fb beside ../shared, with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. Every bench that runs the ring now loads OUTP and OUTN with 50 fF each. The unit tests passed in the same run. The sign-off run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed. The spec check passed every ROW/schematic item, and failed the rows themselves because ring_vco has no layout, and the two mismatch rows because the swing bench does not exist yet. All of these are listed in signoff/pending.
 
 Commit 6903ba8 resized the devices that the matched arrays could not draw. The stage loads and the replica load M5 are four fingers of 0.6/2.5 in place of one of 2.4/2.5, and the tail mirror is drawn in 1/4 fingers at twice the former counts (MP0 12, M12 24, MI1 26), which keeps its ratios and its gate area. The mirror's cascodes follow their sources' finger counts at 4/1, so they are twice as wide as before. The offset sink grew from 10 to 12 fingers (5 to 6 uA). With the new loads and 10 offset fingers the ring ran at 5.76 MHz at VC = 0.5 V at ss_hot_low, and the coarse run held only four whole cycles in its 1 us window where five are needed, so the tune bench failed there. Wider load fingers raised that frequency too little (5.83, 5.91 and 6.06 MHz at 0.65, 0.7 and 0.8 um), while 12 offset fingers gave 7.28 MHz. These four figures come from single 2.4 us transients of the schematic at ss_hot_low on the same day, without the output load.
 
@@ -618,3 +618,243 @@ The four crossings that CI leaves out were run once on the schematic with ``sign
      - 1.12
 
 The widest swing, 419 mV at ss_hot_low_caplow, leaves 41 mV to its limit. These runs had neither the device sizes of commit 6903ba8 nor the 50 fF output load. The crossings must be run again on the extracted netlist once the layout exists.
+
+Node capacitance
+----------------
+
+The schematic now carries every finger's junction areas and the sizing counts the cells' extracted wiring and a route allowance, so the Cd units, the delay factor and the tune and powerdown figures were all taken again. The figures below come from the working checkout that became commit COMMIT, on 2026-12-23: ``make sizing`` (``vco/sizing.py`` on the extraction of that checkout), ``signoff sim signoff/vco.toml tune --schematic`` and the same for the powerdown bench, and ``signoff sim tests/cases/crossings.toml`` for both benches. ``.ci/run`` of the same commit, in a fresh clone beside ../shared under ``taskset -c 0,1``, gave the same five-corner figures (see Run time below).
+
+Junction areas
+~~~~~~~~~~~~~~
+
+``vco/schematic.py`` gives each pair finger ad = as = 1.4 um2 and pd = ps = 10.28 um, the inner strips' share at W = 10 um, and each load finger 0.084 um2 and 0.88 um. Magic's extraction of input_pair puts 16.8 um2 and 123.4 um on OUTN and on OUTP, which is 12 times the schematic's value, and of stage_loads 0.336 um2 and 3.52 um on each output. tests/test_schematic.py holds these within 5% on the extraction of every run. Single-row devices take a row of their own fingers, so a four-finger pull-up unit of 1/1 has a mean drain area of 0.14 um2 and a mean source area of 0.2125 um2.
+
+On a stage node at 0.2 V and tt the junctions add 18.3 fF: 17.1 fF for the pair's twelve drains, 0.46 fF for the load's four and 0.74 fF for the park switch. By hand, with the pFET's cjs of 0.741 fF/um2, cjsws of 0.100 fF/um and cjswg of 0.148 fF/um at 3.1 V of reverse bias, one pair finger has 0.574 fF of area, 0.020 fF of sidewall past the gate and 0.832 fF along the gate edge, 1.426 fF in all, where ngspice's ``capbd`` gives 1.4256 fF. tests/test_sizing.py holds the sizing's value within 2% of that sum. Over the corners the junctions range from 16.3 fF (ff_cold_high, fs_cold_high) to 20.9 fF (sf_hot_low).
+
+Capacitance by part
+~~~~~~~~~~~~~~~~~~~
+
+Each node's wiring is the sum of the capacitors on its nets in Magic's extraction of the three cells, with coupling counted as if to ground. The route allowance is 40 fF a node. The table gives fF at tt, as ``vco/sizing.toml`` records them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - MiM
+     - Junctions
+     - cd_array bar
+     - Pair drain
+     - Next pair's gate
+     - stage_loads
+     - Routes
+     - Total
+   * - n1p
+     - 700
+     - 18.3
+     - 30.6
+     - 29.9
+     - 22.5
+     - 11.5
+     - 40
+     - 852.6
+   * - n1n
+     - 700
+     - 18.3
+     - 31.4
+     - 26.5
+     - 24.7
+     - 15.2
+     - 40
+     - 856.1
+   * - n2p
+     - 700
+     - 18.3
+     - 28.9
+     - 29.9
+     - 22.5
+     - 15.4
+     - 40
+     - 855.0
+   * - n2n
+     - 700
+     - 18.3
+     - 26.3
+     - 26.5
+     - 24.7
+     - 15.7
+     - 40
+     - 851.4
+   * - OUTP
+     - 650 and the 50 fF load
+     - 18.3
+     - 26.0
+     - 29.9
+     - 24.7
+     - 16.0
+     - 40
+     - 854.8
+   * - OUTN
+     - 650 and the 50 fF load
+     - 18.3
+     - 26.6
+     - 26.5
+     - 22.5
+     - 16.4
+     - 40
+     - 850.2
+
+The cells add 92 to 98 fF a node, and with the routes and junctions the parasitics are 150 to 156 fF, 18% of the node. The cd_array bars are shorter than the 30 to 36 fF of the former 9-row array, because the array now has 7 rows.
+
+Cd units and delay factor
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay factor was taken on the schematic with junctions, the 50 fF loads and the stand-ins, with 14 units a node. ``vco/delay_factor.py`` on the tt run of the tune bench found band_4 at VC = 1.3646 V and 20.008 MHz, and the operating point at that VC with EN high gives I2 = 24.51 uA. With a node of 853.4 fF (700 fF of MiM, 18.3 fF of junctions and the mean stand-in of 135.1 fF) this makes 20.008 MHz x 6 x 853.4 fF x 0.4 V / 24.51 uA = 1.672, against 1.65 on the former schematic without parasitics. tests/test_vco_point.py holds a transient of the schematic at VC = 1.36 V to this factor within 3%.
+
+At the 25.5 uA tail target the factor asks for 888 fF a node, which leaves 735 fF, 14.7 units, to the MiM. 15 units a node would make C3P and C3N 14 units and C1P to C2N odd, and an odd capacitor needs the centre column, whose bars reach only two capacitors. The nearest even count is 14, which gives 853 fF, 4% under the target, so I2 at 20 MHz is 24.5 uA at tt where the first target was 25 to 35 uA. cd_array was redrawn with 14 and 13 units in 7 rows (135 units with its ring, 82 of them active), and its centroids all lie on the array centre. With 15 units the node would be 903 fF, 1.7% over. 18 units (the former count) with the parasitics would have made 1053 fF, 19% over, and raised every tail current by as much.
+
+Tune and powerdown at five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every binding row holds. The tightest are swing_low at ff_cold_high (35 mV to its limit) and tuning_low at ff_cold_high (3.9 MHz). tuning_high at ss_hot_low rose from 27.9 to 30.3 MHz, because the node is lighter than the former 900 fF of MiM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+   * - f_low, f_high (MHz)
+     - 9.70, 43.3
+     - 7.83, 30.3
+     - 12.08, 61.3
+     - 7.95, 31.7
+     - 11.86, 58.2
+   * - swing (mV)
+     - 399.3 to 405.3
+     - 391.9 to 407.2
+     - 375.1 to 379.5
+     - 387.7 to 401.7
+     - 386.2 to 388.7
+   * - idd at 20 MHz (uA)
+     - 161.4
+     - 171.6
+     - 134.8
+     - 171.3
+     - 135.7
+   * - t_settle (us)
+     - 0.682
+     - 0.748
+     - 0.656
+     - 0.781
+     - 0.609
+   * - inl (%)
+     - 0.10
+     - 0.70
+     - 0.87
+     - 0.61
+     - 0.97
+   * - vbn_headroom (mV)
+     - 1324
+     - 317
+     - 1919
+     - 559
+     - 1759
+   * - powerdown (nA)
+     - 1.42
+     - 1.55
+     - 1.49
+     - 6.61
+     - 1.50
+
+VBN's headroom is read at the highest in-band run, band_7 at about 23.4 MHz. At ss_hot_low VBN is 2.222 V there against a ceiling of 2.539 V, and between band_7 and band_8 (25.0 MHz, 2.318 V) it passes 2.257 V at 24 MHz, where the sizing's hand analysis gives 2.202 V, 2.5% lower. The sizing's ceiling check holds at every corner, with VBN at ss_hot_low and 24 MHz 0.29 V under its bar, and its worst stage gain is 3.08 at sf_hot_low and 24 MHz. Above the band the ring runs on past the ceiling: at VC = 2.5 V at ss_hot_low VBN is 2.649 V and the ring oscillates at 30.3 MHz with 382 mV of swing, because the pull-up leaves saturation gradually.
+
+The swing spread over the corners is 375.1 to 407.2 mV, and its midpoint, 391.1 mV, lies 8.9 mV below 400 mV, where it lay 6.3 mV below before. One finger of the replica sink moved the midpoint by about 15 mV in the run reported above, so the finger ratio and the six-finger sink stay.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+The four crossings outside CI were run again on this schematic. Every binding row holds at each of them. The widest swing is 413.4 mV at ss_hot_low_caplow, 47 mV from its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_low, f_high (MHz)
+     - Swing (mV)
+     - Current (uA)
+     - t_settle (us)
+     - INL (%)
+     - vbn_headroom (mV)
+     - Power-down (nA)
+   * - ss_cold_low
+     - 9.20, 46.7
+     - 398.3 to 399.1
+     - 161.6
+     - 0.735
+     - 0.06
+     - 803
+     - 1.08
+   * - ff_hot_low
+     - 9.97, 39.2
+     - 388.8 to 402.7
+     - 147.0
+     - 0.586
+     - 0.28
+     - 822
+     - 3.55
+   * - ss_hot_low_caplow
+     - 9.69, 37.2
+     - 396.5 to 413.4
+     - 151.1
+     - 0.706
+     - 0.44
+     - 574
+     - 1.55
+   * - ff_cold_high_caphigh
+     - 9.74, 50.0
+     - 382.4 to 388.3
+     - 159.0
+     - 0.605
+     - 0.10
+     - 1800
+     - 1.49
+
+Reduced netlists
+~~~~~~~~~~~~~~~~
+
+``make reduced`` writes the reduced netlist of every array cell and of cd_array, and signoff's LVS and pex checks passed on them in the CI run below. The device counts are those of the reduced files' first lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Magic's devices
+     - Reduced
+     - Merged instances (m)
+   * - tail_mirror
+     - 116
+     - 8
+     - 26, 24, 24, 24, 12, and dummies 3 and 2; one dummy alone
+   * - input_pair
+     - 28
+     - 5
+     - 12, 12, and dummies 2; two dummies alone, with unequal areas
+   * - stage_loads
+     - 32
+     - 10
+     - 4 (seven devices), and dummies 2
+   * - load_pair
+     - 12
+     - 5
+     - 4, 4, and dummies 2
+   * - cd_array
+     - 135
+     - 135
+     - none; MiM units are kept as they are
+
+In tests/test_reduce.py a 4 us step of tail_mirror's reference current and a step of input_pair's gates gave the same node voltages, to the 7 digits that ngspice printed, before and after reduction, and an AC run of input_pair's gain from 1 kHz to 1 GHz agreed within 0.1% (identically with tightened tolerances). The same tail_mirror step was timed five times on one core (``taskset -c 6``, ngspice's own analysis time, 2026-12-23, the middle of five). Magic's netlist took 2.06 s, the reduced one 0.146 s, and a netlist of the five mirror devices alone, as the schematic writes them, 0.096 s. input_pair's step took 0.476 s and 0.101 s. The reduced cell thus costs about 1.5 times the schematic's form, from its kept dummies and wiring capacitors, and Magic's about 21 times.
+
+On the schematic with stand-ins the tune bench took 86 s at tt on one core. If the extracted block costs what the reduced tail_mirror does against its schematic form, the tune bench will take about 2.2 minutes of one core a corner on the reduced netlist, which is the plan's bound, and Magic's netlist would take many times that.

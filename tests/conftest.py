@@ -21,3 +21,27 @@ def built(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("build")
     return {path.stem: write_cell(path, folder) for path in CELLS + SWEEP}
+
+
+@pytest.fixture(scope="session")
+def magic(built, tmp_path_factory):
+    """A function that gives the path of Magic's netlist of a built cell, extracted once by signoff."""
+    import subprocess
+
+    folder = tmp_path_factory.mktemp("extract")
+    done = {}
+
+    def extracted(cell):
+        if cell not in done:
+            layout = Path(built[cell]["gds"]).parent / "{cell}.gds"
+            schematic = Path(built[cell]["spice"]).parent / "{cell}.spice"
+            config = folder / f"{cell}.toml"
+            config.write_text(f'include = "{ROOT / "signoff" / "vco.limits.toml"}"\nname = "{cell}"\n[library]\n'
+                              f'cells = ["{cell}"]\nlayout = "{layout}"\nschematic = "{schematic}"\n')
+            run = subprocess.run(["signoff", "extract", config.name, cell], cwd=folder, capture_output=True,
+                                 text=True)
+            assert run.returncode == 0, run.stdout + run.stderr
+            done[cell] = folder / "build" / "extracted" / f"{cell}.spice"
+        return done[cell]
+
+    return extracted

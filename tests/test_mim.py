@@ -193,7 +193,7 @@ def test_each_capacitor_has_one_pin(built, path):
 def test_cd_array_follows_the_sizing(built):
     record = json.loads(built["cd_array"]["cells"].read_text())
     units = {entry["name"]: entry["units"] for entry in record["capacitors"].values()}
-    assert units == {"C1P": 18, "C1N": 18, "C2P": 18, "C2N": 18, "C3P": 17, "C3N": 17}
+    assert units == {"C1P": 14, "C1N": 14, "C2P": 14, "C2N": 14, "C3P": 13, "C3N": 13}
     assert record["w_um"] == record["l_um"] == 4.85
 
 

@@ -23,12 +23,13 @@ def sized(fingers=4, **extra):
 
 def test_count_above_one_becomes_m_and_mult():
     netlist = schematic.expand(LOAD, sized(4))
-    assert netlist == "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5 m=4 mult=4\n"
+    assert netlist == ("XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5 "
+                       "ad=0.336 as=0.51 pd=2.68 ps=4.025 m=4 mult=4\n")
 
 
 def test_count_of_one_is_a_plain_instance():
     netlist = schematic.expand(LOAD, sized(1))
-    assert netlist == "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5\n"
+    assert netlist == "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2.5 ad=0.684 as=0.684 pd=5.37 ps=5.37\n"
 
 
 def test_lines_without_a_count_pass_unchanged():
@@ -81,8 +82,9 @@ def test_command_writes_the_netlist(tmp_path):
     assert schematic.main(["--out", str(out)]) == 0
 
     template = (ROOT / "vco" / "ring_vco.spice").read_text()
-    sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
-    assert out.read_text() == schematic.expand(template, sizing)
+    sizing_path = ROOT / "vco" / "sizing.toml"
+    sizing = tomllib.loads(sizing_path.read_text())
+    assert out.read_text() == schematic.expand(template, sizing, schematic.arrays(ROOT / "cells", sizing_path))
 
 
 @pytest.mark.parametrize("missing", ["--template", "--sizing"])
@@ -116,8 +118,9 @@ def test_command_on_a_file_that_is_not_text_writes_nothing(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def netlist():
     template = (ROOT / "vco" / "ring_vco.spice").read_text()
-    sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
-    return schematic.expand(template, sizing)
+    sizing_path = ROOT / "vco" / "sizing.toml"
+    sizing = tomllib.loads(sizing_path.read_text())
+    return schematic.expand(template, sizing, schematic.arrays(ROOT / "cells", sizing_path))
 
 
 def instances(netlist):
@@ -153,8 +156,96 @@ def test_own_subcircuits_carry_no_multiplier(netlist):
 
 def test_committed_counts_are_expanded(netlist):
     lines = netlist.splitlines()
-    # 18 cd units per node, one fewer at stage 3
-    assert "XC1P n1p VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=18 mult=18" in lines
-    assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=17 mult=17" in lines
-    assert "XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2.5 m=4 mult=4" in lines
+    # 14 cd units per node, one fewer at stage 3
+    assert "XC1P n1p VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=14 mult=14" in lines
+    assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=13 mult=13" in lines
+    assert ("XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2.5 ad=0.084 as=0.084 pd=0.88 ps=0.88 "
+            "m=4 mult=4") in lines
     assert not any("[" in line for line, _ in instances(netlist))
+
+
+# junction areas
+
+ROW = "XMT[{tail.fingers}] t pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={tail.w} l={tail.l}\n"
+
+
+def fields(line):
+    return {key: float(value) for key, value in (word.split("=") for word in line.split() if "=" in word)}
+
+
+def test_a_single_finger_has_both_strips_whole():
+    line = schematic.expand(ROW, {"device": {"tail": {"w": 1, "l": 1, "fingers": 1}}})
+    assert line.strip().endswith("w=1 l=1 ad=0.285 as=0.285 pd=2.57 ps=2.57")
+
+
+def test_a_row_shares_its_inner_strips():
+    # four fingers: sources on strips 0, 2 and 4, two of them ends; drains on the inner strips 1 and 3
+    found = fields(schematic.expand(ROW, {"device": {"tail": {"w": 1, "l": 1, "fingers": 4}}}))
+    assert found["ad"] == pytest.approx(2 * 0.28 / 4)
+    assert found["as"] == pytest.approx((2 * 0.285 + 0.28) / 4)
+    assert found["pd"] == pytest.approx(2 * 2.56 / 4)
+    assert found["m"] == 4
+
+
+def test_a_size_drawn_in_an_array_takes_the_array_diffusion():
+    sizing = {"device": {"tail": {"w": 1, "l": 1, "fingers": 4}}}
+    drawn = {"tail": ((140e3, 1280.0), (140e3, 1280.0))}
+    line = schematic.expand(ROW, sizing, drawn)
+    assert "ad=0.14 as=0.14 pd=1.28 ps=1.28 m=4 mult=4" in line
+
+
+def test_given_diffusion_is_refused():
+    with pytest.raises(schematic.SchematicError, match="line 1: diffusion is written by the expander"):
+        schematic.expand(ROW.replace("\n", " ad=1\n"), {"device": {"tail": {"w": 1, "l": 1, "fingers": 4}}})
+
+
+def test_the_arrays_of_the_committed_cells():
+    drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml")
+    assert set(drawn) == {"pair", "load", "mp0", "mi1", "m12"}
+    # every finger of an array shares both its strips
+    assert drawn["pair"] == ((1.4e6, 10280), (1.4e6, 10280))
+
+
+def test_a_size_drawn_two_ways_is_refused(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("load_pair", "stage_loads"):
+        (cells / f"{name}.toml").write_text((ROOT / "cells" / f"{name}.toml").read_text())
+    # the same device in a row without end dummies would own whole end strips
+    text = (cells / "load_pair.toml").read_text().replace('"DAABBD/DBBAAD"', '"DAABBD/DBBAAD/AABB"')
+    (cells / "load_pair.toml").write_text(text)
+    with pytest.raises(schematic.SchematicError):
+        schematic.arrays(cells, ROOT / "vco" / "sizing.toml")
+
+
+def drain_totals(path):
+    """Area and perimeter of every net on drain or source terminals of Magic's netlist, in um2 and um."""
+    totals = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("X") or "fet" not in line:
+            continue
+        words = line.split()
+        values = fields(line)
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            old = totals.get(net, (0.0, 0.0))
+            totals[net] = (old[0] + values[area], old[1] + values[perimeter])
+    return totals
+
+
+@pytest.mark.parametrize("cell, net, line", [
+    ("input_pair", "OUTN", "XM1 outn"),
+    ("input_pair", "OUTP", "XM2 outp"),
+    ("stage_loads", "OUTP1", "XM3 outp"),
+    ("stage_loads", "OUTN2", "XM4 outn"),
+])
+def test_schematic_diffusion_agrees_with_magic(magic, netlist, cell, net, line):
+    found = next(fields(text) for text in netlist.splitlines() if text.startswith(line))
+    area, perimeter = drain_totals(magic(cell))[net]
+    assert found["m"] * found["ad"] == pytest.approx(area, rel=0.05)
+    assert found["m"] * found["pd"] == pytest.approx(perimeter, rel=0.05)
+
+
+def test_a_width_that_is_no_number_is_refused():
+    template = ROW.replace("w={tail.w}", "w={{2*{tail.w}}}")
+    with pytest.raises(schematic.SchematicError, match="line 1: a transistor without a w and l in um"):
+        schematic.expand(template, {"device": {"tail": {"w": 1, "l": 1, "fingers": 4}}})

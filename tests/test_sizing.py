@@ -1,7 +1,9 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -32,13 +34,13 @@ def verdicts(points):
 # delay relation
 
 def test_hand_frequency_by_hand():
-    # 1.65 * 25.5 uA / (6 * 18 * 50 fF * 0.4 V) = 42.075e-6 / 2.16e-12
-    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.4792e6, rel=1e-5)
+    # 1.672 * 25.5 uA / (6 * 900 fF * 0.4 V) = 42.636e-6 / 2.16e-12
+    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.7389e6, rel=1e-5)
 
 
 def test_tail_for_by_hand():
-    # 20 MHz * 6 * 900 fF * 0.4 V / 1.65 = 43.2e-6 / 1.65
-    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(26.1818e-6, rel=1e-5)
+    # 20 MHz * 6 * 900 fF * 0.4 V / 1.672 = 43.2e-6 / 1.672
+    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(25.8373e-6, rel=1e-5)
 
 
 @pytest.mark.parametrize("frequency", [LOW, MIDDLE, HIGH])
@@ -213,14 +215,132 @@ def test_unknown_capacitor_corner_fails(tmp_path):
         sizing.mim_unit("huge", tmp_path)
 
 
+# node capacitance
+
+NETLIST = """* cell
+.subckt cell A B VSS
+X0 A G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 pd=1 as=0.1 ps=1 w=1 l=1
+Cw0 A B 2e-15
+Cw1 A VSS 3e-15
+Cw2 B VSS 5e-15
+Cw3 A A 7e-15
+.ends cell
+"""
+
+
+def test_net_capacitance_counts_each_capacitor_on_both_its_nets(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    assert sizing.net_capacitance(path) == pytest.approx({"A": 5e-15, "B": 7e-15, "VSS": 8e-15})
+
+
+@pytest.mark.parametrize("text, says", [
+    (NETLIST.replace("3e-15", "3fF"), "is not NAME A B FARADS"),
+    (NETLIST.replace("Cw2 B VSS 5e-15", "Cw2 B VSS"), "is not NAME A B FARADS"),
+    (NETLIST.replace("5e-15", "-5e-15"), "is not a size"),
+    (NETLIST.replace("5e-15", "nan"), "is not a size"),
+    (NETLIST.replace(".subckt cell A B VSS", ""), "no .subckt"),
+])
+def test_garbled_netlist_fails(tmp_path, text, says):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.net_capacitance(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(sizing.SizingError):
+        sizing.net_capacitance(tmp_path / "none.spice")
+
+
+def test_node_wiring_sums_the_pieces_of_each_node(magic):
+    folder = magic("cd_array").parent
+    for cell in ("input_pair", "stage_loads"):
+        magic(cell)
+    wiring = sizing.node_wiring(folder)
+    assert list(wiring) == ["n1p", "n1n", "n2p", "n2n", "OUTP", "OUTN"]
+    pair = sizing.net_capacitance(folder / "input_pair.spice")
+    assert wiring["OUTN"][1:3] == [pair["OUTN"], pair["INP"]]
+    # each node gets about 80 to 100 fF from the cells
+    assert all(70e-15 < sum(parts) < 110e-15 for parts in wiring.values())
+    assert sizing.stand_in(wiring["n1p"]) == pytest.approx(sum(wiring["n1p"]) + 40e-15)
+
+
+def test_a_net_missing_from_a_cell_fails(tmp_path):
+    for cell in ("cd_array", "input_pair", "stage_loads"):
+        (tmp_path / f"{cell}.spice").write_text(NETLIST)
+    with pytest.raises(sizing.SizingError, match="cd_array's extracted netlist has no capacitance on n1p"):
+        sizing.node_wiring(tmp_path)
+
+
+@pytest.mark.parametrize("pairs, units", [(7.49, 14), (7.51, 16), (6.6, 14), (8.6, 18)])
+def test_cd_units_are_even_and_nearest_the_target(pairs, units):
+    # what the target leaves to MiM, in pairs of 50 fF units
+    parasitic = sizing.node_target() - pairs * 100e-15
+    found = sizing.cd_units(50e-15, parasitic)
+    assert found == (units, units - 1)
+
+
+@pytest.mark.parametrize("text", [
+    "junction: pair=1.7e-14 load=4.6e-16 park=8e-16\n",
+    "before\njunction: pair=1.7e-14 load=4.6e-16 park=8e-16 \nafter\n",
+])
+def test_junction_line(text):
+    assert sizing.read_junctions(text, "tt") == {"pair": 1.7e-14, "load": 4.6e-16, "park": 8e-16}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "junction: pair=1.7e-14 load=4.6e-16\n",
+    "junction: pair=1.7e-14 load=x park=8e-16\n",
+    "junction: pair=0 load=4.6e-16 park=8e-16\n",
+    "junction: pair=nan load=4.6e-16 park=8e-16\n",
+])
+def test_garbled_junction_line_fails(text):
+    with pytest.raises(sizing.SizingError, match="tt: "):
+        sizing.read_junctions(text, "tt")
+
+
+def test_pair_junction_by_hand(tmp_path):
+    # the pair's drain at 0.2 V under a 3.3 V well, from the phv model at tt: cjs = sw_psd_nw_cj,
+    # cjsws and cjswgs scaled by sw_psd_nw_cj / 7.3802e-4, permod = 1 so the sidewall is pd - w
+    cj = 0.0007408
+    scale = cj / 7.3802e-4
+    reverse = 3.3 - 0.2
+    area = cj * 1.4e-12 * (1 + reverse / 0.6587) ** -0.33956
+    side = 9.960545e-11 * scale * 0.28e-6 * (1 + reverse / 1) ** -0.24676
+    edge = 1.47314e-10 * scale * 10e-6 * (1 + reverse / 3) ** -0.81
+    corner = sizing.read_corners()[0]
+    curves = sizing.run_curves(corner, tmp_path)
+    assert curves["junction"]["pair"] == pytest.approx(12 * (area + side + edge), rel=0.02)
+
+
 # the hand analysis with ngspice
 
-def test_committed_sizing_is_the_script_output(tmp_path):
+def test_committed_sizing_is_the_script_output(tmp_path, magic):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
+    # the cells' wiring as Magic extracts them from this checkout
+    extracted = {magic(cell).parent for cell in ("cd_array", "input_pair", "stage_loads")}
+    assert len(extracted) == 1
     out = tmp_path / "sizing.toml"
     run = subprocess.run([sys.executable, str(SCRIPT.relative_to(ROOT)), "--out", str(out),
-                          "--keep", str(tmp_path / "curves")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+                          "--keep", str(tmp_path / "curves"), "--extracted", str(extracted.pop())],
+                         cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     assert out.read_bytes() == (ROOT / "vco" / "sizing.toml").read_bytes()
+
+
+def test_nodes_follow_the_ring():
+    # each stage drives its pair's OUTP and OUTN and its loads, and feeds the next pair's INP and INN
+    text = (ROOT / "vco" / "ring_vco.spice").read_text()
+    expected = {}
+    for number, inp, inn, outp, outn in re.findall(r"^XS(\d) (\S+) (\S+) (\S+) (\S+) ", text, re.M):
+        expected.setdefault(outp, set()).update({("input_pair", "OUTP"), ("stage_loads", f"OUTP{number}")})
+        expected.setdefault(outn, set()).update({("input_pair", "OUTN"), ("stage_loads", f"OUTN{number}")})
+        expected.setdefault(inp, set()).add(("input_pair", "INP"))
+        expected.setdefault(inn, set()).add(("input_pair", "INN"))
+    for capacitor in tomllib.loads((ROOT / "cells" / "cd_array.toml").read_text())["capacitors"].values():
+        expected[capacitor["top"]].add(("cd_array", capacitor["top"]))
+    assert {node: set(pieces) for node, pieces in sizing.NODES.items()} == expected

@@ -16,7 +16,9 @@ SCRIPT = ROOT / "bench" / "tune_post.py"
 
 
 PERIOD = 50e-9
-HEADER = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)")
+HEADER = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)", "v(xdut.vbn)")
+VBN = 1.6
+CEILING = 2.5
 
 
 # synthetic waveforms
@@ -30,7 +32,8 @@ def uneven_time(stop, step=0.5e-9, seed=1):
 
 def columns(time, d, current=180e-6, phase=None):
     ripple = np.zeros_like(time) if phase is None else 0.2 * np.sin(2 * phase)
-    return {"time": time, "v(outp)": 0.4 + d / 2, "v(outn)": 0.4 - d / 2, "i(vdd)": -current * (1 + ripple)}
+    return {"time": time, "v(outp)": 0.4 + d / 2, "v(outn)": 0.4 - d / 2, "i(vdd)": -current * (1 + ripple),
+            "v(xdut.vbn)": np.full_like(time, VBN)}
 
 
 def sine(time, frequency, swing, begin=0.0):
@@ -48,7 +51,7 @@ def settling_sine(time, edge, frequency, swing, tau, frequency_step, swing_step)
 
 def write_dat(path, wave, edge=0.0):
     enable = np.where(wave["time"] >= edge, 3.3, 0.0)
-    table = np.column_stack([wave[name] for name in HEADER[:4]] + [enable])
+    table = np.column_stack([wave[name] for name in HEADER[:4]] + [enable, wave["v(xdut.vbn)"]])
     np.savetxt(path, table, fmt="% .10e", header=" ".join(f"{name:<16}" for name in HEADER), comments=" ")
 
 
@@ -72,7 +75,7 @@ def window_cycles(time, d, window, end):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
     return subprocess.run([sys.executable, str(SCRIPT.relative_to(ROOT))], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -97,7 +100,7 @@ def result(name, vc, f_mhz, swing_mv=400.0, current_ua=180.0, meas_f=None, settl
                    ibias[0], ibias[1], 3.3)
     if fault:
         return tune.Result(run, fault)
-    outcome = tune.Result(run, "", f_mhz * 1e6, swing_mv * 1e-3, current_ua * 1e-6)
+    outcome = tune.Result(run, "", f_mhz * 1e6, swing_mv * 1e-3, current_ua * 1e-6, VBN)
     if settle_us is not None:
         outcome.settle = settle_us * 1e-6
         outcome.drift = 0.01
@@ -113,7 +116,7 @@ def passing_set():
 
 def left_out(runs):
     """The figures of the passing set that evaluate leaves out for runs, which must raise no fault."""
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert faults == []
     named = {name for miss in misses for name in miss.leaves_out}
     # the drift is a figure of the timed runs that no miss names, and goes with them
@@ -259,7 +262,7 @@ def test_drifting_run_never_settles():
 
     runs = passing_set()
     runs[4] = outcome
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert faults == []
     assert set(tune.FIGURES) - set(figures) == {"t_settle_us"}
     assert figures["settle_drift_pct"] == pytest.approx(outcome.drift)
@@ -288,7 +291,7 @@ def test_worst_settle_over_two_timed_runs(order):
     runs = passing_set()
     runs[4] = result("band_2", 1.5, 20.2, current_ua=180, settle_us=0.8)
     runs.append(result("timed", 1.55, 20.9, current_ua=185, settle_us=1.3))
-    figures, misses, faults = tune.evaluate(runs[::order])
+    figures, misses, faults = tune.evaluate(runs[::order], CEILING)
     assert figures["t_settle_us"] == pytest.approx(1.3)
     assert (misses, faults) == ([], [])
 
@@ -314,10 +317,10 @@ def test_timed_run_without_oscillation_leaves_out_the_settling_time():
 # figures over runs
 
 def test_passing_set_passes():
-    figures, misses, faults = tune.evaluate(passing_set())
+    figures, misses, faults = tune.evaluate(passing_set(), CEILING)
     assert (misses, faults) == ([], [])
     assert list(figures) == ["f_low_mhz", "f_high_mhz", "n_band", "swing_min_mv", "swing_max_mv", "inl_pct",
-                             "idd_20mhz_ua", "f_check_pct", "t_settle_us", "settle_drift_pct"]
+                             "idd_20mhz_ua", "f_check_pct", "t_settle_us", "settle_drift_pct", "vbn_headroom_mv"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -326,7 +329,7 @@ def test_swing_least_and_greatest(order):
             for k, swing in enumerate([380, 455, 350, 420, 400])]
     runs.append(result("timed", 1.5, 20.1, settle_us=1.0))
     runs.append(result("wide", 2.5, 25.0, swing_mv=300))
-    figures, _, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order], CEILING)
     assert figures["swing_min_mv"] == pytest.approx(350)
     assert figures["swing_max_mv"] == pytest.approx(455)
 
@@ -335,7 +338,7 @@ def test_swing_least_and_greatest(order):
 def test_frequency_low_and_high(order):
     runs = passing_set()
     runs += [result("coarse_mid", 1.0, 15.1), result("top", 2.4, 25.7)]
-    figures, _, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order], CEILING)
     assert figures["f_low_mhz"] == pytest.approx(14.0)
     assert figures["f_high_mhz"] == pytest.approx(26.0)
 
@@ -343,12 +346,12 @@ def test_frequency_low_and_high(order):
 def test_no_oscillation_prints_zero_high():
     runs = [result(name, vc, 0, start=True, fault="0 full cycles in the window, 5 needed")
             for name, vc in [("a", 0.5), ("b", 2.5)]]
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert figures == {"f_high_mhz": 0.0, "n_band": 0}
     assert faults == []
     assert tune.Miss("no run oscillates", ("f_low_mhz",)) in misses
     assert {name for miss in misses for name in miss.leaves_out} == {"f_low_mhz", "inl_pct", "idd_20mhz_ua",
-                                                                       "t_settle_us"}
+                                                                       "t_settle_us", "vbn_headroom_mv"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -367,7 +370,7 @@ def test_five_in_band_runs_are_the_least(in_band, passes):
     runs = passing_set()
     if in_band == 4:
         runs = [outcome for outcome in runs if outcome.run.name != "band_4"]
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert figures["n_band"] == in_band
     assert faults == []
     assert left_out(runs)[0] == (set() if passes else {"inl_pct"})
@@ -378,7 +381,7 @@ def test_five_in_band_runs_are_the_least(in_band, passes):
 def test_f_check_limit(error_pct, passes):
     runs = passing_set()
     runs[3] = result("band_1", 1.35, 18.7, meas_f=18.7e6 / (1 + error_pct / 100), current_ua=170)
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert figures["f_check_pct"] == pytest.approx(error_pct)
     assert faults == []
     assert left_out(runs)[0] == (set() if passes else {"f_low_mhz", "f_high_mhz"})
@@ -390,7 +393,7 @@ def test_worst_f_check(order):
     runs = passing_set()
     runs[2] = result("band_0", 1.2, 17.2, meas_f=17.2e6 / 1.001, current_ua=160)
     runs[3] = result("band_1", 1.35, 18.7, meas_f=18.7e6 / 1.003, current_ua=170)
-    figures, _, _ = tune.evaluate(runs[::order])
+    figures, _, _ = tune.evaluate(runs[::order], CEILING)
     assert figures["f_check_pct"] == pytest.approx(0.3)
 
 
@@ -477,7 +480,7 @@ def test_bad_tune_line_fails(line):
 def test_reference_pin_within_the_rails(ibias, passes):
     runs = passing_set()
     runs[0] = result("coarse_low", 0.5, 14.0, start=True, ibias=ibias)
-    figures, misses, faults = tune.evaluate(runs)
+    figures, misses, faults = tune.evaluate(runs, CEILING)
     assert misses == []
     assert list(figures) == list(tune.FIGURES)
     assert (faults == []) is passes
@@ -554,7 +557,8 @@ def test_script_passes_on_a_good_folder(passing_folder):
     idd = supply_ua(low) + (supply_ua(high) - supply_ua(low)) * (20 - low) / (high - low)
     settle = TAU * max(math.log(FREQUENCY_STEP / 0.01), math.log(SWING_STEP / 0.1))
     assert set(figures) == {"f_low_mhz", "f_high_mhz", "n_band", "swing_min_mv", "swing_max_mv", "inl_pct",
-                            "idd_20mhz_ua", "f_check_pct", "t_settle_us", "settle_drift_pct"}
+                            "idd_20mhz_ua", "f_check_pct", "t_settle_us", "settle_drift_pct", "vbn_headroom_mv"}
+    assert figures["vbn_headroom_mv"] == pytest.approx((tune.read_ceiling("tt") - VBN) * 1e3, rel=1e-6)
     assert figures["f_low_mhz"] == pytest.approx(14.0, rel=1e-4)
     assert figures["f_high_mhz"] == pytest.approx(26.0, rel=1e-4)
     assert figures["n_band"] == 5
@@ -690,3 +694,71 @@ def test_script_fails_on_a_rail_fault(passing_folder, tmp_path):
     assert set(printed(run.stdout)) == set(tune.FIGURES)
     last = run.stdout.strip().splitlines()[-1]
     assert last == "tune bench fails: run coarse_low: V(IBIAS) is 3.4 V with EN low, outside 0 to 3.3 V"
+
+
+# vbn's headroom
+
+def with_vbn(outcome, vbn):
+    outcome.vbn = vbn
+    return outcome
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_is_read_at_the_highest_in_band_run(order):
+    runs = passing_set()
+    # band_4 at 23.2 MHz is the highest in the band; coarse_high at 26 MHz lies above it
+    runs = [with_vbn(outcome, {"band_4": 2.1, "band_3": 2.3, "coarse_high": 2.4}.get(outcome.run.name, 1.9))
+            for outcome in runs]
+    figures, misses, _ = tune.evaluate(runs[::order], CEILING)
+    assert misses == []
+    assert figures["vbn_headroom_mv"] == pytest.approx((CEILING - 2.1) * 1e3)
+
+
+def test_headroom_below_the_ceiling_is_negative():
+    runs = [with_vbn(outcome, 2.51) for outcome in passing_set()]
+    figures, _, _ = tune.evaluate(runs, CEILING)
+    assert figures["vbn_headroom_mv"] == pytest.approx(-10)
+
+
+def test_no_ceiling_leaves_out_the_headroom():
+    figures, misses, faults = tune.evaluate(passing_set(), None)
+    assert faults == []
+    assert "vbn_headroom_mv" not in figures
+    assert misses == [tune.Miss("the sizing gives no ceiling at this corner", ("vbn_headroom_mv",))]
+
+
+def test_no_band_run_leaves_out_the_headroom():
+    runs = [outcome for outcome in passing_set() if not outcome.run.name.startswith("band_")]
+    figures, misses, _ = tune.evaluate(runs, CEILING)
+    assert "vbn_headroom_mv" not in figures
+    assert tune.Miss("no run lies in the band", ("vbn_headroom_mv",)) in misses
+
+
+def test_ceiling_of_the_sizing(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[ceiling]\ntt = 3.07\nss_hot_low = 2.54\n")
+    assert tune.read_ceiling("ss_hot_low", path) == 2.54
+    assert tune.read_ceiling("nokit_corner", path) is None
+    assert tune.read_ceiling("tt", ROOT / "vco" / "sizing.toml") > 2.5
+
+
+@pytest.mark.parametrize("text", ["[ceiling]\ntt = [3.07\n", "[ceiling]\ntt = \"high\"\n", "[ceiling]\ntt = true\n"])
+def test_garbled_ceiling_fails(tmp_path, text):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(tune.BenchError):
+        tune.read_ceiling("tt", path)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(tune.BenchError):
+        tune.read_ceiling("tt", tmp_path / "none.toml")
+
+
+def test_script_without_a_corner_fails(passing_folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(passing_folder))
+    environment.pop("SIGNOFF_CORNER", None)
+    run = subprocess.run([sys.executable, str(SCRIPT.relative_to(ROOT))], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "SIGNOFF_CORNER is not set" in run.stdout

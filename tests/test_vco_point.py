@@ -11,7 +11,7 @@ import tune_post
 from tests.loading import script
 
 ROOT = Path(__file__).resolve().parent.parent
-VC = 1.42
+VC = 1.36
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
@@ -33,15 +33,20 @@ def ngspice(folder, deck):
 def point(tmp_path_factory):
     """One transient of the schematic at tt from EN rising, and its operating point with EN held high."""
     folder = tmp_path_factory.mktemp("point")
-    netlist = schematic.expand((ROOT / "vco" / "ring_vco.spice").read_text(),
-                               tomllib.loads((ROOT / "vco" / "sizing.toml").read_text()))
+    sizing_path = ROOT / "vco" / "sizing.toml"
+    table = tomllib.loads(sizing_path.read_text())
+    netlist = schematic.expand((ROOT / "vco" / "ring_vco.spice").read_text(), table,
+                               schematic.arrays(ROOT / "cells", sizing_path))
     (folder / "ring_vco.spice").write_text(netlist)
     tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
+    # the wiring stand-ins, as the benches carry them
+    wires = "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
+                    for node, value in table["node"]["stand_in_ff"].items())
     top = f"""{sizing.header(tt)}.include ring_vco.spice
 xdut vdd 0 en vc vref ibias outp outn ring_vco
 cloadp outp 0 50f
 cloadn outn 0 50f
-vdd vdd 0 {{vdd}}
+{wires}vdd vdd 0 {{vdd}}
 vvc vc 0 {VC}
 vref vref 0 0.4
 bref vdd ibias i = 2u * v(en) / {{vdd}}
@@ -56,7 +61,7 @@ meas tran t_first when d=0 rise=1 from={WINDOW[0]}
 meas tran t_sixth when d=0 rise=6 from={WINDOW[0]}
 let meas_f = 5 / (t_sixth - t_first)
 print meas_f
-wrdata point.dat v(outp) v(outn) i(vdd) v(en)
+wrdata point.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
 .endc
 .end
 """)
@@ -91,7 +96,7 @@ def window_figures(wave):
     return frequency, current
 
 
-def test_the_point_carries_the_output_load(point):
+def test_the_point_carries_the_output_load_and_the_stand_ins(point):
     assert loads.load_faults(point["deck"]) == []
 
 
@@ -121,10 +126,13 @@ def hand_point(frequency, corner="tt"):
 
 
 def test_delay_factor_against_the_schematic(point):
-    # the recorded factor is the schematic's frequency over the delay relation's, at the node's MiM capacitance
+    # the recorded factor is the schematic's frequency over the delay relation's, at the node's MiM,
+    # junctions and wiring stand-in
     frequency, _ = window_figures(point["wave"])
-    design = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["design"]
-    cd = design["cd_units"] * design["cd_unit_ff"] * 1e-15
+    table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
+    design, node = table["design"], table["node"]
+    wiring = sum(node["stand_in_ff"].values()) / len(node["stand_in_ff"])
+    cd = (design["cd_units"] * design["cd_unit_ff"] + node["junction_ff"]["tt"] + wiring) * 1e-15
     relation = point["currents"]["tail"] / (6 * cd * design["vref"])
     assert frequency / relation == pytest.approx(design["delay_factor"], rel=0.03)
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -11,8 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
+from wurlay.netlist import diffusion_fields, inner_diffusion, row_diffusion
+from wurlay.spec import MosSpec
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
+CROSSINGS = ROOT / "tests" / "cases" / "crossings.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "vco" / "sizing.toml"
 
 VREF = 0.4
@@ -27,11 +33,30 @@ MIN_GAIN = 3.0
 CEILING_MARGIN = 0.05
 SATURATION = 0.95
 
-# f = DELAY_FACTOR * I2 / (6 Cd VREF), with Cd the MiM capacitance of one node; the factor is the
-# schematic tune bench's 20 MHz point at tt with 50 fF on each output (I2 = 26.2 uA with 18 units),
-# and it also covers the devices' share of each node and the waveform not settling within a half period
-DELAY_FACTOR = 1.65
+# f = DELAY_FACTOR * I2 / (6 C VREF), with C a node's MiM, drain junctions and wiring; the factor is the
+# schematic tune bench's 20 MHz point at tt with 50 fF on each output and the wiring stand-ins, and it
+# also covers the gates on each node and the waveform not settling within a half period
+DELAY_FACTOR = 1.672
 TAIL_TARGET = 25.5e-6
+
+# the block's routes on each stage node, about 300 um of met1 and met2 at the 0.136 fF/um of
+# stage_demo's extracted routes
+ROUTE_ALLOWANCE = 40e-15
+# junctions are taken with the node at the middle of its swing
+NODE_BIAS = VREF / 2
+
+# the cells' nets that make up each stage node: its Cd, its own stage's drains, the next stage's
+# gates and its load
+NODES = {
+    "n1p": (("cd_array", "n1p"), ("input_pair", "OUTP"), ("input_pair", "INP"), ("stage_loads", "OUTP1")),
+    "n1n": (("cd_array", "n1n"), ("input_pair", "OUTN"), ("input_pair", "INN"), ("stage_loads", "OUTN1")),
+    "n2p": (("cd_array", "n2p"), ("input_pair", "OUTP"), ("input_pair", "INP"), ("stage_loads", "OUTP2")),
+    "n2n": (("cd_array", "n2n"), ("input_pair", "OUTN"), ("input_pair", "INN"), ("stage_loads", "OUTN2")),
+    "OUTP": (("cd_array", "OUTP"), ("input_pair", "OUTP"), ("input_pair", "INN"), ("stage_loads", "OUTP3")),
+    "OUTN": (("cd_array", "OUTN"), ("input_pair", "OUTN"), ("input_pair", "INP"), ("stage_loads", "OUTN3")),
+}
+# the drains on each stage node: the pair and the loads are drawn in arrays, the park switch alone
+NODE_DRAINS = {"pair": True, "load": True, "park": False}
 
 # swing centring, chosen from schematic runs over the five corners: the replica carries 13/12 of
 # the tail current less a constant sink, which widens the swing where the loads run at a small overdrive
@@ -154,6 +179,52 @@ def mim_unit(cap, folder=None):
     return area * (unit["w"] + grow) * (unit["l"] + grow)
 
 
+def net_capacitance(path):
+    """Every net's capacitance in an extracted netlist: the sum of the capacitors on it, coupling
+    counted as if to ground."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise SizingError(f"{path}: no .subckt")
+    totals = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        try:
+            a, b, value = words[1], words[2], float(words[3])
+        except (IndexError, ValueError):
+            raise SizingError(f"{path.name} line {number}: capacitor {line!r} is not NAME A B FARADS") from None
+        if not math.isfinite(value) or value < 0:
+            raise SizingError(f"{path.name} line {number}: capacitance {words[3]} is not a size")
+        if a != b:
+            for net in (a, b):
+                totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def node_wiring(folder=EXTRACTED):
+    """Each stage node's wiring from the cells, as {node: [farads of each piece in NODES order]}."""
+    cells = {cell: net_capacitance(Path(folder) / f"{cell}.spice")
+             for cell in dict.fromkeys(cell for pieces in NODES.values() for cell, _ in pieces)}
+    wiring = {}
+    for node, pieces in NODES.items():
+        wiring[node] = []
+        for cell, net in pieces:
+            if net not in cells[cell]:
+                raise SizingError(f"{cell}'s extracted netlist has no capacitance on {net}")
+            wiring[node].append(cells[cell][net])
+    return wiring
+
+
+def stand_in(parts):
+    """The bench capacitor that stands in for a node's wiring: the cells' and the routes'."""
+    return sum(parts) + ROUTE_ALLOWANCE
+
+
 def header(corner, folder=None):
     folder = folder or kit_folder()
     rescap = {"nom": "typical"}
@@ -176,10 +247,27 @@ def device(name, model):
     return f"{model} w={entry['w']} l={entry['l']}{multiple}"
 
 
+def drain(name, model):
+    """A device of the table with its fingers' diffusion as the schematic gives it."""
+    entry = DEVICES[name]
+    spec = MosSpec(name, model.split("__")[1], round(entry["w"] * 1000), round(entry["l"] * 1000),
+                   entry.get("fingers", 1))
+    diffusion = inner_diffusion(spec) if NODE_DRAINS[name] else row_diffusion(spec)
+    return f"{device(name, model)} {diffusion_fields(diffusion)}"
+
+
 def curve_deck(corner):
-    """One ngspice deck that writes every curve the hand analysis reads."""
+    """One ngspice deck that writes every curve the hand analysis reads, and prints the drain
+    junctions of a stage node."""
     vdd = corner.vdd
     return header(corner) + f"""
+XJP jpd jpg jpg vdd {drain('pair', PFET)}
+VJPD jpd 0 {NODE_BIAS}
+VJPG jpg 0 {vdd}
+XJL jld 0 0 0 {drain('load', NFET)}
+VJLD jld 0 {NODE_BIAS}
+XJK jkd 0 0 0 {drain('park', NFET)}
+VJKD jkd 0 {NODE_BIAS}
 XLOAD ld lg 0 0 {device('load', NFET)}
 VLD ld 0 {VREF}
 VLG lg 0 1
@@ -212,6 +300,11 @@ VDD vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let junction_pair = @m.xjp.msky130_fd_pr__pfet_g5v0d10v5[capbd]
+let junction_load = @m.xjl.msky130_fd_pr__nfet_g5v0d10v5[capbd]
+let junction_park = @m.xjk.msky130_fd_pr__nfet_g5v0d10v5[capbd]
+echo "junction: pair=$&junction_pair load=$&junction_load park=$&junction_park"
 dc vlg 0 {vdd} 0.005
 wrdata load.dat -i(vld)
 dc vfd 0 0.45 0.005 vfg 0.8 {vdd} 0.01
@@ -260,6 +353,7 @@ def run_curves(corner, folder):
         raise SizingError(f"{corner.name}: the curve deck failed:\n{(run.stdout + run.stderr)[-1500:]}")
     curves = {name: read_columns(folder / f"{name}.dat")
               for name in ("load", "pair", "pair_high", "ms1", "unit_vgs", "gain_vgs", "mvi")}
+    curves["junction"] = read_junctions(run.stdout, corner.name)
     vds, current = read_columns(folder / "family.dat")
     steps = int(round(0.45 / 0.005)) + 1
     if len(vds) % steps:
@@ -267,6 +361,18 @@ def run_curves(corner, folder):
     gates = np.arange(len(vds) // steps) * 0.01 + 0.8
     curves["family"] = (gates, vds[:steps], current.reshape(-1, steps))
     return curves
+
+
+def read_junctions(output, where):
+    """The drain junctions of a stage node that the curve deck prints, by device, in farads."""
+    match = re.search(r"^junction: pair=(\S+) load=(\S+) park=(\S+)\s*$", output, re.M)
+    try:
+        values = dict(zip(NODE_DRAINS, (float(value) for value in match.groups())))
+    except (AttributeError, ValueError):
+        raise SizingError(f"{where}: the curve deck printed no junction line") from None
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise SizingError(f"{where}: a junction capacitance is not a size ({values})")
+    return values
 
 
 def rising(x, y, target, what):
@@ -305,10 +411,16 @@ def design():
     }
 
 
-def cd_units(unit_nominal):
-    """Cd units for each node at the tail target, and for stage 3 less its 50 fF output load."""
-    cd = TAIL_TARGET * DELAY_FACTOR / (6 * TARGET_HZ * VREF)
-    units = round(cd / unit_nominal)
+def node_target():
+    """The capacitance of a stage node that gives 20 MHz at the tail target."""
+    return TAIL_TARGET * DELAY_FACTOR / (6 * TARGET_HZ * VREF)
+
+
+def cd_units(unit_nominal, parasitic):
+    """Cd units for each node, so that MiM and the node's parasitics come nearest the target, and for
+    stage 3 less its 50 fF output load. The count is even: an odd capacitor needs a unit in the array's
+    centre column, whose bars reach two capacitors only, and those are stage 3's."""
+    units = 2 * round((node_target() - parasitic) / unit_nominal / 2)
     return units, units - round(OUTPUT_LOAD / unit_nominal)
 
 
@@ -327,10 +439,28 @@ class Point:
     vc: float
 
 
+def ms1_drop(corner, curves, values):
+    """ms1's source-gate voltage at the pull-up's current."""
+    ms1_gate, ms1_current = curves["ms1"]
+    drive = 2 - ms1_gate
+    order = np.argsort(drive)
+    return rising(drive[order], ms1_current[order], values["pullup_ua"] * 1e-6, f"{corner.name} ms1")
+
+
+def ceiling_of(corner, curves, values):
+    """The highest VBN of the chain: ms1 above a1's top, and no higher than its own pull-up allows."""
+    _, unit_overdrive = output_limits(corner, curves, values)
+    ao_high = corner.vdd - unit_overdrive
+    return min(ao_high + ms1_drop(corner, curves, values), corner.vdd - unit_overdrive)
+
+
 def analyse(corner, curves, cd, values):
-    """Operating point of the block at each band edge and at 20 MHz, from the device curves."""
+    """Operating point of the block at each band edge and at 20 MHz, from the device curves; cd is the
+    whole capacitance of a stage node."""
     ao_low, unit_overdrive = output_limits(corner, curves, values)
     ao_high = corner.vdd - unit_overdrive
+    ms1_vsg = ms1_drop(corner, curves, values)
+    ceiling = ceiling_of(corner, curves, values)
     points = []
     for frequency in (BAND_HZ[0], TARGET_HZ, BAND_HZ[1]):
         tail = tail_for(frequency, cd)
@@ -353,14 +483,7 @@ def analyse(corner, curves, cd, values):
         pair_conductance = float(np.interp(pair_vsg, drive[order], pair_current[order] - high_current)) / 0.1
         gain = gm / (conductance + pair_conductance)
 
-        ms1_gate, ms1_current = curves["ms1"]
-        drive = 2 - ms1_gate
-        order = np.argsort(drive)
-        ms1_vsg = rising(drive[order], ms1_current[order], values["pullup_ua"] * 1e-6, f"{corner.name} ms1")
         ao = vbn - ms1_vsg
-
-        # vbn can rise no higher than ms1 above a1's top, nor than its own pull-up allows
-        ceiling = min(ao_high + ms1_vsg, corner.vdd - unit_overdrive)
 
         vc_gate, vc_current = curves["mvi"]
         needed = tail / values["mirror_ratio"] - values["offset_ua"] * 1e-6
@@ -442,17 +565,34 @@ def toml_value(value):
     return str(value)
 
 
-def render(values, devices, points, findings):
-    lines = ["# generated by vco/sizing.py from its device table, the kit's models and signoff/vco.limits.toml;",
-             "# edit vco/sizing.py and run make sizing", "", "[design]"]
+def femto(value):
+    return toml_value(float(f"{value * 1e15:.4g}"))
+
+
+def render(values, devices, node, points, findings, ceilings):
+    lines = ["# generated by vco/sizing.py from its device table, the kit's models, signoff/vco.limits.toml and",
+             "# the cells' extracted netlists; edit vco/sizing.py and run make sizing", "", "[design]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in values.items()]
     for name, entry in devices.items():
         lines += ["", f"[device.{name}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+
+    # a stage node's capacitance by part, in fF
+    lines += ["", "[node]", f"target_ff = {femto(node['target'])}", f"mim_ff = {femto(node['mim'])}",
+              f"route_ff = {femto(ROUTE_ALLOWANCE)}",
+              f"parts = [{', '.join(toml_value(f'{cell} {net}') for cell, net in NODES['n1p'])}]"]
+    lines += ["", "[node.junction_ff]"]
+    lines += [f"{corner} = {femto(value)}" for corner, value in node["junction"].items()]
+    lines += ["", "[node.wiring_ff]"]
+    lines += [f"{name} = [{', '.join(femto(part) for part in parts)}]" for name, parts in node["wiring"].items()]
+    lines += ["", "[node.stand_in_ff]"]
+    lines += [f"{name} = {femto(stand_in(parts))}" for name, parts in node["wiring"].items()]
     for p in points:
         lines += ["", "[[point]]"]
         lines += [f"{key} = {toml_value(getattr(p, key))}" for key in
                   ("corner", "frequency", "tail", "replica", "vbn", "gain", "ao", "ao_low", "ao_high", "ceiling", "vc")]
+    lines += ["", "[ceiling]"]
+    lines += [f"{corner} = {toml_value(value)}" for corner, value in ceilings.items()]
     lines += ["", "[check]"]
     lines += [f"{check} = {toml_value(all(f.passed for f in findings if f.check == check))}"
               for check in dict.fromkeys(f.check for f in findings)]
@@ -463,25 +603,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="hand analysis of the ring VCO and its sizing")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--keep", type=Path, help="folder for the curve decks and their data")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
+                        help="folder of the cells' extracted netlists (signoff extract)")
     args = parser.parse_args(argv)
 
     try:
         corners = read_corners()
+        # the crossings outside CI get their ceilings too, for the tune bench's headroom
+        everywhere = corners + [corner for corner in read_corners(CROSSINGS) if corner not in corners]
+        if corners[0].name != "tt":
+            raise SizingError(f"{LIMITS}: the first corner is {corners[0].name}, not tt")
         folder = kit_folder()
         nominal = mim_unit("nom", folder)
-        units, out_units = cd_units(nominal)
+        wiring = node_wiring(args.extracted)
+        wired = sum(stand_in(parts) for parts in wiring.values()) / len(wiring)
+
+        work = args.keep or Path(tempfile.mkdtemp(prefix="sizing"))
+        with ThreadPoolExecutor(max(1, min(len(everywhere), os.cpu_count() or 1))) as pool:
+            curves = dict(zip((corner.name for corner in everywhere),
+                              pool.map(lambda c: run_curves(c, work / c.name), everywhere)))
+        junction = {corner.name: sum(curves[corner.name]["junction"].values()) for corner in corners}
+
+        units, out_units = cd_units(nominal, wired + junction["tt"])
         devices = {name: dict(entry) for name, entry in DEVICES.items()}
         devices["cd"].update(units=units, out_units=out_units)
         values = design()
         values["cd_unit_ff"] = nominal * 1e15
         values["cd_units"] = units
+        node = {"target": node_target(), "mim": units * nominal, "junction": junction, "wiring": wiring}
 
-        work = args.keep or Path(tempfile.mkdtemp(prefix="sizing"))
-        with ThreadPoolExecutor(max(1, min(len(corners), os.cpu_count() or 1))) as pool:
-            curves = list(pool.map(lambda c: run_curves(c, work / c.name), corners))
         points = []
-        for corner, corner_curves in zip(corners, curves):
-            points += analyse(corner, corner_curves, units * mim_unit(corner.cap, folder), values)
+        for corner in corners:
+            capacitance = units * mim_unit(corner.cap, folder) + wired + junction[corner.name]
+            points += analyse(corner, curves[corner.name], capacitance, values)
+        ceilings = {corner.name: ceiling_of(corner, curves[corner.name], values) for corner in everywhere}
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
@@ -491,7 +646,7 @@ def main(argv=None):
         print(finding.line())
     for check in dict.fromkeys(f.check for f in findings):
         print(f"worst {worst(findings, check).line()}")
-    args.out.write_text(render(values, devices, points, findings))
+    args.out.write_text(render(values, devices, node, points, findings, ceilings))
     return 0 if all(f.passed for f in findings) else 1
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.mos import LI_END, draw_wells, plan_row
-from wurlay.netlist import strip_shares, um, um2
+from wurlay.netlist import mean_diffusion, strip_shares, um, um2
 from wurlay.rings import draw_ring
 from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, check_counts, check_keys, check_range,
                          net_name, parse_pattern, ring_spec, sizing_entry, to_nm)
@@ -448,6 +448,20 @@ def draw_implants(drawing, spec):
     if spec.polarity == "n":
         drawing.add("hvntm", drawing.extent("diff").grown(R["hvntm.3"]))
     draw_wells(drawing, spec)
+
+
+def member_diffusion(spec):
+    """Each member's mean drain and source diffusion a finger, as ((ad, pd), (as, ps)) in nm, by letter."""
+    fingers = {member.letter: [] for member in spec.members}
+    for row in plan(spec):
+        shares = strip_shares(row.row)
+        for position, letter in enumerate(row.letters):
+            if letter == DUMMY:
+                continue
+            left, right = shares[position], shares[position + 1]
+            source, drain = (left, right) if row.source_left[position] else (right, left)
+            fingers[letter].append({"D": drain, "S": source})
+    return {letter: mean_diffusion(found) for letter, found in fingers.items()}
 
 
 def subcircuit(spec):

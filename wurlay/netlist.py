@@ -1,4 +1,5 @@
 from wurlay.mos import plan_row
+from wurlay.spec import MosSpec
 
 
 def ports(spec):
@@ -34,6 +35,34 @@ def finger_terminals(row):
     """The diffusion that each finger owns on its drain and source sides, as {net: (area, perimeter)}."""
     shares = strip_shares(row)
     return [{row.strips[strip].net: shares[strip] for strip in (n, n + 1)} for n in range(len(row.gates))]
+
+
+def mean_diffusion(fingers):
+    """The mean drain and source diffusion of a device's fingers, each given as {"D": share, "S": share},
+    as ((ad, pd), (as, ps)) in nm."""
+    count = len(fingers)
+    if not count:
+        raise ValueError("a device has at least one finger")
+    return tuple(tuple(sum(finger[side][k] for finger in fingers) / count for k in (0, 1)) for side in ("D", "S"))
+
+
+def row_diffusion(spec):
+    """Drain and source diffusion a finger, on average, for a device drawn in a row of its own:
+    the end strips are whole and the inner strips shared."""
+    return mean_diffusion(finger_terminals(plan_row(spec)))
+
+
+def inner_diffusion(spec):
+    """Drain and source diffusion of a finger that shares both its strips, as every finger of an array
+    does, having a neighbour or a dummy on each side."""
+    inner = MosSpec(spec.name, spec.device, spec.w, spec.l, 3, body_tap=False)
+    return mean_diffusion(finger_terminals(plan_row(inner))[1:2])
+
+
+def diffusion_fields(diffusion):
+    """The ad, as, pd and ps fields of an instance line, in um."""
+    (ad, pd), (area_s, ps) = diffusion
+    return f"ad={um2(ad)} as={um2(area_s)} pd={um(pd)} ps={um(ps)}"
 
 
 def subcircuit(spec):

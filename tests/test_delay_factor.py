@@ -1,0 +1,46 @@
+import pytest
+
+import tune_post
+from tests.loading import script
+
+delay_factor = script("vco/delay_factor.py")
+
+
+def test_factor_by_hand():
+    # 20 MHz x 6 x 853.4 fF x 0.4 V / 24.51 uA
+    assert delay_factor.factor(20e6, 853.4e-15, 24.51e-6) == pytest.approx(1.6713, rel=1e-4)
+
+
+def test_node_capacitance_adds_mim_junctions_and_the_mean_stand_in():
+    table = {"node": {"mim_ff": 700, "junction_ff": {"tt": 18.3, "ss_hot_low": 20.8},
+                      "stand_in_ff": {"n1p": 134.0, "n1n": 138.0}}}
+    assert delay_factor.node_capacitance(table) == pytest.approx(854.3e-15)
+
+
+@pytest.mark.parametrize("table", [{}, {"node": {"mim_ff": 700}},
+                                   {"node": {"mim_ff": 700, "junction_ff": {"ss": 20}, "stand_in_ff": {"a": 1}}},
+                                   {"node": {"mim_ff": 700, "junction_ff": {"tt": 18}, "stand_in_ff": {}}},
+                                   {"node": {"mim_ff": "x", "junction_ff": {"tt": 18}, "stand_in_ff": {"a": 1}}}])
+def test_a_sizing_without_its_node_table_fails(table):
+    with pytest.raises(delay_factor.FactorError):
+        delay_factor.node_capacitance(table)
+
+
+def band(name, frequency):
+    run = tune_post.Run(name, 1.5, f"{name}.dat", 1e-6, 1.6e-6, None, False, frequency, 0.0, 0.0, 3.3)
+    return tune_post.Result(run, "", frequency)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_run_nearest_20_mhz(monkeypatch, order):
+    results = [band("band_3", 19.2e6), band("band_4", 20.3e6), band("band_5", 21.1e6)][::order]
+    monkeypatch.setattr(tune_post, "read_runs", lambda path: [result.run for result in results])
+    monkeypatch.setattr(tune_post, "read_waveform", lambda path: path.name)
+    monkeypatch.setattr(tune_post, "measure_run", lambda run, wave: next(r for r in results if r.run is run))
+    assert delay_factor.nearest_run("folder").run.name == "band_4"
+
+
+def test_a_folder_without_a_band_run_fails(tmp_path):
+    (tmp_path / "run.log").write_text("nothing\n")
+    with pytest.raises(delay_factor.FactorError):
+        delay_factor.nearest_run(tmp_path)
