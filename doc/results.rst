@@ -622,7 +622,7 @@ The widest swing, 419 mV at ss_hot_low_caplow, leaves 41 mV to its limit. These 
 Node capacitance
 ----------------
 
-The schematic now carries every finger's junction areas and the sizing counts the cells' extracted wiring and a route allowance, so the Cd units, the delay factor and the tune and powerdown figures were all taken again. The figures below come from the working checkout that became commit COMMIT, on 2026-12-23: ``make sizing`` (``vco/sizing.py`` on the extraction of that checkout), ``signoff sim signoff/vco.toml tune --schematic`` and the same for the powerdown bench, and ``signoff sim tests/cases/crossings.toml`` for both benches. ``.ci/run`` of the same commit, in a fresh clone beside ../shared under ``taskset -c 0,1``, gave the same five-corner figures (see Run time below).
+The schematic now carries every finger's junction areas and the sizing counts the cells' extracted wiring and a route allowance, so the Cd units, the delay factor and the tune and powerdown figures were all taken again. The figures below come from the working checkout that became commit 080a4e1, on 2026-12-23: ``make sizing`` (``vco/sizing.py`` on the extraction of that checkout), ``signoff sim signoff/vco.toml tune --schematic`` and the same for the powerdown bench, and ``signoff sim tests/cases/crossings.toml`` for both benches. ``.ci/run`` of the same commit, in a fresh clone beside ../shared under ``taskset -c 0,1``, gave the same five-corner figures (see Run time below).
 
 Junction areas
 ~~~~~~~~~~~~~~
@@ -858,3 +858,38 @@ Reduced netlists
 In tests/test_reduce.py a 4 us step of tail_mirror's reference current and a step of input_pair's gates gave the same node voltages, to the 7 digits that ngspice printed, before and after reduction, and an AC run of input_pair's gain from 1 kHz to 1 GHz agreed within 0.1% (identically with tightened tolerances). The same tail_mirror step was timed five times on one core (``taskset -c 6``, ngspice's own analysis time, 2026-12-23, the middle of five). Magic's netlist took 2.06 s, the reduced one 0.146 s, and a netlist of the five mirror devices alone, as the schematic writes them, 0.096 s. input_pair's step took 0.476 s and 0.101 s. The reduced cell thus costs about 1.5 times the schematic's form, from its kept dummies and wiring capacitors, and Magic's about 21 times.
 
 On the schematic with stand-ins the tune bench took 86 s at tt on one core. If the extracted block costs what the reduced tail_mirror does against its schematic form, the tune bench will take about 2.2 minutes of one core a corner on the reduced netlist, which is the plan's bound, and Magic's netlist would take many times that.
+
+Run time
+~~~~~~~~
+
+``.ci/run`` of commit 080a4e1, in a fresh clone beside ../shared with an empty HOME and under ``taskset -c 0,1``, took 12 min 5 s (wall time from ``/usr/bin/time``) and ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed, signoff's LVS and pex checks passed on the reduced netlists of the five cells that name them, and 729 unit tests passed. The spec check passed every ROW/schematic item with the figures of the five-corner table above, and failed only rows listed in signoff/pending. The times of the parts come from the files' modification times in the clone and from signoff's report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Measured, 2 cores, schematic
+     - Budget (minutes of one core, extracted)
+   * - install of the virtual environment
+     - about 25 s
+     - (in the build)
+   * - unit tests, 729
+     - 68 s
+     - 3
+   * - build with ``make reduced``, ``make check`` and the sweeps
+     - 41 s, of which 12 s for the cells, the extractions and the reductions
+     - 1 for the build
+   * - DRC, LVS and extraction of 14 cells
+     - 102 to 104 s each, beside the benches
+     - 6
+   * - tune and powerdown benches, 5 corners
+     - 4 min 50 s for the spec check
+     - 21 for tune, 8 for powerdown, pushing and jitter; the tune bench at about 2.2 minutes a corner on the reduced block, by the estimate above
+   * - faults: two spec faults, ibias_left_on and two by command
+     - 4 min 59 s, run last
+     - 42, run last as a tail
+   * - total
+     - 12 min 5 s
+     - about 120, which is about 60 minutes on 2 cores
+
+The run is 27 s longer than that of commit 60395fb, mostly from the 174 new unit tests, among them those that extract cells with ``signoff extract``.

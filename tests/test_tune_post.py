@@ -738,7 +738,7 @@ def test_ceiling_of_the_sizing(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text("[ceiling]\ntt = 3.07\nss_hot_low = 2.54\n")
     assert tune.read_ceiling("ss_hot_low", path) == 2.54
-    assert tune.read_ceiling("nokit_corner", path) is None
+    assert tune.read_ceiling("ss_cold_low", path) is None
     assert tune.read_ceiling("tt", ROOT / "vco" / "sizing.toml") > 2.5
 
 
