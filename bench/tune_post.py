@@ -2,10 +2,9 @@ import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-
-import tomllib
 
 import numpy as np
 

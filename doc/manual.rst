@@ -524,7 +524,7 @@ Sizing
 
 ``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
 
-``make sizing`` first extracts the three cells whose wiring it counts (``build/extracted/CELL.spice``), so the sizing follows the cells as drawn. ``vco/sizing.toml`` records each node's capacitance by part under ``[node]``, the stand-in of each node, and under ``[ceiling]`` VBN's ceiling at every corner of the specification and of tests/cases/crossings.toml. tests/test_sizing.py runs the script on Magic's extraction of the same checkout and compares its output with the committed file byte for byte.
+``make sizing`` first extracts the three cells whose wiring it counts (``build/extracted/CELL.spice``), so the sizing follows the cells as drawn. ``vco/sizing.toml`` records each node's capacitance by part under ``[node]``, with the node's total at tt (``total_ff``, which ``vco/delay_factor.py`` divides by), the stand-in of each node, and under ``[ceiling]`` VBN's ceiling at every corner of the specification and of tests/cases/crossings.toml. tests/test_sizing.py runs the script on Magic's extraction of the same checkout and compares its output with the committed file byte for byte.
 
 The tail current needed at a frequency is I2 = 6 f C VREF / K, where C is the capacitance of one stage node and K is the ratio of the schematic's frequency to the delay relation's. C is the node's MiM, the drain junctions of its pair, loads and park switch, and its wiring. The junctions are taken from the kit's models at each corner (the ``capbd`` of each device with its schematic areas, the node at 0.2 V). The wiring is the sum of every capacitor on the node's nets in the extracted netlists of cd_array, input_pair and stage_loads, written by ``signoff extract``: the node's Cd bar, its stage's drain line, the next stage's gate line and its load's drain. Coupling to another net is counted as if to ground. To this the sizing adds 40 fF for the block's routes, about 300 um of met1 and met2 at the 0.136 fF/um that stage_demo's routes measured. K = 1.672 covers the gates on each node and the waveform not settling within a half period. It is taken at the 20 MHz point of the tune bench at tt, with the 50 fF output load and the wiring stand-ins below, by ``vco/delay_factor.py RUN``, which reads the run folder that ``signoff sim`` leaves, finds the band run nearest 20 MHz and takes I2 from an operating point of the same netlist at its VC with EN high.
 

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -26,8 +27,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="session")
 def magic(built, tmp_path_factory):
     """A function that gives the path of Magic's netlist of a built cell, extracted once by signoff."""
-    import subprocess
-
     folder = tmp_path_factory.mktemp("extract")
     done = {}
 

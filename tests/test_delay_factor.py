@@ -1,8 +1,12 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 import tune_post
 from tests.loading import script
 
+ROOT = Path(__file__).resolve().parent.parent
 delay_factor = script("vco/delay_factor.py")
 
 
@@ -11,16 +15,19 @@ def test_factor_by_hand():
     assert delay_factor.factor(20e6, 853.4e-15, 24.51e-6) == pytest.approx(1.6713, rel=1e-4)
 
 
-def test_node_capacitance_adds_mim_junctions_and_the_mean_stand_in():
-    table = {"node": {"mim_ff": 700, "junction_ff": {"tt": 18.3, "ss_hot_low": 20.8},
-                      "stand_in_ff": {"n1p": 134.0, "n1n": 138.0}}}
-    assert delay_factor.node_capacitance(table) == pytest.approx(854.3e-15)
+def test_node_capacitance_of_the_sizing():
+    assert delay_factor.node_capacitance({"node": {"mim_ff": 700, "total_ff": 853.4}}) == pytest.approx(853.4e-15)
 
 
-@pytest.mark.parametrize("table", [{}, {"node": {"mim_ff": 700}},
-                                   {"node": {"mim_ff": 700, "junction_ff": {"ss": 20}, "stand_in_ff": {"a": 1}}},
-                                   {"node": {"mim_ff": 700, "junction_ff": {"tt": 18}, "stand_in_ff": {}}},
-                                   {"node": {"mim_ff": "x", "junction_ff": {"tt": 18}, "stand_in_ff": {"a": 1}}}])
+def test_the_committed_node_is_its_parts():
+    # MiM, junctions at tt and the mean stand-in, to the sizing's four digits
+    node = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["node"]
+    wiring = sum(node["stand_in_ff"].values()) / len(node["stand_in_ff"])
+    assert node["total_ff"] == pytest.approx(node["mim_ff"] + node["junction_ff"]["tt"] + wiring, rel=2e-4)
+
+
+@pytest.mark.parametrize("table", [{}, {"node": {"mim_ff": 700}}, {"node": {"total_ff": "x"}},
+                                   {"node": {"total_ff": 0}}, {"node": {"total_ff": -853.4}}, {"node": 3}])
 def test_a_sizing_without_its_node_table_fails(table):
     with pytest.raises(delay_factor.FactorError):
         delay_factor.node_capacitance(table)

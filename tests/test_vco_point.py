@@ -130,11 +130,9 @@ def test_delay_factor_against_the_schematic(point):
     # junctions and wiring stand-in
     frequency, _ = window_figures(point["wave"])
     table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
-    design, node = table["design"], table["node"]
-    wiring = sum(node["stand_in_ff"].values()) / len(node["stand_in_ff"])
-    cd = (design["cd_units"] * design["cd_unit_ff"] + node["junction_ff"]["tt"] + wiring) * 1e-15
-    relation = point["currents"]["tail"] / (6 * cd * design["vref"])
-    assert frequency / relation == pytest.approx(design["delay_factor"], rel=0.03)
+    cd = table["node"]["total_ff"] * 1e-15
+    relation = point["currents"]["tail"] / (6 * cd * table["design"]["vref"])
+    assert frequency / relation == pytest.approx(table["design"]["delay_factor"], rel=0.03)
 
 
 def test_replica_gate_against_the_sizing(point):

@@ -34,13 +34,14 @@ def nearest_run(folder, target=sizing.TARGET_HZ):
 
 
 def node_capacitance(table):
-    """A stage node's MiM, junctions at tt and mean wiring stand-in, from the sizing, in farads."""
+    """A stage node's capacitance at tt as the sizing counts it, in farads."""
     try:
-        node = table["node"]
-        wiring = list(node["stand_in_ff"].values())
-        return (float(node["mim_ff"]) + float(node["junction_ff"]["tt"]) + sum(wiring) / len(wiring)) * 1e-15
-    except (KeyError, TypeError, ValueError, ZeroDivisionError):
-        raise FactorError("the sizing has no [node] table with mim_ff, junction_ff.tt and stand_in_ff") from None
+        value = float(table["node"]["total_ff"]) * 1e-15
+    except (KeyError, TypeError, ValueError):
+        raise FactorError("the sizing gives no node capacitance (total_ff of [node])") from None
+    if not 0 < value < 1e-9:
+        raise FactorError(f"the sizing's node capacitance {value * 1e15:g} fF is not a size")
+    return value
 
 
 def factor(frequency, capacitance, tail):

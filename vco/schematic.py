@@ -53,7 +53,7 @@ def arrays(cells, sizing_path):
     return {size: diffusion for size, (_, diffusion) in found.items()}
 
 
-def junctions(line, size, count, drawn, number):
+def junctions(line, model, size, count, drawn, number):
     """The line's diffusion fields: from the array where its size is drawn in one, else from a row of
     count fingers."""
     if re.search(r"\s(ad|as|pd|ps)=", line):
@@ -65,7 +65,6 @@ def junctions(line, size, count, drawn, number):
         w, l = (to_nm(key, float(fields[key])) for key in ("w", "l"))
     except (KeyError, ValueError, SpecError):
         raise SchematicError(f"line {number}: a transistor without a w and l in um") from None
-    model = MOS.match(line).group(1)
     return diffusion_fields(row_diffusion(MosSpec("row", MODELS[model], w, l, count)))
 
 
@@ -91,9 +90,10 @@ def expand(template, sizing, drawn=None):
             raise SchematicError(f"line {number}: {name} has {count} instances")
         if match:
             line = f"{name}{rest}"
-        if MOS.match(line):
+        mos = MOS.match(line)
+        if mos:
             size = SIZE.search(raw)
-            line = f"{line} {junctions(line, size.group(1) if size else None, count, drawn, number)}"
+            line = f"{line} {junctions(line, mos.group(1), size.group(1) if size else None, count, drawn, number)}"
         lines.append(f"{line} m={count} mult={count}" if count > 1 else line)
     return "\n".join(lines) + "\n"
 

@@ -579,7 +579,7 @@ def render(values, devices, node, points, findings, ceilings):
 
     # a stage node's capacitance by part, in fF
     lines += ["", "[node]", f"target_ff = {femto(node['target'])}", f"mim_ff = {femto(node['mim'])}",
-              f"route_ff = {femto(ROUTE_ALLOWANCE)}",
+              f"total_ff = {femto(node['total'])}", f"route_ff = {femto(ROUTE_ALLOWANCE)}",
               f"parts = [{', '.join(toml_value(f'{cell} {net}') for cell, net in NODES['n1p'])}]"]
     lines += ["", "[node.junction_ff]"]
     lines += [f"{corner} = {femto(value)}" for corner, value in node["junction"].items()]
@@ -630,12 +630,15 @@ def main(argv=None):
         values = design()
         values["cd_unit_ff"] = nominal * 1e15
         values["cd_units"] = units
-        node = {"target": node_target(), "mim": units * nominal, "junction": junction, "wiring": wiring}
+        # a stage node at each corner: MiM, junctions and the mean wiring
+        capacitance = {corner.name: units * mim_unit(corner.cap, folder) + wired + junction[corner.name]
+                       for corner in corners}
+        node = {"target": node_target(), "mim": units * nominal, "total": capacitance["tt"], "junction": junction,
+                "wiring": wiring}
 
         points = []
         for corner in corners:
-            capacitance = units * mim_unit(corner.cap, folder) + wired + junction[corner.name]
-            points += analyse(corner, curves[corner.name], capacitance, values)
+            points += analyse(corner, curves[corner.name], capacitance[corner.name], values)
         ceilings = {corner.name: ceiling_of(corner, curves[corner.name], values) for corner in everywhere}
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)

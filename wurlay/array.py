@@ -450,15 +450,20 @@ def draw_implants(drawing, spec):
     draw_wells(drawing, spec)
 
 
+def finger_sides(rows):
+    """Each finger of the planned rows as (row, position, letter, left share, right share), the shares
+    being the (area, perimeter) that it takes from the strips on its two sides."""
+    for row in rows:
+        shares = strip_shares(row.row)
+        for position, letter in enumerate(row.letters):
+            yield row, position, letter, shares[position], shares[position + 1]
+
+
 def member_diffusion(spec):
     """Each member's mean drain and source diffusion a finger, as ((ad, pd), (as, ps)) in nm, by letter."""
     fingers = {member.letter: [] for member in spec.members}
-    for row in plan(spec):
-        shares = strip_shares(row.row)
-        for position, letter in enumerate(row.letters):
-            if letter == DUMMY:
-                continue
-            left, right = shares[position], shares[position + 1]
+    for row, position, letter, left, right in finger_sides(plan(spec)):
+        if letter != DUMMY:
             source, drain = (left, right) if row.source_left[position] else (right, left)
             fingers[letter].append({"D": drain, "S": source})
     return {letter: mean_diffusion(found) for letter, found in fingers.items()}
@@ -475,23 +480,20 @@ def subcircuit(spec):
                      f"D {member.drain}, G {member.gate}, S {member.source}")
     lines.append(f".subckt {spec.name} {' '.join(spec.ports)}")
     number = 0
-    for row in rows:
-        shares = strip_shares(row.row)
-        for position, (left, right) in enumerate(zip(shares, shares[1:])):
-            letter = row.letters[position]
-            if letter == DUMMY:
-                net = row.strips[position]
-                if net == spec.bulk:
-                    continue
-                name, drain, gate, source = "DUMMY", net, spec.bulk, net
-                (ad, pd), (area_s, ps) = left, right
-            else:
-                member = spec.member(letter)
-                name, drain, gate, source = member.name, member.drain, member.gate, member.source
-                (area_s, ps), (ad, pd) = (left, right) if row.source_left[position] else (right, left)
-            lines.append(f"X{name}_{number} {drain} {gate} {source} {spec.bulk} {spec.model} "
-                         f"w={um(spec.w)} l={um(spec.l)} ad={um2(ad)} as={um2(area_s)} pd={um(pd)} ps={um(ps)}")
-            number += 1
+    for row, position, letter, left, right in finger_sides(rows):
+        if letter == DUMMY:
+            net = row.strips[position]
+            if net == spec.bulk:
+                continue
+            name, drain, gate, source = "DUMMY", net, spec.bulk, net
+            (ad, pd), (area_s, ps) = left, right
+        else:
+            member = spec.member(letter)
+            name, drain, gate, source = member.name, member.drain, member.gate, member.source
+            (area_s, ps), (ad, pd) = (left, right) if row.source_left[position] else (right, left)
+        lines.append(f"X{name}_{number} {drain} {gate} {source} {spec.bulk} {spec.model} "
+                     f"w={um(spec.w)} l={um(spec.l)} ad={um2(ad)} as={um2(area_s)} pd={um(pd)} ps={um(ps)}")
+        number += 1
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
