@@ -100,12 +100,13 @@ def parse_number(key, text, where):
     return value
 
 
-def parse_tune_line(line, where="run.log"):
-    """The Run that one `tune:` line of run.log describes."""
+def parse_tune_line(line, where="run.log", bench="tune"):
+    """The Run that one `tune:` line of run.log describes; the swing and pushing benches write their
+    runs in the same form under their own names."""
     fields = line.strip().split(" ")
     pairs = [field.partition("=") for field in fields[1:]]
-    if fields[0] != "tune:" or tuple(key for key, _, _ in pairs) != KEYS or not all(mark for _, mark, _ in pairs):
-        raise BenchError(f"{where}: tune line does not read as {' '.join(KEYS)} in that order")
+    if fields[0] != f"{bench}:" or tuple(key for key, _, _ in pairs) != KEYS or not all(mark for _, mark, _ in pairs):
+        raise BenchError(f"{where}: {bench} line does not read as {' '.join(KEYS)} in that order")
     text = {key: value for key, _, value in pairs}
 
     if not re.fullmatch(r"[A-Za-z0-9_]+", text["run"]):
@@ -133,17 +134,17 @@ def parse_tune_line(line, where="run.log"):
                numbers["start"] == 1, numbers["meas_f"], numbers["ibias_low"], numbers["ibias_high"], numbers["vdd"])
 
 
-def read_runs(path):
+def read_runs(path, bench="tune"):
     """Every run that run.log announces, in the order of the log."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
     runs = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.strip().startswith("tune:"):
-            runs.append(parse_tune_line(line, f"{path.name} line {number}"))
+        if line.strip().startswith(f"{bench}:"):
+            runs.append(parse_tune_line(line, f"{path.name} line {number}", bench))
     if not runs:
-        raise BenchError(f"{path}: no tune: lines")
+        raise BenchError(f"{path}: no {bench}: lines")
     names = [run.name for run in runs]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -293,6 +294,27 @@ def measure_run(run, waveform):
     return result
 
 
+def measure_folder(folder, bench="tune", check=None):
+    """The Result of every run that the bench's run.log in folder announces; check, where given, is
+    called on the runs before their waveforms are read."""
+    runs = read_runs(Path(folder) / "run.log", bench)
+    if check:
+        check(runs)
+    return [measure_run(run, read_waveform(Path(folder) / run.file)) for run in runs]
+
+
+def rail_faults(results):
+    """A line for each run whose reference pin left the rails while EN was low."""
+    faults = []
+    for result in results:
+        for level in (result.run.ibias_low, result.run.ibias_high):
+            fault = rail_fault(level, result.run.vdd)
+            if fault:
+                faults.append(f"run {result.run.name}: {fault}")
+                break
+    return faults
+
+
 def line_inl(vc, f_mhz):
     """Largest residual of f from its least-squares line against vc, in percent of the 8 MHz span."""
     vc = np.asarray(vc, float)
@@ -363,13 +385,7 @@ def evaluate(results, ceiling=None):
     oscillating = [result for result in results if not result.fault]
     band = [result for result in oscillating if BAND_HZ[0] <= result.frequency <= BAND_HZ[1]]
 
-    # the reference pin while EN is low
-    for result in results:
-        for level in (result.run.ibias_low, result.run.ibias_high):
-            fault = rail_fault(level, result.run.vdd)
-            if fault:
-                faults.append(f"run {result.run.name}: {fault}")
-                break
+    faults += rail_faults(results)
 
     # range; with nothing oscillating f_high_mhz is 0, so that both tuning rows fail
     if oscillating:
@@ -471,8 +487,7 @@ def main():
         print("tune bench fails: SIGNOFF_CORNER is not set")
         return 1
     try:
-        runs = read_runs(folder / "run.log")
-        results = [measure_run(run, read_waveform(folder / run.file)) for run in runs]
+        results = measure_folder(folder)
         ceiling = read_ceiling(corner)
     except BenchError as error:
         print(f"tune bench fails: {error}")

@@ -74,13 +74,13 @@ Plan review
      - medium
      - typical swing centred on 400 mV with the I1:I2 finger ratio, stage 3's Cd reduced by the load, MI1 and M12 at 60 um2 or more, A1's inputs at 20 um2 or more
      - swing bench with 40 samples
-     - no
+     - yes: the swing bench on 40 fixed-seed samples at tt, judged on the schematic until the layout exists, with MI1 at 104 um2, M12 at 96 um2 and each of A1's inputs at 80 um2; the worst sample gave 386.3 mV, 46.3 mV above the limit, and the sigma at the three points was 5.4 to 6.6 mV (doc/results.rst, Swing over mismatch and supply pushing)
    * - 11
      - pushing at 3.3 V: with the divider's gates on VDD, Vd moves by about 6 mV/V, about 2.7%/V of frequency
      - low
      - the divider's gates driven from a level that does not follow VDD
      - pushing bench at 5 corners
-     - no
+     - yes: the pushing bench at 5 corners, judged on the schematic until the layout exists, with the divider's gates on the bias's level VG; it gave 1.52 to 2.26%/V against the stretch row's 3%/V (doc/results.rst, Swing over mismatch and supply pushing)
    * - 12
      - ss_hot_low at 24 MHz: the 2/2.5 load needs VBN of 2.6 V, a five-transistor A1 clamps VBN near 2.3 V and the swing reaches 568 mV
      - high

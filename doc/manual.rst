@@ -598,7 +598,7 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 134.3f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
+The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 134.3f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
 
 ``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails when a stage node's stand-ins to ground differ from the sizing's value by more than 0.1%, and on a stand-in on any other net. A sizing without the stand-in table fails. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
@@ -657,5 +657,17 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
      - VBN's ceiling at the corner (``[ceiling]`` of ``vco/sizing.toml``, read by ``SIGNOFF_CORNER``) less VBN's mean over the window of the in-band run with the highest frequency
 
 ``bench/powerdown.sp`` takes the operating point with EN low and VC = 2.5 V, prints ``idd_off_na`` and the line ``powerdown: ibias=... vdd=...``, and ``bench/powerdown_post.py`` fails the bench when V(IBIAS) lies outside the rails by more than 10 mV or when it cannot read that line. It follows the tune script's rule: these are its only exits with status 1, and ``idd_off_na`` is the deck's own figure, which the script never holds back. The planted case ``tests/faults/ibias_left_on.patch`` leaves the reference on with EN low, and signoff's fault check holds that it fails ``spec:powerdown_current/schematic``.
+
+``bench/swing.sp`` holds the swing in each mismatch sample. signoff runs it on 40 fixed-seed samples at tt, where the rows swing_mc_low and swing_mc_high judge it. Its coarse pass runs VC = 1.1, 1.3, 1.5 and 1.7 V, about 14 to 27 MHz on the schematic at tt, each a 1.6 us transient from EN rising at 50 ns with its window from 1.0 us. It then interpolates the VC for the band's low edge, middle and high edge between the coarse points and runs each for 1.8 us, with its window from 1.2 us (runs point_16, point_20 and point_24). The edges are aimed at 16.08 and 23.88 MHz, 0.5% inside the band, because a straight line between coarse points lands low on the curved low end of f(VC): in the tune bench at tt the run aimed at 16.57 MHz came out at 16.53 MHz. A sample thus takes 11.8 us of transient. Each run writes its waveform and a line of the tune bench's form that begins ``swing:``.
+
+``bench/swing_post.py`` measures each run with the tune script's cycle and swing code and prints ``swing_min_mv`` and ``swing_max_mv``, the least and greatest swing over the points that oscillate in 16 to 24 MHz, and ``n_band``, the number of such points. It leaves out both swings, and says why in a line ``swing bench leaves out swing_min_mv, swing_max_mv: REASON``, when fewer than two points lie in the band, a point does not oscillate, or a point's crossing count and ``.meas`` are more than 0.5% apart or its ``.meas`` found no frequency. A target that the coarse pass does not bracket is not run, and the deck says so in a ``swing note:`` line. The script fails only as the tune script does: on input it cannot read (a run that is neither ``coarse_K`` nor ``point_F`` among them) and on V(IBIAS) outside the rails with EN low.
+
+``bench/swing_spread.py FOLDER`` reads the sample folders that a sign-off run leaves (``build/signoff/vco/spec/swing`` after ``signoff run``), measures every point again with the same code, and prints for each point the mean, sigma, least and greatest swing over the samples, and the worst sample's margin to each swing row's limit in ``signoff/vco.limits.toml``. It fails when the folder holds no sample, a sample cannot be read, or a sample's figures were left out.
+
+``bench/pushing.sp`` runs at every corner. Its coarse pass runs VC = 1.0 to 2.2 V in steps of 0.3 V at the corner's supply, 1.6 us each. It interpolates the VC for 20 MHz, runs there (``seek``), and interpolates once more between that run and the coarse point on the other side of 20 MHz. At that VC it runs three transients of 3.0 us, with the window from 1.5 us, at the corner's supply and 0.1 V below and above it, clipped to 2.8 and 3.6 V (``supply_low``, ``supply_nominal`` and ``supply_high``), so a corner at 2.8 V runs 2.8, 2.8 and 2.9 V. The supply is the deck's parameter ``vsup``, which feeds VDD, EN's high level and the reference current, and each step is an ``alterparam`` and ``reset``. ``.meas`` counts 20 periods from each supply run's window. A corner takes 18.6 us of transient.
+
+``bench/pushing_post.py`` prints ``push_pct_per_v``, the magnitude of (f_high - f_low) / f_nominal / (V_high - V_low) in percent per volt, from the crossing counts, and the signed value on its error stream. It leaves the figure out, with a line ``pushing bench leaves out push_pct_per_v: REASON``, when the coarse pass does not bracket 20 MHz (the deck then steps no supply), a supply run does not oscillate, its crossing count and ``.meas`` are more than 0.5% apart, or the run at the corner's supply lies more than 1% from 20 MHz. It fails on input it cannot read, on supply runs that are partial, out of order, at two VCs or at supplies that do not follow the clip, and on V(IBIAS) outside the rails with EN low.
+
+``tests/test_swing_post.py`` and ``tests/test_pushing_post.py`` hold both scripts to synthetic runs. ``tests/test_bench_points.py`` runs each deck once in ngspice with the sizing's corner header and holds it to a second simulation: the swing of sample 1's point_20 against a plain transient of the same sample at the same VC read with ``.meas`` (pp of V(OUTP) - V(OUTN) over the same window) within 1%, with the plain run's frequency within 0.1% of the bench's and the circuit without mismatch more than 1% away; and the pushing figure at tt against three plain transients at the bench's VC and 3.2, 3.3 and 3.4 V, whose ``.meas`` frequencies over 20 periods give the figure within 1%.
 
 Two planted cases of the plan are patches to the schematic's template, ``vco/ring_vco.spice``, and their fault entries rebuild the schematic with ``make schematic``. ``tests/faults/replica_double_w.patch`` gives the replica load M5 twice the stage loads' W, and must fail ``spec:swing_high/schematic``. ``tests/faults/vtoi_open.patch`` cuts the V-to-I cascode's drain from the mirror, so that only the offset current feeds the ring, and must fail ``spec:tuning_high/schematic``. Once the VCO's layout exists both move to the layout generator.

@@ -10,51 +10,13 @@ import numpy as np
 import pytest
 
 import tune_post as tune
+from tests.waves import VBN, columns, printed, settling_sine, sine, uneven_time, write_dat
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "tune_post.py"
 
-
 PERIOD = 50e-9
-HEADER = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)", "v(xdut.vbn)")
-VBN = 1.6
 CEILING = 2.5
-
-
-# synthetic waveforms
-
-def uneven_time(stop, step=0.5e-9, seed=1):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.5, 1.5, int(stop / step * 1.1) + 10) * step
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
-
-
-def columns(time, d, current=180e-6, phase=None):
-    ripple = np.zeros_like(time) if phase is None else 0.2 * np.sin(2 * phase)
-    return {"time": time, "v(outp)": 0.4 + d / 2, "v(outn)": 0.4 - d / 2, "i(vdd)": -current * (1 + ripple),
-            "v(xdut.vbn)": np.full_like(time, VBN)}
-
-
-def sine(time, frequency, swing, begin=0.0):
-    phase = 2 * np.pi * frequency * np.clip(time - begin, 0, None)
-    return np.where(time >= begin, swing / 2 * np.sin(phase), 0.0), phase
-
-
-def settling_sine(time, edge, frequency, swing, tau, frequency_step, swing_step):
-    elapsed = np.clip(time - edge, 0, None)
-    decay = np.exp(-elapsed / tau)
-    phase = 2 * np.pi * frequency * (elapsed + frequency_step * tau * (1 - decay))
-    amplitude = swing / 2 * (1 - swing_step * decay)
-    return np.where(time >= edge, amplitude * np.sin(phase), 0.0), phase
-
-
-def write_dat(path, wave, edge=0.0):
-    enable = np.where(wave["time"] >= edge, 3.3, 0.0)
-    table = np.column_stack([wave[name] for name in HEADER[:4]] + [enable, wave["v(xdut.vbn)"]])
-    np.savetxt(path, table, fmt="% .10e", header=" ".join(f"{name:<16}" for name in HEADER), comments=" ")
-
-
 RAILS = " ibias_low=-1e-15 ibias_high=2e-15 vdd=3.3"
 
 
@@ -78,16 +40,6 @@ def run_script(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
     return subprocess.run([sys.executable, str(SCRIPT.relative_to(ROOT))], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
-
-
-def printed(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, mark, value = line.partition(" = ")
-        if mark:
-            assert name not in figures, f"{name} printed twice"
-            figures[name] = float(value)
-    return figures
 
 
 # results for the figure tests

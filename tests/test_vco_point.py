@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -9,6 +7,7 @@ import pytest
 import loads
 import tune_post
 from tests.loading import script
+from tests.spice import ngspice, write_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 VC = 1.36
@@ -17,27 +16,14 @@ WINDOW = (1.4e-6, 2.4e-6)
 
 
 sizing = script("vco/sizing.py")
-schematic = script("vco/schematic.py")
-
-
-def ngspice(folder, deck):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0 and not re.search(r"^Error", run.stdout, re.M), run.stdout[-2000:]
-    return run.stdout
 
 
 @pytest.fixture(scope="module")
 def point(tmp_path_factory):
     """One transient of the schematic at tt from EN rising, and its operating point with EN held high."""
     folder = tmp_path_factory.mktemp("point")
-    sizing_path = ROOT / "vco" / "sizing.toml"
-    table = tomllib.loads(sizing_path.read_text())
-    netlist = schematic.expand((ROOT / "vco" / "ring_vco.spice").read_text(), table,
-                               schematic.arrays(ROOT / "cells", sizing_path))
-    (folder / "ring_vco.spice").write_text(netlist)
+    table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
+    write_ring(folder)
     tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
     # the wiring stand-ins, as the benches carry them
     wires = "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
