@@ -56,7 +56,7 @@ Plan review
      - high
      - a budget table with faults and the model bench, about 9 s a point, a whole run timed under taskset on 2 cores, windows and point counts cut first
      - the timed 2-core run in doc/results.rst (part:timed_ci)
-     - partly: timed with the tune and powerdown benches and the two spec faults on the schematic
+     - partly: timed with the tune, swing, pushing and powerdown benches and the two spec faults on the schematic (26 min 51 s, commit 43670b7)
    * - 8
      - start-up with a 1 us bias time constant in a 3 us window: the final swing taken from the run's own end reads 1.93 us where the truth is 2.30 us
      - medium

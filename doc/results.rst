@@ -893,3 +893,136 @@ Run time
      - about 120, which is about 60 minutes on 2 cores
 
 The run is 27 s longer than that of commit 60395fb, mostly from the 174 new unit tests, among them those that extract cells with ``signoff extract``.
+
+Swing over mismatch and supply pushing
+--------------------------------------
+
+The swing bench and the pushing bench now run on the schematic with the junction areas, the 50 fF output load and the wiring stand-ins, and signoff judges swing_mc_low and swing_mc_high on 40 fixed-seed mismatch samples at tt and supply_pushing at the five corners. Every row holds, so nothing was resized, and the tune and powerdown figures of the section Node capacitance stand. The figures below come from ``.ci/run`` of commit 43670b7, in a fresh clone beside ../shared with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed, 801 unit tests passed, and the spec check failed only rows listed in signoff/pending. ``signoff sim`` of both benches in the working checkout on the same day gave the same figures to the last digit.
+
+Swing over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+``bench/swing_spread.py build/signoff/vco/spec/swing`` in the clone gave the spread below. Each point is the mean peak-to-peak of V(OUTP) - V(OUTN) over the cycles of its window, and sigma is the sample standard deviation over the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Frequency over the samples (MHz)
+     - Mean (mV)
+     - Sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+   * - point_16
+     - 16.040 to 16.074
+     - 405.12
+     - 6.60
+     - 391.38
+     - 418.45
+   * - point_20
+     - 19.990 to 20.030
+     - 400.74
+     - 5.77
+     - 388.65
+     - 412.30
+   * - point_24
+     - 23.846 to 23.922
+     - 397.69
+     - 5.38
+     - 386.31
+     - 409.05
+
+Every sample had all three points in the band. The least swing_min_mv, 386.31 mV in sample 37, lies 46.31 mV above swing_mc_low's 340 mV, and the greatest swing_max_mv, 418.45 mV in sample 11, lies 41.55 mV below swing_mc_high's 460 mV. Sigma is 1.3 to 1.6% of the swing, where the plan's first sizes gave about 3.4%, with MI1 at 104 um2 of gate, M12 at 96 um2 and each of A1's inputs at 80 um2. The worst sample lies 2.1 sigma below the mean at point_24 and 2.0 sigma above it at point_16. At a fixed VC the samples' frequencies spread by about 9% (17.77 to 19.37 MHz at VC = 1.3 V), which the interpolation within each sample follows, and every point landed inside the band, the low edge no more than 0.25% under its aim of 16.08 MHz.
+
+Supply pushing
+~~~~~~~~~~~~~~
+
+The frequency rises with VDD at every corner. The hot corners at 2.8 V are stepped up only, to 2.9 V, and the cold ones at 3.6 V down only, to 3.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VC (V)
+     - Supplies (V)
+     - Frequencies (MHz)
+     - push_pct_per_v
+   * - tt
+     - 1.3639
+     - 3.2, 3.3, 3.4
+     - 19.961, 19.995, 20.029
+     - 1.70
+   * - ss_hot_low
+     - 1.6934
+     - 2.8, 2.9
+     - 19.963, 20.008
+     - 2.26
+   * - ff_cold_high
+     - 1.1732
+     - 3.5, 3.6
+     - 19.970, 20.001
+     - 1.54
+   * - sf_hot_low
+     - 1.5923
+     - 2.8, 2.9
+     - 19.945, 19.986
+     - 2.06
+   * - fs_cold_high
+     - 1.2615
+     - 3.5, 3.6
+     - 19.981, 20.011
+     - 1.52
+
+The worst, 2.26%/V at ss_hot_low, leaves 0.74%/V to the stretch row's 3%/V. With the divider's gates on VG, Vd no longer follows VDD as the plan's review found it would with the gates on VDD (about 2.7%/V from the divider alone), and the pushing that remains was not split between its sources.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+``tests/test_bench_points.py`` passed in the same run. In a run of it in the working checkout of commit 43670b7, sample 1 put point_20 at VC = 1.32703 V, the VC that signoff's sample 1 also found, and the bench read 396.90 mV and 19.9968 MHz there. A plain transient of the same sample at that VC gave a ``.meas`` pp of 396.93 mV and 19.9976 MHz over the same window, and the circuit without mismatch gave 19.164 MHz at that VC. The bench's pushing figure at tt was 1.7046%/V, and three plain transients at its VC gave 19.9605, 19.9952 and 20.0286 MHz at 3.2, 3.3 and 3.4 V by ``.meas`` over 20 periods, which makes 1.7045%/V.
+
+Run time
+~~~~~~~~
+
+The whole ``.ci/run`` of commit 43670b7 took 26 min 51 s on 2 cores (wall time from ``/usr/bin/time``). The times of its parts come from the files' modification times in the clone and from signoff's report, and a bench's core time is the sum over its runs of the time from each run's netlist to its last output. The budget is the plan's, in minutes of one core on the extracted block, which does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Measured, 2 cores, schematic
+     - Budget (minutes of one core, extracted)
+   * - install of the virtual environment
+     - 31 s
+     - (in the build)
+   * - unit tests, 801
+     - 2 min 26 s; tests/test_bench_points.py alone took 50 s on the same two cores
+     - 6, with the build, the check and the sweeps
+   * - build with ``make reduced``, ``make check`` and the sweeps
+     - 56 s
+     -
+   * - DRC, LVS and extraction of 14 cells
+     - 139 to 143 s each, beside the benches
+     - 8
+   * - spec check
+     - 17 min 7 s
+     -
+   * - of which the tune bench, 5 corners
+     - 11.5 core-minutes, 127 to 147 s a corner
+     - 11
+   * - of which the swing bench, 40 samples of 11.8 us
+     - 19.0 core-minutes, 24 to 38 s a sample (median 27.6 s)
+     - 18
+   * - of which the pushing bench, 5 corners of 18.6 us
+     - 3.4 core-minutes, 39 to 44 s a corner
+     - 8 with powerdown and jitter
+   * - of which the powerdown bench, 5 corners
+     - 3 s
+     -
+   * - faults: two spec faults, ibias_left_on and two by command
+     - 5 min 53 s, run last
+     - 26 and 8, run last as a tail of about 17 minutes
+   * - total
+     - 26 min 51 s
+     - about 87, which the plan holds to 45 minutes on 2 cores
+
+The run is 14 min 46 s longer than that of commit 080a4e1, almost all of it the swing bench and the pushing bench. The swing bench already takes its budget on the schematic, and the reduced extracted block is expected to cost about 1.5 times as much (see Reduced netlists), which would make it about 28 core-minutes. Its coarse pass, four of its seven runs and 6.4 of its 11.8 us, is the first place to cut if the extracted run passes 45 minutes.
