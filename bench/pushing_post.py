@@ -1,14 +1,4 @@
-"""The pushing bench's figure at one corner, from what bench/pushing.sp wrote.
-
-The deck runs a coarse pass at the corner's supply (runs coarse_K), one run at the VC that the pass
-gives for 20 MHz (seek), and then three runs at the VC that the seek refines, with VDD 0.1 V below,
-at and above the corner's supply, clipped to 2.8 and 3.6 V (supply_low, supply_nominal,
-supply_high). Each run is measured with the tune bench's cycle code, and the script prints
-push_pct_per_v, the magnitude of the frequency change between the low and high supplies over the
-frequency at the corner's supply, per volt. It leaves the figure out, and says why on its error
-stream, when the coarse pass does not bracket 20 MHz, a supply run does not oscillate, its crossing
-count and .meas disagree, or the corner's run lies more than 1% from 20 MHz; it exits non-zero only
-when it cannot read what the deck wrote or a rail check fails."""
+"""The pushing bench's figure at one corner, from what bench/pushing.sp wrote."""
 import os
 import sys
 from pathlib import Path

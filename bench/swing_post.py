@@ -1,11 +1,4 @@
-"""The swing bench's figures for one mismatch sample, from what bench/swing.sp wrote.
-
-The deck runs a short coarse pass (runs coarse_K) and then the band's low edge, middle and high edge
-(runs point_16, point_20 and point_24), each from EN rising. Each run is measured with the tune
-bench's cycle and swing code, and the script prints swing_min_mv and swing_max_mv over the points whose
-frequency lies in 16 to 24 MHz. It leaves both out, and says why on its error stream, when fewer than
-two points lie in the band, a point does not oscillate, or a point's crossing count and .meas
-disagree; it exits non-zero only when it cannot read what the deck wrote or a rail check fails."""
+"""The swing bench's figures for one mismatch sample, from what bench/swing.sp wrote."""
 import os
 import sys
 from pathlib import Path

@@ -1,12 +1,7 @@
-"""The spread of the swing bench over its mismatch samples, for doc/results.rst.
+"""The spread of the swing bench over the mismatch samples of a sign-off run.
 
     python bench/swing_spread.py build/signoff/vco/spec/swing
-
-Reads every sample folder that signoff left there (tt_sample_N), measures each run again from its
-waveform with the swing bench's own code, and prints for each point the number of samples, the mean,
-the sigma, the least and the greatest swing, then the least swing_min_mv and the greatest
-swing_max_mv over the samples with the margin of each to the specification's limit. It exits 1 when
-the folder holds no sample, a sample cannot be read, or a sample leaves out its figures."""
+"""
 import re
 import sys
 import tomllib

@@ -1,6 +1,4 @@
-"""A second simulation holds the swing and pushing benches at one point each: the swing of one
-mismatch sample against a plain transient of the same sample read with .meas, and the pushing figure
-at tt against three plain transients at the bench's VC and the three supplies."""
+"""The swing and pushing benches held at one point each by a second simulation."""
 import re
 
 import pytest
