@@ -35,6 +35,7 @@ def header(corner_name, seed=None):
     """The devices at a corner, with mismatch drawn from seed when one is given, and the ring."""
     text = sizing.header(corner(corner_name))
     if seed is not None:
+        assert ".param MC_MM_SWITCH=0" in text, "the sizing's header has no mismatch switch"
         text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1") + f".option seed={seed}\n"
     return text + ".include ring_vco.spice\n"
 

@@ -40,10 +40,9 @@ def band(name, frequency):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_run_nearest_20_mhz(monkeypatch, order):
-    results = [band("band_3", 19.2e6), band("band_4", 20.3e6), band("band_5", 21.1e6)][::order]
-    monkeypatch.setattr(tune_post, "read_runs", lambda path: [result.run for result in results])
-    monkeypatch.setattr(tune_post, "read_waveform", lambda path: path.name)
-    monkeypatch.setattr(tune_post, "measure_run", lambda run, wave: next(r for r in results if r.run is run))
+    # a coarse run nearer 20 MHz is not a band run and does not count
+    results = [band("band_3", 19.2e6), band("coarse_4", 20.0e6), band("band_4", 20.3e6), band("band_5", 21.1e6)][::order]
+    monkeypatch.setattr(tune_post, "measure_folder", lambda folder: results)
     assert delay_factor.nearest_run("folder").run.name == "band_4"
 
 

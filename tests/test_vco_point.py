@@ -7,6 +7,7 @@ import pytest
 import loads
 import tune_post
 from tests.loading import script
+from tests import spice
 from tests.spice import ngspice, write_ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,12 +25,11 @@ def point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("point")
     table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
     write_ring(folder)
-    tt = next(corner for corner in sizing.read_corners() if corner.name == "tt")
+    tt = spice.corner("tt")
     # the wiring stand-ins, as the benches carry them
     wires = "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
                     for node, value in table["node"]["stand_in_ff"].items())
-    top = f"""{sizing.header(tt)}.include ring_vco.spice
-xdut vdd 0 en vc vref ibias outp outn ring_vco
+    top = f"""{spice.header("tt")}xdut vdd 0 en vc vref ibias outp outn ring_vco
 cloadp outp 0 50f
 cloadn outn 0 50f
 {wires}vdd vdd 0 {{vdd}}

@@ -22,12 +22,10 @@ class FactorError(RuntimeError):
 def nearest_run(folder, target=sizing.TARGET_HZ):
     """The oscillating in-band run of a tune bench folder whose counted frequency lies nearest target."""
     try:
-        runs = tune_post.read_runs(Path(folder) / "run.log")
-        results = [tune_post.measure_run(run, tune_post.read_waveform(Path(folder) / run.file))
-                   for run in runs if run.name.startswith("band_")]
+        results = tune_post.measure_folder(folder)
     except tune_post.BenchError as error:
         raise FactorError(str(error)) from None
-    results = [result for result in results if not result.fault]
+    results = [result for result in results if result.run.name.startswith("band_") and not result.fault]
     if not results:
         raise FactorError(f"{folder}: no band run oscillates")
     return min(results, key=lambda result: abs(result.frequency - target))
