@@ -5,18 +5,26 @@ MOS := $(filter-out $(MIMS),$(CELLS))
 ARRAYS := $(filter-out $(MIMS),$(sort $(basename $(notdir $(shell grep -l '^pattern' cells/*.toml)))))
 # every array is drawn in a ring, and a device cell where its spec asks for one
 RINGED := $(sort $(ARRAYS) $(basename $(notdir $(shell grep -l '^ring' cells/*.toml))))
+# the VCO's sub-block cells, each drawn from leaves (arrays of one device size, or of MiM units) that
+# vco/blocks.py writes beside it
+BLOCKS := $(shell python3 vco/blocks.py --list cells)
+LEAVES := $(shell python3 vco/blocks.py --list mos)
+MATCHED := $(shell python3 vco/blocks.py --list matched)
+MIM_LEAVES := $(shell python3 vco/blocks.py --list mim)
 # signoff simulates these cells from their extraction with equal fingers merged
-REDUCED := $(ARRAYS) cd_array
+REDUCED := $(ARRAYS) cd_array $(BLOCKS)
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
 # a routed cell is a placement script and its net list of the same name
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
 SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
+# every layout cell of ring_vco, which the coverage check reads
+VCO_CELLS := input_pair stage_loads tail_mirror cd_array $(BLOCKS)
 # the cells whose extracted wiring the sizing counts on each stage node
 WIRED := cd_array input_pair stage_loads
 
-.PHONY: all cells schematic sizing check mim-checks rings routes route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing check mim-checks rings routes coverage route-benchmark sweep reduced test signoff pending clean
 
 all: cells schematic reduced
 
@@ -25,7 +33,13 @@ all: cells schematic reduced
 	.venv/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds)
+cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds) blocks
+
+blocks: $(BLOCKS:%=build/gds/%.gds)
+
+# a block's leaves, its net list and its netlist for LVS are written with it
+$(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: vco/blocks.py vco/ring_vco.spice vco/sizing.toml vco/schematic.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
+	$(PYTHON) vco/blocks.py $* > /dev/null
 
 build/gds/%.gds: cells/%.toml $(SOURCES) vco/sizing.toml | .venv/installed
 	$(PYTHON) -m wurlay cell $< > /dev/null
@@ -55,19 +69,24 @@ build/reduced/%.spice: build/extracted/%.spice wurlay/reduce.py | .venv/installe
 sizing: $(WIRED:%=build/extracted/%.spice) | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-checks rings routes
-	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml)
-	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds)
+check: cells mim-checks rings routes coverage
+	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml) $(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
+	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
 	$(PYTHON) bench/loads.py $(wildcard bench/*.sp)
 
 # each MiM check reads the cell's record beside its GDS for the spec's capacitors
-mim-checks: $(MIMS:%=build/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.mim_centroid $^
-	$(PYTHON) -m wurlay.checks.mim_neighbours $^
+mim-checks: $(MIMS:%=build/gds/%.gds) blocks
+	$(PYTHON) -m wurlay.checks.mim_centroid $(MIMS:%=build/gds/%.gds) $(MIM_LEAVES:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.mim_neighbours $(MIMS:%=build/gds/%.gds) $(MIM_LEAVES:%=build/gds/%.gds)
 
-rings: $(RINGED:%=build/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.rings $^
+rings: $(RINGED:%=build/gds/%.gds) blocks
+	$(PYTHON) -m wurlay.checks.rings $(RINGED:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+
+# every device of the expanded schematic is drawn in exactly one of ring_vco's cells, counted from
+# Magic's netlists of the cells
+coverage: $(VCO_CELLS:%=build/extracted/%.spice) build/spice/ring_vco.spice | .venv/installed
+	$(PYTHON) vco/coverage.py $(VCO_CELLS:%=build/extracted/%.spice)
 
 routes: $(ROUTED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.routes $^

@@ -280,3 +280,19 @@ Drawing the matched arrays, the MiM arrays and the guard rings turned up the cas
      - an array's ports were labelled on met2 lines inside its ring, where no route can reach them: the ring's met1 loop closes them off on met1, and a met2 approach from outside crosses the lines of other nets, such as the dummies' gate line on the bulk, which runs the whole width of the array
      - every port other than the bulk has a strap on a column of the router's grid that runs past the outermost lines to a via, and from there a met2 pin crosses the ring above and below and ends on a grid node outside it, where the port is labelled
      - stage_demo, routed from input_pair's lower pins to load_pair's upper pins, clean in DRC and matched in LVS with sizes
+   * - L7
+     - the sub-blocks' devices in arrays with end dummies: every single-finger device with its source on a rail (the logic, the switches, MVI, MN2, MCS, MS1, the VG diodes) ends a row on a drain strip, and a pair of single fingers (the amplifiers' inputs and loads, the divider) has no common centroid
+     - the sizing splits each such device into two fingers of half the width, the amplifiers' pairs and loads into four fingers of a quarter, and the divider into two of half, keeping each W and L as a total; the sizing and the schematic benches were run again
+     - the leaves' DRC and LVS through their cells, the centroid check on the matched leaves, ``make coverage``, the schematic's rows in the sign-off run of this change
+   * - L8
+     - the schematic's buffered enable was a net ``en`` at the top, where the pin is ``EN``; ngspice and netgen read names in either case as one net, so the second enable inverter drove the EN pin itself and every ``en`` gate hung on the pin
+     - the buffered enable is ``ena``, and flattening the schematic refuses two nets of one subcircuit that differ only in case
+     - tests/test_blocks.py (a planted ``en`` beside ``EN``), LVS of sequence, bias and cascodes, whose ports hold both
+   * - L9
+     - routing a sub-block: the router landed a net on a guard ring's met1 side, which is as narrow as a via's landing, and the landing stuck out beside the ring's corner and left a notch under met1.2 (KLayout m1.2 and Magic met1.2 on vtoi and sequence)
+     - a node inside a pin's metal is a landing only where the whole landing lies on that metal; the sub-blocks' leaves have met2 pins on their bulk
+     - tests/test_router.py (a landing on a 0.26 um side is refused), DRC of the seven sub-block cells
+   * - L10
+     - the sub-blocks' capacitors in the router's reach: the MiM drawer labelled top plates on met4 and bottom plates on met3, which the router does not use
+     - ``met2_pins = true`` takes every capacitor down to a met2 pad on the router's grid and the bottom plate too, for arrays whose bars do not nest; cd_array keeps its pins for now
+     - the MiM sweep's three pinned cases in DRC and LVS, tests/test_mim.py, LVS of the four sub-blocks with capacitors

@@ -188,6 +188,8 @@ Each row is a drawer row (see Device drawer) whose gate bar is split into one po
 
 Each strap runs past the outermost lines, above and below, to a via 0.225 um clear of them, and from each via a met2 pin 0.26 um wide crosses the ring. The pin ends on a node of the grid at least 0.3 um outside the ring's met1, so that a via there keeps met1.2 from the ring, and runs 0.16 um past that node, as the router's own wires do. A port is therefore labelled twice, at the end node of each of its pins, and the bulk is labelled on the ring. The router reaches an array only through these pins, because the ring closes the inside off on met1 and the lines of other nets cross every way in on met2.
 
+With ``bulk_pins = true`` (the default is false) the bulk gets a strap and two met2 pins as well, joined to the bulk's lines inside the ring. The ring's met1 is 0.26 um wide, the width of a via's landing, so the router can land on it only where a grid line runs down its middle, and a cell whose rings must be joined by the router therefore asks for the bulk's pins. The VCO's sub-block cells do.
+
 Array cells
 ~~~~~~~~~~~
 
@@ -246,6 +248,8 @@ Plates
 Each unit is a capm rectangle (89/44) over one met3 sheet (70/20), and the top plates are wired on met4 (71/20) through via3 (70/44). Labels are on 70/5 and 71/5. The sheet is the bottom plate of every unit, extends 0.84 um beyond the outer units and carries the bottom net's label. The top plate is taken up to met4 by a column of 0.2 um via3 cuts at a 0.4 um pitch, 0.14 um inside the capm (capm.4). An active unit's cuts lie under a met4 strip, 0.5 um wide and 45 nm in from the unit's left edge, that runs along its column. A dummy unit has both plates on the bottom net: a met4 tie over its right edge joins a column of cuts on its capm to a column of cuts on the sheet in the gap to its right, 0.32 um from the capm on either side (capm.5 asks for 0.14 um). A unit must be at least 1.25 um wide so that a strip and a tie fit on it side by side.
 
 Top plates are joined on met4 alone, so no capacitor's wiring crosses another's. A column carries at most two strips. The capacitor whose units lie in the upper part of the column is reached from a bar above the array, and the one in the lower part from a bar below it. A strip runs from its bar to the farthest unit of its capacitor in that column and so passes only over that capacitor's units and dummy units. Each capacitor is joined from one side. Along a side the columns of the capacitors must nest (``ABBA``) and never interleave (``ABAB``), and a capacitor whose columns span another's has its bar one level further out, at a pitch of 0.8 um. The generator tries every choice of sides for the capacitors that fill whole columns, the top first, and takes the first under which both sides nest. Each capacitor's pin is the label of its top net on its bar.
+
+With ``met2_pins = true`` (the default is false) every net also gets a met2 pin that the router can land on. Each capacitor's bar is carried out on met4 beyond the sheet and taken down through via3, a met3 landing and via2 to a met2 pad, and the landing keeps 1.34 um from every capm (capm.11). The bottom plate's pad sits under a met3 tab off the left side of the sheet. Every pad is 0.37 um by 0.32 um, is centred on a node of the router's 0.46 um grid and carries its net's label on 69/5 at that node, and the cell's record lists the pads. The generator then takes the first choice of sides under which no bar lies outside another, and refuses the spec when every choice nests a bar, as cd_array's pattern does.
 
 The netlist has one ``sky130_fd_pr__cap_mim_m3_1`` line for each active unit, top plate first, with the drawn W and L. Dummy units have both plates on one net, so LVS drops them and the netlist leaves them out.
 
@@ -360,7 +364,7 @@ Router
 
 ``wurlay.router`` joins the pins of placed cells on a uniform grid of 0.46 um over li1, met1 and met2, with met1 horizontal, met2 vertical and li1 in both directions at four times the cost of a metal step. Grid nodes are the multiples of the pitch in the routed cell, and every placed cell's origin must be one. A node is free on a layer when a via landing there, 0.26 x 0.32 um on met1 and met2 and 0.17 um square on li1, keeps the layer's spacing from every placed shape. A cut is free where it keeps via.2 or ct.2 from every placed cut. Two landings on neighbouring nodes are 0.14 um apart, which is met1.2 and m2.2, so routes on neighbouring tracks and nodes never need a check of their own.
 
-A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Beside it, where a landing would leave a gap under the spacing, it blocks its own net too. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
+A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Beside it, where a landing would leave a gap under the spacing, it blocks its own net too. A node inside it is a landing only where the whole via landing lies on that metal, because a landing that stuck out of a strip as narrow as itself, such as a ring's side, would leave a notch under the spacing beside it. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
 
 Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise, or where no such route exists, each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
 
@@ -446,7 +450,7 @@ Ring VCO
 
 The ring VCO is three source-coupled delay stages with one crossover at stage 1, so the ring has one net inversion. Each stage steers its tail current I2 through a pMOS pair into two nMOS triode loads that share the gate line VBN. A replica load M5 carries the replica current I1 and is held by the amplifier A1 at a drain voltage of VREF, so that each stage load drops about VREF at the tail current. The stage delay follows the reference paper's relation t_delay = Cd VREF / I2 ("A 2.4 GHz Low Power ASK Transmitter for Wireless Capsule Endoscope Applications", section 3.1), and I2 comes from VC through a linear V-to-I converter, so the frequency is linear in VC.
 
-The schematic is ``vco/ring_vco.spice``, whose sizes are fields of ``vco/sizing.toml``. ``make schematic`` fills them in with ``vco/schematic.py`` and writes ``build/spice/ring_vco.spice``. A line ``XNAME[N] ...`` is N parallel fingers of one kit device and is written as one instance with ``m=N mult=N``, so that the kit's mismatch is drawn for the whole area, as it is for N separate fingers, while the simulator handles one device. No subcircuit of the file's own carries ``m=``. Every transistor line is given its fingers' mean drain and source areas and perimeters (``ad``, ``as``, ``pd``, ``ps``), because the kit's models default to none and would leave out the junctions. A device whose size is drawn in one of the array cells of cells/ takes them from that array, where every finger has a neighbour or a dummy on each side and so shares both its strips. Any other device takes them from a row of its own fingers as the device drawer plans it, with the two end strips whole and the inner strips shared. The expander refuses a line that gives its own areas and a size that two arrays draw with different diffusion. The block uses only ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__cap_mim_m3_1``, with the top plate of every MiM on the signal node.
+The schematic is ``vco/ring_vco.spice``, whose sizes are fields of ``vco/sizing.toml``. ``make schematic`` fills them in with ``vco/schematic.py`` and writes ``build/spice/ring_vco.spice``. A line ``XNAME[N] ...`` is N parallel fingers of one kit device and is written as one instance with ``m=N mult=N``, so that the kit's mismatch is drawn for the whole area, as it is for N separate fingers, while the simulator handles one device. No subcircuit of the file's own carries ``m=``. Every transistor line is given its fingers' mean drain and source areas and perimeters (``ad``, ``as``, ``pd``, ``ps``), because the kit's models default to none and would leave out the junctions. A device whose size is drawn in one of the array cells of cells/ or in a leaf of a sub-block cell (see Sub-block cells) takes them from that array, where every finger has a neighbour or a dummy on each side and so shares both its strips. Every transistor size of the schematic is drawn in one, which tests/test_schematic.py holds. A size that no array draws would take them from a row of its own fingers as the device drawer plans it, with the two end strips whole and the inner strips shared. The expander refuses a line that gives its own areas and a size that two arrays draw with different diffusion. The block uses only ``sky130_fd_pr__nfet_g5v0d10v5``, ``sky130_fd_pr__pfet_g5v0d10v5`` and ``sky130_fd_pr__cap_mim_m3_1``, with the top plate of every MiM on the signal node.
 
 Pins
 ~~~~
@@ -594,6 +598,57 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
      - cap_mim_m3_1
      - 4.85/4.85
      - 14 a node, 13 on OUTP and OUTN
+
+Sub-block cells
+~~~~~~~~~~~~~~~
+
+Every device of ring_vco is drawn in exactly one layout cell. The four arrays of cells/ hold the stage pairs (input_pair, placed three times), the stage and replica loads (stage_loads), the tail mirror without its cascodes (tail_mirror) and Cd (cd_array). ``vco/blocks.py`` draws the rest as seven sub-block cells. A device is named by its path in the schematic, the instance names from the top down (``XREPLICA.XA1.XMA`` is A1's first input). In the floorplan the cascodes go in the pMOS row beside tail_mirror and the park switches in the nMOS row beside stage_loads. The other five cells hold both kinds and go at the end of the rows, with their pMOS leaves towards the pMOS row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Pins
+     - Leaves
+   * - bias
+     - every device of XBIAS (MSW, MIBOFF, MB0, MNBOFF, MB1, MBP, MPBOFF, MBC, MPCS, MPC, MPCOFF, MGP, MG1, MG2, MGOFF)
+     - IBIAS ENA ENB NB PB PC VG XBIAS_G2 VDD VSS
+     - the NB mirror MB0 : MB1 : MBC (4 : 8 : 4, two rows), the VG diode stack, the four nMOS off switches, MSW, and in the pMOS leaves MBP, MGP, MPBOFF, MPCS and MPC
+   * - vtoi
+     - every device of XVTOI, A2 included
+     - VC VREF ENB NB PB PM VG VDD VSS
+     - the divider MDU and MDL, MVI, MCAS, A2's loads, MCGOFF, the offset sink MOFF (two rows), A2's tail, A2's input pair, and CC as one unit in a dummy ring
+   * - replica_amp
+     - every device of XREPLICA.XA1, and XREPLICA.XMS1
+     - VREF PB RI VBN VG VDD VSS
+     - A1's loads, MN2, MRZ, A1's tail and second-stage source MT : MP2 (8 : 8), A1's input pair, MS1 in its own ring on VBN, and CM as 2 x 2 units in a dummy ring
+   * - replica_switches
+     - XREPLICA's MRS, MRCLAMP, MHOLD, MPU, MBP, MBS and CRI
+     - BOOSTB ENB HOLD NB PB RI VBN VDD VSS
+     - MRS, MRCLAMP with MHOLD, MPU, the boost source MBP, MBS, and CRI as 3 x 3 units in a dummy ring
+   * - sequence
+     - every device of XSEQ, and the enable inverters XE1 and XE2
+     - EN VREF BOOSTB ENA ENB HOLD PARK PB RI, the eight gate stack nodes XSEQ_*_M, VDD VSS
+     - the nMOS of the nine inverters with the latches' first nMOS and MTD (two rows), the nand stacks with the latches' second nMOS (two rows), MCS, the detector's loads, the matching two pMOS leaves, MCSOFF with MTS, the detector's tail with MCSL (4 : 2), MTP, the detector's input pair, and CT as 2 x 2 units in a dummy ring
+   * - cascodes
+     - XMIRROR's MP0C, M12AC, M12BC, M12CC, MI1C and MPMOFF
+     - ENA PC PM RI T1 T2 T3 XMIRROR_A0 to XMIRROR_A3 XMIRROR_AI VDD
+     - the three stage cascodes in three rows, MP0C and MI1C in two rows, and MPMOFF
+   * - park
+     - the park switches MPP and MPN of the three stages
+     - VREF OUTP OUTN N1N N1P N2N N2P PARK VSS
+     - one leaf, MPP of each stage in one row on VREF and MPN in the other on VSS
+
+Each leaf is an array of one polarity, W and L (see Matched arrays), or an array of MiM units, in a ring of its own on its devices' bulk, and its name is the cell's with the leaf's added (bias_mirror). The leaves whose offset matters are matched: A1's, A2's and the detector's input pairs and loads in two-row common-centroid patterns, the divider as ``DBAABD``, and the NB mirror and the two tail mirrors. ``make check`` runs the centroid check on these and the neighbour, gates and rings checks on every transistor leaf, the MiM checks on every MiM leaf, and the rings check on each cell as a whole. A transistor leaf takes its W and L from the sizing and names each device's size, so the expander gives every finger the leaf's diffusion. The leaves ask for the bulk's met2 pins and the MiM leaves for ``met2_pins``, so that the router reaches every net on met2.
+
+The array drawer fixes some finger counts. A row whose devices have their source on the bulk must end on source strips, so such a device alone in a row needs an even number of fingers, and a matched pair in two rows needs four fingers each. The sizing therefore splits every single-finger device with its source on a rail into two fingers of half the width, and gives the amplifiers' pairs and loads four fingers of a quarter of the width, and the divider two fingers of half. The split keeps each device's W and L as a total, and the sizing and the schematic were run again with it (see the results). Two devices that drain into one net cannot share a leaf, so the parallel pMOS of each nand and the parallel nMOS of each nor are in different leaves. The replica capacitor (31.5 um square in the first sizing, over the drawer's 30 um) is nine units of 10.5 um, the Miller capacitor four units of 9.075 um and the timer four units of 6 um, each in a ring of dummy units, because the MiM drawer gives every active unit a neighbour on each side. The schematic writes these as units in parallel.
+
+``python vco/blocks.py CELL`` draws the cell's leaves into build/, writes the router's net list into build/blocks/CELL/, places the leaves and routes them with ``wurlay.router``. The schematic is flattened, every net of the top keeping its name in upper case and every inner net named by its path (``XBIAS_PCS``). A net that two leaves reach is routed, and a net that one leaf reaches is exported as a pin of the cell, because every port of a placed cell must be on a net. The cell's ports are the nets that other cells or the block's pins use, the supplies and these exported nets. The leaves are placed in shelves, the pMOS leaves first, then the nMOS and the MiM leaves, each kind tallest first, with 2.76 um between leaves and a channel of eight routing tracks under each shelf, and no shelf wider than the widest leaf or the side of a square of 1.2 times the leaves' area.
+
+The cell's netlist for LVS (build/schematic/CELL.spice) is not the routed netlist. It is the cell's devices from the schematic, flattened and sized by the schematic's own expander, with the leaves' kept dummies (``XDUMMY_n`` on a net other than the bulk) added, so that LVS compares the layout with the schematic and not with itself. Each cell is listed in signoff/vco.toml with that netlist and with its reduced extraction.
+
+``make coverage`` (part of ``make check``) runs ``vco/coverage.py`` on Magic's netlist of each of ring_vco's eleven cells. It first holds the partition: every device of the schematic in exactly one cell, and every device of a sub-block in exactly one of its leaves. It then counts the fingers and MiM units of each extracted netlist by kind, W and L, leaving out dummies (drain on source, or both plates on one net), and compares each cell, times the number of its placements, and the whole with the expanded schematic's ``m`` counts. A device drawn twice or not at all, a finger more or less, a size 1% off and a dummy off its strip each fail. A missing, unknown or unreadable netlist is an error (exit status 2). tests/test_coverage.py holds these cases on netlists written in Magic's form, and tests/test_blocks.py applies tests/faults/coverage_drop.patch (the leaf of XBIAS.XMSW removed) and tests/faults/coverage_twice.patch (XBIAS.XMNBOFF drawn in two leaves) to a copy of vco/blocks.py and requires the partition to be refused.
 
 Benches
 ~~~~~~~

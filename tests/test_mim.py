@@ -10,18 +10,19 @@ import pytest
 
 from tests.conftest import MIMS
 from tests.loading import script
-from wurlay import mim
+from wurlay import mim, router
 from wurlay.cell import build, write_cell, write_gds
-from wurlay.checks import mim_centroid, mim_neighbours
-from wurlay.checks.gates import CheckError
+from wurlay.checks import extract, mim_centroid, mim_neighbours
+from wurlay.checks.gates import CheckError, read_top
 from wurlay.spec import SpecError
-from wurlay.tech import LAYERS
+from wurlay.tech import LAYERS, ROUTE_PITCH as P
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mim"
 # the planted cases edit a built cell; the other files here are specs
 PLANTED = sorted(path for path in CASES.glob("*.toml") if "cell" in tomllib.loads(path.read_text()))
 MIM_SWEEP = sorted((ROOT / "tests" / "cases" / "mim_sweep").glob("*.toml"))
+PINNED = [path for path in MIM_SWEEP if tomllib.loads(path.read_text()).get("met2_pins")]
 PAIR = {"A": {"name": "CA", "top": "TA"}, "B": {"name": "CB", "top": "TB"}}
 
 
@@ -195,6 +196,125 @@ def test_cd_array_follows_the_sizing(built):
     units = {entry["name"]: entry["units"] for entry in record["capacitors"].values()}
     assert units == {"C1P": 14, "C1N": 14, "C2P": 14, "C2N": 14, "C3P": 13, "C3N": 13}
     assert record["w_um"] == record["l_um"] == 4.85
+
+
+# met2 pins
+
+def plates(gds):
+    """The cell's nets from li1 to met4 and the top plates, each metal joined to the next through its cuts.
+
+    The cell is flattened first, so that two instances of one child do not probe as one child's net.
+    """
+    layout, top = read_top(gds)
+    top.flatten(True)
+    l2n, layer = extract.network(layout, top)
+    layers = {name: layer(name) for name in ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+                                             "capm")}
+    via3_top, via3_bottom = layers["via3"] & layers["capm"], layers["via3"] - layers["capm"]
+    l2n.register(via3_top, "via3_top")
+    l2n.register(via3_bottom, "via3_bottom")
+    chain = [layers[name] for name in ("li", "mcon", "met1", "via", "met2", "via2", "met3")]
+    chain += [via3_bottom, layers["met4"], via3_top, layers["capm"]]
+    for region in chain:
+        l2n.connect(region)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    def net(name, x, y):
+        found = l2n.probe_net(layers[name], db.DPoint(x / 1000, y / 1000))
+        assert found is not None, (name, x, y)
+        return found.cluster_id
+
+    return layout, top, net
+
+
+def met2_labels(layout, top):
+    return {shape.text.string: (shape.text.x, shape.text.y)
+            for shape in top.shapes(layout.layer(*LAYERS["met2.label"])).each() if shape.is_text()}
+
+
+@pytest.mark.parametrize("path", PINNED, ids=lambda path: path.stem)
+def test_every_net_reaches_its_met2_label(tmp_path, path):
+    paths = write_cell(path, tmp_path)
+    record = json.loads(paths["cells"].read_text())
+    layout, top, net = plates(paths["gds"])
+    labels = met2_labels(layout, top)
+    assert sorted(labels) == sorted(record["ports"])
+    letters = {entry["top"]: letter for letter, entry in record["capacitors"].items()}
+    for name, (x, y) in labels.items():
+        pin = net("met2", x, y)
+        for unit in record["units"]:
+            x0, y0, x1, y1 = unit["capm_nm"]
+            middle = ((x0 + x1) // 2, (y0 + y1) // 2)
+            if name == record["bottom"]:
+                assert pin == net("met3", *middle), (name, unit)
+            else:
+                assert (pin == net("capm", *middle)) == (unit["letter"] == letters[name]), (name, unit)
+
+
+@pytest.mark.parametrize("path", PINNED, ids=lambda path: path.stem)
+def test_met2_pads_sit_on_router_nodes(tmp_path, path):
+    paths = write_cell(path, tmp_path)
+    record = json.loads(paths["cells"].read_text())
+    layout, top = read_top(paths["gds"])
+    labels = met2_labels(layout, top)
+    least = router.landing((router.MET2, 0, 0))
+    assert sorted(pin["net"] for pin in record["pins"]) == sorted(record["ports"])
+    for pin in record["pins"]:
+        x0, y0, x1, y1 = pin["box_nm"]
+        assert pin["layer"] == "met2"
+        assert (x0 + x1) % (2 * P) == 0 and (y0 + y1) % (2 * P) == 0, pin
+        assert labels[pin["net"]] == ((x0 + x1) // 2, (y0 + y1) // 2)
+        assert x1 - x0 >= least.width() and y1 - y0 >= least.height(), pin
+
+
+def test_met2_pins_false_draws_as_without(tmp_path):
+    demo = tomllib.loads((ROOT / "cells" / "mim_demo.toml").read_text())
+    for name, fields in (("row", table("ABBA")), ("demo", demo)):
+        written = []
+        for extra in ({}, {"met2_pins": False}):
+            layout, _, record = mim.build(mim.mim_spec({**fields, **extra}))
+            assert "pins" not in record
+            written.append(tmp_path / f"{name}_{len(extra)}.gds")
+            write_gds(layout, written[-1])
+        assert written[0].read_bytes() == written[1].read_bytes(), name
+
+
+def test_met2_pins_take_sides_on_which_no_bar_nests():
+    _, levels = mim.plan_strips(mim.mim_spec(table("ABBA", met2_pins=True)))
+    assert levels == {"top": {"A": 0}, "bottom": {"B": 0}}
+
+
+def test_nested_bars_with_met2_pins_are_refused():
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
+    assert mim.plan_strips(mim.mim_spec(table("ABCCBA", capacitors)))[1]["top"]["A"] == 2
+    assert ("met2_pins: capacitor A (CA) has its bar on the top side outside that of B"
+            in refused("ABCCBA", capacitors, met2_pins=True))
+
+
+@pytest.mark.parametrize("value", ["yes", 1, "true"])
+def test_garbled_met2_pins_is_refused(value):
+    assert f"met2_pins: {value!r} is not true or false" in refused("ABBA", met2_pins=value)
+
+
+def test_two_pinned_cells_are_routed(tmp_path):
+    cell = "mim_w1p25_l1_pins"
+    folder = tmp_path / "build"
+    write_cell(ROOT / "tests" / "cases" / "mim_sweep" / f"{cell}.toml", folder)
+    nets = tmp_path / "pair.toml"
+    nets.write_text('ports = ["T", "VSS"]\n\n[nets]\nT = ["left/TA", "right/TA"]\nVSS = ["left/VSS", "right/VSS"]\n')
+    shift = 20 * P
+    placements = [router.Placement("left", cell, 0, 0), router.Placement("right", cell, shift, 0)]
+    paths = router.build("mim_pair", placements, nets, folder)
+    assert sorted(json.loads(paths["cells"].read_text())["routes"]) == ["T", "VSS"]
+
+    record = json.loads((folder / "cells" / f"{cell}.json").read_text())
+    _, _, net = plates(paths["gds"])
+    for letter, layer in (("A", "capm"), ("D", "met3")):
+        x0, y0, x1, y1 = next(unit["capm_nm"] for unit in record["units"] if unit["letter"] == letter)
+        middle = ((x0 + x1) // 2, (y0 + y1) // 2)
+        assert net(layer, *middle) == net(layer, middle[0] + shift, middle[1]), letter
 
 
 # the centroid check

@@ -154,6 +154,23 @@ def test_node_beside_its_own_pin_is_blocked(tmp_path):
     assert grid.usable("B", (MET1, 3, 0)) and grid.usable("A", (MET2, 1, 0))
 
 
+def test_landing_that_sticks_out_of_narrow_metal_is_refused():
+    # a vertical met1 side as narrow as a ring's: a met1 landing is longer across it than the side is wide
+    layout = db.Layout()
+    layout.dbu = 0.001
+    child = layout.create_cell("side")
+    child.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(P - 130, -5 * P, P + 130, 5 * P))
+    child.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(4 * P - 200, -200, 4 * P + 200, 200))
+    child.shapes(layout.layer(*LAYERS["met1.label"])).insert(db.Text("A", db.Trans(P, 0)))
+    child.shapes(layout.layer(*LAYERS["met1.label"])).insert(db.Text("B", db.Trans(4 * P, 0)))
+    top = layout.create_cell("routed")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    grid = router.Grid(layout, top, [("A", MET1, db.Point(P, 0)), ("B", MET1, db.Point(4 * P, 0))])
+    assert not grid.landing[MET1, P, 0]
+    assert not grid.usable("A", (MET1, 1, 0))
+    assert grid.landing[MET1, 4 * P, 0] == [(MET1, 4, 0)] and grid.usable("B", (MET1, 4, 0))
+
+
 def test_wires_keep_to_their_directions():
     grid_route = router.Route("A", {(MET2, 0, 0), (MET2, 0, 3), (MET1, 0, 3), (MET1, 4, 3)})
     grid_route.edges = {((MET2, 0, 0), (MET2, 0, 1)), ((MET2, 0, 1), (MET2, 0, 2)), ((MET2, 0, 2), (MET2, 0, 3)),

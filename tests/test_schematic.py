@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -200,10 +201,18 @@ def test_given_diffusion_is_refused():
 
 
 def test_the_arrays_of_the_committed_cells():
-    drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml")
+    drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml", leaves=False)
     assert set(drawn) == {"pair", "load", "mp0", "mi1", "m12"}
     # every finger of an array shares both its strips
     assert drawn["pair"] == ((1.4e6, 10280), (1.4e6, 10280))
+
+
+def test_every_transistor_size_is_drawn_in_an_array():
+    drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml")
+    template = (ROOT / "vco" / "ring_vco.spice").read_text()
+    sizes = {match for line in template.splitlines() if "fet_g5v0d10v5" in line
+             for match in re.findall(r"\sw=\{(\w+)\.w\}", line)}
+    assert sizes == set(drawn)
 
 
 def test_a_size_drawn_two_ways_is_refused(tmp_path):

@@ -350,12 +350,9 @@ def test_the_junction_devices_take_the_schematic_diffusion():
     # the sizing plans the arrayed drains itself, so that it need not read the sizing it writes
     schematic = script("vco/schematic.py")
     drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml")
-    for name, arrayed in sizing.NODE_DRAINS.items():
+    for name in sizing.NODE_DRAINS:
         line = sizing.drain(name, sizing.NFET if name != "pair" else sizing.PFET)
         fields = dict(word.split("=") for word in line.split() if "=" in word)
-        if arrayed:
-            (ad, pd), (area_s, ps) = drawn[name]
-            assert (float(fields["ad"]), float(fields["pd"])) == pytest.approx((ad / 1e6, pd / 1e3))
-            assert (float(fields["as"]), float(fields["ps"])) == pytest.approx((area_s / 1e6, ps / 1e3))
-        else:
-            assert name not in drawn
+        (ad, pd), (area_s, ps) = drawn[name]
+        assert (float(fields["ad"]), float(fields["pd"])) == pytest.approx((ad / 1e6, pd / 1e3))
+        assert (float(fields["as"]), float(fields["ps"])) == pytest.approx((area_s / 1e6, ps / 1e3))

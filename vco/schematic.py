@@ -11,6 +11,10 @@ from wurlay.spec import MosSpec, SpecError, to_nm
 from wurlay.tech import DEVICES
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "vco"))
+
+import blocks  # noqa: E402
+
 REPEAT = re.compile(r"^(X\w+)\[(\d+)\](\s.*)$")
 MOS = re.compile(r"^X\S*\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_g5v0d10v5)\s")
 SIZE = re.compile(r"\sw=\{(\w+)\.w\}")
@@ -28,11 +32,11 @@ def devices(sizing):
     return {name: SimpleNamespace(**entry) for name, entry in table.items()}
 
 
-def arrays(cells, sizing_path):
-    """Each size that an array cell draws, with its fingers' mean diffusion there, from every cell spec
-    in the folder that takes its sizes from sizing_path. In an array every finger of a device sits
-    between neighbours, so it shares both its strips."""
-    found = {}
+def arrays(cells, sizing_path, leaves=True):
+    """Each size that an array draws, with its fingers' mean diffusion there, from every cell spec in
+    the folder that takes its sizes from sizing_path and from the sub-blocks' leaves. In an array every
+    finger of a device sits between neighbours, so it shares both its strips."""
+    tables = []
     for path in sorted(Path(cells).glob("*.toml")):
         try:
             table = tomllib.loads(path.read_text())
@@ -42,14 +46,24 @@ def arrays(cells, sizing_path):
             continue
         if (ROOT / table["sizing"]).resolve() != Path(sizing_path).resolve():
             continue
+        tables.append((path.stem, {**table, "sizing": str(ROOT / table["sizing"])}))
+    if leaves:
         try:
-            spec = array_spec({**table, "sizing": str(ROOT / table["sizing"])}, path.stem)
+            drawn = blocks.leaf_tables(Path(sizing_path).resolve())
+        except (OSError, KeyError, tomllib.TOMLDecodeError, blocks.BlockError) as error:
+            raise SchematicError(f"the sub-blocks' leaves: {error}") from None
+        tables += [(name, table) for name, table in drawn.items() if "device_map" in table]
+
+    found = {}
+    for name, table in tables:
+        try:
+            spec = array_spec(table, name)
         except SpecError as error:
-            raise SchematicError(f"{path.name}: {error}") from None
+            raise SchematicError(f"{name}: {error}") from None
         for letter, diffusion in member_diffusion(spec).items():
             size = spec.member(letter).size
-            if found.setdefault(size, (path.stem, diffusion))[1] != diffusion:
-                raise SchematicError(f"{size} is drawn with other diffusion in {found[size][0]} than in {path.stem}")
+            if found.setdefault(size, (name, diffusion))[1] != diffusion:
+                raise SchematicError(f"{size} is drawn with other diffusion in {found[size][0]} than in {name}")
     return {size: diffusion for size, (_, diffusion) in found.items()}
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wurlay.netlist import diffusion_fields, inner_diffusion, row_diffusion
+from wurlay.netlist import diffusion_fields, inner_diffusion
 from wurlay.spec import MosSpec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,59 +55,59 @@ NODES = {
     "OUTP": (("cd_array", "OUTP"), ("input_pair", "OUTP"), ("input_pair", "INN"), ("stage_loads", "OUTP3")),
     "OUTN": (("cd_array", "OUTN"), ("input_pair", "OUTN"), ("input_pair", "INP"), ("stage_loads", "OUTN3")),
 }
-# the drains on each stage node: the pair and the loads are drawn in arrays, the park switch alone
-NODE_DRAINS = {"pair": True, "load": True, "park": False}
+# the drains on each stage node, every one drawn in an array
+NODE_DRAINS = ("pair", "load", "park")
 
 # swing centring, chosen from schematic runs over the five corners: the replica carries 13/12 of
 # the tail current less a constant sink, which widens the swing where the loads run at a small overdrive
 REPLICA_FINGERS = 26
 
 DEVICES = {
-    "logic_n": dict(w=1, l=0.5),
-    "logic_p": dict(w=2, l=0.5),
-    "switch_n": dict(w=1, l=0.5),
-    "switch_p": dict(w=1, l=0.5),
+    "logic_n": dict(w=0.5, l=0.5, fingers=2),
+    "logic_p": dict(w=1, l=0.5, fingers=2),
+    "switch_n": dict(w=0.5, l=0.5, fingers=2),
+    "switch_p": dict(w=0.5, l=0.5, fingers=2),
     "ibias_switch": dict(w=2, l=0.5),
-    "pc_switch": dict(w=2, l=0.5),
-    "boost_switch": dict(w=2, l=0.5),
-    "park": dict(w=2, l=0.5),
+    "pc_switch": dict(w=1, l=0.5, fingers=2),
+    "boost_switch": dict(w=1, l=0.5, fingers=2),
+    "park": dict(w=1, l=0.5, fingers=2),
     "nb_diode": dict(w=1, l=4, fingers=4),
     "pb_sink": dict(w=1, l=4, fingers=8),
     "pc_sink": dict(w=1, l=4, fingers=4),
     "replica_sink": dict(w=1, l=4, fingers=6),
     "offset_sink": dict(w=1, l=4, fingers=12),
     "pb_diode": dict(w=1, l=1, fingers=4),
-    "vg_source": dict(w=1, l=1, fingers=1),
-    "vg_diode": dict(w=1, l=4),
+    "vg_source": dict(w=0.5, l=1, fingers=2),
+    "vg_diode": dict(w=0.5, l=4, fingers=2),
     "pc_diode": dict(w=1, l=8),
-    "divider": dict(w=1, l=20),
+    "divider": dict(w=0.5, l=20, fingers=2),
     "ota_tail": dict(w=1, l=1, fingers=4),
-    "ota_pair": dict(w=10, l=2),
-    "ota_load": dict(w=2, l=2),
+    "ota_pair": dict(w=2.5, l=2, fingers=4),
+    "ota_load": dict(w=0.5, l=2, fingers=4),
     "a1_tail": dict(w=1, l=1, fingers=8),
-    "a1_pair": dict(w=10, l=8),
-    "a1_load": dict(w=4, l=4),
-    "a1_gain": dict(w=4, l=2),
+    "a1_pair": dict(w=2.5, l=8, fingers=4),
+    "a1_load": dict(w=1, l=4, fingers=4),
+    "a1_gain": dict(w=2, l=2, fingers=2),
     "a1_pullup": dict(w=1, l=1, fingers=8),
-    "a1_miller": dict(w=18.15, l=18.15),
+    "a1_miller": dict(w=9.075, l=9.075, units=4),
     "a1_zero": dict(w=0.7, l=4),
-    "mvi": dict(w=2.8, l=4),
+    "mvi": dict(w=1.4, l=4, fingers=2),
     "mcas": dict(w=10, l=1),
-    "a2_comp": dict(w=9.85, l=9.85),
+    "a2_comp": dict(w=9.85, l=9.85, units=1),
     "mp0": dict(w=1, l=4, fingers=12),
     "m12": dict(w=1, l=4, fingers=24),
     "mi1": dict(w=1, l=4, fingers=REPLICA_FINGERS),
     "cascode": dict(w=4, l=1),
     "load": dict(w=0.6, l=2.5, fingers=4),
-    "replica_cap": dict(w=31.5, l=31.5),
-    "ms1": dict(w=20, l=0.5),
+    "replica_cap": dict(w=10.5, l=10.5, units=9),
+    "ms1": dict(w=10, l=0.5, fingers=2),
     "pullup": dict(w=1, l=1, fingers=4),
     "boost": dict(w=1, l=1, fingers=10),
     "pair": dict(w=10, l=0.5, fingers=12),
-    "cmp_gain": dict(w=2, l=1),
+    "cmp_gain": dict(w=1, l=1, fingers=2),
     "cmp_pullup": dict(w=1, l=1, fingers=2),
     "timer_source": dict(w=1, l=1, fingers=1),
-    "timer_cap": dict(w=12, l=12),
+    "timer_cap": dict(w=6, l=6, units=4),
     "cd": dict(w=4.85, l=4.85),
 }
 
@@ -252,8 +252,7 @@ def drain(name, model):
     entry = DEVICES[name]
     spec = MosSpec(name, model.split("__")[1], round(entry["w"] * 1000), round(entry["l"] * 1000),
                    entry.get("fingers", 1))
-    diffusion = inner_diffusion(spec) if NODE_DRAINS[name] else row_diffusion(spec)
-    return f"{device(name, model)} {diffusion_fields(diffusion)}"
+    return f"{device(name, model)} {diffusion_fields(inner_diffusion(spec))}"
 
 
 def curve_deck(corner):
@@ -290,7 +289,7 @@ VGG gg 0 1
 XMVI vd_mvi vc 0 0 {device('mvi', NFET)}
 EMVD vd_mvi 0 vdiv 0 1
 VVC vc 0 1
-IVG vdd vg {DEVICES['vg_source'].get('fingers', 1) * 1e-6}
+IVG vdd vg {DEVICES['vg_source']['w'] * DEVICES['vg_source'].get('fingers', 1) * 1e-6}
 XG1 vg vg g2 0 {device('vg_diode', NFET)}
 XG2 g2 g2 0 0 {device('vg_diode', NFET)}
 VREFS vref 0 {VREF}

@@ -11,7 +11,7 @@ from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, 
 from wurlay.tech import DEVICES, ROUTE_PITCH, RULES, snap_down
 
 R = RULES
-KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring"}
+KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring", "bulk_pins"}
 MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
 
 # channel lines and straps
@@ -51,6 +51,7 @@ class ArraySpec(Device):
     bulk: str
     ratio: tuple = ()
     ring: RingSpec = None
+    bulk_pins: bool = False
 
     @property
     def fingers(self):
@@ -160,7 +161,10 @@ def array_spec(table, default_name="array"):
     check_range("w", w, "difftap.2", "drawer.wmax")
     check_range("l", l, "poly.13", "model.lmax")
 
-    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring)
+    bulk_pins = table.get("bulk_pins", False)
+    if not isinstance(bulk_pins, bool):
+        raise SpecError(f"bulk_pins: {bulk_pins!r} is not true or false")
+    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring, bulk_pins)
     for index, letters in enumerate(rows):
         solve_row(spec, index, letters)
     return spec
@@ -332,7 +336,8 @@ def draw_array(layout, spec):
     by_net = {}
     for number, (net, _, _) in enumerate(lines):
         by_net.setdefault(net, []).append(number)
-    ported = [net for net in spec.ports if net != spec.bulk]
+    # the bulk is reached through the ring, and on met2 too where the spec asks for it
+    ported = [net for net in spec.ports if net != spec.bulk or spec.bulk_pins]
     first = -(-(right + STRAP // 2) // ROUTE_PITCH) * ROUTE_PITCH
     top = max(y1 for _, _, y1 in lines) + PIN_LANDING
     bottom = min(y0 for _, y0, _ in lines) - PIN_LANDING

@@ -9,10 +9,11 @@ from wurlay.geometry import Box, Drawing, cuts
 from wurlay.netlist import um
 from wurlay.spec import (DUMMY, SpecError, check_counts, check_keys, check_range, net_name, parse_pattern,
                          sizing_entry, to_nm)
-from wurlay.tech import DBU_UM, MIM_DEVICES, RULES, snap_up
+from wurlay.tech import DBU_UM, MIM_DEVICES, ROUTE_PITCH, RULES, snap_up
 
 R = RULES
-KEYS = {"name", "device", "w", "l", "sizing", "size", "pattern", "dummy_ring", "bottom", "capacitors", "ratio"}
+KEYS = {"name", "device", "w", "l", "sizing", "size", "pattern", "dummy_ring", "bottom", "capacitors", "ratio",
+        "met2_pins"}
 CAPACITOR_KEYS = {"name", "top", "count"}
 SIDES = ("top", "bottom")
 
@@ -35,6 +36,18 @@ BAR_PITCH = BAR + R["met4.2"]
 BAR_CLEAR = 500
 SHEET_MARGIN = GAP
 
+# met2 pins, each a via2 at a router node on a met3 landing
+VIA2 = R["via2.1a"]
+# no taller than the router's own via landing, so that its met2 can reach the nodes above and below
+PAD = Box(-VIA2 // 2 - R["via2.4a"], -(R["via.1a"] // 2 + R["m2.5"]),
+          VIA2 // 2 + R["via2.4a"], R["via.1a"] // 2 + R["m2.5"])
+LANDING_OVER = max(R["via3.5"], R["met3.4"])
+LANDING_W = CUT + 2 * LANDING_OVER
+LANDING_L = snap_up(max(-(-R["met3.6"] // LANDING_W), 2 * CUT + 2 * LANDING_OVER))
+# a landing is not under the sheet, so it keeps capm.11 from the units, capm.2b from their bottom plates
+# and met3.3d from the sheet, which is always wider than 3 um
+LANDING_CLEAR = max(R["capm.11"], R["capm.3"] + R["capm.2b"], SHEET_MARGIN + R["met3.3d"])
+
 
 @dataclass(frozen=True)
 class Capacitor:
@@ -54,6 +67,7 @@ class MimSpec:
     bottom: str
     capacitors: tuple
     ratio: tuple = ()
+    met2_pins: bool = False
 
     @property
     def model(self):
@@ -90,6 +104,19 @@ class Strip:
     letter: str
     side: str
     rows: tuple
+
+
+@dataclass(frozen=True)
+class Met2Pin:
+    """A net's met2 pad centred on the router node (x, y), with the metal and cuts that bring it up."""
+    net: str
+    x: int
+    y: int
+    shapes: tuple
+
+    @property
+    def pad(self):
+        return PAD.moved(self.x, self.y)
 
 
 def parse_rows(pattern):
@@ -155,6 +182,9 @@ def mim_spec(table, default_name="mim"):
     dummy_ring = table.get("dummy_ring", False)
     if not isinstance(dummy_ring, bool):
         raise SpecError(f"dummy_ring: {dummy_ring!r} is not true or false")
+    pins = table.get("met2_pins", False)
+    if not isinstance(pins, bool):
+        raise SpecError(f"met2_pins: {pins!r} is not true or false")
     ratio = table.get("ratio", {})
     letters = {capacitor.letter for capacitor in capacitors}
     counts = check_counts(rows, letters, ratio, ("unit", "capacitor", "capacitors"))
@@ -198,7 +228,7 @@ def mim_spec(table, default_name="mim"):
         raise SpecError(f"w: {w / 1000:g} um leaves no room beside the strip for a dummy's tie; "
                         f"the drawer needs {MIN_W / 1000:g} um")
 
-    spec = MimSpec(name, device, w, l, rows, dummy_ring, bottom, capacitors, tuple(sorted(ratio.items())))
+    spec = MimSpec(name, device, w, l, rows, dummy_ring, bottom, capacitors, tuple(sorted(ratio.items())), pins)
     plan_strips(spec)
     return spec
 
@@ -267,24 +297,40 @@ def plan_strips(spec):
         raise SpecError(f"pattern: {len(free)} capacitors have no side set by a shared column; "
                         "the drawer tries the sides of at most 12")
     first_crossing = None
+    plans = []
     for choice in product(SIDES, repeat=len(free)):
         sides = {**forced, **dict(zip(free, choice))}
         sequences = {side: [letter for order in runs for letter in order if sides[letter] == side] for side in SIDES}
         found = next((pair for pair in map(crossing, sequences.values()) if pair), None)
-        if found is None:
+        if found:
+            first_crossing = first_crossing or found
+            continue
+        bar_levels = {side: levels(sequences[side]) for side in SIDES}
+        plans.append((sides, sequences, bar_levels))
+        # met2 pins take the first sides on which no bar is nested outside another
+        if not spec.met2_pins or not any(any(level.values()) for level in bar_levels.values()):
             break
-        first_crossing = first_crossing or found
-    else:
+    if not plans:
         outer, inner = first_crossing
         raise SpecError(f"pattern: the columns of {outer} and {inner} interleave, so their top plates can't be "
                         "joined on met4 from either side")
+    sides, sequences, bar_levels = plans[-1]
+    if spec.met2_pins and any(any(level.values()) for level in bar_levels.values()):
+        sides, sequences, bar_levels = plans[0]
+        side, outer = next((side, letter) for side in SIDES for letter, level in sorted(bar_levels[side].items())
+                           if level)
+        first, last = spans(sequences[side])
+        inner = next(letter for letter in sequences[side][first[outer] + 1:last[outer]] if letter != outer)
+        raise SpecError(f"met2_pins: capacitor {outer} ({spec.capacitor(outer).name}) has its bar on the {side} "
+                        f"side outside that of {inner} on every choice of sides, so {inner}'s pin can't be taken "
+                        "past the end of the array without crossing it")
 
     strips = []
     for column, order in enumerate(runs):
         for letter in order:
             rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
             strips.append(Strip(column, letter, sides[letter], rows_here))
-    return strips, {side: levels(sequences[side]) for side in SIDES}
+    return strips, bar_levels
 
 
 def unit_box(spec, row, column):
@@ -317,6 +363,89 @@ def strip_x(box):
     return box.x0 + STRIP_INSET, box.x0 + STRIP_INSET + STRIP
 
 
+def array_box(spec):
+    rows = spec.rows
+    return unit_box(spec, 0, 0).union(unit_box(spec, len(rows) - 1, len(rows[0]) - 1))
+
+
+def bars(spec, strips, bar_levels):
+    """Each capacitor's bar across its strips, by letter, with the side that it lies on."""
+    units = array_box(spec)
+    reach = {}
+    for strip in strips:
+        x0, x1 = strip_x(unit_box(spec, strip.rows[0], strip.column))
+        low, high, _ = reach.get(strip.letter, (x0, x1, strip.side))
+        reach[strip.letter] = (min(low, x0), max(high, x1), strip.side)
+    found = {}
+    for letter, (x0, x1, side) in sorted(reach.items()):
+        level = bar_levels[side][letter]
+        if side == "top":
+            y0 = units.y1 + BAR_CLEAR + level * BAR_PITCH
+            found[letter] = (Box(x0, y0, x1, y0 + BAR), side)
+        else:
+            y1 = units.y0 - BAR_CLEAR - level * BAR_PITCH
+            found[letter] = (Box(x0, y1 - BAR, x1, y1), side)
+    return found
+
+
+def outward(side, edge, near, far, x0, x1):
+    """A box from near to far beyond the array's top or bottom edge."""
+    if side == "top":
+        return Box(x0, edge + near, x1, edge + far)
+    return Box(x0, edge - far, x1, edge - near)
+
+
+def bar_pin(spec, net, bar, side):
+    """A capacitor's pin beyond its bar: met4 out past the sheet, via3, a met3 landing, via2 and the pad."""
+    units = array_box(spec)
+    edge = units.y1 if side == "top" else units.y0
+    x = (bar.x0 + bar.x1 + ROUTE_PITCH) // (2 * ROUTE_PITCH) * ROUTE_PITCH
+
+    # the first row of nodes whose landing clears the array
+    least = LANDING_CLEAR + LANDING_L - LANDING_OVER - VIA2 // 2
+    if side == "top":
+        y = -(-(edge + least) // ROUTE_PITCH) * ROUTE_PITCH
+    else:
+        y = (edge - least) // ROUTE_PITCH * ROUTE_PITCH
+    node = abs(y - edge)
+    landing = node + VIA2 // 2 + LANDING_OVER
+    via3 = landing - LANDING_L + LANDING_OVER
+    bar_near = bar.y0 - edge if side == "top" else edge - bar.y1
+    spur = CUT // 2 + CUT_OVER
+    shapes = (
+        ("met4", outward(side, edge, bar_near, via3 + CUT + CUT_OVER, x - spur, x + spur)),
+        ("via3", outward(side, edge, via3, via3 + CUT, x - CUT // 2, x + CUT // 2)),
+        ("met3", outward(side, edge, landing - LANDING_L, landing, x - LANDING_W // 2, x + LANDING_W // 2)),
+        ("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)),
+        ("met2", PAD.moved(x, y)),
+    )
+    return Met2Pin(net, x, y, shapes)
+
+
+def sheet_pin(spec):
+    """The bottom plate's pin: a met3 tab off the sheet's left side, with via2 down to the pad."""
+    units = array_box(spec)
+    sheet = units.grown(SHEET_MARGIN)
+    x = (min(sheet.x0, units.x0 - R["capm.8"]) - VIA2 // 2) // ROUTE_PITCH * ROUTE_PITCH
+    y = (sheet.y0 + sheet.y1 + ROUTE_PITCH) // (2 * ROUTE_PITCH) * ROUTE_PITCH
+    over = VIA2 // 2 + R["met3.4"]
+    shapes = (
+        ("met3", Box(x - over, y - over, sheet.x0, y + over)),
+        ("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)),
+        ("met2", PAD.moved(x, y)),
+    )
+    return Met2Pin(spec.bottom, x, y, shapes)
+
+
+def pads(spec):
+    """Every net's met2 pin, the capacitors' by letter and then the bottom plate's; none without met2_pins."""
+    if not spec.met2_pins:
+        return []
+    joined = bars(spec, *plan_strips(spec))
+    found = [bar_pin(spec, spec.capacitor(letter).top, bar, side) for letter, (bar, side) in joined.items()]
+    return found + [sheet_pin(spec)]
+
+
 def draw_mim(layout, spec):
     cell = layout.create_cell(spec.name)
     drawing = Drawing(layout, cell)
@@ -334,10 +463,9 @@ def draw_mim(layout, spec):
     drawing.add("met3", units.grown(SHEET_MARGIN))
 
     # strips, each from its farthest unit to its bar
-    edges = {"top": units.y1 + BAR_CLEAR, "bottom": units.y0 - BAR_CLEAR}
-    spans = {}
+    joined = bars(spec, strips, bar_levels)
     for strip in strips:
-        level = bar_levels[strip.side][strip.letter]
+        bar, _ = joined[strip.letter]
         boxes = [unit_box(spec, row, strip.column) for row in strip.rows]
         x0, x1 = strip_x(boxes[0])
         via = x0 + (STRIP - CUT) // 2
@@ -345,24 +473,21 @@ def draw_mim(layout, spec):
             draw_cuts(drawing, via, cut_rows(box))
         if strip.side == "top":
             far = cut_rows(boxes[-1])[0] - CUT_OVER
-            bar = edges["top"] + level * BAR_PITCH
-            drawing.add("met4", Box(x0, far, x1, bar + BAR))
-            spans.setdefault(strip.letter, []).append((x0, x1, bar, bar + BAR))
+            drawing.add("met4", Box(x0, far, x1, bar.y1))
         else:
             far = cut_rows(boxes[0])[-1] + CUT + CUT_OVER
-            bar = edges["bottom"] - level * BAR_PITCH
-            drawing.add("met4", Box(x0, bar - BAR, x1, far))
-            spans.setdefault(strip.letter, []).append((x0, x1, bar - BAR, bar))
+            drawing.add("met4", Box(x0, bar.y0, x1, far))
 
     # bars and pins
-    for letter, pieces in sorted(spans.items()):
-        x0 = min(piece[0] for piece in pieces)
-        x1 = max(piece[1] for piece in pieces)
-        _, _, y0, y1 = pieces[0]
-        drawing.add("met4", Box(x0, y0, x1, y1))
-        drawing.label("met4.label", spec.capacitor(letter).top, (x0 + x1) // 2, (y0 + y1) // 2)
+    for letter, (bar, _) in joined.items():
+        drawing.add("met4", bar)
+        drawing.label("met4.label", spec.capacitor(letter).top, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
     sheet = units.grown(SHEET_MARGIN)
     drawing.label("met3.label", spec.bottom, sheet.x0 + SHEET_MARGIN // 2, sheet.y0 + SHEET_MARGIN // 2)
+    for pin in pads(spec):
+        for layer, box in pin.shapes:
+            drawing.add(layer, box)
+        drawing.label("met2.label", pin.net, pin.x, pin.y)
     return cell
 
 
@@ -392,7 +517,7 @@ def record(spec, cell):
               "capm_nm": list(vars(unit_box(spec, index, column)).values())}
              for index, row in enumerate(spec.rows) for column, letter in enumerate(row)]
     sides = {strip.letter: strip.side for strip in strips}
-    return {
+    found = {
         "cell": spec.name,
         "device": spec.device,
         "w_um": spec.w / 1000,
@@ -409,6 +534,10 @@ def record(spec, cell):
         "bbox_nm": [box.left, box.bottom, box.right, box.top],
         "units": units,
     }
+    if spec.met2_pins:
+        found["pins"] = [{"net": pin.net, "layer": "met2", "box_nm": list(vars(pin.pad).values())}
+                         for pin in pads(spec)]
+    return found
 
 
 def build(spec):

@@ -262,8 +262,11 @@ class Grid:
                     raise RouteError(f"{owners[0]} and {owners[1]} are joined by {METALS[metal]} of the placed cells")
                 tag = owners[0] if owners else None
                 if inside:
+                    # a landing that stuck out of narrow metal, such as a ring's side, would leave a
+                    # notch under the layer's spacing beside it
+                    shape = db.Region(polygon)
                     nodes = [(metal, i, j) for i, j in self.nodes_inside(polygon.bbox())
-                             if polygon.inside(db.Point(i * P, j * P))]
+                             if (db.Region(landing((metal, i, j))) - shape).is_empty()]
                     for _, point in inside:
                         self.landing[metal, point.x, point.y] = nodes
                     self.inside.update((tag, node) for node in nodes)

@@ -22,6 +22,7 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2.label": (69, 5),
+    "via2": (69, 44),
     "met3": (70, 20),
     "met3.label": (70, 5),
     "via3": (70, 44),
@@ -112,6 +113,12 @@ RULES = {
     "m2.5": 85,              # met2 enclosure of via, on two adjacent edges
     "m2.6": 67600,           # nm2, that is 0.0676 um2
 
+    # via2
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,            # met2 enclosure of via2
+    "via2.4a": 85,           # met2 enclosure of via2, one direction; via2.5 in the KLayout deck
+
     # MiM capacitor, met3, via3, met4
     "capm.1": 1000,          # capm width, the unit's least W and L
     "capm.2a": 840,
@@ -119,6 +126,7 @@ RULES = {
     "capm.3": 140,           # met3 enclosure of capm
     "capm.4": 140,           # capm enclosure of via3
     "capm.5": 140,           # capm to via3 outside it
+    "capm.8": 140,           # capm to via2
     "capm.11": 1340,         # capm to met3 that does not hold it; Magic's value, the KLayout deck has 500
     "drawer.capmax": 30000,  # the MiM unit's largest W and L in this drawer
     "via3.1": 200,
@@ -127,6 +135,8 @@ RULES = {
     "via3.5": 90,            # met3 enclosure of via3, on two adjacent edges
     "met3.1": 300,
     "met3.2": 300,
+    "met3.3d": 400,          # met3 wider than 3 um to other met3; m3.3cd in the KLayout deck
+    "met3.4": 65,            # met3 enclosure of via2
     "met3.6": 240000,        # nm2, that is 0.24 um2
     "met4.1": 300,
     "met4.2": 300,

@@ -1,0 +1,156 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tests.loading import script
+from wurlay.array import array_spec
+from wurlay.mim import mim_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+blocks = script("vco/blocks.py")
+
+NESTED = """\
+.subckt inner a b vdd vss
+XM1[{logic_n.fingers}] a b vss vss sky130_fd_pr__nfet_g5v0d10v5 w={logic_n.w} l={logic_n.l}
+XM2 m a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={logic_p.w} l={logic_p.l}
+.ends inner
+.subckt ring_vco VDD VSS EN
+XI EN y VDD VSS inner
+XC y VSS sky130_fd_pr__cap_mim_m3_1 w={cd.w} l={cd.l}
+.ends ring_vco
+"""
+
+
+def template():
+    return (ROOT / "vco" / "ring_vco.spice").read_text()
+
+
+def test_flatten_names_nets_by_path():
+    devices = {device.path: device for device in blocks.flatten(NESTED)}
+    assert set(devices) == {"XI.XM1", "XI.XM2", "XC"}
+    assert devices["XI.XM1"].nets == ("EN", "Y", "VSS", "VSS")
+    assert devices["XI.XM2"].nets == ("XI_M", "EN", "VDD", "VDD")
+    assert devices["XI.XM1"].repeat == "[{logic_n.fingers}]"
+    assert devices["XI.XM1"].size == "logic_n"
+    assert devices["XC"].nets == ("Y", "VSS")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XI EN y VDD VSS inner", "XI EN y VDD inner"), "gives 3 nets to inner's 4 ports"),
+    (("XI EN y VDD VSS inner", "XI EN y VDD VSS outer"), "no .subckt outer"),
+    ((".ends ring_vco", ""), "ring_vco has no .ends"),
+    (("XC y VSS", "XC y"), "takes 2 nets"),
+    ((".subckt ring_vco", ".subckt other"), "no .subckt ring_vco"),
+    (("XI EN y VDD VSS inner", "XI EN en VDD VSS inner"), "nets EN and en differ only in case"),
+    (("XC y VSS", "C1 y VSS"), "C1 is not an instance"),
+])
+def test_garbled_schematic_is_refused(change, message):
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.flatten(NESTED.replace(*change))
+
+
+def test_every_device_of_the_schematic_is_in_one_cell():
+    devices = blocks.flatten(template())
+    owners = blocks.partition(devices)
+    assert set(owners) == {device.path for device in devices}
+    drawn = {path for block in blocks.BLOCKS.values() for part in block.leaves for path in part.devices.values()}
+    in_blocks = {path for path, (cell, _) in owners.items() if cell in blocks.BLOCKS}
+    assert drawn == in_blocks
+
+
+def test_device_in_two_cells_is_refused():
+    devices = blocks.flatten(template())
+    drawn = {**blocks.DRAWN, "spare": (("XS1.XMPP",),)}
+    with pytest.raises(blocks.BlockError, match="XS1.XMPP is in spare and park"):
+        blocks.partition(devices, drawn=drawn)
+
+
+def test_device_in_no_cell_is_refused():
+    devices = blocks.flatten(template())
+    drawn = {cell: paths for cell, paths in blocks.DRAWN.items() if cell != "tail_mirror"}
+    with pytest.raises(blocks.BlockError, match="XMIRROR.XMP0 is in no cell"):
+        blocks.partition(devices, drawn=drawn)
+
+
+def planted(tmp_path, name):
+    """A copy of vco/blocks.py with a deliberate test bug from tests/faults applied, loaded as a module."""
+    import importlib.util
+    import subprocess
+
+    copy = tmp_path / "vco"
+    copy.mkdir()
+    (copy / "blocks.py").write_text((ROOT / "vco" / "blocks.py").read_text())
+    patch = (ROOT / "tests" / "faults" / f"{name}.patch").read_text()
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], input=patch, text=True, check=True)
+    spec = importlib.util.spec_from_file_location(f"planted_{name}", copy / "blocks.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name, message", [
+    ("coverage_drop", "XBIAS.XMSW belongs to bias but no leaf draws it"),
+    ("coverage_twice", "XBIAS.XMNBOFF is drawn in bias_off and bias_switch"),
+])
+def test_planted_partition_faults_are_refused(tmp_path, name, message):
+    module = planted(tmp_path, name)
+    devices = module.flatten(template())
+    with pytest.raises(module.BlockError, match=message):
+        module.partition(devices)
+
+
+def test_every_leaf_is_accepted_by_its_drawer():
+    tables = blocks.leaf_tables()
+    assert len(tables) == sum(len(block.leaves) for block in blocks.BLOCKS.values())
+    for name, table in tables.items():
+        spec = mim_spec(table, name) if "capacitors" in table else array_spec(table, name)
+        assert spec.name == name
+
+
+def test_leaf_of_two_kinds_or_two_bulks_is_refused():
+    devices = {device.path: device for device in blocks.flatten(template())}
+    mixed = blocks.leaf("mixed", "DAABBD", A="XE1.XMN", B="XE1.XMP")
+    with pytest.raises(blocks.BlockError, match="more than one kind"):
+        blocks.leaf_table("sequence", mixed, devices)
+    wells = blocks.leaf("wells", "DAABBD", A="XREPLICA.XMS1", B="XREPLICA.XMBS")
+    with pytest.raises(blocks.BlockError, match="more than one bulk"):
+        blocks.leaf_table("replica_amp", wells, devices)
+    sizes = blocks.leaf("sizes", "DAABBD", A="XBIAS.XMSW", B="XBIAS.XMIBOFF")
+    with pytest.raises(blocks.BlockError, match="more than one W and L"):
+        blocks.leaf_table("bias", sizes, devices)
+    listed = blocks.leaf("listed", "AA/AA", A="XSEQ.XCT")
+    with pytest.raises(blocks.BlockError, match="listed as transistors"):
+        blocks.leaf_table("sequence", listed, devices)
+
+
+def test_leaf_takes_the_sizing_and_declares_unequal_counts():
+    devices = {device.path: device for device in blocks.flatten(template())}
+    sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["device"]
+    part = next(part for part in blocks.BLOCKS["bias"].leaves if part.name == "mirror")
+    table = blocks.leaf_table("bias", part, devices)
+    assert (table["w"], table["l"]) == (sizing["nb_diode"]["w"], sizing["nb_diode"]["l"])
+    assert table["ratio"] == {"A": 4, "B": 8, "C": 4}
+    assert table["ring"] == {"kind": "ptap", "net": "VSS"}
+    follower = next(part for part in blocks.BLOCKS["replica_amp"].leaves if part.name == "follower")
+    assert blocks.leaf_table("replica_amp", follower, devices)["ring"] == {"kind": "ntap", "net": "VBN"}
+
+
+def test_net_reaching_one_leaf_must_be_a_port():
+    with pytest.raises(blocks.BlockError, match="XBIAS_G2 reaches one leaf and is no port"):
+        blocks.net_list("bias", {"level": ["VG", "XBIAS_G2", "VSS"], "off": ["VG", "VSS"]}, ["VG", "VSS"])
+    text = blocks.net_list("bias", {"level": ["VG", "XBIAS_G2", "VSS"], "off": ["VG", "VSS"]},
+                           ["VG", "XBIAS_G2", "VSS"])
+    table = tomllib.loads(text)
+    assert table["nets"] == {"VG": ["level/VG", "off/VG"], "VSS": ["level/VSS", "off/VSS"]}
+    assert table["exported"] == {"XBIAS_G2": "level/XBIAS_G2"}
+
+
+def test_ports_are_what_other_cells_and_pins_use():
+    devices = blocks.flatten(template())
+    leaf_ports = {"a": ["ENA", "NB", "XBIAS_PCS", "VDD"], "b": ["NB", "XBIAS_PCS", "XBIAS_G2", "VSS"]}
+    ports = blocks.ports("bias", devices, leaf_ports)
+    assert ports[-2:] == ["VDD", "VSS"]
+    assert "XBIAS_PCS" not in ports
+    assert {"ENA", "NB", "XBIAS_G2", "IBIAS", "PB", "PC", "VG", "ENB"} <= set(ports)
+    assert ports.index("IBIAS") < ports.index("ENA")

@@ -1,0 +1,568 @@
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "vco" / "ring_vco.spice"
+SIZING = "vco/sizing.toml"
+TOP = "ring_vco"
+KIT = "sky130_fd_pr__"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+SUPPLIES = ("VDD", "VSS")
+
+# placement, in router pitches: between leaves in a shelf, and the routing channel under each shelf;
+# SPREAD sets the shelves' width from the leaves' area, and was chosen as the smallest sum of the
+# blocks' areas over a sweep of the three
+LEAF_GAP = 6
+CHANNEL = 8
+SPREAD = 1.2
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class FlatDevice:
+    """One instance line of the schematic, moved to the top level: path like XBIAS.XMSW, its repeat
+    field as the template writes it, its nets in the top's names, model and size parameters."""
+    path: str
+    repeat: str
+    nets: tuple
+    model: str
+    params: str
+
+    @property
+    def size(self):
+        match = re.search(r"\bw=\{(\w+)\.w\}", self.params)
+        return match.group(1) if match else None
+
+    @property
+    def name(self):
+        return self.path.replace(".", "_")
+
+    def template_line(self):
+        return f"{self.name}{self.repeat} {' '.join(self.nets)} {self.model} {self.params}"
+
+
+@dataclass(frozen=True)
+class Leaf:
+    """A primitive cell of a block: an array of transistors or of MiM units, its devices by letter.
+    A matched leaf holds devices whose offset matters, and the centroid check runs on it."""
+    name: str
+    pattern: str
+    devices: dict
+    matched: bool = False
+    mim: bool = False
+
+
+@dataclass(frozen=True)
+class Block:
+    """A sub-block cell: the schematic paths that it holds and the leaves that draw them."""
+    paths: tuple
+    leaves: tuple
+
+
+def leaf(name, pattern, **devices):
+    return Leaf(name, pattern, devices)
+
+
+def matched(name, pattern, **devices):
+    return Leaf(name, pattern, devices, matched=True)
+
+
+def capacitors(name, pattern, **devices):
+    return Leaf(name, pattern, devices, mim=True)
+
+
+# every device of ring_vco sits in one cell; a cell placed more than once lists each copy's devices
+DRAWN = {
+    "input_pair": (("XS1.XM1", "XS1.XM2"), ("XS2.XM1", "XS2.XM2"), ("XS3.XM1", "XS3.XM2")),
+    "stage_loads": (("XS1.XM3", "XS1.XM4", "XS2.XM3", "XS2.XM4", "XS3.XM3", "XS3.XM4", "XREPLICA.XM5"),),
+    "tail_mirror": (("XMIRROR.XMP0", "XMIRROR.XM12A", "XMIRROR.XM12B", "XMIRROR.XM12C", "XMIRROR.XMI1"),),
+    "cd_array": (("XC1P", "XC1N", "XC2P", "XC2N", "XC3P", "XC3N"),),
+}
+
+BLOCKS = {
+    "bias": Block(("XBIAS",), (
+        matched("mirror", "DAABBCCBBD/DBBCCBBAAD", A="XBIAS.XMB0", B="XBIAS.XMB1", C="XBIAS.XMBC"),
+        leaf("level", "DBAABD", A="XBIAS.XMG1", B="XBIAS.XMG2"),
+        leaf("off", "DAABBCCEED", A="XBIAS.XMIBOFF", B="XBIAS.XMNBOFF", C="XBIAS.XMPCOFF", E="XBIAS.XMGOFF"),
+        leaf("switch", "DAD", A="XBIAS.XMSW"),
+        leaf("diode", "DAAAAD", A="XBIAS.XMBP"),
+        leaf("source", "DAAD", A="XBIAS.XMGP"),
+        leaf("poff", "DAAD", A="XBIAS.XMPBOFF"),
+        leaf("cascode_switch", "DAAD", A="XBIAS.XMPCS"),
+        leaf("cascode_diode", "DAD", A="XBIAS.XMPC"),
+    )),
+    "vtoi": Block(("XVTOI",), (
+        matched("divider", "DBAABD", A="XVTOI.XMDU", B="XVTOI.XMDL"),
+        leaf("mvi", "DAAD", A="XVTOI.XMVI"),
+        leaf("mcas", "DAD", A="XVTOI.XMCAS"),
+        matched("load", "DAABBD/DBBAAD", A="XVTOI.XA2.XMLA", B="XVTOI.XA2.XMLB"),
+        leaf("off", "DAAD", A="XVTOI.XMCGOFF"),
+        leaf("offset", "DAAAAAAD/DAAAAAAD", A="XVTOI.XMOFF"),
+        leaf("tail", "DAAAAD", A="XVTOI.XA2.XMT"),
+        matched("pair", "DAABBD/DBBAAD", A="XVTOI.XA2.XMA", B="XVTOI.XA2.XMB"),
+        capacitors("comp", "A", A="XVTOI.XCC"),
+    )),
+    "replica_amp": Block(("XREPLICA.XA1", "XREPLICA.XMS1"), (
+        matched("load", "DAABBD/DBBAAD", A="XREPLICA.XA1.XMLA", B="XREPLICA.XA1.XMLB"),
+        leaf("gain", "DAAD", A="XREPLICA.XA1.XMN2"),
+        leaf("zero", "DAD", A="XREPLICA.XA1.XMRZ"),
+        matched("sources", "DAABBAABBD/DBBAABBAAD", A="XREPLICA.XA1.XMT", B="XREPLICA.XA1.XMP2"),
+        matched("pair", "DAABBD/DBBAAD", A="XREPLICA.XA1.XMA", B="XREPLICA.XA1.XMB"),
+        leaf("follower", "DAAD", A="XREPLICA.XMS1"),
+        capacitors("miller", "AA/AA", A="XREPLICA.XA1.XCM"),
+    )),
+    "replica_switches": Block(("XREPLICA.XMRS", "XREPLICA.XMRCLAMP", "XREPLICA.XCRI", "XREPLICA.XMPU",
+                               "XREPLICA.XMBS", "XREPLICA.XMBP", "XREPLICA.XMHOLD"), (
+        leaf("sink", "DAAAAAAD", A="XREPLICA.XMRS"),
+        leaf("off", "DAABBD", A="XREPLICA.XMRCLAMP", B="XREPLICA.XMHOLD"),
+        leaf("pullup", "DAAAAD", A="XREPLICA.XMPU"),
+        leaf("boost", "DAAAAAAAAAAD", A="XREPLICA.XMBP"),
+        leaf("boost_switch", "DAAD", A="XREPLICA.XMBS"),
+        capacitors("cap", "AAA/AAA/AAA", A="XREPLICA.XCRI"),
+    )),
+    "sequence": Block(("XSEQ", "XE1", "XE2"), (
+        # every inverter's nMOS, the latches' first nMOS and the timer's discharge, all on VSS
+        leaf("pulldown", "DAABBCCEEFFGGHHD/DIIJJKKLLMMNNOOD",
+             A="XE1.XMN", B="XE2.XMN", C="XSEQ.XCI.XMN", E="XSEQ.XCB.XMN", F="XSEQ.XG1I.XMN",
+             G="XSEQ.XG2I.XMN", H="XSEQ.XTI.XMN", I="XSEQ.XRI.XMN", J="XSEQ.XH.XMN", K="XSEQ.XL1A.XMN1",
+             L="XSEQ.XL1B.XMN1", M="XSEQ.XL2A.XMN1", N="XSEQ.XL2B.XMN1", O="XSEQ.XMTD"),
+        # the nand stacks and the latches' second nMOS
+        leaf("stacks", "DBAABCCFEEFGGD/DIHHIJJLKKLMMD",
+             A="XSEQ.XG1.XMN1", B="XSEQ.XG1.XMN2", C="XSEQ.XL1A.XMN2", E="XSEQ.XG2.XMN1", F="XSEQ.XG2.XMN2",
+             G="XSEQ.XL1B.XMN2", H="XSEQ.XR.XMN1", I="XSEQ.XR.XMN2", J="XSEQ.XL2A.XMN2", K="XSEQ.XB.XMN1",
+             L="XSEQ.XB.XMN2", M="XSEQ.XL2B.XMN2"),
+        leaf("gain", "DAAD", A="XSEQ.XMCS"),
+        matched("load", "DAABBD/DBBAAD", A="XSEQ.XC.XMLA", B="XSEQ.XC.XMLB"),
+        # every inverter's pMOS and the nands' first pMOS, all on VDD
+        leaf("pullup", "DAABBCCEEFFGGHHD/DIIJJKKLLMMNND",
+             A="XE1.XMP", B="XE2.XMP", C="XSEQ.XCI.XMP", E="XSEQ.XCB.XMP", F="XSEQ.XG1I.XMP",
+             G="XSEQ.XG2I.XMP", H="XSEQ.XTI.XMP", I="XSEQ.XRI.XMP", J="XSEQ.XH.XMP", K="XSEQ.XG1.XMP1",
+             L="XSEQ.XG2.XMP1", M="XSEQ.XR.XMP1", N="XSEQ.XB.XMP1"),
+        # the nors' stacks and the nands' second pMOS
+        leaf("pstacks", "DABBACCEFFEGGD/DHIIHJJKLLKMMD",
+             A="XSEQ.XL1A.XMP1", B="XSEQ.XL1A.XMP2", C="XSEQ.XG1.XMP2", E="XSEQ.XL1B.XMP1",
+             F="XSEQ.XL1B.XMP2", G="XSEQ.XG2.XMP2", H="XSEQ.XL2A.XMP1", I="XSEQ.XL2A.XMP2", J="XSEQ.XR.XMP2",
+             K="XSEQ.XL2B.XMP1", L="XSEQ.XL2B.XMP2", M="XSEQ.XB.XMP2"),
+        leaf("switches", "DAABBD", A="XSEQ.XMCSOFF", B="XSEQ.XMTS"),
+        matched("sources", "DAABBAAD", A="XSEQ.XC.XMT", B="XSEQ.XMCSL"),
+        leaf("timer_source", "DAD", A="XSEQ.XMTP"),
+        matched("pair", "DAABBD/DBBAAD", A="XSEQ.XC.XMA", B="XSEQ.XC.XMB"),
+        capacitors("timer", "AA/AA", A="XSEQ.XCT"),
+    )),
+    "cascodes": Block(("XMIRROR.XMP0C", "XMIRROR.XM12AC", "XMIRROR.XM12BC", "XMIRROR.XM12CC", "XMIRROR.XMI1C",
+                       "XMIRROR.XMPMOFF"), (
+        leaf("stages", "D" + "A" * 24 + "D/D" + "B" * 24 + "D/D" + "C" * 24 + "D",
+             A="XMIRROR.XM12AC", B="XMIRROR.XM12BC", C="XMIRROR.XM12CC"),
+        leaf("reference", "D" + "A" * 12 + "D/D" + "B" * 26 + "D", A="XMIRROR.XMP0C", B="XMIRROR.XMI1C"),
+        leaf("off", "DAAD", A="XMIRROR.XMPMOFF"),
+    )),
+    "park": Block(("XS1.XMPP", "XS1.XMPN", "XS2.XMPP", "XS2.XMPN", "XS3.XMPP", "XS3.XMPN"), (
+        leaf("switches", "DAABBCCD/DEEFFGGD", A="XS1.XMPP", B="XS2.XMPP", C="XS3.XMPP",
+             E="XS1.XMPN", F="XS2.XMPN", G="XS3.XMPN"),
+    )),
+}
+
+
+# the schematic, flattened
+
+def read_subcircuits(text):
+    """Each .subckt of a netlist as (ports, instance lines)."""
+    found, current = {}, None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BlockError(f"line {number}: a .subckt inside another, or without a name")
+            current = words[1]
+            found[current] = (tuple(words[2:]), [])
+        elif head == ".ends":
+            if current is None:
+                raise BlockError(f"line {number}: .ends outside a .subckt")
+            current = None
+        elif current is not None:
+            if not words[0].upper().startswith("X"):
+                raise BlockError(f"line {number}: {words[0]} is not an instance")
+            found[current][1].append((number, words))
+    if current is not None:
+        raise BlockError(f"{current} has no .ends")
+    return found
+
+
+def flatten(text, top=TOP):
+    """The kit devices of the top subcircuit with its hierarchy written out. A net of the top keeps
+    its name in upper case, and a net inside an instance is named by its path, as XBIAS_PCS."""
+    subcircuits = read_subcircuits(text)
+    if top not in subcircuits:
+        raise BlockError(f"no .subckt {top}")
+    devices = []
+
+    def walk(name, path, nets, depth):
+        if depth > 8:
+            raise BlockError(f"{'.'.join(path)}: subcircuits nest too deep")
+        ports, lines = subcircuits[name]
+        # ngspice and netgen read net names in either case as one net
+        seen = {}
+        for local in list(ports) + [word for _, words in lines for word in words[1:] if not word.startswith(KIT)
+                                    and "=" not in word and word not in subcircuits]:
+            if seen.setdefault(local.upper(), local) != local:
+                raise BlockError(f"{name}: nets {seen[local.upper()]} and {local} differ only in case")
+
+        def net(local):
+            return nets[local] if local in nets else "_".join(path + [local]).upper()
+
+        for number, words in lines:
+            match = re.fullmatch(r"(X\w+)(\[[^\]]+\])?", words[0])
+            if not match:
+                raise BlockError(f"line {number}: {words[0]} is not NAME or NAME[count]")
+            label, repeat = match.group(1), match.group(2) or ""
+            model = next((word for word in words if word.startswith(KIT)), None)
+            if model:
+                terminals = 4 if model in (NFET, PFET) else 2
+                position = words.index(model)
+                if position != 1 + terminals:
+                    raise BlockError(f"line {number}: {model} takes {terminals} nets")
+                devices.append(FlatDevice(".".join(path + [label]), repeat,
+                                          tuple(net(word) for word in words[1:position]), model,
+                                          " ".join(words[position + 1:])))
+                continue
+            child = words[-1]
+            if child not in subcircuits:
+                raise BlockError(f"line {number}: no .subckt {child}")
+            child_ports = subcircuits[child][0]
+            if repeat or len(words) - 2 != len(child_ports):
+                raise BlockError(f"line {number}: {label} gives {len(words) - 2} nets to {child}'s "
+                                 f"{len(child_ports)} ports")
+            walk(child, path + [label], dict(zip(child_ports, (net(word) for word in words[1:-1]))), depth + 1)
+
+    ports = subcircuits[top][0]
+    walk(top, [], {port: port.upper() for port in ports}, 0)
+    paths = [device.path for device in devices]
+    if len(set(paths)) != len(paths):
+        raise BlockError("two devices flatten to one path")
+    return devices
+
+
+def holds(path, prefixes):
+    return any(path == prefix or path.startswith(prefix + ".") for prefix in prefixes)
+
+
+def partition(devices, drawn=None, blocks=None):
+    """Each device's cell and copy, as {path: (cell, copy)}; a device in no cell or in two is refused."""
+    drawn = DRAWN if drawn is None else drawn
+    blocks = BLOCKS if blocks is None else blocks
+    placed = {}
+    copies = {cell: paths for cell, paths in drawn.items()}
+    copies.update({cell: (block.paths,) for cell, block in blocks.items()})
+    problems = []
+    for device in devices:
+        found = [(cell, number) for cell, listed in copies.items() for number, paths in enumerate(listed)
+                 if holds(device.path, paths)]
+        if not found:
+            problems.append(f"{device.path} is in no cell")
+        elif len(found) > 1:
+            problems.append(f"{device.path} is in {' and '.join(f'{cell}' for cell, _ in found)}")
+        else:
+            placed[device.path] = found[0]
+
+    # within a block, every device in exactly one leaf
+    by_path = {device.path: device for device in devices}
+    for cell, block in blocks.items():
+        mine = {path for path, (owner, _) in placed.items() if owner == cell}
+        seen = {}
+        for part in block.leaves:
+            for path in part.devices.values():
+                if path not in by_path:
+                    problems.append(f"{cell}_{part.name}: {path} is not a device of the schematic")
+                elif path in seen:
+                    problems.append(f"{path} is drawn in {cell}_{seen[path]} and {cell}_{part.name}")
+                else:
+                    seen[path] = part.name
+        for path in sorted(mine - set(seen)):
+            problems.append(f"{path} belongs to {cell} but no leaf draws it")
+        for path in sorted(set(seen) - mine):
+            if path in by_path:
+                problems.append(f"{path} is drawn in {cell}_{seen[path]} but belongs to another cell")
+    if problems:
+        raise BlockError("; ".join(problems))
+    return placed
+
+
+# leaves
+
+def leaf_table(cell, part, devices, sizing=SIZING):
+    """The spec table of one leaf, as the wurlay drawers read it. A MOS leaf takes its W and L from the
+    sizing and names each device's size, because the cascodes take their finger counts from the
+    mirror's devices and not from their own size."""
+    found = {letter: devices[path] for letter, path in part.devices.items()}
+    models = {device.model for device in found.values()}
+    if len(models) != 1:
+        raise BlockError(f"{cell}_{part.name}: devices of more than one kind")
+    model = models.pop()
+    if part.mim != (model == MIM):
+        raise BlockError(f"{cell}_{part.name}: listed as {'capacitors' if part.mim else 'transistors'}, "
+                         f"but holds {model}")
+    counts = {letter: part.pattern.count(letter) for letter in found}
+    if model == MIM:
+        bottoms = {device.nets[1] for device in found.values()}
+        sizes = {device.size for device in found.values()}
+        if len(bottoms) != 1 or len(sizes) != 1:
+            raise BlockError(f"{cell}_{part.name}: capacitors of one array share their bottom plate and unit")
+        table = {"device": "cap_mim_m3_1", "sizing": str(sizing), "size": sizes.pop(), "pattern": part.pattern,
+                 "dummy_ring": True, "bottom": bottoms.pop(), "met2_pins": True,
+                 "capacitors": {letter: {"name": device.name, "top": device.nets[0], "count": "units"}
+                                for letter, device in found.items()}}
+    else:
+        bulks = {device.nets[3] for device in found.values()}
+        if len(bulks) != 1:
+            raise BlockError(f"{cell}_{part.name}: devices on more than one bulk")
+        bulk = bulks.pop()
+        polarity = "n" if model == NFET else "p"
+        sizes = {device.size for device in found.values()}
+        entries = tomllib.loads((ROOT / sizing).read_text())["device"]
+        shapes = {(entries[size]["w"], entries[size]["l"]) for size in sizes}
+        if len(shapes) != 1:
+            raise BlockError(f"{cell}_{part.name}: devices of more than one W and L")
+        w, l = shapes.pop()
+        table = {"device": f"{polarity}fet_g5v0d10v5", "w": w, "l": l, "pattern": part.pattern,
+                 "ring": {"kind": "ptap" if polarity == "n" else "ntap", "net": bulk}, "bulk_pins": True,
+                 "device_map": {letter: {"name": device.name, "size": device.size, "drain": device.nets[0],
+                                         "gate": device.nets[1], "source": device.nets[2]}
+                                for letter, device in found.items()}}
+    if len(set(counts.values())) > 1:
+        table["ratio"] = counts
+    return {"name": f"{cell}_{part.name}", **table}
+
+
+def leaf_tables(sizing=SIZING, template=TEMPLATE):
+    """Every leaf of every block, by name."""
+    devices = {device.path: device for device in flatten(Path(template).read_text())}
+    return {f"{cell}_{part.name}": leaf_table(cell, part, devices, sizing)
+            for cell, block in BLOCKS.items() for part in block.leaves}
+
+
+# cells
+
+def cell_devices(cell, devices):
+    return [device for device in devices if holds(device.path, BLOCKS[cell].paths)]
+
+
+def ports(cell, devices, leaf_ports):
+    """The cell's ports: nets that devices of other cells or the top's pins use, the supplies that its
+    leaves reach, and nets that only one leaf reaches, which the router exports. The top's order first,
+    then by name, then the supplies."""
+    mine = cell_devices(cell, devices)
+    inside = {net for device in mine for net in device.nets}
+    outside = {net for device in devices if device not in mine for net in device.nets}
+    top_ports = [port.upper() for port in read_subcircuits(TEMPLATE.read_text())[TOP][0]]
+    reached = {}
+    for leaf_name, nets in leaf_ports.items():
+        for net in nets:
+            reached.setdefault(net, []).append(leaf_name)
+    wanted = {net for net in inside if net in outside or net in top_ports}
+    wanted |= {net for net, leaves in reached.items() if len(leaves) == 1}
+    order = {net: index for index, net in enumerate(top_ports)}
+    named = [net for net in wanted if net not in SUPPLIES]
+    supplies = [net for net in SUPPLIES if net in reached]
+    return sorted(named, key=lambda net: (net not in order, order.get(net, 0), net)) + supplies
+
+
+def net_list(cell, leaf_ports, cell_ports):
+    """The router's net list: every net that two leaves share is routed, and a port that one leaf
+    alone reaches is exported from it."""
+    reached = {}
+    for leaf_name, nets in leaf_ports.items():
+        for net in nets:
+            reached.setdefault(net, []).append(leaf_name)
+    lines = [f"# {cell}: written by vco/blocks.py from the schematic and the leaves' ports",
+             f"ports = [{', '.join(json.dumps(port) for port in cell_ports)}]", "", "[nets]"]
+    for net in sorted(reached):
+        if len(reached[net]) > 1:
+            lines.append(f"{net} = [{', '.join(json.dumps(f'{name}/{net}') for name in reached[net])}]")
+    lines += ["", "[exported]"]
+    for net in sorted(reached):
+        if len(reached[net]) == 1:
+            if net not in cell_ports:
+                raise BlockError(f"{cell}: {net} reaches one leaf and is no port")
+            lines.append(f"{net} = {json.dumps(reached[net][0] + '/' + net)}")
+    return "\n".join(lines) + "\n"
+
+
+def bbox(build_dir, name):
+    return json.loads((Path(build_dir) / "cells" / f"{name}.json").read_text())["bbox_nm"]
+
+
+def snap(value, pitch):
+    return -(-value // pitch) * pitch
+
+
+def placements(cell, build_dir, kinds):
+    """Shelves of leaves, the pMOS arrays first, then the nMOS arrays and the MiM arrays, each kind
+    tallest first, and each shelf no wider than the widest leaf or the side of a square of SPREAD times the leaves' area, with a
+    routing channel under every shelf."""
+    from wurlay.router import Placement
+    from wurlay.tech import ROUTE_PITCH
+
+    pitch = ROUTE_PITCH
+    boxes = {part.name: bbox(build_dir, f"{cell}_{part.name}") for part in BLOCKS[cell].leaves}
+    sizes = {name: (x1 - x0, y1 - y0) for name, (x0, y0, x1, y1) in boxes.items()}
+    tallest = sorted(sizes, key=lambda name: -sizes[name][1])
+    order = [name for kind in ("p", "n", "c") for name in tallest if kinds[name] == kind]
+    area = sum(w * h for w, h in sizes.values())
+    width = max(max(w for w, _ in sizes.values()), math.isqrt(int(SPREAD * area)))
+    channel = CHANNEL * pitch
+
+    shelves, x = [[]], 0
+    for name in order:
+        if shelves[-1] and x + sizes[name][0] > width:
+            shelves.append([])
+            x = 0
+        shelves[-1].append(name)
+        x += sizes[name][0] + LEAF_GAP * pitch
+
+    found, top = [], 0
+    for shelf in shelves:
+        x, bottom = 0, top
+        for name in shelf:
+            x0, y0, x1, y1 = boxes[name]
+            origin_x = snap(x - x0, pitch)
+            origin_y = (top - y1) // pitch * pitch
+            found.append(Placement(name, f"{cell}_{name}", origin_x, origin_y))
+            x = origin_x + x1 + LEAF_GAP * pitch
+            bottom = min(bottom, origin_y + y0)
+        top = bottom - channel
+    return found
+
+
+def schematic_netlist(cell, devices, sizing, drawn, cell_ports, dummies):
+    """The cell's netlist for LVS: its devices from the schematic, flat, with the sizing's sizes, and
+    the dummies of its leaves that sit off the bulk."""
+    sys.path.insert(0, str(ROOT / "vco"))
+    import schematic
+
+    template = "\n".join(device.template_line() for device in cell_devices(cell, devices))
+    body = schematic.expand(template, sizing, drawn).rstrip("\n")
+    lines = [f"* {cell}: ring_vco's devices {', '.join(BLOCKS[cell].paths)}, flattened and sized by "
+             "vco/blocks.py through the schematic's expander, with the leaves' kept dummies",
+             f".subckt {cell} {' '.join(cell_ports)}", body, *dummies, ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def kept_dummies(leaf_name, netlist):
+    """The dummy lines of a leaf's netlist, renamed into the cell."""
+    return [re.sub(r"^X(\S+)", lambda match: f"X{leaf_name}_{match.group(1)}", line)
+            for line in netlist.splitlines() if line.startswith("XDUMMY")]
+
+
+def build(cell, build_dir="build"):
+    """Draws a block's leaves, places and routes them, and writes the cell's netlist for LVS."""
+    from wurlay import router
+    from wurlay.cell import build as build_leaf, read_any, write_views
+
+    sys.path.insert(0, str(ROOT / "vco"))
+    import schematic
+
+    build_dir = Path(build_dir)
+    sizing_path = ROOT / SIZING
+    sizing = tomllib.loads(sizing_path.read_text())
+    devices = flatten(TEMPLATE.read_text())
+    partition(devices)
+    by_path = {device.path: device for device in devices}
+
+    leaf_ports, kinds, dummies = {}, {}, []
+    scratch = build_dir / "blocks" / cell
+    scratch.mkdir(parents=True, exist_ok=True)
+    for part in BLOCKS[cell].leaves:
+        table = leaf_table(cell, part, by_path, str(sizing_path))
+        path = scratch / f"{table['name']}.toml"
+        path.write_text(toml_text(table))
+        spec = read_any(path)
+        layout, netlist, record = build_leaf(spec)
+        write_views(spec.name, layout, netlist, record, build_dir)
+        leaf_ports[part.name] = list(record["ports"])
+        kinds[part.name] = "c" if table["device"] == "cap_mim_m3_1" else table["device"][0]
+        dummies += kept_dummies(part.name, netlist)
+
+    cell_ports = ports(cell, devices, {name: nets for name, nets in leaf_ports.items()})
+    netlist_path = scratch / f"{cell}.toml"
+    netlist_path.write_text(net_list(cell, leaf_ports, cell_ports))
+    paths = router.build(cell, placements(cell, build_dir, kinds), netlist_path, build_dir)
+
+    drawn = schematic.arrays(ROOT / "cells", sizing_path)
+    text = schematic_netlist(cell, devices, sizing, drawn, cell_ports, dummies)
+    out = build_dir / "schematic" / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return {**paths, "schematic": out}
+
+
+def toml_text(table):
+    """A leaf table as TOML, for the drawer's own reader and for the record of what was drawn."""
+    def value(item):
+        if isinstance(item, dict):
+            return "{ " + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + " }"
+        if isinstance(item, bool):
+            return "true" if item else "false"
+        return json.dumps(item)
+
+    simple = [f"{key} = {value(entry)}" for key, entry in table.items() if not isinstance(entry, dict)
+              or key == "ring"]
+    tables = []
+    for key, entry in table.items():
+        if isinstance(entry, dict) and key != "ring":
+            tables += ["", f"[{key}]"] + [f"{name} = {value(item)}" for name, item in entry.items()]
+    return "# written by vco/blocks.py\n" + "\n".join(simple + tables) + "\n"
+
+
+def leaves(wanted=lambda cell, part: True):
+    return [f"{cell}_{part.name}" for cell, block in BLOCKS.items() for part in block.leaves if wanted(cell, part)]
+
+
+LISTS = {
+    "cells": lambda: list(BLOCKS),
+    "mos": lambda: leaves(lambda cell, part: not part.mim),
+    "matched": lambda: leaves(lambda cell, part: part.matched),
+    "mim": lambda: leaves(lambda cell, part: part.mim),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw and route the VCO's sub-block cells")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every block)")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--list", choices=LISTS, help="print the names of the blocks or of their leaves of one "
+                                                       "kind, and build nothing")
+    args = parser.parse_args(argv)
+    if args.list:
+        print(" ".join(LISTS[args.list]()))
+        return 0
+    sys.path.insert(0, str(ROOT))
+    from wurlay.spec import SpecError
+    try:
+        for cell in args.cells or list(BLOCKS):
+            if cell not in BLOCKS:
+                raise BlockError(f"{cell} is not a block ({', '.join(BLOCKS)})")
+            for path in build(cell, args.build).values():
+                print(path)
+    except (OSError, BlockError, SpecError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
