@@ -1026,3 +1026,136 @@ The whole ``.ci/run`` of commit 43670b7 took 26 min 51 s on 2 cores (wall time f
      - about 87, which the plan holds to 45 minutes on 2 cores
 
 The run is 14 min 46 s longer than that of commit 080a4e1, almost all of it the swing bench and the pushing bench. The swing bench already takes its budget on the schematic, and the reduced extracted block is expected to cost about 1.5 times as much (see Reduced netlists), which would make it about 28 core-minutes. Its coarse pass, four of its seven runs and 6.4 of its 11.8 us, is the first place to cut if the extracted run passes 45 minutes.
+
+Sub-block cells
+---------------
+
+Every device of ring_vco is now drawn in one of its layout cells, seven of them new (see the manual's Sub-block cells). The figures below come from ``.ci/run`` of commit b747568, in a fresh clone beside ../shared with an empty HOME and under ``taskset -c 0,1``, on 2026-12-23. The run ended ``SIGNOFF OPEN``. Lock, drc, lvs, pex and faults passed for all 21 cells, ``make check`` passed with the coverage check in it, 857 unit tests passed, and the spec check failed only rows listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic devices
+     - Fingers and units
+     - Leaves (MiM)
+     - Kept dummies
+     - Area (um2)
+     - Wiring (fF)
+   * - bias
+     - 15
+     - 40
+     - 9
+     - 4
+     - 2999.4
+     - 218.1
+   * - vtoi
+     - 12
+     - 42
+     - 9 (1)
+     - 6
+     - 9516.3
+     - 278.3
+   * - replica_amp
+     - 10
+     - 41
+     - 7 (1)
+     - 6
+     - 5781.2
+     - 353.6
+   * - replica_switches
+     - 7
+     - 35
+     - 6 (1)
+     - 2
+     - 4684.2
+     - 134.6
+   * - sequence
+     - 62
+     - 135
+     - 11 (1)
+     - 6
+     - 5771.6
+     - 829.8
+   * - cascodes
+     - 6
+     - 112
+     - 3
+     - 10
+     - 2142.5
+     - 429.0
+   * - park
+     - 6
+     - 12
+     - 1
+     - 2
+     - 143.3
+     - 29.7
+
+Area is signoff's ``CELL.area_um2``, the cell's bounding box, and wiring its ``CELL.wiring_fF``, the sum of the capacitors in Magic's extraction. Fingers and units are those that ``make coverage`` counted in Magic's netlist of each cell, dummies left out, and they equal the schematic's at every kind and size. Kept dummies are the ``XDUMMY`` lines that the cells' netlists for LVS take from their leaves. vtoi is the widest cell because the divider's two L = 20 um devices and their end dummies make one row of six 20 um fingers, 126 um long.
+
+With the arrays of cells/, input_pair counted three times, ring_vco's cells sum to 41,525 um2 with cd_array beside the rows and 36,735 um2 with it placed over them, against the 20,000 um2 of the stretch area row. The leaves themselves take about 16,600 um2 of the seven new cells' 31,038 um2. The rest is the shelves' channels and the gaps between leaves of unequal height. Of the leaves, the four MiM arrays take 7,171 um2, about four and a half times their capacitors' 1,562 um2, because each capacitor is drawn with a ring of dummy units. A sweep of the placement's three settings (channel tracks 4 to 12, margin 2 to 6, spread 1.2 to 3.0) moved the seven cells' sum between 29,948 and 38,062 um2. The settings taken (a channel of eight tracks, spread 1.2) gave 31,001 um2 in the sweep. The smallest sum left six tracks under a shelf, and that channel failed to route sequence at spreads 2.2 and 3.0. The MiM leaves can go over the device rows in the block, as cd_array can, because the router leaves met3 and met4 free, which the block's floorplan decides.
+
+The sizing splits every single-finger device with its source on a rail into two fingers of half the width, the amplifiers' pairs and loads into four fingers of a quarter, the divider into two of half, and the replica, Miller and timer capacitors into units. ``make sizing`` was run again, and kept 14 and 13 Cd units with a node of 853.0 fF at tt (853.4 before). The delay factor, 1.672, was not taken again. Every binding row still holds on the schematic in the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+   * - f_low, f_high (MHz)
+     - 9.70, 42.3
+     - 7.83, 29.3
+     - 12.08, 60.4
+     - 7.96, 31.2
+     - 11.87, 56.4
+   * - swing (mV)
+     - 399.4 to 405.4
+     - 392.3 to 407.5
+     - 375.2 to 379.5
+     - 387.9 to 401.8
+     - 386.2 to 388.8
+   * - idd at 20 MHz (uA)
+     - 155.2
+     - 171.7
+     - 135.1
+     - 171.5
+     - 135.9
+   * - t_settle (us)
+     - 0.636
+     - 0.683
+     - 0.596
+     - 0.719
+     - 0.606
+   * - inl (%)
+     - 0.12
+     - 0.55
+     - 0.88
+     - 0.59
+     - 0.98
+   * - vbn_headroom (mV)
+     - 1324
+     - 317
+     - 1919
+     - 559
+     - 1759
+   * - powerdown (nA)
+     - 1.63
+     - 1.81
+     - 1.69
+     - 11.86
+     - 1.68
+   * - pushing (%/V)
+     - 1.69
+     - 2.33
+     - 1.53
+     - 2.06
+     - 1.52
+
+Against the section Node capacitance, tuning_high at ss_hot_low fell from 30.3 to 29.3 MHz, because MVI at two fingers of 1.4 um needs a higher VC for one current than at one of 2.8 um (the sizing's VC for 24 MHz at ss_hot_low rose from 1.920 to 1.976 V). The start-up time at sf_hot_low fell from 0.78 to 0.72 us, which still misses the 0.5 us stretch row. The power-down current at sf_hot_low rose from 6.6 to 11.9 nA against a 1,000 nA limit. Which device leaks more was not traced. Over 40 mismatch samples at tt the swing lies between 386.48 mV (sample 37) and 418.39 mV (sample 11), within 0.2 mV of the figures before the split.
+
+The whole ``.ci/run`` took 18 min 13 s on 2 cores (wall time from ``/usr/bin/time``), with 2 min of unit tests, a spec check of 10 min 39 s and faults of 3 min 57 s. The same items took 26 min 51 s in the run of commit 43670b7 with a spec check of 17 min 7 s. The benches and their settings did not change between the two, and the difference was not traced, so the earlier figure stays the one that the budget is held to.

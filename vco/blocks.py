@@ -176,15 +176,19 @@ BLOCKS = {
 
 # the schematic, flattened
 
+def statements(text):
+    """Each line of a netlist that is not blank or a comment, as (line number, words, first word in
+    lower case)."""
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split()
+        if words and not words[0].startswith("*"):
+            yield number, words, words[0].lower()
+
+
 def read_subcircuits(text):
     """Each .subckt of a netlist as (ports, instance lines)."""
     found, current = {}, None
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
+    for number, words, head in statements(text):
         if head == ".subckt":
             if current is not None or len(words) < 2:
                 raise BlockError(f"line {number}: a .subckt inside another, or without a name")

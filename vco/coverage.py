@@ -45,12 +45,7 @@ def drawn_counts(text, where):
     drain and source (or two plates) are one net."""
     counts = Counter()
     inside = False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
+    for number, words, head in blocks.statements(text):
         if head == ".subckt":
             inside = True
             continue
