@@ -1,12 +1,13 @@
 import json
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from tests.conftest import ARRAYS
 from wurlay import array
 from wurlay.cell import write_cell
-from wurlay.checks.extract import extract
+from wurlay.checks.extract import extract, stack
 from wurlay.spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -197,3 +198,35 @@ def test_unknown_keys_are_refused():
     members = {"A": {**PAIR["A"], "colour": "red"}, "B": PAIR["B"]}
     assert "device_map.A.colour: unknown key" in refused("DAABBD", members)
     assert "device_map.B.gate: missing" in refused("DAABBD", {"A": PAIR["A"], "B": {"name": "MB", "drain": "DB", "source": "S"}})
+
+
+# bulk pins
+
+def test_bulk_pins_are_asked_for_by_a_boolean():
+    assert "bulk_pins: 'yes' is not true or false" in refused("DAABBD", MIRROR, bulk_pins="yes")
+
+
+@pytest.mark.parametrize("asked", [False, True])
+def test_bulk_gets_met2_pins_only_when_asked(tmp_path, asked):
+    spec = tmp_path / "mirror.toml"
+    flag = "bulk_pins = true\n" if asked else ""
+    spec.write_text('device = "nfet_g5v0d10v5"\nw = 0.42\nl = 0.5\npattern = "DAABBD"\n' + flag +
+                    '[device_map]\nA = { name = "MA", drain = "DA", gate = "G", source = "VSS" }\n'
+                    'B = { name = "MB", drain = "DB", gate = "G", source = "VSS" }\n')
+    paths = write_cell(spec, tmp_path / "build")
+    record = json.loads(paths["cells"].read_text())
+    pinned = sorted((pin["net"], pin["side"]) for pin in record["pins"] if pin["net"] == "VSS")
+    assert pinned == ([("VSS", "bottom"), ("VSS", "top")] if asked else [])
+    if asked:
+        # each bulk pin is joined to the ring inside the cell
+        layout = db.Layout()
+        layout.read(str(paths["gds"]))
+        l2n, layers = stack(layout, layout.top_cell(), ["tap", "licon", "li", "mcon", "met1", "via", "met2"])
+        l2n.extract_netlist()
+        ring = record["rings"][0]["outer_nm"]
+        ring_net = l2n.probe_net(layers["met1"], db.Point((ring[0] + ring[2]) // 2, ring[1] + 145))
+        for pin in record["pins"]:
+            if pin["net"] == "VSS":
+                x0, y0, x1, y1 = pin["box_nm"]
+                net = l2n.probe_net(layers["met2"], db.Point((x0 + x1) // 2, (y0 + y1) // 2))
+                assert net is not None and net.cluster_id == ring_net.cluster_id
