@@ -287,7 +287,7 @@ Drawing the matched arrays, the MiM arrays and the guard rings turned up the cas
    * - L8
      - the schematic's buffered enable was a net ``en`` at the top, where the pin is ``EN``; ngspice and netgen read names in either case as one net, so the second enable inverter drove the EN pin itself and every ``en`` gate hung on the pin
      - the buffered enable is ``ena``, and flattening the schematic refuses two nets of one subcircuit that differ only in case
-     - tests/test_blocks.py (a planted ``en`` beside ``EN``), LVS of sequence, bias and cascodes, whose ports hold both
+     - tests/test_blocks.py (a planted ``en`` beside ``EN``), LVS of sequence, whose ports hold both
    * - L9
      - routing a sub-block: the router landed a net on a guard ring's met1 side, which is as narrow as a via's landing, and the landing stuck out beside the ring's corner and left a notch under met1.2 (KLayout m1.2 and Magic met1.2 on vtoi and sequence)
      - a node inside a pin's metal is a landing only where the whole landing lies on that metal; the sub-blocks' leaves have met2 pins on their bulk
