@@ -23,7 +23,7 @@ def per_cell(text):
     """Each cell's fingers and units by kind and size, as one copy of it holds them."""
     owners = blocks.partition(blocks.flatten(text))
     found = {}
-    for path, (key, count) in coverage.schematic_counts(text).items():
+    for path, (key, count) in coverage.schematic_counts(coverage.flat_schematic(text)).items():
         cell, copy = owners[path]
         if copy == 0:
             found.setdefault(cell, Counter())[key] += count

@@ -1,4 +1,3 @@
-import re
 import tomllib
 from pathlib import Path
 
@@ -210,8 +209,7 @@ def test_the_arrays_of_the_committed_cells():
 def test_every_transistor_size_is_drawn_in_an_array():
     drawn = schematic.arrays(ROOT / "cells", ROOT / "vco" / "sizing.toml")
     template = (ROOT / "vco" / "ring_vco.spice").read_text()
-    sizes = {match for line in template.splitlines() if "fet_g5v0d10v5" in line
-             for match in re.findall(r"\sw=\{(\w+)\.w\}", line)}
+    sizes = {schematic.SIZE.search(line).group(1) for line in template.splitlines() if "fet_g5v0d10v5" in line}
     assert sizes == set(drawn)
 
 

@@ -265,16 +265,21 @@ def holds(path, prefixes):
     return any(path == prefix or path.startswith(prefix + ".") for prefix in prefixes)
 
 
+def copies(drawn=None, blocks=None):
+    """The schematic paths of each copy of every cell of ring_vco, by cell."""
+    found = dict(DRAWN if drawn is None else drawn)
+    found.update({cell: (block.paths,) for cell, block in (BLOCKS if blocks is None else blocks).items()})
+    return found
+
+
 def partition(devices, drawn=None, blocks=None):
     """Each device's cell and copy, as {path: (cell, copy)}; a device in no cell or in two is refused."""
-    drawn = DRAWN if drawn is None else drawn
     blocks = BLOCKS if blocks is None else blocks
     placed = {}
-    copies = {cell: paths for cell, paths in drawn.items()}
-    copies.update({cell: (block.paths,) for cell, block in blocks.items()})
     problems = []
     for device in devices:
-        found = [(cell, number) for cell, listed in copies.items() for number, paths in enumerate(listed)
+        found = [(cell, number) for cell, listed in copies(drawn, blocks).items()
+                 for number, paths in enumerate(listed)
                  if holds(device.path, paths)]
         if not found:
             problems.append(f"{device.path} is in no cell")
@@ -365,6 +370,15 @@ def cell_devices(cell, devices):
     return [device for device in devices if holds(device.path, BLOCKS[cell].paths)]
 
 
+def reach(leaf_ports):
+    """The leaves that reach each net, from each leaf's ports."""
+    found = {}
+    for leaf_name, nets in leaf_ports.items():
+        for net in nets:
+            found.setdefault(net, []).append(leaf_name)
+    return found
+
+
 def ports(cell, devices, leaf_ports):
     """The cell's ports: nets that devices of other cells or the top's pins use, the supplies that its
     leaves reach, and nets that only one leaf reaches, which the router exports. The top's order first,
@@ -373,10 +387,7 @@ def ports(cell, devices, leaf_ports):
     inside = {net for device in mine for net in device.nets}
     outside = {net for device in devices if device not in mine for net in device.nets}
     top_ports = [port.upper() for port in read_subcircuits(TEMPLATE.read_text())[TOP][0]]
-    reached = {}
-    for leaf_name, nets in leaf_ports.items():
-        for net in nets:
-            reached.setdefault(net, []).append(leaf_name)
+    reached = reach(leaf_ports)
     wanted = {net for net in inside if net in outside or net in top_ports}
     wanted |= {net for net, leaves in reached.items() if len(leaves) == 1}
     order = {net: index for index, net in enumerate(top_ports)}
@@ -388,10 +399,7 @@ def ports(cell, devices, leaf_ports):
 def net_list(cell, leaf_ports, cell_ports):
     """The router's net list: every net that two leaves share is routed, and a port that one leaf
     alone reaches is exported from it."""
-    reached = {}
-    for leaf_name, nets in leaf_ports.items():
-        for net in nets:
-            reached.setdefault(net, []).append(leaf_name)
+    reached = reach(leaf_ports)
     lines = [f"# {cell}: written by vco/blocks.py from the schematic and the leaves' ports",
              f"ports = [{', '.join(json.dumps(port) for port in cell_ports)}]", "", "[nets]"]
     for net in sorted(reached):
@@ -452,14 +460,11 @@ def placements(cell, build_dir, kinds):
     return found
 
 
-def schematic_netlist(cell, devices, sizing, drawn, cell_ports, dummies):
-    """The cell's netlist for LVS: its devices from the schematic, flat, with the sizing's sizes, and
-    the dummies of its leaves that sit off the bulk."""
-    sys.path.insert(0, str(ROOT / "vco"))
-    import schematic
-
+def schematic_netlist(cell, devices, expand, cell_ports, dummies):
+    """The cell's netlist for LVS: its devices from the schematic, flat, sized by the schematic's
+    expander, and the dummies of its leaves that sit off the bulk."""
     template = "\n".join(device.template_line() for device in cell_devices(cell, devices))
-    body = schematic.expand(template, sizing, drawn).rstrip("\n")
+    body = expand(template).rstrip("\n")
     lines = [f"* {cell}: ring_vco's devices {', '.join(BLOCKS[cell].paths)}, flattened and sized by "
              "vco/blocks.py through the schematic's expander, with the leaves' kept dummies",
              f".subckt {cell} {' '.join(cell_ports)}", body, *dummies, ".ends"]
@@ -501,13 +506,14 @@ def build(cell, build_dir="build"):
         kinds[part.name] = "c" if table["device"] == "cap_mim_m3_1" else table["device"][0]
         dummies += kept_dummies(part.name, netlist)
 
-    cell_ports = ports(cell, devices, {name: nets for name, nets in leaf_ports.items()})
+    cell_ports = ports(cell, devices, leaf_ports)
     netlist_path = scratch / f"{cell}.toml"
     netlist_path.write_text(net_list(cell, leaf_ports, cell_ports))
     paths = router.build(cell, placements(cell, build_dir, kinds), netlist_path, build_dir)
 
     drawn = schematic.arrays(ROOT / "cells", sizing_path)
-    text = schematic_netlist(cell, devices, sizing, drawn, cell_ports, dummies)
+    text = schematic_netlist(cell, devices, lambda template: schematic.expand(template, sizing, drawn), cell_ports,
+                             dummies)
     out = build_dir / "schematic" / f"{cell}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -554,7 +560,6 @@ def main(argv=None):
     if args.list:
         print(" ".join(LISTS[args.list]()))
         return 0
-    sys.path.insert(0, str(ROOT))
     from wurlay.spec import SpecError
     try:
         for cell in args.cells or list(BLOCKS):

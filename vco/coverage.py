@@ -25,12 +25,16 @@ def size_key(model, params, where):
         raise CoverageError(f"{where}: no w and l") from None
 
 
-def schematic_counts(text):
-    """Fingers and units of every device of the expanded schematic, by path and by kind and size."""
+def flat_schematic(text):
     try:
-        devices = blocks.flatten(text)
+        return blocks.flatten(text)
     except blocks.BlockError as error:
         raise CoverageError(f"schematic: {error}") from None
+
+
+def schematic_counts(devices):
+    """Fingers and units of every device of the flattened, expanded schematic, by path, each with its
+    kind and size."""
     found = {}
     for device in devices:
         multiple = dict(PARAM.findall(device.params)).get("m", "1")
@@ -81,14 +85,13 @@ def describe(key):
 def check(schematic_text, extracted):
     """The report's lines and whether every device is drawn exactly once. extracted maps each cell's name
     to its netlist text."""
-    paths = schematic_counts(schematic_text)
-    devices = blocks.flatten(schematic_text)
+    devices = flat_schematic(schematic_text)
+    paths = schematic_counts(devices)
     try:
         owners = blocks.partition(devices)
     except blocks.BlockError as error:
         return False, [f"partition: {error}"]
-    copies = {cell: len(listed) for cell, listed in blocks.DRAWN.items()}
-    copies.update({cell: 1 for cell in blocks.BLOCKS})
+    copies = {cell: len(listed) for cell, listed in blocks.copies().items()}
     missing = sorted(set(copies) - set(extracted))
     if missing:
         raise CoverageError(f"no extracted netlist of {', '.join(missing)}")
