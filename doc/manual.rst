@@ -190,6 +190,8 @@ Each strap runs past the outermost lines, above and below, to a via 0.225 um cle
 
 With ``bulk_pins = true`` (the default is false) the bulk gets a strap and two met2 pins as well, joined to the bulk's lines inside the ring. The ring's met1 is 0.26 um wide, the width of a via's landing, so the router can land on it only where a grid line runs down its middle, and a cell whose rings must be joined by the router therefore asks for the bulk's pins. The VCO's sub-block cells do.
 
+A spec may name its pairs, for example ``pairs = [["OUTP", "OUTN"], ["INP", "INN"]]``, each a drain, gate or source net other than the bulk, and no net in two pairs. Every cell of the library gives a pair's two pins on neighbouring columns, the first net left, so that routes between cells stay translations of each other. The straps of each pair come first, each pair between two shields (met1 straps on the bulk that reach the ring's met1 above and below), and the unpaired ports follow. In each channel a pair's lines lie side by side, in the other order on odd rows, so that over two rows each net of the pair has the same neighbours. Every line of a channel starts at the channel's first via, and the two lines of a pair end together past both straps, so that neighbouring lines run side by side over the same length whatever the pattern. input_pair, stage_loads and load_pair name their pairs, and so do the input pairs of A1, A2 and the detector among the sub-block leaves. The drawer adds wire to every paired net this way, which ``make sizing`` counts on the stage nodes, so that the two nets of each pair carry extracted capacitances within the pair-capacitance check's limit.
+
 Array cells
 ~~~~~~~~~~~
 

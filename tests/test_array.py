@@ -230,3 +230,82 @@ def test_bulk_gets_met2_pins_only_when_asked(tmp_path, asked):
                 x0, y0, x1, y1 = pin["box_nm"]
                 net = l2n.probe_net(layers["met2"], db.Point((x0 + x1) // 2, (y0 + y1) // 2))
                 assert net is not None and net.cluster_id == ring_net.cluster_id
+
+
+# pairs
+
+@pytest.mark.parametrize("pairs, message", [
+    ([["DA", "DX"]], "DX is not a drain, gate or source"),
+    ([["DA", "VSS"]], "VSS is the bulk"),
+    ([["DA", "DA"]], "DA is paired with itself"),
+    ([["DA", "DB"], ["DB", "GA"]], "DB is in two pairs"),
+    ([["DA"]], "is not a list of two net names"),
+    ([["DA", 3]], "is not a list of two net names"),
+    ("DA DB", "pairs: a list of two-net lists"),
+])
+def test_bad_pairs_are_refused(pairs, message):
+    assert message in refused("DAABBD", bulk="VSS", pairs=pairs)
+
+
+def two_row_pair(tmp_path):
+    spec = tmp_path / "pair.toml"
+    spec.write_text('device = "nfet_g5v0d10v5"\nw = 0.42\nl = 0.5\npattern = "DAABBD/DBBAAD"\n'
+                    'pairs = [["DA", "DB"], ["GA", "GB"]]\n'
+                    '[device_map]\nA = { name = "MA", drain = "DA", gate = "GA", source = "S" }\n'
+                    'B = { name = "MB", drain = "DB", gate = "GB", source = "S" }\n')
+    return write_cell(spec, tmp_path / "build")
+
+
+def test_each_pair_takes_neighbouring_columns_first_net_left(tmp_path):
+    record = json.loads(two_row_pair(tmp_path)["cells"].read_text())
+    centre = {pin["net"]: (pin["box_nm"][0] + pin["box_nm"][2]) // 2 for pin in record["pins"]}
+    for first, second in (("DA", "DB"), ("GA", "GB")):
+        assert centre[second] - centre[first] == array.ROUTE_PITCH
+    assert centre["S"] > centre["GB"]
+
+
+def test_pairs_sit_between_shields():
+    spec = array.array_spec(table("DAABBD/DBBAAD", pairs=[["DA", "DB"], ["GA", "GB"]]))
+    assert array.columns(spec) == [None, "DA", "DB", None, "GA", "GB", None, "S"]
+    assert array.columns(array.array_spec(table("DAABBD"))) == ["DA", "DB", "GA", "GB", "S"]
+
+
+def test_a_pair_swaps_its_line_order_on_odd_rows():
+    spec = array.array_spec(table("DAABBD/DBBAAD", pairs=[["DB", "DA"]]))
+    rows = array.plan(spec)
+    assert array.channel_nets(spec, rows[0], "bus") == ["DB", "DA", "S"]
+    assert array.channel_nets(spec, rows[1], "bus") == ["DA", "DB", "S"]
+
+
+def test_the_lines_of_a_pair_span_the_same_x(tmp_path):
+    paths = two_row_pair(tmp_path)
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    l2n, layers = stack(layout, layout.top_cell(), ["met1", "via", "met2"])
+    l2n.extract_netlist()
+    record = json.loads(paths["cells"].read_text())
+    spans = {}
+    for pin in record["pins"]:
+        x0, y0, x1, y1 = pin["box_nm"]
+        net = l2n.probe_net(layers["met2"], db.Point((x0 + x1) // 2, (y0 + y1) // 2))
+        lines = [shape for shape in l2n.shapes_of_net(net, layers["met2"], True).each()
+                 if shape.bbox().width() > shape.bbox().height()]
+        spans[pin["net"]] = sorted((line.bbox().left, line.bbox().right) for line in lines)
+    assert spans["DA"] == spans["DB"] and spans["DA"]
+    assert spans["GA"] == spans["GB"] and spans["GA"]
+
+
+def test_shields_join_the_ring(tmp_path):
+    paths = two_row_pair(tmp_path)
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    l2n, layers = stack(layout, layout.top_cell(), ["tap", "licon", "li", "mcon", "met1"])
+    l2n.extract_netlist()
+    record = json.loads(paths["cells"].read_text())
+    ring = record["rings"][0]["outer_nm"]
+    ring_net = l2n.probe_net(layers["met1"], db.Point((ring[0] + ring[2]) // 2, ring[1] + 145))
+    centre = {pin["net"]: (pin["box_nm"][0] + pin["box_nm"][2]) // 2 for pin in record["pins"]}
+    middle = (ring[1] + ring[3]) // 2
+    for x in (centre["DA"] - array.ROUTE_PITCH, centre["GA"] - array.ROUTE_PITCH, centre["GB"] + array.ROUTE_PITCH):
+        net = l2n.probe_net(layers["met1"], db.Point(x, middle))
+        assert net is not None and net.cluster_id == ring_net.cluster_id

@@ -61,6 +61,7 @@ class Leaf:
     devices: dict
     matched: bool = False
     mim: bool = False
+    paired: bool = False
 
 
 @dataclass(frozen=True)
@@ -76,6 +77,11 @@ def leaf(name, pattern, **devices):
 
 def matched(name, pattern, **devices):
     return Leaf(name, pattern, devices, matched=True)
+
+
+def differential(name, pattern, **devices):
+    """A matched leaf of two devices whose drains, and gates where they differ, are pairs."""
+    return Leaf(name, pattern, devices, matched=True, paired=True)
 
 
 def capacitors(name, pattern, **devices):
@@ -110,7 +116,7 @@ BLOCKS = {
         leaf("off", "DAAD", A="XVTOI.XMCGOFF"),
         leaf("offset", "DAAAAAAD/DAAAAAAD", A="XVTOI.XMOFF"),
         leaf("tail", "DAAAAD", A="XVTOI.XA2.XMT"),
-        matched("pair", "DAABBD/DBBAAD", A="XVTOI.XA2.XMA", B="XVTOI.XA2.XMB"),
+        differential("pair", "DAABBD/DBBAAD", A="XVTOI.XA2.XMA", B="XVTOI.XA2.XMB"),
         capacitors("comp", "A", A="XVTOI.XCC"),
     )),
     "replica_amp": Block(("XREPLICA.XA1", "XREPLICA.XMS1"), (
@@ -118,7 +124,7 @@ BLOCKS = {
         leaf("gain", "DAAD", A="XREPLICA.XA1.XMN2"),
         leaf("zero", "DAD", A="XREPLICA.XA1.XMRZ"),
         matched("sources", "DAABBAABBD/DBBAABBAAD", A="XREPLICA.XA1.XMT", B="XREPLICA.XA1.XMP2"),
-        matched("pair", "DAABBD/DBBAAD", A="XREPLICA.XA1.XMA", B="XREPLICA.XA1.XMB"),
+        differential("pair", "DAABBD/DBBAAD", A="XREPLICA.XA1.XMA", B="XREPLICA.XA1.XMB"),
         leaf("follower", "DAAD", A="XREPLICA.XMS1"),
         capacitors("miller", "AA/AA", A="XREPLICA.XA1.XCM"),
     )),
@@ -157,7 +163,7 @@ BLOCKS = {
         leaf("switches", "DAABBD", A="XSEQ.XMCSOFF", B="XSEQ.XMTS"),
         matched("sources", "DAABBAAD", A="XSEQ.XC.XMT", B="XSEQ.XMCSL"),
         leaf("timer_source", "DAD", A="XSEQ.XMTP"),
-        matched("pair", "DAABBD/DBBAAD", A="XSEQ.XC.XMA", B="XSEQ.XC.XMB"),
+        differential("pair", "DAABBD/DBBAAD", A="XSEQ.XC.XMA", B="XSEQ.XC.XMB"),
         capacitors("timer", "AA/AA", A="XSEQ.XCT"),
     )),
     "cascodes": Block(("XMIRROR.XMP0C", "XMIRROR.XM12AC", "XMIRROR.XM12BC", "XMIRROR.XM12CC", "XMIRROR.XMI1C",
@@ -352,6 +358,10 @@ def leaf_table(cell, part, devices, sizing=SIZING):
                  "device_map": {letter: {"name": device.name, "size": device.size, "drain": device.nets[0],
                                          "gate": device.nets[1], "source": device.nets[2]}
                                 for letter, device in found.items()}}
+    if part.paired:
+        first, second = found["A"].nets, found["B"].nets
+        table["pairs"] = [[first[index], second[index]] for index in (0, 1)
+                          if first[index] != second[index] and bulk not in (first[index], second[index])]
     if len(set(counts.values())) > 1:
         table["ratio"] = counts
     return {"name": f"{cell}_{part.name}", **table}

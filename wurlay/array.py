@@ -11,7 +11,7 @@ from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, 
 from wurlay.tech import DEVICES, ROUTE_PITCH, RULES, snap_down
 
 R = RULES
-KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring", "bulk_pins"}
+KEYS = {"name", "device", "w", "l", "sizing", "pattern", "bulk", "device_map", "ratio", "ring", "bulk_pins", "pairs"}
 MEMBER_KEYS = {"name", "drain", "gate", "source", "size"}
 
 # channel lines and straps
@@ -52,6 +52,7 @@ class ArraySpec(Device):
     ratio: tuple = ()
     ring: RingSpec = None
     bulk_pins: bool = False
+    pairs: tuple = ()
 
     @property
     def fingers(self):
@@ -69,6 +70,12 @@ class ArraySpec(Device):
         nets = [member.drain for member in self.members] + [member.gate for member in self.members]
         nets += [member.source for member in self.members] + [self.bulk]
         return tuple(dict.fromkeys(nets))
+
+    def partner(self, net):
+        for first, second in self.pairs:
+            if net in (first, second):
+                return second if net == first else first
+        return None
 
 
 @dataclass
@@ -113,6 +120,28 @@ def read_members(table):
     if shared:
         raise SpecError(f"device_map: two devices drain into {shared[0]}; merge them into one letter")
     return tuple(sorted(members, key=lambda member: member.letter))
+
+
+def read_pairs(value, nets, bulk):
+    """Pairs of nets as (P, N), each a net that the array's devices reach, none the bulk, none twice."""
+    if not isinstance(value, list):
+        raise SpecError("pairs: a list of two-net lists, such as [[\"OUTP\", \"OUTN\"]]")
+    pairs, seen = [], set()
+    for entry in value:
+        if not isinstance(entry, list) or len(entry) != 2 or not all(isinstance(net, str) for net in entry):
+            raise SpecError(f"pairs: {entry!r} is not a list of two net names")
+        if entry[0] == entry[1]:
+            raise SpecError(f"pairs: {entry[0]} is paired with itself")
+        for net in entry:
+            if net == bulk:
+                raise SpecError(f"pairs: {net} is the bulk, which the ring carries")
+            if net not in nets:
+                raise SpecError(f"pairs: {net} is not a drain, gate or source of the array")
+            if net in seen:
+                raise SpecError(f"pairs: {net} is in two pairs")
+            seen.add(net)
+        pairs.append(tuple(entry))
+    return tuple(pairs)
 
 
 def array_spec(table, default_name="array"):
@@ -164,7 +193,10 @@ def array_spec(table, default_name="array"):
     bulk_pins = table.get("bulk_pins", False)
     if not isinstance(bulk_pins, bool):
         raise SpecError(f"bulk_pins: {bulk_pins!r} is not true or false")
-    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring, bulk_pins)
+    nets = [member.drain for member in members] + [member.gate for member in members]
+    nets += [member.source for member in members]
+    pairs = read_pairs(table.get("pairs", []), [net for net in nets if net != bulk], bulk)
+    spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring, bulk_pins, pairs)
     for index, letters in enumerate(rows):
         solve_row(spec, index, letters)
     return spec
@@ -284,8 +316,26 @@ def channel_nets(spec, row, side):
         found = [net for net, _, _ in head_runs(spec, row)]
     else:
         found = list(row.strips)
-    order = list(spec.ports)
+    # a pair's lines sit side by side, in the other order on odd rows, so that each net of the pair
+    # has the same neighbours over the two rows
+    order = [net for pair in spec.pairs for net in (pair if row.index % 2 == 0 else pair[::-1])]
+    order += [net for net in spec.ports if net not in order]
     return sorted(set(found), key=order.index)
+
+
+def columns(spec):
+    """The straps' nets from left to right, None for a shield on the bulk.
+
+    Each pair sits on neighbouring columns, first net left, with a shield on either side.
+    """
+    ported = [net for net in spec.ports if net != spec.bulk or spec.bulk_pins]
+    paired = [net for pair in spec.pairs for net in pair]
+    found = []
+    for pair in spec.pairs:
+        found += [None, *pair]
+    if spec.pairs:
+        found.append(None)
+    return found + [net for net in ported if net not in paired]
 
 
 def half_height(count):
@@ -337,13 +387,15 @@ def draw_array(layout, spec):
     for number, (net, _, _) in enumerate(lines):
         by_net.setdefault(net, []).append(number)
     # the bulk is reached through the ring, and on met2 too where the spec asks for it
-    ported = [net for net in spec.ports if net != spec.bulk or spec.bulk_pins]
     first = -(-(right + STRAP // 2) // ROUTE_PITCH) * ROUTE_PITCH
     top = max(y1 for _, _, y1 in lines) + PIN_LANDING
     bottom = min(y0 for _, y0, _ in lines) - PIN_LANDING
-    centres = {}
-    for index, net in enumerate(ported):
+    centres, shields = {}, []
+    for index, net in enumerate(columns(spec)):
         centre = first + index * ROUTE_PITCH
+        if net is None:
+            shields.append(centre)
+            continue
         centres[net] = centre
         x = centre - STRAP // 2
         drawing.add("met1", Box(x, bottom - R["via.1a"] - R["via.5a"], x + STRAP, top + R["via.1a"] + R["via.5a"]))
@@ -355,11 +407,31 @@ def draw_array(layout, spec):
     side = ring.metal("right")
     vias += [((side.x0 + side.x1 - R["via.1a"]) // 2, number) for number in by_net.get(spec.bulk, [])]
 
-    for number, (net, y0, y1) in enumerate(lines):
+    # where the spec names pairs, every line starts at its channel's first via, so that neighbouring
+    # lines run side by side whatever the pattern, and the two lines of a pair end together past each
+    # other's straps
+    spans = {}
+    for number in range(len(lines)):
         xs = sorted(x for x, line in vias if line == number)
-        drawing.add("met2", Box(xs[0] - R["m2.5"], y0, xs[-1] + R["via.1a"] + R["m2.5"], y1))
-        for x in xs:
+        spans[number] = (xs[0] - R["m2.5"], xs[-1] + R["via.1a"] + R["m2.5"])
+    for found in row_lines.values():
+        if spec.pairs:
+            start = min(spans[number][0] for number in found.values())
+            for number in found.values():
+                spans[number] = (start, spans[number][1])
+        for net, number in found.items():
+            other = found.get(spec.partner(net))
+            if other is not None:
+                spans[number] = (min(spans[number][0], spans[other][0]), max(spans[number][1], spans[other][1]))
+    for number, (net, y0, y1) in enumerate(lines):
+        drawing.add("met2", Box(spans[number][0], y0, spans[number][1], y1))
+        for x in sorted(x for x, line in vias if line == number):
             drawing.add("via", Box(x, y0 + R["m2.4"], x + R["via.1a"], y1 - R["m2.4"]))
+
+    # shields join the ring's met1 at both ends
+    for centre in shields:
+        drawing.add("met1", Box(centre - STRAP // 2, ring.metal("bottom").y0, centre + STRAP // 2,
+                                ring.metal("top").y1))
     pins = draw_pins(drawing, ring, centres, bottom, top)
 
     draw_implants(drawing, spec)
