@@ -23,8 +23,10 @@ SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
 VCO_CELLS := input_pair stage_loads tail_mirror cd_array $(BLOCKS)
 # the cells whose extracted wiring the sizing counts on each stage node
 WIRED := cd_array input_pair stage_loads
+# the specs that pair nets, cell specs and net lists alike, each checked against Magic's netlist of its cell
+PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
 
-.PHONY: all cells blocks schematic sizing check mim-checks rings routes coverage route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing check mim-checks rings routes pair-caps coverage route-benchmark sweep reduced test signoff pending clean
 
 all: cells schematic reduced
 
@@ -69,7 +71,7 @@ build/reduced/%.spice: build/extracted/%.spice wurlay/reduce.py | .venv/installe
 sizing: $(WIRED:%=build/extracted/%.spice) | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-checks rings routes coverage
+check: cells mim-checks rings routes pair-caps coverage
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml) $(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
@@ -82,6 +84,9 @@ mim-checks: $(MIMS:%=build/gds/%.gds) blocks
 
 rings: $(RINGED:%=build/gds/%.gds) blocks
 	$(PYTHON) -m wurlay.checks.rings $(RINGED:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+
+pair-caps: $(foreach spec,$(PAIRED),build/extracted/$(basename $(notdir $(spec))).spice) | .venv/installed
+	$(PYTHON) -m wurlay.checks.pair_caps $(foreach spec,$(PAIRED),$(spec):build/extracted/$(basename $(notdir $(spec))).spice)
 
 # every device of the expanded schematic is drawn in exactly one of ring_vco's cells, counted from
 # Magic's netlists of the cells
