@@ -25,6 +25,8 @@ VCO_CELLS := input_pair stage_loads tail_mirror cd_array $(BLOCKS)
 WIRED := cd_array input_pair stage_loads
 # the specs that pair nets, cell specs and net lists alike, each checked against Magic's netlist of its cell
 PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
+# the sub-block leaves that pair nets, as BLOCK/LEAF; each is written with its block
+PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
 .PHONY: all cells blocks schematic sizing check mim-checks rings routes pair-caps coverage route-benchmark sweep reduced test signoff pending clean
 
@@ -85,8 +87,11 @@ mim-checks: $(MIMS:%=build/gds/%.gds) blocks
 rings: $(RINGED:%=build/gds/%.gds) blocks
 	$(PYTHON) -m wurlay.checks.rings $(RINGED:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
-pair-caps: $(foreach spec,$(PAIRED),build/extracted/$(basename $(notdir $(spec))).spice) | .venv/installed
-	$(PYTHON) -m wurlay.checks.pair_caps $(foreach spec,$(PAIRED),$(spec):build/extracted/$(basename $(notdir $(spec))).spice)
+$(foreach leaf,$(PAIRED_LEAVES),$(eval build/gds/$(notdir $(leaf)).gds: build/gds/$(patsubst %/,%,$(dir $(leaf))).gds))
+
+pair-caps: $(foreach spec,$(PAIRED),build/extracted/$(basename $(notdir $(spec))).spice) $(foreach leaf,$(PAIRED_LEAVES),build/extracted/$(notdir $(leaf)).spice) | .venv/installed
+	$(PYTHON) -m wurlay.checks.pair_caps $(foreach spec,$(PAIRED),$(spec):build/extracted/$(basename $(notdir $(spec))).spice) \
+		$(foreach leaf,$(PAIRED_LEAVES),build/blocks/$(leaf).toml:build/extracted/$(notdir $(leaf)).spice)
 
 # every device of the expanded schematic is drawn in exactly one of ring_vco's cells, counted from
 # Magic's netlists of the cells

@@ -447,7 +447,7 @@ The planted cases in tests/cases/routes/ draw two routes on the grid over a cell
 
 The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 
-On every cell whose spec or net list has a top-level ``pairs`` line, ``make pair-caps``, which ``make check`` calls, runs the pair-capacitance check. It reads Magic's netlist of the cell rather than the GDS, ``build/extracted/CELL.spice`` as ``signoff extract`` writes it, because that capacitance is what the benches simulate. ``python -m wurlay.checks.pair_caps SPEC:NETLIST ...`` takes each spec with its netlist. A net's total is the sum of every C line that has the net on exactly one terminal, so coupling to every other net counts, the other net of the pair included. Device lines do not count, MiM units included. The two totals of a pair must differ by no more than 2% of the larger. Net names are compared as written, since Magic keeps the labels' case. The check prints one line a pair with the cell, the two nets, their totals in fF, their difference in percent and OK or FAIL, and exits with status 1 when any pair fails or any input is bad.
+On every cell whose spec or net list has a top-level ``pairs`` line, ``make pair-caps``, which ``make check`` calls, runs the pair-capacitance check. It reads Magic's netlist of the cell rather than the GDS, ``build/extracted/CELL.spice`` as ``signoff extract`` writes it, because that capacitance is what the benches simulate. ``python -m wurlay.checks.pair_caps SPEC:NETLIST ...`` takes each spec with its netlist. The sub-blocks' input pairs (vtoi_pair, replica_amp_pair and sequence_pair) are in signoff/vco.toml's cell list so that ``signoff extract`` writes their netlists, and their specs are the ones that vco/blocks.py writes into build/blocks/. A net's total is the sum of every C line that has the net on exactly one terminal, so coupling to every other net counts, the other net of the pair included. Device lines do not count, MiM units included. The two totals of a pair must differ by no more than 2% of the larger. Net names are compared as written, since Magic keeps the labels' case. The check prints one line a pair with the cell, the two nets, their totals in fF, their difference in percent and OK or FAIL, and exits with status 1 when any pair fails or any input is bad.
 
 A C line must read ``CNAME NET NET VALUE``, and may be continued on ``+`` lines. The value is a plain or exponent number with an optional SPICE scale suffix (such as f or p) and must not be negative. Any other C line fails the check, as do a missing or unreadable spec or netlist, a spec without ``pairs`` or with a pair that is not two different nets, a pair net that no C line names, a pair that carries no capacitance at all, and a netlist whose subcircuit is not the spec's cell. A netlist without a ``.subckt``, with one left open or without a C line fails too, and so does one with more than one subcircuit, because only a flat netlist can be summed by net. tests/test_pair_caps.py holds pairs 1.9% and 2.1% apart with either net the larger, a pair 1.99% apart, which is over the limit when taken of the smaller, a hand-summed netlist of several nets, and each bad input.
 

@@ -557,6 +557,9 @@ LISTS = {
     "mos": lambda: leaves(lambda cell, part: not part.mim),
     "matched": lambda: leaves(lambda cell, part: part.matched),
     "mim": lambda: leaves(lambda cell, part: part.mim),
+    # as BLOCK/LEAF, the folder of the leaf's spec in the build
+    "paired": lambda: [f"{cell}/{cell}_{part.name}" for cell, block in BLOCKS.items() for part in block.leaves
+                       if part.paired],
 }
 
 
