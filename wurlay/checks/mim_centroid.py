@@ -25,6 +25,8 @@ class Unit:
     top: str
     bottom: str
     shorted: bool
+    top_on_met2: bool = False
+    bottom_on_met2: bool = False
 
     @property
     def area(self):
@@ -54,23 +56,28 @@ class Capacitor:
 def units(path):
     """Every MiM unit of the top cell, with its plates' nets, from the GDS alone.
 
-    via3 on capm joins the top plate to met4; via3 off capm joins met3 to met4.
+    via3 on capm joins the top plate to met4; via3 off capm joins met3 to met4, and via2 joins met3 to met2.
     """
     layout, top = read_top(path)
     if layout.dbu != 0.001:
         raise CheckError(f"{path}: database unit {layout.dbu} um, 0.001 expected")
     l2n, layer = extract.network(layout, top)
     capm, met3, via3, met4 = layer("capm"), layer("met3"), layer("via3"), layer("met4")
+    met2, via2 = layer("met2"), layer("via2")
     via3_top, via3_bottom = via3 & capm, via3 - capm
     l2n.register(via3_top, "via3_top")
     l2n.register(via3_bottom, "via3_bottom")
-    for region in (capm, met3, met4, via3_top, via3_bottom):
+    for region in (capm, met3, met4, via3_top, via3_bottom, met2, via2):
         l2n.connect(region)
-    for lower, upper in ((capm, via3_top), (via3_top, met4), (met3, via3_bottom), (via3_bottom, met4)):
+    for lower, upper in ((capm, via3_top), (via3_top, met4), (met3, via3_bottom), (via3_bottom, met4),
+                         (met2, via2), (via2, met3)):
         l2n.connect(lower, upper)
     l2n.connect(met3, layer("met3.label", text=True))
     l2n.connect(met4, layer("met4.label", text=True))
     l2n.extract_netlist()
+
+    def on_met2(net):
+        return not l2n.shapes_of_net(net, met2, True).is_empty()
 
     plates = capm.merged()
     if plates.is_empty():
@@ -94,7 +101,7 @@ def units(path):
             raise CheckError(f"{path}: the unit at ({box.left}, {box.bottom}) nm has a plate on no labelled net "
                              f"(top {top_net.expanded_name()}, bottom {bottom_net.expanded_name()})")
         found.append(Unit(box.left, box.bottom, box.right, box.top, top_net.name, bottom_net.name,
-                          top_net.cluster_id == bottom_net.cluster_id))
+                          top_net.cluster_id == bottom_net.cluster_id, on_met2(top_net), on_met2(bottom_net)))
     return sorted(found, key=lambda unit: (-unit.y0, unit.x0))
 
 
@@ -110,7 +117,8 @@ def capacitors(found):
 def read_record(path):
     """The record that the drawer writes with the GDS (build/cells/<cell>.json for build/gds/<cell>.gds).
 
-    It carries the spec's capacitors with their unit counts and every placed unit's letter.
+    It carries the spec's capacitors with their unit counts, every placed unit's letter and whether the
+    spec asks for met2 pins.
     """
     path = Path(path)
     record_path = path.parent.parent / "cells" / f"{path.stem}.json"
@@ -121,19 +129,21 @@ def read_record(path):
         expected = {entry["top"]: entry["units"] for entry in record["capacitors"].values()}
         letters = [unit["letter"] for unit in record["units"]]
         bottom = record["bottom"]
+        pins = record.get("met2_pins", False)
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, AttributeError) as error:
         raise CheckError(f"{record_path}: not a MiM cell record ({type(error).__name__}: {error})") from None
     if (not expected or not all(isinstance(top, str) for top in expected)
             or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0
                        for count in expected.values())
-            or not isinstance(bottom, str) or not all(isinstance(letter, str) for letter in letters)):
-        raise CheckError(f"{record_path}: not a MiM cell record (capacitors, units or bottom garbled)")
-    return expected, letters.count(DUMMY), bottom
+            or not isinstance(bottom, str) or not all(isinstance(letter, str) for letter in letters)
+            or not isinstance(pins, bool)):
+        raise CheckError(f"{record_path}: not a MiM cell record (capacitors, units, bottom or met2_pins garbled)")
+    return expected, letters.count(DUMMY), bottom, pins
 
 
 def spec_misses(path, found, active, bottoms):
-    """Where the capacitors, unit counts, dummies and bottom net found differ from the cell's spec."""
-    expected, dummies, bottom = read_record(path)
+    """Where the capacitors, unit counts, dummies, bottom net and met2 pins found differ from the cell's spec."""
+    expected, dummies, bottom, pins = read_record(path)
     counts = {capacitor.top: len(capacitor.units) for capacitor in active}
     lines = []
     for top, count in sorted(expected.items()):
@@ -148,6 +158,12 @@ def spec_misses(path, found, active, bottoms):
         lines.append(f"dummies: {dummies} in the spec, {found_dummies} found")
     if bottoms != [bottom]:
         lines.append(f"bottom plate: {bottom} in the spec, {'/'.join(bottoms) or 'none'} found")
+    if pins:
+        for capacitor in active:
+            if not all(unit.top_on_met2 for unit in capacitor.units):
+                lines.append(f"{capacitor.top}: the spec asks for met2 pins, and the top plate reaches no met2")
+        if not all(unit.bottom_on_met2 for unit in found):
+            lines.append(f"bottom plate: the spec asks for met2 pins, and {'/'.join(bottoms)} reaches no met2")
     return lines
 
 
