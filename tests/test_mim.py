@@ -258,19 +258,77 @@ def test_met2_pads_sit_on_router_nodes(tmp_path, path):
     paths = write_cell(path, tmp_path)
     record = json.loads(paths["cells"].read_text())
     layout, top = read_top(paths["gds"])
-    labels = met2_labels(layout, top)
+    labels = sorted((shape.text.string, shape.text.x, shape.text.y)
+                    for shape in top.shapes(layout.layer(*LAYERS["met2.label"])).each() if shape.is_text())
     least = router.landing((router.MET2, 0, 0))
-    assert sorted(pin["net"] for pin in record["pins"]) == sorted(record["ports"])
+    assert {pin["net"] for pin in record["pins"]} == set(record["ports"])
+    centres = []
     for pin in record["pins"]:
         x0, y0, x1, y1 = pin["box_nm"]
         assert pin["layer"] == "met2"
         assert (x0 + x1) % (2 * P) == 0 and (y0 + y1) % (2 * P) == 0, pin
-        assert labels[pin["net"]] == ((x0 + x1) // 2, (y0 + y1) // 2)
         assert x1 - x0 >= least.width() and y1 - y0 >= least.height(), pin
+        centres.append((pin["net"], (x0 + x1) // 2, (y0 + y1) // 2))
+    assert labels == sorted(centres)
+
+
+def pin_row(record):
+    """The pins' nets from the left, their rows and their left edges."""
+    pins = sorted(record["pins"], key=lambda pin: pin["box_nm"][0])
+    return [pin["net"] for pin in pins], {pin["box_nm"][1] for pin in pins}, [pin["box_nm"][0] for pin in pins]
+
+
+def test_cd_array_pins_are_one_row_of_pairs_between_shields(built):
+    record = json.loads(built["cd_array"]["cells"].read_text())
+    nets, rows, lefts = pin_row(record)
+    assert nets == ["VSS", "n1p", "n1n", "VSS", "n2p", "n2n", "VSS", "OUTP", "OUTN", "VSS"]
+    assert len(rows) == 1
+    assert [b - a for a, b in zip(lefts, lefts[1:])] == [P] * 9
+    levels = {entry["top"]: entry["bar_level"] for entry in record["capacitors"].values()}
+    assert levels == {"n1p": 0, "n1n": 1, "n2p": 2, "n2n": 3, "OUTP": 4, "OUTN": 5}
+    assert {entry["side"] for entry in record["capacitors"].values()} == {"top"}
+    assert record["pairs"] == [["n1p", "n1n"], ["n2p", "n2n"], ["OUTP", "OUTN"]]
+
+
+def test_unpaired_capacitors_take_their_levels_by_letter():
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
+    spec = mim.mim_spec(table("ABCCBA", capacitors, met2_pins=True, pairs=[["TC", "TA"]]))
+    assert spec.levels == {"C": 0, "A": 1, "B": 2}
+    assert mim.pin_order(spec) == ["VSS", "TC", "TA", "VSS", "TB", "VSS"]
+
+
+def met4_boxes(gds):
+    layout, top = read_top(gds)
+    return [shape.bbox() for shape in top.shapes(layout.layer(*LAYERS["met4"])).each()]
+
+
+def test_cd_array_centre_column_has_two_strips_alike(built):
+    record = json.loads(built["cd_array"]["cells"].read_text())
+    unit = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == (2, 7))
+    x0, _, x1, _ = unit["capm_nm"]
+    strips = sorted((box for box in met4_boxes(built["cd_array"]["gds"])
+                     if x0 <= box.left and box.right <= x1 and box.width() == mim.STRIP), key=lambda box: box.left)
+    assert len(strips) == 2
+    assert strips[1].left - strips[0].left == mim.TRACK_PITCH
+    # both start at the bottom of the last pattern row, and OUTN's ends one level further out, on its own bar
+    last = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == (7, 7))
+    assert strips[0].bottom == strips[1].bottom == last["capm_nm"][1]
+    assert strips[1].top - strips[0].top == mim.LEVEL_PITCH
+
+
+def test_every_strip_runs_the_pattern_height(tmp_path):
+    for path in PINNED:
+        paths = write_cell(path, tmp_path / path.stem)
+        record = json.loads(paths["cells"].read_text())
+        rows = max(entry["row"] for entry in record["units"])
+        bottom = next(entry for entry in record["units"] if entry["row"] == rows - 1)["capm_nm"][1]
+        strips = [box for box in met4_boxes(paths["gds"]) if box.width() == mim.STRIP]
+        assert strips and {box.bottom for box in strips} == {bottom}, path.stem
 
 
 def test_met2_pins_false_draws_as_without(tmp_path):
     demo = tomllib.loads((ROOT / "cells" / "mim_demo.toml").read_text())
+    del demo["met2_pins"]
     for name, fields in (("row", table("ABBA")), ("demo", demo)):
         written = []
         for extra in ({}, {"met2_pins": False}):
@@ -281,16 +339,44 @@ def test_met2_pins_false_draws_as_without(tmp_path):
         assert written[0].read_bytes() == written[1].read_bytes(), name
 
 
-def test_met2_pins_take_sides_on_which_no_bar_nests():
-    _, levels = mim.plan_strips(mim.mim_spec(table("ABBA", met2_pins=True)))
-    assert levels == {"top": {"A": 0}, "bottom": {"B": 0}}
+def test_met2_pins_join_every_capacitor_from_the_top():
+    strips = mim.plan_tracks(mim.mim_spec(table("ABBA", met2_pins=True)))
+    assert [(strip.column, strip.letter, strip.side, strip.track) for strip in strips] == [
+        (1, "A", "top", 0), (2, "B", "top", 0), (3, "B", "top", 0), (4, "A", "top", 0)]
 
 
-def test_nested_bars_with_met2_pins_are_refused():
+def test_nested_columns_with_met2_pins_are_drawn():
     capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
     assert mim.plan_strips(mim.mim_spec(table("ABCCBA", capacitors)))[1]["top"]["A"] == 2
-    assert ("met2_pins: capacitor A (CA) has its bar on the top side outside that of B"
-            in refused("ABCCBA", capacitors, met2_pins=True))
+    spec = mim.mim_spec(table("ABCCBA", capacitors, met2_pins=True))
+    assert spec.levels == {"A": 0, "B": 1, "C": 2}
+
+
+@pytest.mark.parametrize("w, drawn", [(2.05, True), (2.045, False)])
+def test_a_column_of_two_capacitors_needs_room_for_two_tracks(w, drawn):
+    if drawn:
+        strips = mim.plan_tracks(mim.mim_spec(table("AB/BA", met2_pins=True, w=w)))
+        assert sorted((strip.column, strip.track, strip.letter) for strip in strips) == [
+            (1, 0, "A"), (1, 1, "B"), (2, 0, "A"), (2, 1, "B")]
+    else:
+        assert ("column 1 (AB) holds A B, and a 2.045 um unit has room for 1 strip"
+                in refused("AB/BA", met2_pins=True, w=w))
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([["TA", "TX"]], "pairs: TX is no capacitor's top net"),
+    ([["TA", "TA"]], "pairs: [TA, TA] pairs a net with itself"),
+    ([["TA", "TB"], ["TB", "TC"]], "pairs: TB is in two pairs"),
+    ([["TA", "TB"], ["TC", "TA"]], "pairs: TA is in two pairs"),
+    ("TA TB", "is not a list of [P, N] pairs"),
+    ([["TA", "TB", "TC"]], "is not a list of [P, N] pairs"),
+    ([["TA"]], "is not a list of [P, N] pairs"),
+    ([["TA", 1]], "is not a list of [P, N] pairs"),
+    (["TA", "TB"], "is not a list of [P, N] pairs"),
+])
+def test_garbled_pairs_are_refused(pairs, message):
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}}
+    assert message in refused("ABCCBA", capacitors, met2_pins=True, pairs=pairs)
 
 
 @pytest.mark.parametrize("value", ["yes", 1, "true"])
@@ -451,7 +537,9 @@ def test_a_missing_record_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["{", "[]", '{"capacitors": {}, "units": [], "bottom": "VSS"}',
                                   '{"capacitors": {"A": {"top": "TA", "units": "2"}}, "units": [], "bottom": "VSS"}',
-                                  '{"capacitors": {"A": {"top": "TA", "units": 2}}, "bottom": "VSS"}'])
+                                  '{"capacitors": {"A": {"top": "TA", "units": 2}}, "bottom": "VSS"}',
+                                  '{"capacitors": {"A": {"top": "TA", "units": 2}}, "units": [], "bottom": "VSS", '
+                                  '"met2_pins": "yes"}'])
 def test_a_garbled_record_fails(tmp_path, text):
     gds = case_gds("centred", tmp_path)
     (tmp_path / "cells" / "centred.json").write_text(text)
@@ -515,6 +603,19 @@ def test_a_lone_active_unit_misses_every_side():
 
 # planted cases, each a built cell with its GDS edited
 
+def drop_via2(gds, record, net):
+    """The GDS with the via2 under every met2 pin of net deleted, written over itself."""
+    columns = {(pin["box_nm"][0] + pin["box_nm"][2]) // 2 for pin in record["pins"] if pin["net"] == net}
+    layout = db.Layout()
+    layout.read(str(gds))
+    shapes = layout.top_cell().shapes(layout.layer(*LAYERS["via2"]))
+    found = [shape for shape in shapes.each() if shape.bbox().center().x in columns]
+    assert len(found) == len(columns), net
+    for shape in found:
+        shapes.erase(shape)
+    layout.write(str(gds))
+
+
 def plant(table, folder):
     """The case's cell built under folder, with the edits made to its GDS alone."""
     paths = write_cell(ROOT / table["cell"], folder / "build")
@@ -524,6 +625,8 @@ def plant(table, folder):
             where = (edit["remove"]["row"], edit["remove"]["column"])
             unit = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == where)
             edit_unit(paths["gds"], unit["capm_nm"], lambda shapes, shape: shapes.erase(shape))
+        elif "drop_via2" in edit:
+            drop_via2(paths["gds"], record, edit["drop_via2"])
         elif "drawn" in edit:
             spec = mim.mim_spec({**tomllib.loads((ROOT / table["cell"]).read_text()), **edit["drawn"]},
                                 paths["gds"].stem)

@@ -13,7 +13,7 @@ from wurlay.tech import DBU_UM, MIM_DEVICES, ROUTE_PITCH, RULES, snap_up
 
 R = RULES
 KEYS = {"name", "device", "w", "l", "sizing", "size", "pattern", "dummy_ring", "bottom", "capacitors", "ratio",
-        "met2_pins"}
+        "met2_pins", "pairs"}
 CAPACITOR_KEYS = {"name", "top", "count"}
 SIDES = ("top", "bottom")
 
@@ -36,17 +36,20 @@ BAR_PITCH = BAR + R["met4.2"]
 BAR_CLEAR = 500
 SHEET_MARGIN = GAP
 
-# met2 pins, each a via2 at a router node on a met3 landing
+# met2 pins: met3 bars beyond the sheet, each strip on its own track of its column
+TRACK_PITCH = STRIP + R["met4.2"]
+TIE_EDGE = CUT_MARGIN + CUT + CUT_OVER
+# the first bar keeps capm.11 from the units, and the bars, the shield and the sheet keep that gap
+LEVEL_CLEAR = R["capm.11"]
+BAR_GAP = LEVEL_CLEAR - SHEET_MARGIN
+LEVEL_PITCH = BAR + BAR_GAP
+RISER = R["met3.1"]
 VIA2 = R["via2.1a"]
-# no taller than the router's own via landing, so that its met2 can reach the nodes above and below
-PAD = Box(-VIA2 // 2 - R["via2.4a"], -(R["via.1a"] // 2 + R["m2.5"]),
-          VIA2 // 2 + R["via2.4a"], R["via.1a"] // 2 + R["m2.5"])
-LANDING_OVER = max(R["via3.5"], R["met3.4"])
-LANDING_W = CUT + 2 * LANDING_OVER
-LANDING_L = snap_up(max(-(-R["met3.6"] // LANDING_W), 2 * CUT + 2 * LANDING_OVER))
-# a landing is not under the sheet, so it keeps capm.11 from the units, capm.2b from their bottom plates
-# and met3.3d from the sheet, which is always wider than 3 um
-LANDING_CLEAR = max(R["capm.11"], R["capm.3"] + R["capm.2b"], SHEET_MARGIN + R["met3.3d"])
+STUB = VIA2 + 2 * R["via2.4"]
+STUB_END = VIA2 // 2 + R["via2.4a"]
+# the pin's pad is no smaller than the router's via landing on met2
+PAD_END = R["via.1a"] // 2 + R["m2.5"]
+PAD = Box(-STUB // 2, -PAD_END, STUB // 2, PAD_END)
 
 
 @dataclass(frozen=True)
@@ -68,6 +71,7 @@ class MimSpec:
     capacitors: tuple
     ratio: tuple = ()
     met2_pins: bool = False
+    pairs: tuple = ()
 
     @property
     def model(self):
@@ -88,6 +92,21 @@ class MimSpec:
     def capacitor(self, letter):
         return next(capacitor for capacitor in self.capacitors if capacitor.letter == letter)
 
+    def letter(self, top):
+        return next(capacitor.letter for capacitor in self.capacitors if capacitor.top == top)
+
+    @property
+    def groups(self):
+        """The capacitors' letters in bar order, outward from the sheet: each pair P then N, in the spec's
+        order, then every unpaired capacitor alone, by letter."""
+        paired = [tuple(self.letter(top) for top in pair) for pair in self.pairs]
+        taken = {letter for pair in paired for letter in pair}
+        return paired + [(capacitor.letter,) for capacitor in self.capacitors if capacitor.letter not in taken]
+
+    @property
+    def levels(self):
+        return {letter: level for level, letter in enumerate(letter for group in self.groups for letter in group)}
+
     @property
     def ports(self):
         return tuple(capacitor.top for capacitor in self.capacitors) + (self.bottom,)
@@ -104,6 +123,7 @@ class Strip:
     letter: str
     side: str
     rows: tuple
+    track: int = 0
 
 
 @dataclass(frozen=True)
@@ -153,6 +173,26 @@ def read_capacitors(table, bottom):
     return tuple(sorted(capacitors, key=lambda capacitor: capacitor.letter)), counts
 
 
+def read_pairs(value, capacitors):
+    """The [P, N] pairs of top nets, each net in one pair at most."""
+    if not isinstance(value, list) or not all(isinstance(pair, list) and len(pair) == 2
+                                              and all(isinstance(net, str) for net in pair) for pair in value):
+        raise SpecError(f"pairs: {value!r} is not a list of [P, N] pairs of top nets")
+    tops = {capacitor.top for capacitor in capacitors}
+    seen = set()
+    for first, second in value:
+        for net in (first, second):
+            if net not in tops:
+                raise SpecError(f"pairs: {net} is no capacitor's top net")
+        if first == second:
+            raise SpecError(f"pairs: [{first}, {second}] pairs a net with itself")
+        for net in (first, second):
+            if net in seen:
+                raise SpecError(f"pairs: {net} is in two pairs")
+            seen.add(net)
+    return tuple((first, second) for first, second in value)
+
+
 def check_neighbours(rows):
     """Without a dummy ring, the pattern must carry its own dummies on its edges."""
     last_row, last_column = len(rows) - 1, len(rows[0]) - 1
@@ -185,6 +225,7 @@ def mim_spec(table, default_name="mim"):
     pins = table.get("met2_pins", False)
     if not isinstance(pins, bool):
         raise SpecError(f"met2_pins: {pins!r} is not true or false")
+    pairs = read_pairs(table.get("pairs", []), capacitors)
     ratio = table.get("ratio", {})
     letters = {capacitor.letter for capacitor in capacitors}
     counts = check_counts(rows, letters, ratio, ("unit", "capacitor", "capacitors"))
@@ -228,8 +269,12 @@ def mim_spec(table, default_name="mim"):
         raise SpecError(f"w: {w / 1000:g} um leaves no room beside the strip for a dummy's tie; "
                         f"the drawer needs {MIN_W / 1000:g} um")
 
-    spec = MimSpec(name, device, w, l, rows, dummy_ring, bottom, capacitors, tuple(sorted(ratio.items())), pins)
-    plan_strips(spec)
+    spec = MimSpec(name, device, w, l, rows, dummy_ring, bottom, capacitors, tuple(sorted(ratio.items())), pins,
+                   pairs)
+    if pins:
+        plan_tracks(spec)
+    else:
+        plan_strips(spec)
     return spec
 
 
@@ -297,33 +342,18 @@ def plan_strips(spec):
         raise SpecError(f"pattern: {len(free)} capacitors have no side set by a shared column; "
                         "the drawer tries the sides of at most 12")
     first_crossing = None
-    plans = []
     for choice in product(SIDES, repeat=len(free)):
         sides = {**forced, **dict(zip(free, choice))}
         sequences = {side: [letter for order in runs for letter in order if sides[letter] == side] for side in SIDES}
         found = next((pair for pair in map(crossing, sequences.values()) if pair), None)
-        if found:
-            first_crossing = first_crossing or found
-            continue
-        bar_levels = {side: levels(sequences[side]) for side in SIDES}
-        plans.append((sides, sequences, bar_levels))
-        # met2 pins take the first sides on which no bar is nested outside another
-        if not spec.met2_pins or not any(any(level.values()) for level in bar_levels.values()):
+        if not found:
             break
-    if not plans:
+        first_crossing = first_crossing or found
+    else:
         outer, inner = first_crossing
         raise SpecError(f"pattern: the columns of {outer} and {inner} interleave, so their top plates can't be "
                         "joined on met4 from either side")
-    sides, sequences, bar_levels = plans[-1]
-    if spec.met2_pins and any(any(level.values()) for level in bar_levels.values()):
-        sides, sequences, bar_levels = plans[0]
-        side, outer = next((side, letter) for side in SIDES for letter, level in sorted(bar_levels[side].items())
-                           if level)
-        first, last = spans(sequences[side])
-        inner = next(letter for letter in sequences[side][first[outer] + 1:last[outer]] if letter != outer)
-        raise SpecError(f"met2_pins: capacitor {outer} ({spec.capacitor(outer).name}) has its bar on the {side} "
-                        f"side outside that of {inner} on every choice of sides, so {inner}'s pin can't be taken "
-                        "past the end of the array without crossing it")
+    bar_levels = {side: levels(sequences[side]) for side in SIDES}
 
     strips = []
     for column, order in enumerate(runs):
@@ -331,6 +361,34 @@ def plan_strips(spec):
             rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
             strips.append(Strip(column, letter, sides[letter], rows_here))
     return strips, bar_levels
+
+
+def track_room(w):
+    """How many strips fit side by side on a unit of width w, clear of a dummy's tie on its right."""
+    return max(0, (w - TIE_EDGE - R["met4.2"] - STRIP_INSET - STRIP) // TRACK_PITCH + 1)
+
+
+def plan_tracks(spec):
+    """Every column's strips under met2 pins, each capacitor on a track of its own, all joined from the top.
+
+    A column's capacitors take its tracks from the left in bar order, and each strip runs the whole
+    height of the pattern.
+    """
+    rows = spec.rows
+    ring = 1 if spec.dummy_ring else 0
+    levels = spec.levels
+    room = track_room(spec.w)
+    strips = []
+    for column in range(len(rows[0])):
+        here = sorted({row[column] for row in rows} - {DUMMY}, key=levels.get)
+        if len(here) > room:
+            pattern = "".join(row[column - ring] for row in spec.pattern_rows)
+            raise SpecError(f"pattern: column {column + 1 - ring} ({pattern}) holds {' '.join(here)}, and a "
+                            f"{spec.w / 1000:g} um unit has room for {room} strip{'s' if room > 1 else ''}")
+        for track, letter in enumerate(here):
+            rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
+            strips.append(Strip(column, letter, "top", rows_here, track))
+    return strips
 
 
 def unit_box(spec, row, column):
@@ -349,14 +407,19 @@ def draw_cuts(drawing, x0, starts):
         drawing.add("via3", Box(x0, y, x0 + CUT, y + CUT))
 
 
-def draw_tie(drawing, box):
-    """A dummy's top plate, taken down to the bottom plate through a via3 in the gap to its right."""
+def draw_tie(drawing, box, left=False):
+    """A dummy's top plate, taken down to the bottom plate through a via3 in the gap to its right (or left)."""
     starts = cut_rows(box)
-    inner = box.x1 - CUT_MARGIN - CUT
-    outer = box.x1 + (GAP - CUT) // 2
+    if left:
+        inner = box.x0 + CUT_MARGIN
+        outer = box.x0 - (GAP + CUT) // 2
+    else:
+        inner = box.x1 - CUT_MARGIN - CUT
+        outer = box.x1 + (GAP - CUT) // 2
     draw_cuts(drawing, inner, starts)
     draw_cuts(drawing, outer, starts)
-    drawing.add("met4", Box(inner - CUT_OVER, starts[0] - CUT_OVER, outer + CUT + CUT_OVER, starts[-1] + CUT + CUT_OVER))
+    x0, x1 = min(inner, outer), max(inner, outer)
+    drawing.add("met4", Box(x0 - CUT_OVER, starts[0] - CUT_OVER, x1 + CUT + CUT_OVER, starts[-1] + CUT + CUT_OVER))
 
 
 def strip_x(box):
@@ -388,79 +451,106 @@ def bars(spec, strips, bar_levels):
     return found
 
 
-def outward(side, edge, near, far, x0, x1):
-    """A box from near to far beyond the array's top or bottom edge."""
-    if side == "top":
-        return Box(x0, edge + near, x1, edge + far)
-    return Box(x0, edge - far, x1, edge - near)
+def level_bars(spec):
+    """Each capacitor's met3 bar by letter, then the shield on the bottom net, outward from the sheet.
 
-
-def bar_pin(spec, net, bar, side):
-    """A capacitor's pin beyond its bar: met4 out past the sheet, via3, a met3 landing, via2 and the pad."""
-    units = array_box(spec)
-    edge = units.y1 if side == "top" else units.y0
-    x = (bar.x0 + bar.x1 + ROUTE_PITCH) // (2 * ROUTE_PITCH) * ROUTE_PITCH
-
-    # the first row of nodes whose landing clears the array
-    least = LANDING_CLEAR + LANDING_L - LANDING_OVER - VIA2 // 2
-    if side == "top":
-        y = -(-(edge + least) // ROUTE_PITCH) * ROUTE_PITCH
-    else:
-        y = (edge - least) // ROUTE_PITCH * ROUTE_PITCH
-    node = abs(y - edge)
-    landing = node + VIA2 // 2 + LANDING_OVER
-    via3 = landing - LANDING_L + LANDING_OVER
-    bar_near = bar.y0 - edge if side == "top" else edge - bar.y1
-    spur = CUT // 2 + CUT_OVER
-    shapes = (
-        ("met4", outward(side, edge, bar_near, via3 + CUT + CUT_OVER, x - spur, x + spur)),
-        ("via3", outward(side, edge, via3, via3 + CUT, x - CUT // 2, x + CUT // 2)),
-        ("met3", outward(side, edge, landing - LANDING_L, landing, x - LANDING_W // 2, x + LANDING_W // 2)),
-        ("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)),
-        ("met2", PAD.moved(x, y)),
-    )
-    return Met2Pin(net, x, y, shapes)
-
-
-def sheet_pin(spec):
-    """The bottom plate's pin: a met3 tab off the sheet's left side, with via2 down to the pad."""
+    The bars span the array and stop BAR_GAP short of the risers that join the shield to the sheet.
+    """
     units = array_box(spec)
     sheet = units.grown(SHEET_MARGIN)
-    x = (min(sheet.x0, units.x0 - R["capm.8"]) - VIA2 // 2) // ROUTE_PITCH * ROUTE_PITCH
-    y = (sheet.y0 + sheet.y1 + ROUTE_PITCH) // (2 * ROUTE_PITCH) * ROUTE_PITCH
-    over = VIA2 // 2 + R["met3.4"]
-    shapes = (
-        ("met3", Box(x - over, y - over, sheet.x0, y + over)),
-        ("via2", Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)),
-        ("met2", PAD.moved(x, y)),
-    )
-    return Met2Pin(spec.bottom, x, y, shapes)
+    x0, x1 = sheet.x0 + RISER + BAR_GAP, sheet.x1 - RISER - BAR_GAP
+    found = {}
+    for letter, level in spec.levels.items():
+        y0 = units.y1 + LEVEL_CLEAR + level * LEVEL_PITCH
+        found[letter] = Box(x0, y0, x1, y0 + BAR)
+    y0 = units.y1 + LEVEL_CLEAR + len(found) * LEVEL_PITCH
+    return found, Box(sheet.x0, y0, sheet.x1, y0 + BAR)
+
+
+def pin_order(spec):
+    """The pins' nets from the left: the bottom net, then each group's capacitors, then the bottom net again."""
+    order = [spec.bottom]
+    for group in spec.groups:
+        order += [spec.capacitor(letter).top for letter in group] + [spec.bottom]
+    return order
 
 
 def pads(spec):
-    """Every net's met2 pin, the capacitors' by letter and then the bottom plate's; none without met2_pins."""
+    """Every pin: a via2 on its net's bar and a met2 stub out to one row of router nodes beyond the shield."""
     if not spec.met2_pins:
         return []
-    joined = bars(spec, *plan_strips(spec))
-    found = [bar_pin(spec, spec.capacitor(letter).top, bar, side) for letter, (bar, side) in joined.items()]
-    return found + [sheet_pin(spec)]
+    joined, shield = level_bars(spec)
+    by_net = {spec.capacitor(letter).top: bar for letter, bar in joined.items()}
+    by_net[spec.bottom] = shield
+    order = pin_order(spec)
+    units = array_box(spec)
+    first = ((units.x0 + units.x1) // 2 - (len(order) - 1) * ROUTE_PITCH // 2) // ROUTE_PITCH * ROUTE_PITCH
+    y = -(-(shield.y1 + PAD_END) // ROUTE_PITCH) * ROUTE_PITCH
+    found = []
+    for index, net in enumerate(order):
+        x = first + index * ROUTE_PITCH
+        middle = (by_net[net].y0 + by_net[net].y1) // 2
+        shapes = (
+            ("via2", Box(x - VIA2 // 2, middle - VIA2 // 2, x + VIA2 // 2, middle + VIA2 // 2)),
+            ("met2", Box(x - STUB // 2, middle - STUB_END, x + STUB // 2, y + PAD_END)),
+        )
+        found.append(Met2Pin(net, x, y, shapes))
+    return found
+
+
+def draw_units(drawing, spec, left=()):
+    for index, row in enumerate(spec.rows):
+        for column, letter in enumerate(row):
+            box = unit_box(spec, index, column)
+            drawing.add("capm", box)
+            if letter == DUMMY:
+                draw_tie(drawing, box, column in left)
+    units = drawing.extent("capm")
+    sheet = units.grown(SHEET_MARGIN)
+    drawing.add("met3", sheet)
+    drawing.label("met3.label", spec.bottom, sheet.x0 + SHEET_MARGIN // 2, sheet.y0 + SHEET_MARGIN // 2)
+    return sheet
+
+
+def draw_pinned(drawing, spec):
+    """The met2-pin drawing: full-height strips on tracks, met3 bars and a shield above, met2 stubs to the pins."""
+    # a column without strips left of the centre ties its dummies on their left, away from the strips
+    strips = plan_tracks(spec)
+    carried = {strip.column for strip in strips}
+    columns = len(spec.rows[0])
+    left = {column for column in range(columns) if column not in carried and 2 * column + 1 < columns}
+    sheet = draw_units(drawing, spec, left)
+    joined, shield = level_bars(spec)
+    low = unit_box(spec, len(spec.rows) - 1 - (1 if spec.dummy_ring else 0), 0).y0
+    for strip in strips:
+        bar = joined[strip.letter]
+        x0 = unit_box(spec, 0, strip.column).x0 + STRIP_INSET + strip.track * TRACK_PITCH
+        via = x0 + (STRIP - CUT) // 2
+        for row in strip.rows:
+            draw_cuts(drawing, via, cut_rows(unit_box(spec, row, strip.column)))
+        drawing.add("met4", Box(x0, low, x0 + STRIP, bar.y1))
+        draw_cuts(drawing, via, [(bar.y0 + bar.y1 - CUT) // 2])
+
+    for letter, bar in joined.items():
+        drawing.add("met3", bar)
+        drawing.label("met3.label", spec.capacitor(letter).top, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
+    drawing.add("met3", shield)
+    for x0 in (sheet.x0, sheet.x1 - RISER):
+        drawing.add("met3", Box(x0, sheet.y1 - RISER, x0 + RISER, shield.y0))
+    for pin in pads(spec):
+        for layer, box in pin.shapes:
+            drawing.add(layer, box)
+        drawing.label("met2.label", pin.net, pin.x, pin.y)
 
 
 def draw_mim(layout, spec):
     cell = layout.create_cell(spec.name)
     drawing = Drawing(layout, cell)
-    rows = spec.rows
+    if spec.met2_pins:
+        draw_pinned(drawing, spec)
+        return cell
     strips, bar_levels = plan_strips(spec)
-
-    # units and dummy ties
-    for index, row in enumerate(rows):
-        for column, letter in enumerate(row):
-            box = unit_box(spec, index, column)
-            drawing.add("capm", box)
-            if letter == DUMMY:
-                draw_tie(drawing, box)
-    units = drawing.extent("capm")
-    drawing.add("met3", units.grown(SHEET_MARGIN))
+    draw_units(drawing, spec)
 
     # strips, each from its farthest unit to its bar
     joined = bars(spec, strips, bar_levels)
@@ -478,16 +568,10 @@ def draw_mim(layout, spec):
             far = cut_rows(boxes[0])[-1] + CUT + CUT_OVER
             drawing.add("met4", Box(x0, bar.y0, x1, far))
 
-    # bars and pins
+    # bars
     for letter, (bar, _) in joined.items():
         drawing.add("met4", bar)
         drawing.label("met4.label", spec.capacitor(letter).top, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
-    sheet = units.grown(SHEET_MARGIN)
-    drawing.label("met3.label", spec.bottom, sheet.x0 + SHEET_MARGIN // 2, sheet.y0 + SHEET_MARGIN // 2)
-    for pin in pads(spec):
-        for layer, box in pin.shapes:
-            drawing.add(layer, box)
-        drawing.label("met2.label", pin.net, pin.x, pin.y)
     return cell
 
 
@@ -511,12 +595,16 @@ def subcircuit(spec):
 
 def record(spec, cell):
     box = cell.bbox()
-    strips, bar_levels = plan_strips(spec)
+    if spec.met2_pins:
+        sides = {capacitor.letter: "top" for capacitor in spec.capacitors}
+        bar_levels = {"top": spec.levels}
+    else:
+        strips, bar_levels = plan_strips(spec)
+        sides = {strip.letter: strip.side for strip in strips}
     counts = spec.counts
     units = [{"row": index, "column": column, "letter": letter,
               "capm_nm": list(vars(unit_box(spec, index, column)).values())}
              for index, row in enumerate(spec.rows) for column, letter in enumerate(row)]
-    sides = {strip.letter: strip.side for strip in strips}
     found = {
         "cell": spec.name,
         "device": spec.device,
@@ -531,6 +619,8 @@ def record(spec, cell):
                                           "bar_level": bar_levels[sides[capacitor.letter]][capacitor.letter]}
                        for capacitor in spec.capacitors},
         "ratio": dict(spec.ratio),
+        "met2_pins": spec.met2_pins,
+        "pairs": [list(pair) for pair in spec.pairs],
         "bbox_nm": [box.left, box.bottom, box.right, box.top],
         "units": units,
     }
