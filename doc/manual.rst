@@ -247,9 +247,18 @@ Plates
 
 Each unit is a capm rectangle (89/44) over one met3 sheet (70/20), and the top plates are wired on met4 (71/20) through via3 (70/44). Labels are on 70/5 and 71/5. The sheet is the bottom plate of every unit, extends 0.84 um beyond the outer units and carries the bottom net's label. The top plate is taken up to met4 by a column of 0.2 um via3 cuts at a 0.4 um pitch, 0.14 um inside the capm (capm.4). An active unit's cuts lie under a met4 strip, 0.5 um wide and 45 nm in from the unit's left edge, that runs along its column. A dummy unit has both plates on the bottom net: a met4 tie over its right edge joins a column of cuts on its capm to a column of cuts on the sheet in the gap to its right, 0.32 um from the capm on either side (capm.5 asks for 0.14 um). A unit must be at least 1.25 um wide so that a strip and a tie fit on it side by side.
 
-Top plates are joined on met4 alone, so no capacitor's wiring crosses another's. A column carries at most two strips. The capacitor whose units lie in the upper part of the column is reached from a bar above the array, and the one in the lower part from a bar below it. A strip runs from its bar to the farthest unit of its capacitor in that column and so passes only over that capacitor's units and dummy units. Each capacitor is joined from one side. Along a side the columns of the capacitors must nest (``ABBA``) and never interleave (``ABAB``), and a capacitor whose columns span another's has its bar one level further out, at a pitch of 0.8 um. The generator tries every choice of sides for the capacitors that fill whole columns, the top first, and takes the first under which both sides nest. Each capacitor's pin is the label of its top net on its bar.
+Without met2 pins the top plates are joined on met4 alone, so no capacitor's wiring crosses another's. A column carries at most two strips. The capacitor whose units lie in the upper part of the column is reached from a bar above the array, and the one in the lower part from a bar below it. A strip runs from its bar to the farthest unit of its capacitor in that column and so passes only over that capacitor's units and dummy units. Each capacitor is joined from one side. Along a side the columns of the capacitors must nest (``ABBA``) and never interleave (``ABAB``), and a capacitor whose columns span another's has its bar one level further out, at a pitch of 0.8 um. The generator tries every choice of sides for the capacitors that fill whole columns, the top first, and takes the first under which both sides nest. Each capacitor's pin is the label of its top net on its bar.
 
-With ``met2_pins = true`` (the default is false) every net also gets a met2 pin that the router can land on. Each capacitor's bar is carried out on met4 beyond the sheet and taken down through via3, a met3 landing and via2 to a met2 pad, and the landing keeps 1.34 um from every capm (capm.11). The bottom plate's pad sits under a met3 tab off the left side of the sheet. Every pad is 0.37 um by 0.32 um, is centred on a node of the router's 0.46 um grid and carries its net's label on 69/5 at that node, and the cell's record lists the pads. The generator then takes the first choice of sides under which no bar lies outside another, and refuses the spec when every choice nests a bar, as cd_array's pattern does.
+With ``met2_pins = true`` (the default is false) the top plates are joined on met3 instead, and every net gets met2 pins that the router can land on. Every capacitor is joined from the top. Each column carries one strip for every capacitor that has a unit in it, side by side on tracks at a 0.8 um pitch from the 45 nm inset, in bar order from the left, and each strip keeps met4.2 from its neighbours and from a dummy's tie. A 4.85 um unit has room for five tracks. Every strip runs from the bottom edge of the pattern's lowest row up past the sheet and has cuts only on its own capacitor's units, so it passes over other capacitors' units and over dummies without a via. Columns that carry no strip tie their dummies on the side away from the array's centre.
+
+Above the sheet each capacitor has one met3 bar, 0.5 um wide, that spans the whole array. The first bar lies 1.34 um from the units (capm.11), so 0.5 um from the sheet, and the bars follow at a 1 um pitch, so every bar has the same gap on both sides. The strips cross the inner bars on met4 and end on their own bar with one via3. A shield bar on the bottom net follows the last bar at the same pitch and is joined to the sheet by a 0.3 um met3 riser at each end, which the bars stop 0.5 um short of. The bars are ordered outward from the sheet by the ``pairs`` key, a list of ``[P, N]`` top nets: each pair on two neighbouring levels with P inside, the pairs in the order given, then every unpaired capacitor by letter.
+
+.. code-block:: toml
+
+   met2_pins = true
+   pairs = [["TA", "TB"]]
+
+Each bar takes a via2 to a met2 stub 0.28 um wide, which runs outward under the outer bars to one row of router nodes beyond the shield, so every pin has the same y. The pins sit on neighbouring columns of the router's 0.46 um grid, centred on the array: a bottom-net pin, then each pair P and N (or each unpaired capacitor alone), each followed by a bottom-net pin, whose via2 lands on the shield. Each pin carries its net's label on 69/5 at its node, where its stub is at least as large as the router's via landing, and the cell's record lists the pins. Each bar carries its top net's label on 70/5.
 
 The netlist has one ``sky130_fd_pr__cap_mim_m3_1`` line for each active unit, top plate first, with the drawn W and L. Dummy units have both plates on one net, so LVS drops them and the netlist leaves them out.
 
@@ -260,7 +269,9 @@ The generator refuses a spec, and writes nothing, when:
 - the capacitors have unequal unit counts and no ratio is declared, or the counts do not follow the declared ratio;
 - without a dummy ring, an active unit lies on the pattern's edge, so that it lacks a neighbour on one side;
 - W or L is off the 5 nm grid, under 1 um (capm.1) or over 30 um, or W is under 1.25 um;
-- a column holds more than two capacitors, or holds two that alternate, or the columns interleave on both sides under every choice of sides;
+- without met2 pins, a column holds more than two capacitors, or holds two that alternate, or the columns interleave on both sides under every choice of sides;
+- with met2 pins, a column holds more capacitors than the unit has tracks for;
+- ``pairs`` is not a list of two-net lists, names a net that is no capacitor's top net, pairs a net with itself or puts a net in two pairs;
 - a top net is the bottom net, or a count differs from the sizing.
 
 MiM cells
@@ -277,15 +288,15 @@ MiM cells
    * - mim_demo
      - CA, CB (2 units each)
      - 4.85 / 4.85
-     - ``ABBA`` in a dummy ring
+     - ``ABBA`` in a dummy ring, met2 pins, TA and TB paired
      - TA TB VSS
    * - cd_array
      - C1P, C1N, C2P, C2N (14 units each), C3P, C3N (13 units each)
      - 4.85 / 4.85
-     - 13 columns by 7 rows in a dummy ring, in cells/cd_array.toml
+     - 13 columns by 7 rows in a dummy ring, in cells/cd_array.toml, met2 pins, three pairs
      - n1p n1n n2p n2n OUTP OUTN VSS
 
-cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 13 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, one row above and one row below the middle respectively, and each takes the unit of the centre column two rows off the middle on the same side. C3P is joined from the top with the stage 1 and 2 capacitors, and C3N from the bottom. The centre column's other five units are dummies. Since a column's bars reach two capacitors only, one from each end, no other capacitor can take a unit there, and the sizing keeps the stage 1 and 2 counts even.
+cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 13 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, one row above and one row below the middle respectively, and each takes the unit of the centre column two rows off the middle on the same side. The centre column's other five units are dummies, and it carries full-height strips of both C3P and C3N, so the two are alike in length and in what they pass over. The pairs are n1p and n1n, n2p and n2n, then OUTP and OUTN, so the bars lie in that order outward from the sheet and the pins read VSS n1p n1n VSS n2p n2n VSS OUTP OUTN VSS from the left.
 
 Guard rings
 -----------
@@ -430,12 +441,12 @@ A missing or unreadable GDS fails both checks.
 On every MiM cell ``make mim-checks``, which ``make check`` calls, runs the MiM centroid and neighbour checks. Both read the GDS and join capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Both checks fail on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
 
 mim_centroid
-   Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check also reads the cell's record that the drawer writes beside the GDS (``build/cells/NAME.json`` for ``build/gds/NAME.gds``), which carries the spec's capacitors, unit counts, dummies and bottom net. It fails when a capacitor of the spec is not found or has another number of units, when units are found on a top net that the spec does not name, when the number of dummies differs, and when the bottom plate is on another net. A missing or garbled record fails. The check prints each capacitor with its unit count, area, centroid and offset, and every difference from the spec.
+   Each capacitor's centroid is the area-weighted mean of its unit centres, and it must lie less than 2.5 nm from the array centre, the centre of the box around every unit, dummies included. The check also reads the cell's record that the drawer writes beside the GDS (``build/cells/NAME.json`` for ``build/gds/NAME.gds``), which carries the spec's capacitors, unit counts, dummies and bottom net. It fails when a capacitor of the spec is not found or has another number of units, when units are found on a top net that the spec does not name, when the number of dummies differs, and when the bottom plate is on another net. Where the record asks for met2 pins, the check also joins met3 to met2 through via2 and fails every capacitor whose top plate, and a bottom plate that, reaches no met2. A missing or garbled record fails. The check prints each capacitor with its unit count, area, centroid and offset, and every difference from the spec.
 
 mim_neighbours
    Units whose capm spans the same band across an axis form a row or a column, and the array's pitch along each axis is the smallest step between units of one row or column. Every active unit must have a unit of its own size, active or dummy, exactly one pitch away on each of its four sides. The check prints the two pitches and every side of an active unit without such a unit.
 
-The planted cases in tests/cases/mim/ replace a built cell's GDS with an edited or redrawn one and keep its record and netlist as the spec wrote them: mim_demo with the ring dummy left of the first TA unit removed, with that TA unit's capm removed (the strip's cuts then land on the bottom plate, so the other TA unit reads as a dummy), and drawn from ``ABBB`` so that one unit of TA belongs to TB, and cd_array with a dummy inside the array, between two OUTP units, removed. Each must fail ``make mim-checks``, and mim_demo as drawn must pass. DRC and LVS pass the lost dummies, because LVS drops dummy units whose plates are shorted.
+The planted cases in tests/cases/mim/ replace a built cell's GDS with an edited or redrawn one and keep its record and netlist as the spec wrote them: mim_demo with the ring dummy left of the first TA unit removed, with that TA unit's capm removed (the strip's cuts then land on the bottom plate, so the other TA unit reads as a dummy), with the via2 under TA's pin or under every VSS pin removed, and drawn from ``ABBB`` so that one unit of TA belongs to TB, and cd_array with a dummy inside the array, between two OUTP units, or the via2 under OUTN's pin removed. Each must fail ``make mim-checks``, and mim_demo as drawn must pass. DRC and LVS pass the lost dummies, because LVS drops dummy units whose plates are shorted.
 
 On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
 
@@ -532,7 +543,7 @@ Sizing
 
 The tail current needed at a frequency is I2 = 6 f C VREF / K, where C is the capacitance of one stage node and K is the ratio of the schematic's frequency to the delay relation's. C is the node's MiM, the drain junctions of its pair, loads and park switch, and its wiring. The junctions are taken from the kit's models at each corner (the ``capbd`` of each device with its schematic areas, the node at 0.2 V). The wiring is the sum of every capacitor on the node's nets in the extracted netlists of cd_array, input_pair and stage_loads, written by ``signoff extract``: the node's Cd bar, its stage's drain line, the next stage's gate line and its load's drain. Coupling to another net is counted as if to ground. To this the sizing adds 40 fF for the block's routes, about 300 um of met1 and met2 at the 0.136 fF/um that stage_demo's routes measured. K = 1.672 covers the gates on each node and the waveform not settling within a half period. It is taken at the 20 MHz point of the tune bench at tt, with the 50 fF output load and the wiring stand-ins below, by ``vco/delay_factor.py RUN``, which reads the run folder that ``signoff sim`` leaves, finds the band run nearest 20 MHz and takes I2 from an operating point of the same netlist at its VC with EN high.
 
-The Cd units make MiM plus junctions and wiring come nearest the node capacitance that gives 20 MHz at a tail target of 25.5 uA, within whole pairs of units. An odd capacitor needs a unit in cd_array's centre column, whose bars reach two capacitors only, so only stage 3's two capacitors can be odd. Stage 3's outputs carry the 50 fF load and take one unit fewer.
+The Cd units make MiM plus junctions and wiring come nearest the node capacitance that gives 20 MHz at a tail target of 25.5 uA, within whole pairs of units. An odd capacitor needs a unit in cd_array's centre column, which the pattern gives to stage 3's two capacitors, so only they can be odd. Stage 3's outputs carry the 50 fF load and take one unit fewer.
 
 At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
 
@@ -653,7 +664,7 @@ The cell's netlist for LVS (build/schematic/CELL.spice) is not the routed netlis
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 134.3f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
+The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 140.7f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
 
 ``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails when a stage node's stand-ins to ground differ from the sizing's value by more than 0.1%, and on a stand-in on any other net. A sizing without the stand-in table fails. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
