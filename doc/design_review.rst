@@ -203,6 +203,63 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - their sub-block cells' DRC, LVS and MiM check
      - no (part:vco_layout)
 
+Fourth review
+-------------
+
+With the rings and the router built, the plan for assembling ring_vco was read once more and the router was tried on trial placements of the built cells. Cases 27 to 31 come from the reading and those trials, 32 and 33 from measurements of the arrays' extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 27
+     - placing cd_array in a routed cell: its pins were labels on met4 bars, which the router does not take, and OUTP's bar lay nested under n2n's, so it could leave only across the array
+     - high
+     - with ``met2_pins``, every strip runs the full column and past the sheet, each capacitor has a full-width met3 bar beyond capm.11 with a bottom-net shield bar outermost, and each bar drops through via2 to a met2 stub that ends in one pin row; met4 bars were given up, because bars on one side that do not nest can't all span the centre column, as six centred capacitors must
+     - DRC and LVS of cd_array and mim_demo; the MiM centroid check failing a capacitor or bottom plate that reaches no met2 (tests/cases/mim/lost_via2.toml, cd_lost_via2.toml, lost_shield_via2.toml); cd_demo, which routes stage_loads' six outputs to cd_array's pins as three pairs and VSS on met2, clean in DRC and LVS
+     - yes; the drops lie inside cd_array, so the routes check does not count them, and their balance is held by the pair-capacitance check
+   * - 28
+     - the replica at double W planted in the layout: the array drawer refuses two widths in stage_loads, so the fault would be a refused build and no catch
+     - high
+     - the fault doubles M5's fingers with a declared ratio, the V-to-I open is a cut in its sub-block's generator, and each layout fault rebuilds the GDS, the extraction and the reduction
+     - both layout spec faults reported caught by signoff
+     - no (fault:replica_double_w, fault:vtoi_open)
+   * - 29
+     - LVS of ring_vco: the amplifiers' pairs, the cascodes and the divider keep off-rail dummies as devices, which the planned netlist left out
+     - medium
+     - ring_vco's LVS netlist is the schematic with the kept dummies of every placed cell, taken from the cells' own netlists
+     - LVS of ring_vco; a test that the kept dummies extracted from the block equal that list
+     - no (part:vco_layout)
+   * - 30
+     - VDD and VSS by straps: every port of a placed cell must be on a net or exported, and straps drawn after routing are unseen by the router
+     - medium
+     - supplies are a key of the net list, their pins are not routed, the straps enter the grid as obstructions and the netlist joins them by name
+     - a routed case of three input_pairs on one VDD strap, DRC and LVS clean
+     - no (part:vco_layout)
+   * - 31
+     - the CI budget as tabulated left out the layout faults' rebuilds and the fourth cheap fault, about 64 minutes on 2 cores in all
+     - medium
+     - the omitted items enter the table, and the benches' coarse passes, windows and point counts are cut, never the rows, corners or samples
+     - the whole .ci/run timed under taskset -c 0,1
+     - no (part:timed_ci)
+   * - 32
+     - the ring's pairs by this router: input_pair gave OUTN left of OUTP and stage_loads OUTPk left of OUTNk, so neither pair mode could join them
+     - high
+     - every cell gives a pair's pins on neighbouring columns, the first net left: the array drawer's and the MiM drawer's ``pairs`` key; the router's detour of whole grid steps for side-by-side pairs comes with the router for the block
+     - tests/test_array.py (neighbouring columns, first net left, shields and the lines' order and span); the MiM pin order in tests/test_mim.py; stage_demo and cd_demo, whose pairs are routed alike
+     - yes for the pin order; no for the detour (part:vco_layout)
+   * - 33
+     - the arrays' parasitics unmatched: extracted alone at commit da4c116, input_pair's OUTP carried 29.85 fF against OUTN's 26.48 fF, and stage_loads' OUTP1 11.45 fF against OUTN1's 15.16 fF, because the pin columns and lines had different neighbours on each side
+     - medium for the library, low for this ring
+     - each pair between bulk shields on neighbouring columns, its lines side by side in the other order on odd rows, every line from its channel's first via and the pair's two ending together; in the MiM arrays, pairs on neighbouring bar levels of equal length and pins between bottom-net pins
+     - ``make pair-caps`` in ``make check``, on every cell with pairs (input_pair, stage_loads, load_pair, cd_array, mim_demo, stage_demo, cd_demo and the sub-blocks' three input pairs), with tests/test_pair_caps.py at 1.9% and 2.1% in both orders
+     - yes for the cells; ring_vco's pairs with its layout (part:vco_layout)
+
 Schematic design
 ----------------
 
@@ -294,5 +351,5 @@ Drawing the matched arrays, the MiM arrays and the guard rings turned up the cas
      - tests/test_router.py (a landing on a 0.26 um side is refused), DRC of the seven sub-block cells
    * - L10
      - the sub-blocks' capacitors in the router's reach: the MiM drawer labelled top plates on met4 and bottom plates on met3, which the router does not use
-     - ``met2_pins = true`` takes every capacitor down to a met2 pad on the router's grid and the bottom plate too, for arrays whose bars do not nest; cd_array keeps its pins for now
+     - ``met2_pins = true`` takes every capacitor down to a met2 pad on the router's grid and the bottom plate too, for arrays whose bars do not nest; cd_array, whose bars nest, took met2 pins with finding 27, and every array with met2 pins now joins its top plates on met3 bars
      - the MiM sweep's three pinned cases in DRC and LVS, tests/test_mim.py, LVS of the four sub-blocks with capacitors

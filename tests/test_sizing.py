@@ -253,8 +253,8 @@ def test_missing_netlist_fails(tmp_path):
         sizing.net_capacitance(tmp_path / "none.spice")
 
 
-@pytest.mark.xfail(reason="cd_array's full-width met3 bars and full-height centre strips put OUTP and OUTN "
-                          "at about 120 and 115 fF from the cells, over the 110 fF bound", strict=True)
+@pytest.mark.xfail(reason="the arrays' paired lines and cd_array's full-width met3 bars put 116 to 134 fF of "
+                          "cell wiring on each node, over the 110 fF bound", strict=True)
 def test_node_wiring_sums_the_pieces_of_each_node(magic):
     folder = magic("cd_array").parent
     for cell in ("input_pair", "stage_loads"):

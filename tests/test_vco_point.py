@@ -11,7 +11,8 @@ from tests import spice
 from tests.spice import ngspice, write_ring
 
 ROOT = Path(__file__).resolve().parent.parent
-VC = 1.36
+# where the tune bench at tt runs nearest 20 MHz (band_4 at 1.4111 V, doc/results.rst, Pair capacitance)
+VC = 1.41
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
