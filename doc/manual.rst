@@ -414,7 +414,9 @@ A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins, ``expo
 Routed cells
 ~~~~~~~~~~~~
 
-stage_demo is one delay stage: input_pair with load_pair centred under it, at least 3 um below, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie seven columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
+stage_demo is one delay stage: input_pair with load_pair centred under it, at least 3 um below, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie eight columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
+
+cd_demo places stage_loads centred over cd_array, at least 3 um above its outline, by cells/routed/cd_demo.py, and routes each load's output from the loads' lower pins to its capacitor's pin (OUTP1 to n1p, and so on to OUTN3 to OUTN) as three pairs, and VSS from the loads' bulk pin to the array's. RI and VBN are exported. It is the routed case that reaches every node of cd_array through the router on met2, and it is in signoff/vco.toml's cell list with its own netlist.
 
 Extracted netlists
 ------------------

@@ -386,3 +386,14 @@ def test_field_routes_join_every_pin_and_short_none(tmp_path):
         assert len(ids) == 1, f"{net}: its pins are on {len(ids)} nets"
         found[net] = ids.pop()
     assert len(set(found.values())) == len(found), "two nets are shorted"
+
+
+@pytest.mark.parametrize("above, y", [(True, 7360), (False, -5980)])
+def test_stacked_centres_a_cell_on_the_grid_clear_of_the_other(tmp_path, above, y):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "low.json").write_text('{"bbox_nm": [0, 0, 10000, 4000]}')
+    (tmp_path / "cells" / "high.json").write_text('{"bbox_nm": [-100, -200, 3900, 2800]}')
+    x, found = router.stacked("low", "high", 3000, tmp_path, above)
+    # centres 5000 and 1900 nm apart by 3100 nm, the nearest grid column is 3220 nm
+    assert (x, found) == (3220, y)
+    assert x % router.ROUTE_PITCH == 0 and found % router.ROUTE_PITCH == 0

@@ -1,4 +1,5 @@
 import heapq
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,6 +60,18 @@ class Placement:
     cell: str
     x: int
     y: int
+
+
+def stacked(fixed, moving, gap, build_dir, above):
+    """The grid origin that centres built cell moving over (or under) built cell fixed, placed at the
+    origin, at least gap nm from it."""
+    records = Path(build_dir) / "cells"
+    lower = json.loads((records / f"{fixed}.json").read_text())["bbox_nm"]
+    upper = json.loads((records / f"{moving}.json").read_text())["bbox_nm"]
+    x = round(((lower[0] + lower[2]) - (upper[0] + upper[2])) / 2 / ROUTE_PITCH) * ROUTE_PITCH
+    if above:
+        return x, -(-(lower[3] + gap - upper[1]) // ROUTE_PITCH) * ROUTE_PITCH
+    return x, (lower[1] - gap - upper[3]) // ROUTE_PITCH * ROUTE_PITCH
 
 
 @dataclass
