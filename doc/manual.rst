@@ -456,7 +456,7 @@ On every ringed cell ``make rings``, which ``make check`` calls, runs the ring c
 
 On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A wire's length is its centreline, each merged polygon's area over the wire width less the two end caps, summed over the three layers. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire whose area is not a whole multiple of its layer's width, on a net list without pairs, and on a missing or unreadable GDS or net list.
 
-The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from stage_demo's OUTN pin one column aside, and ``make routes`` must then report the pair unequal.
+The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from the second net's first pin one column to the right, away from the first net, and ``make routes`` must then report every routed pair unequal (stage_demo's and cd_demo's).
 
 The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 
