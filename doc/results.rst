@@ -1159,3 +1159,215 @@ The sizing splits every single-finger device with its source on a rail into two 
 Against the section Node capacitance, tuning_high at ss_hot_low fell from 30.3 to 29.3 MHz, because MVI at two fingers of 1.4 um needs a higher VC for one current than at one of 2.8 um (the sizing's VC for 24 MHz at ss_hot_low rose from 1.920 to 1.976 V). The start-up time at sf_hot_low fell from 0.78 to 0.72 us, which still misses the 0.5 us stretch row. The power-down current at sf_hot_low rose from 6.6 to 11.9 nA against a 1,000 nA limit. Which device leaks more was not traced. Over 40 mismatch samples at tt the swing lies between 386.48 mV (sample 37) and 418.39 mV (sample 11), within 0.2 mV of the figures before the split.
 
 The whole ``.ci/run`` took 18 min 13 s on 2 cores (wall time from ``/usr/bin/time``), with 2 min of unit tests, a spec check of 10 min 39 s and faults of 3 min 57 s. The same items took 26 min 51 s in the run of commit 43670b7 with a spec check of 17 min 7 s. The benches and their settings did not change between the two, and the difference was not traced, so the earlier figure stays the one that the budget is held to.
+
+Pair capacitance
+----------------
+
+Every cell with pairs now gives each pair's pins on neighbouring columns, the first net left, and cd_array reaches the router on met2 (see the manual's Matched arrays and MiM arrays). The figures below come from ``.ci/run`` of commit 0193dcb in a fresh clone with an empty HOME, on 8 cores and not timed, on 2026-12-23. The run ran 923 unit tests (one expected failure, listed in signoff/pending), and ``make check`` passed with ``make pair-caps`` in it. Lock, drc, lvs and pex passed for all 25 cells, and the spec check failed only rows listed in signoff/pending. One fault, unequal_pair_routes, was not caught: its patch moved the second net's run one column to the left, onto the first net's column now that the first net is on the left, so the two routes shorted and ``make routes`` reported unlabelled nets instead of an unequal pair. Commit 19e8fc8 moves the run to the right, and on that patch ``make routes`` reports stage_demo's pair and cd_demo's three pairs unequal.
+
+The table gives each pair's two totals of extracted wiring capacitance, each net's C lines to every other net in Magic's netlist, before the change (commit da4c116, ``signoff extract`` of each cell) and after it (``make pair-caps`` in the run above). The design review's figures for input_pair and stage_loads (finding 33), taken at commit e2099a2, are the same as those of da4c116.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - Before (fF)
+     - Apart
+     - After (fF)
+     - Apart
+   * - input_pair
+     - OUTP, OUTN
+     - 29.85, 26.48
+     - 11.3%
+     - 30.23, 30.32
+     - 0.30%
+   * - input_pair
+     - INP, INN
+     - 22.48, 24.67
+     - 8.9%
+     - 25.05, 25.06
+     - 0.05%
+   * - stage_loads
+     - OUTP1, OUTN1
+     - 11.45, 15.16
+     - 24.5%
+     - 24.17, 24.23
+     - 0.24%
+   * - stage_loads
+     - OUTP2, OUTN2
+     - 15.43, 15.73
+     - 1.9%
+     - 28.09, 28.10
+     - 0.04%
+   * - stage_loads
+     - OUTP3, OUTN3
+     - 16.02, 16.39
+     - 2.3%
+     - 28.89, 28.89
+     - 0.01%
+   * - load_pair
+     - OUTP, OUTN
+     - 7.77, 5.73
+     - 26.2%
+     - 11.22, 11.29
+     - 0.61%
+   * - stage_demo
+     - OUTP, OUTN
+     - 38.56, 33.18
+     - 14.0%
+     - 42.50, 42.51
+     - 0.02%
+   * - cd_array
+     - n1p, n1n
+     - 30.55, 31.44
+     - 2.8%
+     - 36.92, 37.14
+     - 0.59%
+   * - cd_array
+     - n2p, n2n
+     - 28.90, 26.25
+     - 9.2%
+     - 37.01, 37.18
+     - 0.48%
+   * - cd_array
+     - OUTP, OUTN
+     - 25.96, 26.55
+     - 2.2%
+     - 49.72, 49.86
+     - 0.28%
+   * - mim_demo
+     - TA, TB
+     - 7.59, 6.16
+     - 18.7%
+     - 11.92, 11.84
+     - 0.66%
+   * - cd_demo
+     - n1p, n1n
+     - (new)
+     -
+     - 65.79, 67.09
+     - 1.95%
+   * - cd_demo
+     - n2p, n2n
+     - (new)
+     -
+     - 70.78, 70.97
+     - 0.26%
+   * - cd_demo
+     - OUTP, OUTN
+     - (new)
+     -
+     - 84.32, 84.61
+     - 0.34%
+   * - vtoi_pair
+     - drains (D, CG)
+     - 6.99, 9.03
+     - 22.6%
+     - 11.85, 11.91
+     - 0.52%
+   * - vtoi_pair
+     - gates (VD, X)
+     - 10.70, 12.23
+     - 12.6%
+     - 14.69, 14.69
+     - 0.01%
+   * - replica_amp_pair
+     - drains (D, O1)
+     - 12.29, 16.64
+     - 26.1%
+     - 26.23, 26.29
+     - 0.23%
+   * - replica_amp_pair
+     - gates (VREF, RI)
+     - 23.00, 27.28
+     - 15.7%
+     - 35.30, 35.30
+     - 0.00%
+   * - sequence_pair
+     - drains (D, CO)
+     - 6.99, 9.03
+     - 22.6%
+     - 11.85, 11.91
+     - 0.52%
+   * - sequence_pair
+     - gates (RI, VREF)
+     - 10.70, 12.23
+     - 12.6%
+     - 14.69, 14.69
+     - 0.01%
+
+The before figures of load_pair, stage_demo, mim_demo and the three sub-block pairs come from a clone of commit da4c116, its netlists summed by the check's rule for the same pairs. The balance is bought with wire: every paired net carries more capacitance than before, stage_loads' outputs 9 to 13 fF more, because each line now starts at its channel's first via. cd_demo's n1 pair, at 1.95%, is the closest to the limit. Its two routes are of equal length and cuts, and the difference comes from the routes' neighbours, n1p's route being the outermost, which the router for the block is to handle.
+
+cd_array was drawn three ways on the way to these figures, each extracted alone. With every dummy's tie on its right, n1p and n1n were 38.57 and 37.14 fF (3.7% apart) and TA and TB 12.34 and 11.84 fF (4.0%), because the left ring column's ties sat beside n1p's and TA's strips. With the ties of columns that carry no strip turned away from the array's centre, every pair came within 0.7%, which is the drawing kept. Spreading the centre column's two strips to tracks 0 and 4 moved OUTP and OUTN to 47.92 and 48.67 fF (1.5%), so it was reverted.
+
+cd_array's outline grew from 86.19 by 55.57 um (4,790 um2) to 86.19 by 59.42 um (5,121 um2), for the six met3 bars, the shield and the pin row above the array. input_pair grew from 459 to 499 um2, stage_loads from 688 to 719 um2 with its bulk's met2 pins, load_pair from 204 to 213 um2 and mim_demo from 660 to 743 um2. Of the sub-blocks, replica_amp grew from 5,781 to 5,978 um2, sequence from 5,772 to 6,046 um2 and vtoi from 9,516 to 9,690 um2, and replica_switches shrank from 4,684 to 4,663 um2, with their MiM leaves redrawn and their input pairs paired.
+
+Stage nodes
+~~~~~~~~~~~
+
+``make sizing`` was run again on the new cells (commit 6c4ccb6). The cells now put 116.4 fF (n1p), 116.8 fF (n1n), 120.4 fF (n2p), 120.7 fF (n2n), 133.9 fF (OUTP) and 134.1 fF (OUTN) on the stage nodes, against 91.9 to 97.8 fF at commit da4c116. Stage 3's nodes carry about 13 fF more than the others, because OUTP and OUTN each have three strips in cd_array where the other capacitors have two. The node at tt is 881.6 fF against the 888.2 fF target, and the Cd units stay at 14, and 13 on stage 3. The benches' wiring stand-ins were taken from the same sizing, 156.4 to 174.1 fF.
+
+``signoff sim signoff/vco.toml tune --schematic`` on the same commit found the tt band run nearest 20 MHz at VC = 1.4111 V and 20.007 MHz, where it had been at 1.3646 V, and ``vco/delay_factor.py`` on that run gave I2 = 25.23 uA and a delay factor of 1.678, 0.4% from the 1.672 that the sizing uses, which therefore stays. tests/test_vco_point.py now runs the schematic at VC = 1.41 V.
+
+Every binding row still holds on the schematic. Against the section Sub-block cells, tuning_high at ss_hot_low fell from 29.3 to 28.6 MHz and tuning_low at ff_cold_high from 12.08 to 11.69 MHz, as the heavier nodes lower every frequency by about 3%. The figures at five corners from the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+   * - f_low, f_high (MHz)
+     - 9.42, 41.2
+     - 7.63, 28.6
+     - 11.69, 58.5
+     - 7.75, 30.4
+     - 11.49, 54.8
+   * - swing (mV)
+     - 396.5 to 402.4
+     - 389.1 to 404.5
+     - 372.7 to 377.6
+     - 384.9 to 398.5
+     - 383.7 to 386.5
+   * - idd at 20 MHz (uA)
+     - 159.9
+     - 176.8
+     - 138.1
+     - 174.9
+     - 139.2
+   * - t_settle (us)
+     - 0.634
+     - 0.683
+     - 0.586
+     - 0.717
+     - 0.593
+   * - inl (%)
+     - 0.17
+     - 0.65
+     - 0.69
+     - 0.65
+     - 0.74
+   * - vbn_headroom (mV)
+     - 1300
+     - 279
+     - 1903
+     - 526
+     - 1741
+   * - powerdown (nA)
+     - 1.63
+     - 1.81
+     - 1.69
+     - 11.86
+     - 1.68
+   * - pushing (%/V)
+     - 1.66
+     - 2.62
+     - 1.53
+     - 2.04
+     - 1.61
+
+Over 40 mismatch samples at tt the swing lies between 383.94 mV (sample 37) and 415.09 mV (sample 11). Pushing at ss_hot_low rose from 2.33 to 2.62 %/V, still inside the 3 %/V stretch row. The run was not timed, so the 2-core budget of signoff/pending (part:timed_ci) was not measured again.
