@@ -236,12 +236,12 @@ def test_bulk_gets_met2_pins_only_when_asked(tmp_path, asked):
 
 @pytest.mark.parametrize("pairs, message", [
     ([["DA", "DX"]], "DX is not a drain, gate or source"),
-    ([["DA", "VSS"]], "VSS is the bulk"),
+    ([["DA", "VSS"]], "VSS is not a drain, gate or source of the array other than the bulk"),
     ([["DA", "DA"]], "DA is paired with itself"),
     ([["DA", "DB"], ["DB", "GA"]], "DB is in two pairs"),
-    ([["DA"]], "is not a list of two net names"),
-    ([["DA", 3]], "is not a list of two net names"),
-    ("DA DB", "pairs: a list of two-net lists"),
+    ([["DA"]], "is not a list of [P, N] pairs"),
+    ([["DA", 3]], "is not a list of [P, N] pairs"),
+    ("DA DB", "is not a list of [P, N] pairs"),
 ])
 def test_bad_pairs_are_refused(pairs, message):
     assert message in refused("DAABBD", bulk="VSS", pairs=pairs)

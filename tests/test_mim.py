@@ -364,8 +364,8 @@ def test_a_column_of_two_capacitors_needs_room_for_two_tracks(w, drawn):
 
 
 @pytest.mark.parametrize("pairs, message", [
-    ([["TA", "TX"]], "pairs: TX is no capacitor's top net"),
-    ([["TA", "TA"]], "pairs: [TA, TA] pairs a net with itself"),
+    ([["TA", "TX"]], "pairs: TX is not a capacitor's top net"),
+    ([["TA", "TA"]], "pairs: TA is paired with itself"),
     ([["TA", "TB"], ["TB", "TC"]], "pairs: TB is in two pairs"),
     ([["TA", "TB"], ["TC", "TA"]], "pairs: TA is in two pairs"),
     ("TA TB", "is not a list of [P, N] pairs"),

@@ -235,11 +235,11 @@ def test_net_capacitance_counts_each_capacitor_on_both_its_nets(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [
-    (NETLIST.replace("3e-15", "3fF"), "is not NAME A B FARADS"),
-    (NETLIST.replace("Cw2 B VSS 5e-15", "Cw2 B VSS"), "is not NAME A B FARADS"),
-    (NETLIST.replace("5e-15", "-5e-15"), "is not a size"),
-    (NETLIST.replace("5e-15", "nan"), "is not a size"),
-    (NETLIST.replace(".subckt cell A B VSS", ""), "no .subckt"),
+    (NETLIST.replace("3e-15", "3fF"), "is not a capacitance"),
+    (NETLIST.replace("Cw2 B VSS 5e-15", "Cw2 B VSS"), "has 3 fields"),
+    (NETLIST.replace("5e-15", "-5e-15"), "is not a capacitance"),
+    (NETLIST.replace("5e-15", "nan"), "is not a capacitance"),
+    (NETLIST.replace(".subckt cell A B VSS", ""), "is outside a .subckt"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, says):
     path = tmp_path / "cell.spice"

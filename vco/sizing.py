@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from wurlay.netlist import diffusion_fields, inner_diffusion
+from wurlay.reduce import ReduceError
+from wurlay.reduce import net_capacitance as capacitance
 from wurlay.spec import MosSpec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -184,26 +186,9 @@ def net_capacitance(path):
     counted as if to ground."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
+        return capacitance(path.read_text())[1]
+    except (OSError, UnicodeDecodeError, ReduceError) as error:
         raise SizingError(f"{path}: {error}") from None
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        raise SizingError(f"{path}: no .subckt")
-    totals = {}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        try:
-            a, b, value = words[1], words[2], float(words[3])
-        except (IndexError, ValueError):
-            raise SizingError(f"{path.name} line {number}: capacitor {line!r} is not NAME A B FARADS") from None
-        if not math.isfinite(value) or value < 0:
-            raise SizingError(f"{path.name} line {number}: capacitance {words[3]} is not a size")
-        if a != b:
-            for net in (a, b):
-                totals[net] = totals.get(net, 0.0) + value
-    return totals
 
 
 def node_wiring(folder=EXTRACTED):

@@ -7,7 +7,7 @@ from wurlay.mos import LI_END, draw_wells, plan_row
 from wurlay.netlist import mean_diffusion, strip_shares, um, um2
 from wurlay.rings import draw_ring
 from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, check_counts, check_keys, check_range,
-                         net_name, parse_pattern, ring_spec, sizing_entry, to_nm)
+                         net_name, parse_pattern, read_pairs, ring_spec, sizing_entry, to_nm)
 from wurlay.tech import DEVICES, ROUTE_PITCH, RULES, snap_down
 
 R = RULES
@@ -122,28 +122,6 @@ def read_members(table):
     return tuple(sorted(members, key=lambda member: member.letter))
 
 
-def read_pairs(value, nets, bulk):
-    """Pairs of nets as (P, N), each a net that the array's devices reach, none the bulk, none twice."""
-    if not isinstance(value, list):
-        raise SpecError("pairs: a list of two-net lists, such as [[\"OUTP\", \"OUTN\"]]")
-    pairs, seen = [], set()
-    for entry in value:
-        if not isinstance(entry, list) or len(entry) != 2 or not all(isinstance(net, str) for net in entry):
-            raise SpecError(f"pairs: {entry!r} is not a list of two net names")
-        if entry[0] == entry[1]:
-            raise SpecError(f"pairs: {entry[0]} is paired with itself")
-        for net in entry:
-            if net == bulk:
-                raise SpecError(f"pairs: {net} is the bulk, which the ring carries")
-            if net not in nets:
-                raise SpecError(f"pairs: {net} is not a drain, gate or source of the array")
-            if net in seen:
-                raise SpecError(f"pairs: {net} is in two pairs")
-            seen.add(net)
-        pairs.append(tuple(entry))
-    return tuple(pairs)
-
-
 def array_spec(table, default_name="array"):
     if not isinstance(table, dict):
         raise SpecError("an array spec is a TOML table")
@@ -195,7 +173,8 @@ def array_spec(table, default_name="array"):
         raise SpecError(f"bulk_pins: {bulk_pins!r} is not true or false")
     nets = [member.drain for member in members] + [member.gate for member in members]
     nets += [member.source for member in members]
-    pairs = read_pairs(table.get("pairs", []), [net for net in nets if net != bulk], bulk)
+    pairs = read_pairs(table.get("pairs", []), set(nets) - {bulk},
+                       "a drain, gate or source of the array other than the bulk")
     spec = ArraySpec(name, device, w, l, rows, members, bulk, tuple(sorted(ratio.items())), ring, bulk_pins, pairs)
     for index, letters in enumerate(rows):
         solve_row(spec, index, letters)

@@ -8,7 +8,7 @@ import klayout.db as db
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.netlist import um
 from wurlay.spec import (DUMMY, SpecError, check_counts, check_keys, check_range, net_name, parse_pattern,
-                         sizing_entry, to_nm)
+                         read_pairs, sizing_entry, to_nm)
 from wurlay.tech import DBU_UM, MIM_DEVICES, ROUTE_PITCH, RULES, snap_up
 
 R = RULES
@@ -173,26 +173,6 @@ def read_capacitors(table, bottom):
     return tuple(sorted(capacitors, key=lambda capacitor: capacitor.letter)), counts
 
 
-def read_pairs(value, capacitors):
-    """The [P, N] pairs of top nets, each net in one pair at most."""
-    if not isinstance(value, list) or not all(isinstance(pair, list) and len(pair) == 2
-                                              and all(isinstance(net, str) for net in pair) for pair in value):
-        raise SpecError(f"pairs: {value!r} is not a list of [P, N] pairs of top nets")
-    tops = {capacitor.top for capacitor in capacitors}
-    seen = set()
-    for first, second in value:
-        for net in (first, second):
-            if net not in tops:
-                raise SpecError(f"pairs: {net} is no capacitor's top net")
-        if first == second:
-            raise SpecError(f"pairs: [{first}, {second}] pairs a net with itself")
-        for net in (first, second):
-            if net in seen:
-                raise SpecError(f"pairs: {net} is in two pairs")
-            seen.add(net)
-    return tuple((first, second) for first, second in value)
-
-
 def check_neighbours(rows):
     """Without a dummy ring, the pattern must carry its own dummies on its edges."""
     last_row, last_column = len(rows) - 1, len(rows[0]) - 1
@@ -225,7 +205,8 @@ def mim_spec(table, default_name="mim"):
     pins = table.get("met2_pins", False)
     if not isinstance(pins, bool):
         raise SpecError(f"met2_pins: {pins!r} is not true or false")
-    pairs = read_pairs(table.get("pairs", []), capacitors)
+    pairs = read_pairs(table.get("pairs", []), {capacitor.top for capacitor in capacitors},
+                       "a capacitor's top net")
     ratio = table.get("ratio", {})
     letters = {capacitor.letter for capacitor in capacitors}
     counts = check_counts(rows, letters, ratio, ("unit", "capacitor", "capacitors"))

@@ -108,6 +108,57 @@ def read_cards(text):
     return items + waiting
 
 
+def net_capacitance(text):
+    """A flat netlist's subcircuit and each net's capacitance in F to every other net, over its C lines.
+
+    Every net that a C line names is in the table, so a net coupled only to itself reads as 0.
+    """
+    cards = [item for item in read_cards(text) if isinstance(item, Card)]
+
+    cells, inside, totals, count = [], None, {}, 0
+    for card in cards:
+        tokens = words(card.text)
+        where = f"line {card.number}"
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if inside is not None:
+                raise ReduceError(f"{where}: .subckt inside {inside}")
+            if len(tokens) < 2:
+                raise ReduceError(f"{where}: .subckt without a name")
+            inside = tokens[1]
+            cells.append(inside)
+        elif keyword == ".ends":
+            if inside is None:
+                raise ReduceError(f"{where}: .ends closes no subcircuit")
+            inside = None
+        elif keyword.startswith("c"):
+            if inside is None:
+                raise ReduceError(f"{where}: {tokens[0]} is outside a .subckt")
+            if len(tokens) != 4:
+                raise ReduceError(f"{where}: {tokens[0]} has {len(tokens)} fields, a capacitor has 4 (C NET NET VALUE)")
+            value = spice_number(tokens[3])
+            if value is None or value < 0:
+                raise ReduceError(f"{where}: {tokens[0]} value {tokens[3]} is not a capacitance")
+            first, second = tokens[1], tokens[2]
+            for net in (first, second):
+                totals.setdefault(net, 0.0)
+            if first != second:
+                totals[first] += value
+                totals[second] += value
+            count += 1
+
+    if inside is not None:
+        raise ReduceError(f"the netlist ends inside {inside}")
+    if not cells:
+        raise ReduceError("no .subckt")
+    # a hierarchical netlist keeps each cell's capacitors in its own subcircuit, so only a flat one can be summed
+    if len(cells) > 1:
+        raise ReduceError(f"{len(cells)} subcircuits ({', '.join(cells)}), one flat cell expected")
+    if not count:
+        raise ReduceError("no capacitor")
+    return cells[0], totals
+
+
 def instance(card):
     """A Finger for a transistor line and None for any other X line; a garbled X line raises ReduceError."""
     tokens = words(card.text)

@@ -91,6 +91,25 @@ def sizing_entry(path, name):
     return entry if isinstance(entry, dict) else None
 
 
+def read_pairs(value, nets, kind):
+    """[P, N] pairs of nets, each a net of nets, none paired with itself and none in two pairs; kind says
+    what the nets are in a refusal."""
+    if not isinstance(value, list) or not all(isinstance(pair, list) and len(pair) == 2
+                                              and all(isinstance(net, str) for net in pair) for pair in value):
+        raise SpecError(f"pairs: {value!r} is not a list of [P, N] pairs of nets")
+    seen = set()
+    for first, second in value:
+        if first == second:
+            raise SpecError(f"pairs: {first} is paired with itself")
+        for net in (first, second):
+            if net not in nets:
+                raise SpecError(f"pairs: {net} is not {kind}")
+            if net in seen:
+                raise SpecError(f"pairs: {net} is in two pairs")
+            seen.add(net)
+    return tuple((first, second) for first, second in value)
+
+
 def check_keys(table, known, required, prefix=""):
     unknown = sorted(set(table) - known)
     if unknown:

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from wurlay.checks.gates import CheckError
-from wurlay.reduce import Card, ReduceError, read_cards, spice_number, words
+from wurlay.reduce import ReduceError, net_capacitance
 
 LIMIT = 0.02
 
@@ -44,58 +44,12 @@ def read_pairs(path):
 
 
 def read_capacitance(path):
-    """The netlist's subcircuit and each net's capacitance in F to every other net, over its C lines.
-
-    Every net that a C line names is in the table, so a net coupled only to itself reads as 0.
-    """
+    """The netlist's subcircuit and each net's capacitance in F to every other net."""
     text = read_text(path, "netlist")
     try:
-        cards = [item for item in read_cards(text) if isinstance(item, Card)]
+        return net_capacitance(text)
     except ReduceError as error:
         raise CheckError(f"{path}: {error}") from None
-
-    cells, inside, totals, count = [], None, {}, 0
-    for card in cards:
-        tokens = words(card.text)
-        where = f"{path}: line {card.number}"
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if inside is not None:
-                raise CheckError(f"{where}: .subckt inside {inside}")
-            if len(tokens) < 2:
-                raise CheckError(f"{where}: .subckt without a name")
-            inside = tokens[1]
-            cells.append(inside)
-        elif keyword == ".ends":
-            if inside is None:
-                raise CheckError(f"{where}: .ends closes no subcircuit")
-            inside = None
-        elif keyword.startswith("c"):
-            if inside is None:
-                raise CheckError(f"{where}: {tokens[0]} is outside a .subckt")
-            if len(tokens) != 4:
-                raise CheckError(f"{where}: {tokens[0]} has {len(tokens)} fields, a capacitor has 4 (C NET NET VALUE)")
-            value = spice_number(tokens[3])
-            if value is None or value < 0:
-                raise CheckError(f"{where}: {tokens[0]} value {tokens[3]} is not a capacitance")
-            first, second = tokens[1], tokens[2]
-            for net in (first, second):
-                totals.setdefault(net, 0.0)
-            if first != second:
-                totals[first] += value
-                totals[second] += value
-            count += 1
-
-    if inside is not None:
-        raise CheckError(f"{path}: the netlist ends inside {inside}")
-    if not cells:
-        raise CheckError(f"{path}: no .subckt")
-    # a hierarchical netlist keeps each cell's capacitors in its own subcircuit, so only a flat one can be summed
-    if len(cells) > 1:
-        raise CheckError(f"{path}: {len(cells)} subcircuits ({', '.join(cells)}), one flat cell expected")
-    if not count:
-        raise CheckError(f"{path}: no capacitor")
-    return cells[0], totals
 
 
 def femto(farads):
