@@ -454,9 +454,9 @@ The planted cases in tests/cases/mim/ replace a built cell's GDS with an edited 
 
 On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
 
-On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A wire's length is its centreline, each merged polygon's area over the wire width less the two end caps, summed over the three layers. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire whose area is not a whole multiple of its layer's width, on a net list without pairs, and on a missing or unreadable GDS or net list.
+On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A net's length is the sum of its runs along their centrelines on the three layers, with each arm of a corner, T or cross counted once. Each merged polygon is shrunk to strips 2 nm wide that are split into horizontal and vertical runs, and a run's length is its strip's length less the two end caps plus the width lost in the shrink. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire narrower or wider than the router draws on its layer or one that its runs do not rebuild exactly, on a run shorter than its two end caps, on a net list without pairs, and on a missing or unreadable GDS or net list.
 
-The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from the second net's first pin one column to the right, away from the first net, and ``make routes`` must then report every routed pair unequal (stage_demo's and cd_demo's).
+The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. A net in a case can also be given as several paths that share nodes, and the branched cases are a T on met1, a T on li1 and a cross on met2, each measured against a hand count of grid steps, and a net that branches paired with one that turns through a via, equal, one grid step apart, and one step and 5 nm apart with either net the longer. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from the second net's first pin one column to the right, away from the first net, and ``make routes`` must then report every routed pair unequal (stage_demo's and cd_demo's).
 
 The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 

@@ -3,6 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from wurlay.checks import extract
 from wurlay.checks.gates import CheckError, read_top
 from wurlay.router import CAP, LI, MET1, MET2, WIDTH, read_netlist
@@ -11,6 +13,7 @@ from wurlay.tech import ROUTE_PITCH
 
 CONDUCTORS = ("li", "mcon", "met1", "via", "met2")
 METALS = {"li": LI, "met1": MET1, "met2": MET2}
+NAMES = {index: name for name, index in METALS.items()}
 
 
 @dataclass(frozen=True)
@@ -39,14 +42,43 @@ def um(nm):
     return f"{nm / 1000:.3f}"
 
 
+def side(box):
+    return box.width() if box.width() == box.height() else 0
+
+
 def centreline(region, metal):
-    """The length of a wire drawn as the router draws it: each piece's area over its width, less its end caps."""
+    """The length of a wire drawn as runs of the layer's width along x or y, each run counted once."""
+    width, name = WIDTH[metal], NAMES[metal]
+    wire = region.merged()
+
+    # runs thinned to 2 nm strips and split by direction, leaving li1 landings as 2 nm squares
+    shrink = width // 2 - 1
+    thin = wire.sized(-shrink)
+
+    # the mode is passed because klayout would read sized(-1, 0) as a 1 nm shrink in mode 0
+    across = thin.sized(-1, 0, 2).sized(1, 0, 2)
+    along = thin.sized(0, -1, 2).sized(0, 1, 2)
+    nodes = thin - across - along
+
+    # a strip is longer than its run by the two end caps less the width it lost
+    overhang = 2 * CAP[metal] - width + 2
     total = 0
-    for polygon in region.merged().each():
-        area = polygon.area()
-        if area % WIDTH[metal]:
-            raise CheckError(f"a {polygon.bbox()} wire is not {WIDTH[metal]} nm wide")
-        total += area // WIDTH[metal] - 2 * CAP[metal]
+    rebuilt = db.Region()
+    pieces = [(polygon, polygon.bbox().height(), polygon.bbox().width()) for polygon in across.each()]
+    pieces += [(polygon, polygon.bbox().width(), polygon.bbox().height()) for polygon in along.each()]
+    pieces += [(polygon, side(polygon.bbox()), 2) for polygon in nodes.each()]
+    for polygon, thickness, length in pieces:
+        box = polygon.bbox().enlarged(shrink, shrink)
+        if not polygon.is_box() or thickness != 2:
+            raise CheckError(f"a {box} {name} wire is not {width} nm wide")
+        if length < overhang:
+            raise CheckError(f"a {box} {name} wire is shorter than its two end caps")
+        total += length - overhang
+        rebuilt.insert(box)
+
+    # metal that no run rebuilds would go unmeasured
+    for polygon in (wire ^ rebuilt).each():
+        raise CheckError(f"a {polygon.bbox()} {name} wire is not {width} nm wide")
     return total
 
 
