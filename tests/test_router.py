@@ -8,7 +8,7 @@ import pytest
 from wurlay import router
 from wurlay.cell import write_cell
 from wurlay.checks import extract, routes
-from wurlay.router import MET1, MET2, Placement, RouteError, read_netlist
+from wurlay.router import MET1, MET2, Placement, RouteError, Strap, read_netlist
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
 
@@ -211,6 +211,14 @@ IN = "a/G"
          .replace("pairs = []", 'pairs = [["OUT", "X"], ["Y", "X"]]'), "X is in two pairs"),
     (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT", "IN", "OUT"]'), "a port is listed twice"),
     (GOOD.replace('ports = ["OUT", "IN"]\n', ""), "ports: missing"),
+    (GOOD.replace("pairs = []", 'pairs = []\nsupplies = { OUT = "met3" }'), "supplies.OUT: 'met3' is not one of"),
+    (GOOD.replace("pairs = []", 'pairs = []\nsupplies = { VDD = "met1" }'), "supplies.VDD: not a net of nets"),
+    (GOOD.replace("pairs = []", 'pairs = []\nsupplies = ["OUT"]'), "supplies: a table of supply nets"),
+    (GOOD.replace("pairs = []", 'pairs = []\nsupplies = { VDD = "met1" }').replace('OUT = ["a/D", "b/D"]',
+                                                                                 'OUT = ["a/D", "b/D"]\nVDD = []'),
+     "nets.VDD: no pin"),
+    (GOOD.replace("pairs = []", 'pairs = [["OUT", "VDD"]]\nsupplies = { VDD = "met1" }')
+         .replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nVDD = ["a/B"]'), "VDD is a supply"),
 ])
 def test_bad_netlist_is_refused(tmp_path, text, message):
     with pytest.raises(SpecError, match=message):
@@ -221,6 +229,13 @@ def test_good_netlist_reads(tmp_path):
     netlist = read_netlist(write_netlist(tmp_path / "nets.toml", GOOD))
     assert netlist.nets == {"OUT": [router.Pin("a", "D"), router.Pin("b", "D")]}
     assert netlist.exported == {"IN": router.Pin("a", "G")} and netlist.ports == ["OUT", "IN"]
+
+
+def test_supply_of_one_pin_reads(tmp_path):
+    text = GOOD.replace("pairs = []", 'pairs = []\nsupplies = { VDD = "met1" }')
+    text = text.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nVDD = ["a/B"]')
+    netlist = read_netlist(write_netlist(tmp_path / "nets.toml", text))
+    assert netlist.supplies == {"VDD": "met1"} and netlist.nets["VDD"] == [router.Pin("a", "B")]
 
 
 def test_missing_netlist_is_refused(tmp_path):
@@ -359,10 +374,11 @@ def test_demo_stage_routes_its_outputs_alike(tmp_path):
     assert "Xloads OUTN OUTP VBN VSS load_pair" in spice
 
 
-def test_field_routes_join_every_pin_and_short_none(tmp_path):
+@pytest.mark.parametrize("case, pins", [("field", "field_pins"), ("pairs_field", "pairs_pins")])
+def test_field_routes_join_every_pin_and_short_none(tmp_path, case, pins):
     bench = run_path(str(ROOT / "bench" / "route_benchmark.py"))
     build = tmp_path / "field"
-    placements, netlist = bench["field"](build)
+    placements, netlist = bench[case](build)
     paths = router.build("field", placements, netlist, build)
     nets = read_netlist(netlist).nets
 
@@ -372,15 +388,17 @@ def test_field_routes_join_every_pin_and_short_none(tmp_path):
     l2n, layers = extract.stack(layout, top, ("li", "mcon", "met1", "via", "met2"))
     l2n.extract_netlist()
 
-    pins = {}
-    child = layout.cell("field_pins")
-    for shape in child.each_shape(layout.layer(*LAYERS["met2.label"])):
-        pins[shape.text.string] = shape.text.trans.disp.to_p()
+    points = {}
+    child = layout.cell(pins)
+    for layer in ("met1", "met2"):
+        for shape in child.each_shape(layout.layer(*LAYERS[f"{layer}.label"])):
+            points[shape.text.string] = layer, shape.text.trans.disp.to_p()
     found = {}
     for net, members in nets.items():
         ids = set()
         for pin in members:
-            probed = l2n.probe_net(layers["met2"], db.DPoint(pins[pin.label].x / 1000, pins[pin.label].y / 1000))
+            layer, point = points[pin.label]
+            probed = l2n.probe_net(layers[layer], db.DPoint(point.x / 1000, point.y / 1000))
             assert probed is not None, f"{pin}: no net"
             ids.add(probed.cluster_id)
         assert len(ids) == 1, f"{net}: its pins are on {len(ids)} nets"
@@ -397,3 +415,257 @@ def test_stacked_centres_a_cell_on_the_grid_clear_of_the_other(tmp_path, above, 
     # centres 5000 and 1900 nm apart by 3100 nm, the nearest grid column is 3220 nm
     assert (x, found) == (3220, y)
     assert x % router.ROUTE_PITCH == 0 and found % router.ROUTE_PITCH == 0
+
+
+# stubs that even a pair routed side by side
+
+DUO_NETS = '''ports = ["A", "B"]
+pairs = [["A", "B"]]
+
+[nets]
+A = [{a}]
+B = [{b}]
+'''
+
+
+def route_duos(tmp_path, spots, blocks=()):
+    """A pair joined across cells of two neighbouring met2 pins, A left of B, each cell at a node of spots."""
+    build = tmp_path / "build"
+    make_cell(build, "duo", {"A": (0, 0), "B": (1, 0)})
+    names = [f"c{number}" for number in range(len(spots))]
+    placements = [Placement(name, "duo", i * P, j * P) for name, (i, j) in zip(names, spots)]
+    if blocks:
+        make_cell(build, "walls", {}, blocks)
+        placements.append(Placement("walls", "walls", 0, 0))
+    nets = DUO_NETS.format(a=", ".join(f'"{name}/A"' for name in names), b=", ".join(f'"{name}/B"' for name in names))
+    paths = router.build("duos", placements, write_netlist(tmp_path / "duos.toml", nets), build)
+    return json.loads(paths["cells"].read_text()), paths
+
+
+# placements whose side-by-side routes come out unequal with equal cuts, and the stub that evens them
+@pytest.mark.parametrize("spots, net, steps", [
+    ([(15, 0), (12, 13), (19, 0)], "A", 3),
+    ([(8, 19), (1, 18), (21, 5), (13, 20)], "B", 2),
+])
+def test_pair_off_any_axis_is_evened_by_a_stub(tmp_path, monkeypatch, spots, net, steps):
+    record, paths = route_duos(tmp_path, spots)
+    assert record["detours"][net]["steps"] == steps
+    assert record["routes"]["A"]["steps"] == record["routes"]["B"]["steps"]
+    assert record["routes"]["A"]["cuts"] == record["routes"]["B"]["cuts"]
+    passed, summary, _ = routes.check_pairs(paths["gds"], [("A", "B")])
+    assert passed, summary
+    wiring = routes.measure(paths["gds"], ["A", "B"])
+    assert wiring["A"].length == wiring["B"].length == record["routes"]["A"]["steps"] * P
+
+    # without stubs the same pair is refused
+    monkeypatch.setattr(router, "lengthen", lambda grid, route, missing: None)
+    with pytest.raises(RouteError, match="pair A, B: the lengths cannot be made equal"):
+        route_duos(tmp_path / "again", spots)
+
+
+def node_wall(layer, i, j):
+    return layer, db.Box(i * P - 50, j * P - 50, i * P + 50, j * P + 50)
+
+
+def test_pair_that_no_stub_fits_is_refused(tmp_path):
+    # A runs along met1 row 0 from column 12 to 19 and down met2 column 12 from row 13; a wall on every
+    # node where a stub could leave it
+    walls = [node_wall("met1", 11, 0), node_wall("met1", 20, 0)]
+    walls += [node_wall("met2", i, j) for i, j in ((12, -1), (12, 14), (15, -1), (15, 1), (19, -1), (19, 1))]
+    with pytest.raises(RouteError, match="no stubs of 2 steps or more fit on A's free tracks"):
+        route_duos(tmp_path, [(15, 0), (12, 13), (19, 0)], walls)
+    assert not (tmp_path / "build" / "gds" / "duos.gds").exists()
+
+
+def test_stub_runs_on_free_nodes_of_its_own_layer(tmp_path):
+    record, _ = route_duos(tmp_path, [(15, 0), (12, 13), (19, 0)])
+    (stub,) = record["detours"]["A"]["stubs"]
+    assert stub == {"layer": "met1", "x_nm": 12 * P, "y_nm": 0, "direction": [-1, 0], "steps": 3}
+
+
+# overlaps
+
+def test_overlapping_placements_are_refused(tmp_path):
+    build = build_odd(tmp_path)
+    netlist = write_netlist(tmp_path / "odd.toml", ODD_NETS)
+    placements = [Placement("m", "nfet_odd", 0, 0), Placement("n", "nfet_odd", 2 * P, 0)]
+    with pytest.raises(RouteError, match="m and n overlap on"):
+        router.build("odd", placements, netlist, build)
+    assert not (build / "gds" / "odd.gds").exists()
+
+
+def test_cells_that_only_touch_are_refused(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "pad", {"A": (0, 0)}, [("met1", db.Box(0, 0, P, P))])
+    nets = write_netlist(tmp_path / "n.toml", 'ports = ["A"]\n[nets]\nA = ["p/A", "q/A"]\n')
+    with pytest.raises(RouteError, match="p and q overlap on met1"):
+        router.build("n", [Placement("p", "pad", 0, 0), Placement("q", "pad", P, 0)], nets, build)
+    paths = router.build("n", [Placement("p", "pad", 0, 0), Placement("q", "pad", 3 * P, 0)], nets, build)
+    assert paths["gds"].exists()
+
+
+# supplies
+
+SUPPLY_NETS = '''ports = ["A", "VDD"]
+supplies = {{ VDD = "met1" }}
+
+[nets]
+A = ["p/A", "q/A"]
+VDD = [{pins}]
+'''
+
+
+def strapped(tmp_path, straps, pins='"p/VDD", "q/VDD"', extra=()):
+    """Two cells of a met2 pin A and a met1 bar VDD, ten rows apart, and the given straps."""
+    build = tmp_path / "build"
+    make_cell(build, "bar", {"A": (0, 0)}, [("met1", db.Box(-2 * P, 3 * P - 130, 2 * P, 3 * P + 130))] + list(extra))
+    layout = db.Layout()
+    layout.read(str(build / "gds" / "bar.gds"))
+    layout.top_cell().shapes(layout.layer(*LAYERS["met1.label"])).insert(db.Text("VDD", db.Trans(0, 3 * P)))
+    layout.write(str(build / "gds" / "bar.gds"))
+    (build / "spice" / "bar.spice").write_text(".subckt bar A VDD\n.ends\n")
+    placements = [Placement("p", "bar", 0, 0), Placement("q", "bar", 10 * P, 0)] + list(straps)
+    netlist = write_netlist(tmp_path / "n.toml", SUPPLY_NETS.format(pins=pins))
+    return router.build("n", placements, netlist, build)
+
+
+def test_supply_pins_are_joined_by_their_strap_and_not_routed(tmp_path):
+    paths = strapped(tmp_path, [Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130))])
+    record = json.loads(paths["cells"].read_text())
+    assert set(record["routes"]) == {"A"}
+    assert record["straps"] == [{"net": "VDD", "layer": "met1", "box_nm": [0, 3 * P - 130, 10 * P, 3 * P + 130]}]
+    assert "Xp A VDD bar" in paths["spice"].read_text() and "Xq A VDD bar" in paths["spice"].read_text()
+
+    # A cannot cross the strap on met1, so it runs on met2 over it
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.top_cell()
+    l2n, layers = extract.stack(layout, top, ("li", "mcon", "met1", "via", "met2"))
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name("n")
+    assert circuit.net_by_name("VDD") is not None and circuit.net_by_name("A") is not None
+    assert circuit.net_by_name("VDD").cluster_id != circuit.net_by_name("A").cluster_id
+
+
+def test_strap_with_a_via_joins_its_pieces(tmp_path):
+    straps = [Strap("VDD", "met1", (0, 3 * P - 130, 2 * P, 3 * P + 130)),
+              Strap("VDD", "met1", (8 * P, 3 * P - 130, 10 * P, 3 * P + 130)),
+              Strap("VDD", "met2", (2 * P - 245, 3 * P - 245, 8 * P + 245, 3 * P + 245))]
+    straps += router.strap_via("VDD", 2 * P, 3 * P) + router.strap_via("VDD", 8 * P, 3 * P)
+    paths = strapped(tmp_path, straps)
+
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    l2n, layers = extract.stack(layout, layout.top_cell(), ("li", "mcon", "met1", "via", "met2"))
+    l2n.extract_netlist()
+    bars = {l2n.probe_net(layers["met1"], db.DPoint(x / 1000, 3 * P / 1000)).cluster_id for x in (0, 10 * P)}
+    pins = {l2n.probe_net(layers["met2"], db.DPoint(x / 1000, 0)).cluster_id for x in (0, 10 * P)}
+    assert len(bars) == 1 and len(pins) == 1 and bars != pins
+
+
+@pytest.mark.parametrize("straps, message", [
+    ([Strap("VDD", "met1", (0, 3 * P - 130, 4 * P, 3 * P + 130))], "q/VDD does not touch VDD's strap"),
+    ([Strap("VDD", "met2", (0, 3 * P - 130, 10 * P, 3 * P + 130))], "VDD: no strap on met1"),
+    ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)), Strap("VSS", "met1", (0, 0, P, P))],
+     "a strap on VSS, which is not a supply"),
+    ([Strap("VDD", "met3", (0, 3 * P - 130, 10 * P, 3 * P + 130))], "'met3' is not one of"),
+    ([Strap("VDD", "met1", (10 * P, 3 * P - 130, 0, 3 * P + 130))], "is not a box"),
+    ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)),
+      Strap("VDD", "met1", (0, 3 * P, 260, 5 * P + 100))], "VDD's strap touches met1 of p at"),
+    ([Strap("VDD", "met1", (0, 3 * P - 130, 3 * P, 3 * P + 130)),
+      Strap("VDD", "met1", (7 * P, 3 * P - 130, 10 * P, 3 * P + 130))], "VDD's strap is 2 pieces"),
+    ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)), Strap("VDD", "via", (0, 0, 150, 150))],
+     "the via at .* is not covered by the strap's met1"),
+    ("not a list", "something other than a Placement or a Strap"),
+])
+def test_bad_strap_is_refused(tmp_path, straps, message):
+    with pytest.raises(RouteError, match=message):
+        strapped(tmp_path, straps if isinstance(straps, list) else [straps],
+                 extra=[("met1", db.Box(0, 5 * P, P, 5 * P + 260))])
+    assert not (tmp_path / "build" / "gds" / "n.gds").exists()
+
+
+def test_supply_pin_on_another_layer_is_named(tmp_path):
+    # a met2 pad labelled VDD on q; the strap is met1, so the pad does not touch it
+    straps = [Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130))]
+    build = tmp_path / "build"
+    strapped(tmp_path, straps)
+    make_cell(build, "pad", {"A": (0, 0), "VDD": (0, 3)})
+    netlist = write_netlist(tmp_path / "n.toml", SUPPLY_NETS.format(pins='"p/VDD", "q/VDD"'))
+    placements = [Placement("p", "bar", 0, 0), Placement("q", "pad", 10 * P, 0)] + straps
+    with pytest.raises(RouteError, match=r"q/VDD does not touch VDD's strap \(the pin is labelled on met2\)"):
+        router.build("n", placements, netlist, build)
+
+
+def test_straps_of_two_supplies_that_touch_are_refused(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "pins", {"A": (0, 0), "VDD": (0, 4), "VSS": (0, -4)})
+    netlist = write_netlist(tmp_path / "n.toml", 'ports = ["A"]\nsupplies = { VDD = "met2", VSS = "met2" }\n'
+                                                 '[nets]\nA = ["p/A", "q/A"]\nVDD = ["p/VDD", "q/VDD"]\n'
+                                                 'VSS = ["p/VSS", "q/VSS"]\n')
+    placements = [Placement("p", "pins", 0, 0), Placement("q", "pins", 10 * P, 0),
+                  Strap("VDD", "met2", (0, 4 * P - 100, 10 * P, 4 * P + 100)),
+                  Strap("VSS", "met2", (0, -4 * P - 100, 10 * P, -4 * P + 100)),
+                  Strap("VSS", "met2", (5 * P, -4 * P, 5 * P + 200, 4 * P))]
+    with pytest.raises(RouteError, match="the straps of VDD and VSS touch on met2"):
+        router.build("n", placements, netlist, build)
+
+
+def test_strap_over_another_nets_pin_is_refused(tmp_path):
+    with pytest.raises(RouteError, match="VDD's strap touches met2 of p"):
+        strapped(tmp_path, [Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)),
+                            Strap("VDD", "met2", (-200, -200, 200, 3 * P + 130))] + router.strap_via("VDD", 0, 3 * P))
+
+
+# the routed demonstration cells with supplies
+
+def build_routed(tmp_path, name, cells):
+    build = tmp_path / "build"
+    for cell in cells:
+        write_cell(ROOT / "cells" / f"{cell}.toml", build)
+    script = ROOT / "cells" / "routed" / f"{name}.py"
+    paths = router.build(name, run_path(str(script))["placements"](build), script.with_suffix(".toml"), build)
+    return json.loads(paths["cells"].read_text()), paths
+
+
+def test_three_pairs_on_one_vdd_strap(tmp_path):
+    record, paths = build_routed(tmp_path, "supply_demo", ("input_pair", "load_pair"))
+    assert sorted(record["routes"]) == sorted(f"OUT{side}{stage}" for side in "PN" for stage in (1, 2, 3))
+    assert {strap["net"] for strap in record["straps"]} == {"VDD", "VSS"} and not record["detours"]
+    spice = paths["spice"].read_text()
+    for stage in (1, 2, 3):
+        assert f"Xpair{stage} OUTN{stage} OUTP{stage} INP{stage} INN{stage} TAIL{stage} VDD input_pair" in spice
+        assert f"Xloads{stage} OUTN{stage} OUTP{stage} VBN{stage} VSS load_pair" in spice
+    passed, summary, _ = routes.check_pairs(paths["gds"], [(f"OUTP{k}", f"OUTN{k}") for k in (1, 2, 3)])
+    assert passed, summary
+
+
+def test_three_pin_pair_off_the_axis_takes_a_stub(tmp_path, monkeypatch):
+    record, paths = build_routed(tmp_path, "branch_demo", ("input_pair", "load_pair"))
+    assert record["detours"]["OUTP"]["steps"] == 3
+    assert record["routes"]["OUTP"] == record["routes"]["OUTN"]
+    passed, summary, _ = routes.check_pairs(paths["gds"], [("OUTP", "OUTN")])
+    assert passed, summary
+
+    monkeypatch.setattr(router, "lengthen", lambda grid, route, missing: None)
+    with pytest.raises(RouteError, match="pair OUTP, OUTN: the lengths cannot be made equal"):
+        build_routed(tmp_path / "again", "branch_demo", ("input_pair", "load_pair"))
+
+
+@pytest.mark.parametrize("way, detours, kind", [
+    ({"mode": "mirror"}, {}, "as before, mirror images"),
+    ({"mode": "side by side", "cut_prices": [20, 20], "beside": False}, {}, "as before, side by side"),
+    ({"mode": "side by side", "cut_prices": [20, 80], "beside": False}, {}, "other cut prices"),
+    ({"mode": "side by side", "cut_prices": [80, 20], "beside": False}, {}, "other cut prices"),
+    ({"mode": "side by side", "cut_prices": [20, 20], "beside": True}, {}, "beside its partner"),
+    ({"mode": "side by side", "cut_prices": [20, 80], "beside": True}, {"A": {"steps": 2}}, "stubs"),
+])
+def test_pair_trials_sort_each_way(way, detours, kind):
+    trials = run_path(str(ROOT / "bench" / "pair_trials.py"))
+    assert trials["kind"]({"pair_routes": [way], "detours": detours}) == kind
+
+
+def test_pair_trials_refuse_a_record_without_its_pair():
+    trials = run_path(str(ROOT / "bench" / "pair_trials.py"))
+    with pytest.raises(ValueError):
+        trials["kind"]({"pair_routes": [], "detours": {}})

@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay.cell import write_views
+from wurlay.geometry import Box
+from wurlay.rings import Ring
 from wurlay.spec import SpecError, check_keys, net_name, read_table
 from wurlay.tech import DBU_UM, LAYERS, ROUTE_PITCH, RULES
 
@@ -26,10 +28,18 @@ LABEL_LAYERS = {"li.label": LI, "met1.label": MET1, "met2.label": MET2}
 # li1 is about a hundred times more resistive than met1, so it is a last resort
 STEP_COST = {LI: 40, MET1: 10, MET2: 10}
 CUT_COST = 20
+# the prices of a cut for a pair's first and second net, tried in turn until the two take equal cuts
+# a pair's second net may be drawn to the tracks beside its first, its steps there this much cheaper
+BESIDE_DISCOUNT = 4
+CUT_PRICES = tuple((CUT_COST * a // 4, CUT_COST * b // 4) for a, b in ((4, 4), (4, 1), (4, 16), (1, 4), (16, 4),
+                                                                      (1, 1), (16, 16)))
 MARGIN = 4
 
 PIN = re.compile(r"([A-Za-z][A-Za-z0-9_]*)/([A-Za-z][A-Za-z0-9_]*)")
-NETLIST_KEYS = {"ports", "pairs", "nets", "exported"}
+NETLIST_KEYS = {"ports", "pairs", "nets", "exported", "supplies"}
+# what a strap may be drawn on: the routing layers and their cuts
+STRAP_LAYERS = ("li", "mcon", "met1", "via", "met2")
+STRAP_CUTS = {"mcon": ("li", "met1"), "via": ("met1", "met2")}
 
 
 class RouteError(SpecError):
@@ -51,6 +61,7 @@ class Netlist:
     pairs: list
     ports: list
     exported: dict
+    supplies: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -60,6 +71,14 @@ class Placement:
     cell: str
     x: int
     y: int
+
+
+@dataclass(frozen=True)
+class Strap:
+    """A box of a supply's strap on one layer, as (x0, y0, x1, y1) nm in the routed cell."""
+    net: str
+    layer: str
+    box: tuple
 
 
 def stacked(fixed, moving, gap, build_dir, above):
@@ -74,11 +93,31 @@ def stacked(fixed, moving, gap, build_dir, above):
     return x, (lower[1] - gap - upper[3]) // ROUTE_PITCH * ROUTE_PITCH
 
 
+def ring_metal(build_dir, cell, side):
+    """The met1 of one side of a built cell's guard ring, as (x0, y0, x1, y1) nm in the cell."""
+    record = json.loads((Path(build_dir) / "cells" / f"{cell}.json").read_text())
+    if not record.get("rings"):
+        raise RouteError(f"{cell} has no guard ring")
+    ring = record["rings"][0]
+    box = Ring(ring["kind"], ring["net"], Box(*ring["hole_nm"])).metal(side)
+    return box.x0, box.y0, box.x1, box.y1
+
+
+def strap_via(net, x, y):
+    """A via between a strap's met1 and met2 at (x, y) nm, with a landing on each."""
+    half = R["via.1a"] // 2
+    land = half + R["via.5a"] + R["m2.5"]
+    return [Strap(net, "via", (x - half, y - half, x + half, y + half)),
+            Strap(net, "met1", (x - land, y - land, x + land, y + land)),
+            Strap(net, "met2", (x - land, y - land, x + land, y + land))]
+
+
 @dataclass
 class Route:
     net: str
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)
+    cut_price: int = CUT_COST
 
     @property
     def steps(self):
@@ -97,9 +136,16 @@ def read_pin(where, text):
 
 
 def read_netlist(path):
-    """The nets, pairs, ports and exported pins of a routed cell; a bad line stops with its key."""
+    """The nets, pairs, ports, exported pins and supplies of a routed cell; a bad line stops with its key."""
     table = read_table(path)
     check_keys(table, NETLIST_KEYS, ("ports", "nets"))
+    supplies = table.get("supplies", {})
+    if not isinstance(supplies, dict):
+        raise RouteError('supplies: a table of supply nets, each the layer of its strap (VDD = "met1")')
+    for name, layer in supplies.items():
+        if layer not in METALS:
+            raise RouteError(f"supplies.{name}: {layer!r} is not one of {', '.join(METALS)}")
+
     nets, seen = {}, {}
     if not isinstance(table["nets"], dict):
         raise RouteError("nets: a table of nets, each a list of pins")
@@ -108,13 +154,18 @@ def read_netlist(path):
         if not isinstance(pins, list):
             raise RouteError(f"nets.{name}: a list of pins")
         found = [read_pin(f"nets.{name}", text) for text in pins]
-        if len(set(found)) < 2:
+        if name not in supplies and len(set(found)) < 2:
             raise RouteError(f"nets.{name}: {len(set(found))} pin; a routed net joins two or more")
+        if not found:
+            raise RouteError(f"nets.{name}: no pin")
         for pin in found:
             if pin in seen and seen[pin] != name:
                 raise RouteError(f"nets.{name}: {pin} is on {seen[pin]} too")
             seen[pin] = name
         nets[name] = list(dict.fromkeys(found))
+    for name in supplies:
+        if name not in nets:
+            raise RouteError(f"supplies.{name}: not a net of nets")
 
     exported = {}
     given = table.get("exported", {})
@@ -157,11 +208,13 @@ def read_netlist(path):
         for name in pair:
             if name not in nets:
                 raise RouteError(f"pairs: {name} is not a net of nets")
+            if name in supplies:
+                raise RouteError(f"pairs: {name} is a supply, which is strapped and not routed")
             if name in paired:
                 raise RouteError(f"pairs: {name} is in two pairs")
             paired.add(name)
         pairs.append((first, second))
-    return Netlist(nets, pairs, list(ports), exported)
+    return Netlist(nets, pairs, list(ports), exported, dict(supplies))
 
 
 def subckt_ports(path, cell):
@@ -198,7 +251,33 @@ def assemble(name, placements, build_dir):
             child.copy_tree(source.top_cell())
             cells[placement.cell] = child
         top.insert(db.CellInstArray(cells[placement.cell].cell_index(), db.Trans(placement.x, placement.y)))
+    check_overlaps(layout, placements)
     return layout, top
+
+
+def check_overlaps(layout, placements):
+    """Refuses two placed cells whose drawn shapes overlap or touch on one layer."""
+    shapes = {}
+
+    def drawn(placement, index):
+        key = placement.name, index
+        if key not in shapes:
+            cell = layout.cell(placement.cell)
+            shapes[key] = db.Region(cell.begin_shapes_rec(index)).moved(placement.x, placement.y)
+        return shapes[key]
+
+    boxes = {placement.name: layout.cell(placement.cell).bbox().moved(placement.x, placement.y)
+             for placement in placements}
+    layers = {index: layout.get_info(index) for index in layout.layer_indexes()}
+    for number, first in enumerate(placements):
+        for second in placements[number + 1:]:
+            if not boxes[first.name].touches(boxes[second.name]):
+                continue
+            for index, info in sorted(layers.items(), key=lambda item: (item[1].layer, item[1].datatype)):
+                if drawn(first, index).interacting(drawn(second, index)).is_empty():
+                    continue
+                name = next((name for name, pair in LAYERS.items() if pair == (info.layer, info.datatype)), str(info))
+                raise RouteError(f"{first.name} and {second.name} overlap on {name}; nothing was routed")
 
 
 def layer_region(layout, cell, name):
@@ -244,6 +323,98 @@ def find_pin(layout, placements, pin):
                 raise RouteError(f"{pin}: labelled only on {name.split('.')[0]}, which the router does not use")
         raise RouteError(f"{pin}: {placement.cell} has no label {pin.label}")
     return found
+
+
+def draw_straps(layout, top, placements, straps, supplies, pins):
+    """Draws each supply's strap into the routed cell, once it is one piece that touches every pin of its
+    supply and no other placed metal; pins maps each supply to its pins' label points."""
+    given = {net: [] for net in supplies}
+    for strap in straps:
+        if strap.net not in supplies:
+            raise RouteError(f"a strap on {strap.net}, which is not a supply of the net list")
+        if strap.layer not in STRAP_LAYERS:
+            raise RouteError(f"{strap.net}'s strap: {strap.layer!r} is not one of {', '.join(STRAP_LAYERS)}")
+        box = strap.box
+        if (not isinstance(box, tuple) or len(box) != 4 or not all(isinstance(value, int) for value in box)
+                or box[0] >= box[2] or box[1] >= box[3]):
+            raise RouteError(f"{strap.net}'s strap: {box!r} is not a box (x0, y0, x1, y1) in nm")
+        given[strap.net].append((strap.layer, db.Box(*box)))
+
+    regions = {}
+    for net, boxes in given.items():
+        if not any(layer == supplies[net] for layer, _ in boxes):
+            raise RouteError(f"{net}: no strap on {supplies[net]}")
+        regions[net] = {layer: db.Region([box for name, box in boxes if name == layer]).merged()
+                        for layer in STRAP_LAYERS}
+        for cut, (lower, upper) in STRAP_CUTS.items():
+            for polygon in regions[net][cut].each():
+                for metal in (lower, upper):
+                    if not (db.Region(polygon) - regions[net][metal]).is_empty():
+                        raise RouteError(f"{net}'s strap: the {cut} at {polygon.bbox()} is not covered by the "
+                                         f"strap's {metal}")
+        pieces = count_pieces(boxes)
+        if pieces > 1:
+            raise RouteError(f"{net}'s strap is {pieces} pieces; its boxes must join")
+
+    nets = sorted(regions)
+    for number, first in enumerate(nets):
+        for second in nets[number + 1:]:
+            for layer in STRAP_LAYERS:
+                if not regions[first][layer].interacting(regions[second][layer]).is_empty():
+                    raise RouteError(f"the straps of {first} and {second} touch on {layer}")
+
+    for net in nets:
+        own = [(layer, point) for _, points in pins[net] for layer, point in points]
+        for layer in METALS:
+            strap = regions[net][layer]
+            if strap.is_empty():
+                continue
+            for placement in placements:
+                child = layout.cell(placement.cell)
+                placed = layer_region(layout, child, layer).merged().moved(placement.x, placement.y)
+                for polygon in placed.interacting(strap).each():
+                    if not any(METALS[metal] == layer and polygon.inside(point) for metal, point in own):
+                        raise RouteError(f"{net}'s strap touches {layer} of {placement.name} at {polygon.bbox()}, "
+                                         f"which is no {net} pin")
+        for pin, points in pins[net]:
+            if not any(not regions[net][METALS[metal]].interacting(metal_under(layout, placements, pin, metal, point))
+                       .is_empty() for metal, point in points):
+                layers = sorted({METALS[metal] for metal, _ in points})
+                raise RouteError(f"{pin} does not touch {net}'s strap (the pin is labelled on {', '.join(layers)})")
+
+    for net in nets:
+        for layer, box in given[net]:
+            top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+        first = next(box for layer, box in given[net] if layer == supplies[net])
+        top.shapes(layout.layer(*LAYERS[f"{supplies[net]}.label"])).insert(db.Text(net, db.Trans(first.center())))
+
+
+def count_pieces(boxes):
+    """How many connected pieces a strap's boxes make, metal joined to metal on its layer and through cuts."""
+    parent = list(range(len(boxes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for a, (layer_a, box_a) in enumerate(boxes):
+        for b in range(a + 1, len(boxes)):
+            layer_b, box_b = boxes[b]
+            joined = (layer_a == layer_b and box_a.touches(box_b)) or \
+                (layer_b in STRAP_CUTS.get(layer_a, ()) or layer_a in STRAP_CUTS.get(layer_b, ())) and box_a.overlaps(box_b)
+            if joined:
+                parent[root(a)] = root(b)
+    return len({root(index) for index in range(len(boxes))})
+
+
+def metal_under(layout, placements, pin, metal, point):
+    """The merged metal of a placed cell that holds one of its pin's label points, in the routed cell."""
+    placement = next(placement for placement in placements if placement.name == pin.instance)
+    region = layer_region(layout, layout.cell(placement.cell), METALS[metal]).merged()
+    region.move(placement.x, placement.y)
+    return db.Region([polygon for polygon in region.each() if polygon.inside(point)])
 
 
 class Grid:
@@ -314,7 +485,7 @@ class Grid:
     def cut_free(self, lower, i, j):
         return (i, j) not in self.cut_blocks[lower]
 
-    def neighbours(self, node):
+    def neighbours(self, node, cut_cost=CUT_COST):
         metal, i, j = node
         if metal == MET1:
             yield (MET1, i - 1, j), STEP_COST[MET1]
@@ -327,12 +498,13 @@ class Grid:
                 yield (LI, i + di, j + dj), STEP_COST[LI]
         for other in (metal - 1, metal + 1):
             if LI <= other <= MET2 and self.cut_free(min(metal, other), i, j):
-                yield (other, i, j), CUT_COST
+                yield (other, i, j), cut_cost
 
-    def search(self, net, sources, goals, allowed=None):
+    def search(self, net, sources, goals, allowed=None, cut_cost=CUT_COST, beside=frozenset()):
         """The cheapest path from any source node to any goal node, or None.
 
-        allowed, where given, is asked of every step as (from, to) on top of the grid's own blocks.
+        allowed, where given, is asked of every step as (from, to) on top of the grid's own blocks. A step
+        along a track onto a node of beside costs less, so that a net follows another.
         """
         goals = set(goals)
         i_low = min(i for _, i, _ in goals)
@@ -360,9 +532,11 @@ class Grid:
                 while previous[path[-1]] is not None:
                     path.append(previous[path[-1]])
                 return path[::-1]
-            for step, price in self.neighbours(node):
+            for step, price in self.neighbours(node, cut_cost):
                 if not self.usable(net, step) or (allowed and not allowed(node, step)):
                     continue
+                if step in beside and step[0] == node[0]:
+                    price -= BESIDE_DISCOUNT
                 total = spent + price
                 if total < cost.get(step, total + 1):
                     cost[step] = total
@@ -385,9 +559,9 @@ def pin_groups(grid, pins, net):
     return groups
 
 
-def route_net(grid, net, groups, allowed=None):
+def route_net(grid, net, groups, allowed=None, cut_cost=CUT_COST, beside=frozenset()):
     """Joins the pins of one net, each to the tree of those before it; the route is not yet claimed."""
-    route = Route(net)
+    route = Route(net, cut_price=cut_cost)
     tree = set(groups[0][1])
     left = list(groups[1:])
     while left:
@@ -396,7 +570,7 @@ def route_net(grid, net, groups, allowed=None):
             return min(abs(a[1] - b[1]) + abs(a[2] - b[2]) for a in group[1] for b in tree)
         left.sort(key=distance)
         pin, goals = left.pop(0)
-        path = grid.search(net, tree, goals, allowed)
+        path = grid.search(net, tree, goals, allowed, cut_cost, beside)
         if path is None:
             raise RouteError(f"{net}: no path to {pin} on the grid")
         route.nodes.update(path)
@@ -436,7 +610,11 @@ def reflection(first, second):
 def route_pair(grid, pair, groups):
     """Routes two nets alike: as mirror images where their pins mirror, else each beside the other.
 
-    A pair whose lengths differ by more than one grid step, or whose cut counts differ, is refused.
+    Side by side, each net is routed first in turn, at each pair of cut prices, then with the second drawn
+    to the first's flanks. Where none of these comes out within one grid step with equal cuts, the first
+    with equal cuts is evened by stubs on its shorter net. A pair whose cut counts always differ, or whose
+    shorter net has no room for its stubs, is refused. Returns the two routes, the stubs as
+    {net: [(node, direction, steps), ...]} and how the pair was routed.
     """
     first, second = pair
     failures = []
@@ -459,37 +637,135 @@ def route_pair(grid, pair, groups):
                           {tuple(sorted((reflect(a), reflect(b)))) for a, b in route.edges})
             claim(grid, route)
             claim(grid, image)
-            return route, image
+            return (route, image), {}, {"mode": "mirror"}
 
-    for order in (pair, pair[::-1]):
+    # side by side in each order and at each price of a cut, as they route first, then evened by stubs
+    evenable = []
+    for follow, order, prices in [(follow, order, prices) for follow in (False, True)
+                                  for order in (pair, pair[::-1]) for prices in CUT_PRICES]:
         routes = []
-        for net in order:
+        for net, price in zip(order, prices):
+            beside = alongside(routes[0]) if follow and routes else frozenset()
             try:
-                route = route_net(grid, net, groups[net])
+                route = route_net(grid, net, groups[net], cut_cost=price, beside=beside)
             except RouteError as error:
                 failures.append(str(error))
                 break
             claim(grid, route)
             routes.append(route)
-        if len(routes) == 2:
-            a, b = routes
-            if abs(a.steps - b.steps) <= 1 and a.cuts == b.cuts:
-                return tuple(sorted(routes, key=lambda route: pair.index(route.net)))
+        release(grid, routes)
+        if len(routes) < 2:
+            continue
+        a, b = routes
+        if abs(a.steps - b.steps) <= 1 and a.cuts == b.cuts:
+            claim(grid, a)
+            claim(grid, b)
+            return tuple(sorted(routes, key=lambda route: pair.index(route.net))), {}, side_by_side(routes, follow)
+        if not follow and prices == CUT_PRICES[0]:
             failures.append(f"{a.net} takes {a.steps} steps and {a.cuts} cuts, {b.net} {b.steps} and {b.cuts}")
+        if a.cuts == b.cuts:
+            evenable.append((routes, follow))
+    # the way that needs the shortest stubs first
+    evenable.sort(key=lambda way: abs(way[0][0].steps - way[0][1].steps))
+    for routes, follow in evenable:
         for route in routes:
-            for node in route.nodes:
-                del grid.owner[node]
+            claim(grid, route)
+        short, long = sorted(routes, key=lambda route: route.steps)
+        stubs = lengthen(grid, short, long.steps - short.steps)
+        if stubs:
+            return (tuple(sorted(routes, key=lambda route: pair.index(route.net))), {short.net: stubs},
+                    side_by_side(routes, follow))
+        failures.append(f"no stubs of {long.steps - short.steps - 1} steps or more fit on {short.net}'s free tracks")
+        release(grid, routes)
+    if not evenable:
+        failures.append("the cut counts differ at every price of a cut tried")
     raise RouteError(f"pair {first}, {second}: the lengths cannot be made equal within one grid step with equal "
-                     f"cuts ({'; '.join(failures)})")
+                     f"cuts ({'; '.join(dict.fromkeys(failures))})")
+
+
+def side_by_side(routes, follow):
+    return {"mode": "side by side", "first": routes[0].net, "cut_prices": [route.cut_price for route in routes],
+            "beside": follow}
+
+
+def alongside(route):
+    """The nodes on the tracks beside a route's own, on each of its layers."""
+    found = set()
+    for metal, i, j in route.nodes:
+        sides = ((0, -1), (0, 1)) if metal == MET1 else ((-1, 0), (1, 0)) if metal == MET2 else \
+            ((0, -1), (0, 1), (-1, 0), (1, 0))
+        found.update((metal, i + di, j + dj) for di, dj in sides)
+    return frozenset(found - route.nodes)
+
+
+def release(grid, routes):
+    for route in routes:
+        for node in route.nodes:
+            grid.owner.pop(node, None)
+
+
+def lengthen(grid, route, missing):
+    """Stubs that carry the route on along its own tracks over free nodes, no cut added, until it is at most one
+    step short of missing steps longer. The route is claimed with them; returns them, or None with the route
+    as it was."""
+    stubs = []
+    while missing > 1:
+        best = None
+        for node in sorted(route.nodes):
+            metal, i, j = node
+            if metal == LI:
+                continue
+            for direction in ((-1, 0), (1, 0)) if metal == MET1 else ((0, -1), (0, 1)):
+                run = []
+                step = node
+                while len(run) < missing:
+                    step = (metal, step[1] + direction[0], step[2] + direction[1])
+                    if step in route.nodes or not free(grid, step):
+                        break
+                    run.append(step)
+                if run and (best is None or len(run) > len(best[2])):
+                    best = node, direction, run
+            if best and len(best[2]) == missing:
+                break
+        if best is None:
+            break
+        node, direction, run = best
+        for a, b in zip([node] + run, run):
+            route.edges.add(tuple(sorted((a, b))))
+        route.nodes.update(run)
+        claim(grid, Route(route.net, set(run)))
+        stubs.append((node, direction, len(run)))
+        missing -= len(run)
+    if missing > 1:
+        for node, direction, length in stubs:
+            run = [(node[0], node[1] + direction[0] * step, node[2] + direction[1] * step)
+                   for step in range(1, length + 1)]
+            for a, b in zip([node] + run, run):
+                route.edges.discard(tuple(sorted((a, b))))
+            for step in run:
+                route.nodes.discard(step)
+                del grid.owner[step]
+        return None
+    return stubs
+
+
+def free(grid, node):
+    """A node that no net owns and no placed shape comes near on its layer."""
+    metal, i, j = node
+    return (grid.i0 <= i <= grid.i1 and grid.j0 <= j <= grid.j1 and node not in grid.owner
+            and not grid.blocks[metal].get((i, j)))
 
 
 def route_all(grid, netlist, pins):
-    """Every pair first, then the other nets from the shortest; returns the routes by net."""
+    """Every pair first, then the other nets from the shortest; returns the routes by net and the stubs that
+    evened each pair's shorter net."""
     groups = {net: pin_groups(grid, pins[net], net) for net in netlist.nets}
-    routes = {}
+    routes, stubs, ways = {}, {}, {}
     for pair in netlist.pairs:
-        for route in route_pair(grid, pair, groups):
+        found, added, ways[pair] = route_pair(grid, pair, groups)
+        for route in found:
             routes[route.net] = route
+        stubs.update(added)
     rest = [net for net in netlist.nets if net not in routes]
 
     def spread(net):
@@ -501,7 +777,12 @@ def route_all(grid, netlist, pins):
         route = route_net(grid, net, groups[net])
         claim(grid, route)
         routes[net] = route
-    return routes
+    detours = {net: {"steps": sum(length for _, _, length in found),
+                     "stubs": [{"layer": METALS[node[0]], "x_nm": node[1] * P, "y_nm": node[2] * P,
+                                "direction": list(direction), "steps": length} for node, direction, length in found]}
+               for net, found in sorted(stubs.items())}
+    ways = [{"nets": list(pair), **way} for pair, way in ways.items()]
+    return routes, detours, ways
 
 
 def wire_boxes(route):
@@ -598,9 +879,14 @@ def subcircuit(name, netlist, placements, child_ports, children):
     return "".join(text for text in children) + "\n" + "\n".join(lines) + "\n"
 
 
-def build(name, placements, netlist_path, build_dir="build"):
-    """Places, routes and writes a routed cell's GDS, netlist and record; nothing is written on an error."""
+def build(name, placed, netlist_path, build_dir="build"):
+    """Places, straps, routes and writes a routed cell's GDS, netlist and record; placed holds the placements
+    and the supplies' straps. Nothing is written on an error."""
     netlist = read_netlist(netlist_path)
+    placements = [item for item in placed if isinstance(item, Placement)]
+    straps = [item for item in placed if isinstance(item, Strap)]
+    if len(placements) + len(straps) != len(placed):
+        raise RouteError("the placement script gave something other than a Placement or a Strap")
     layout, top = assemble(name, placements, build_dir)
     child_ports, children = {}, []
     for cell in dict.fromkeys(placement.cell for placement in placements):
@@ -618,14 +904,20 @@ def build(name, placements, netlist_path, build_dir="build"):
 
     pins = {net: [(pin, find_pin(layout, placements, pin)) for pin in found] for net, found in netlist.nets.items()}
     exported = {port: find_pin(layout, placements, pin)[0] for port, pin in netlist.exported.items()}
+    draw_straps(layout, top, placements, straps, netlist.supplies, {net: pins[net] for net in netlist.supplies})
     grid = Grid(layout, top, [(net, metal, point) for net, found in pins.items()
                               for _, points in found for metal, point in points])
-    routes = route_all(grid, netlist, pins)
+    routed = Netlist({net: found for net, found in netlist.nets.items() if net not in netlist.supplies},
+                     netlist.pairs, netlist.ports, netlist.exported)
+    routes, detours, ways = route_all(grid, routed, {net: pins[net] for net in routed.nets})
     draw(layout, top, routes, exported)
 
     record = {"cell": name, "pitch_nm": P,
               "placements": [{"name": p.name, "cell": p.cell, "x_nm": p.x, "y_nm": p.y} for p in placements],
+              "straps": [{"net": strap.net, "layer": strap.layer, "box_nm": list(strap.box)} for strap in straps],
               "routes": {net: {"steps": route.steps, "cuts": route.cuts,
                                "length_um": round(route.steps * P * DBU_UM, 3)} for net, route in sorted(routes.items())},
-              "pairs": [list(pair) for pair in netlist.pairs]}
+              "pairs": [list(pair) for pair in netlist.pairs],
+              "pair_routes": ways,
+              "detours": detours}
     return write_views(name, layout, spice, record, build_dir)
