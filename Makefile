@@ -101,9 +101,11 @@ coverage: $(VCO_CELLS:%=build/extracted/%.spice) build/spice/ring_vco.spice | .v
 routes: $(ROUTED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.routes $^
 
-# times the router on the routed cells and on a larger made-up case; not part of CI
+# times the router on the routed cells and on two larger made-up cases, and counts how it routes a
+# three-pin pair at trial placements of the built cells; not part of CI
 route-benchmark: cells
 	$(PYTHON) bench/route_benchmark.py
+	$(PYTHON) bench/pair_trials.py
 
 # the drawers over odd sizes, finger counts, MiM units and ringed groups, and the router over a field of
 # made-up nets, outside the VCO's cells
@@ -115,8 +117,10 @@ sweep: $(SWEEP:%=build/sweep/gds/%.gds) $(MIM_SWEEP:%=build/sweep/gds/%.gds) $(R
 	$(PYTHON) -m wurlay.checks.mim_neighbours $(MIM_SWEEP:%=build/sweep/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.rings $(RING_SWEEP:%=build/sweep/gds/%.gds)
 	$(PYTHON) bench/route_benchmark.py --case field --build build/sweep/route > /dev/null
+	$(PYTHON) bench/route_benchmark.py --case pairs --build build/sweep/route > /dev/null
 	signoff run tests/cases/route_sweep.toml --only drc
 	$(PYTHON) -m wurlay.checks.routes build/sweep/route/field/gds/field.gds --nets build/sweep/route/field
+	$(PYTHON) -m wurlay.checks.routes build/sweep/route/pairs/gds/pairs.gds --nets build/sweep/route/pairs
 
 build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null

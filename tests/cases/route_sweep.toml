@@ -1,9 +1,10 @@
-# run by make sweep, with --only drc: bench/route_benchmark.py's made-up field of 26 routed nets, whose
-# pin cell holds no device for LVS to match
+# run by make sweep, with --only drc: bench/route_benchmark.py's made-up fields, one of 26 routed nets and
+# one of six side-by-side pairs among twelve other nets and two strapped supplies; their pin cells hold no
+# device for LVS to match
 include = "signoff/vco.limits.toml"
 name = "route_sweep"
 
 [library]
-cells = ["field"]
-layout = "build/sweep/route/field/gds/{cell}.gds"
-schematic = "build/sweep/route/field/spice/{cell}.spice"
+cells = ["field", "pairs"]
+layout = "build/sweep/route/{cell}/gds/{cell}.gds"
+schematic = "build/sweep/route/{cell}/spice/{cell}.spice"
