@@ -1,6 +1,7 @@
 """Routes input_pair's outputs to two load_pairs at seeded trial placements off its axis and counts how
 each pair was routed: as the router routed pairs before it tried other cut prices, flanks and stubs, by
-one of those, or refused. The cells come from build/; the figures are for doc/results.rst.
+one of those, or refused. The cells come from build/; the figures are for doc/results.rst, and nothing
+here gates CI.
 """
 import argparse
 import collections
@@ -49,6 +50,15 @@ def kind(record):
     return "as before, side by side"
 
 
+def moved(box, x, y):
+    return box[0] + x * P, box[1] + y * P, box[2] + x * P, box[3] + y * P
+
+
+def near(first, second, gap=3000):
+    return not (first[2] + gap <= second[0] or second[2] + gap <= first[0] or
+                first[3] + gap <= second[1] or second[3] + gap <= first[1])
+
+
 def main():
     parser = argparse.ArgumentParser(prog="bench/pair_trials.py")
     parser.add_argument("--count", type=int, default=600)
@@ -64,9 +74,9 @@ def main():
     netlist = work / "trial.toml"
     netlist.write_text(NETS)
 
-    # each load above or below the pair, clear of it and of the other load by at least 3 um
-    loads = json.loads((work / "cells" / "load_pair.json").read_text())["bbox_nm"]
-    width, height = -(-(loads[2] - loads[0] + 3000) // P), -(-(loads[3] - loads[1] + 3000) // P)
+    # each load above or below the pair, its outline at least 3 um from the pair's and the other load's
+    outline = {cell: json.loads((work / "cells" / f"{cell}.json").read_text())["bbox_nm"]
+               for cell in ("input_pair", "load_pair")}
     rng = random.Random(SEED)
     found = collections.Counter()
     stubbed = []
@@ -74,17 +84,15 @@ def main():
     while tried < args.count:
         spots = [(rng.randrange(-60, 60), rng.choice((rng.randrange(-110, -66), rng.randrange(12, 40))))
                  for _ in range(2)]
-        (x1, y1), (x2, y2) = spots
-        if abs(x1 - x2) < width and abs(y1 - y2) < height:
+        boxes = [moved(outline["input_pair"], 0, 0)] + [moved(outline["load_pair"], x, y) for x, y in spots]
+        if any(near(a, b) for index, a in enumerate(boxes) for b in boxes[index + 1:]):
             continue
         placements = [Placement("pair", "input_pair", 0, 0)]
         placements += [Placement(name, "load_pair", x * P, y * P) for name, (x, y) in zip(("left", "right"), spots)]
         try:
             record = json.loads(router.build("trial", placements, netlist, work)["cells"].read_text())
         except RouteError as error:
-            if "overlap" in str(error):
-                continue
-            found["refused, " + ("cut counts" if "cut counts differ" in str(error) else "other")] += 1
+            found["refused, " + ("cut counts" if "cut counts differ" in str(error) else str(error))] += 1
         else:
             found[kind(record)] += 1
             if record["detours"]:
