@@ -239,8 +239,8 @@ With the rings and the router built, the plan for assembling ring_vco was read o
      - VDD and VSS by straps: every port of a placed cell must be on a net or exported, and straps drawn after routing are unseen by the router
      - medium
      - supplies are a key of the net list, their pins are not routed, the straps enter the grid as obstructions and the netlist joins them by name
-     - a routed case of three input_pairs on one VDD strap, DRC and LVS clean
-     - no (part:vco_layout)
+     - supply_demo (three input_pairs on one VDD strap over their rings, their loads on one VSS strap below) and branch_demo (VSS straps on two loads joined through met2 and vias), both clean in DRC and LVS through signoff; tests/test_router.py builds both and refuses a supply pin that misses its strap (by name), a strap in pieces, over another net's pin or over other metal, and straps of two supplies that touch
+     - yes
    * - 31
      - the CI budget as tabulated left out the layout faults' rebuilds and the fourth cheap fault, about 64 minutes on 2 cores in all
      - medium
@@ -250,9 +250,15 @@ With the rings and the router built, the plan for assembling ring_vco was read o
    * - 32
      - the ring's pairs by this router: input_pair gave OUTN left of OUTP and stage_loads OUTPk left of OUTNk, so neither pair mode could join them
      - high
-     - every cell gives a pair's pins on neighbouring columns, the first net left: the array drawer's and the MiM drawer's ``pairs`` key; the router's detour of whole grid steps for side-by-side pairs comes with the router for the block
-     - tests/test_array.py (neighbouring columns, first net left, shields and the lines' order and span); the MiM pin order in tests/test_mim.py; stage_demo and cd_demo, whose pairs are routed alike
-     - yes for the pin order; no for the detour (part:vco_layout)
+     - every cell gives a pair's pins on neighbouring columns, the first net left: the array drawer's and the MiM drawer's ``pairs`` key. Side by side, the router tries both orders at seven pairs of cut prices, then with the second net drawn to the first's flanks, and evens a pair with equal cuts by stubs of whole grid steps on its shorter net's own tracks before it refuses
+     - tests/test_array.py (neighbouring columns, first net left, shields and the lines' order and span); the MiM pin order in tests/test_mim.py; stage_demo, cd_demo and supply_demo, whose pairs are routed alike; branch_demo, a pair of three pins a net off the pair's axis that takes a three-step stub, clean in DRC and LVS and passed by the routes check; tests/test_router.py's pairs of three and four pins off any axis, refused without stubs and routed with them, and a pair whose shorter net has no free track, refused with the reason
+     - yes; for ring_vco's stage pairs with its layout (part:vco_layout)
+   * - overlap
+     - two placements whose cells overlap were routed and written without a word, and only DRC and LVS of the routed cell failed
+     - medium
+     - placements whose drawn shapes overlap or touch on any layer are refused before routing, naming both instances, and nothing is written
+     - tests/test_router.py (two nfet_odd placements two columns apart, and two made-up cells whose met1 only touches)
+     - yes
    * - 33
      - the arrays' parasitics unmatched: extracted alone at commit da4c116, input_pair's OUTP carried 29.85 fF against OUTN's 26.48 fF, and stage_loads' OUTP1 11.45 fF against OUTN1's 15.16 fF, because the pin columns and lines had different neighbours on each side
      - medium for the library, low for this ring

@@ -379,9 +379,15 @@ Router
 
 A net's pins are the labels that it names. The metal under a pin's labels, merged on the label's layer, blocks every other net, and the nodes inside it are where the net may land. Beside it, where a landing would leave a gap under the spacing, it blocks its own net too. A node inside it is a landing only where the whole via landing lies on that metal, because a landing that stuck out of a strip as narrow as itself, such as a ring's side, would leave a notch under the spacing beside it. Each net is grown as a tree from its first pin, to the nearest pin not yet joined, by an A* search over the free nodes. Wires are drawn as one box for each run along a track, 0.26 um wide on met1 and met2 and 0.17 um on li1, carried 0.16 um (0.085 um on li1) past their end nodes, so that a via at an end has via.5a and m2.5. A node where a route only passes between cuts gets a landing of its own.
 
-Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise, or where no such route exists, each net is routed in turn beside the other, in both orders, and the router takes the first order in which the two lengths are within one grid step and the cut counts are equal. A pair that neither way can route alike is refused.
+Pairs are routed first, then the other nets from the shortest. Where a reflection across a grid line, or midway between two, maps each pin of one net of a pair onto a pin of the other, and the first net's pins all lie on one side of it, the first net is routed over nodes whose images are free for the second, and the second is drawn as its image. Otherwise, or where no such route exists, the two nets are routed side by side, one after the other. The router tries both orders, each at seven pairs of cut prices (the first and second net's cut at 5, 20 or 80 against a metal step of 10), and then the same again with the second net's steps onto the tracks beside the first net's route made 4 cheaper, so that it follows the first. It takes the first way in which the two lengths are within one grid step and the cut counts are equal.
 
-The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, routes the net list of the same name and writes the GDS, netlist and a JSON record of each route's steps and cuts into build/. An error names the net or pin and writes nothing.
+Where no way meets both, the ways with equal cuts are taken in order of their length difference, smallest first, and the shorter net is lengthened by stubs until it is at most one step short. A stub carries the net on along its own track past one of its nodes, on met1 or met2, over nodes that no net owns and no placed shape comes near, so it adds whole grid steps and no cut. The router takes one stub of the whole difference where one fits, else the longest that fits, and repeats. A pair whose cut counts differ every way, or whose shorter net has no room for its stubs, is refused with each way's lengths and cuts.
+
+Supplies are not routed. The net list names them under ``supplies`` with the layer of each one's strap, and the placement script returns the straps with the placements, as ``Strap(net, layer, box)`` boxes on li1, mcon, met1, via or met2. The straps are drawn before routing, so the grid sees them as placed metal that every routed net must keep clear of. Each supply's strap must be one piece, joined on each layer and through its own cuts, with every cut covered by the strap's metal above and below. It must touch every pin of its supply, on the pin's own layer, and no other metal of a placed cell, nor another supply's strap. The supply is labelled on its strap in the top cell, and the routed cell's netlist joins its pins by name. ``ring_metal(build_dir, cell, side)`` gives the met1 of one side of a built cell's guard ring, which is where a bulk supply's strap usually lies, and ``strap_via(net, x, y)`` gives a via with its two landings.
+
+Placements whose cells' drawn shapes overlap or touch on any layer are refused before anything is routed, naming both instances. The rule is the drawn shapes and not the outlines, so that a cell drawn only on met3 and met4 can lie over the device rows.
+
+The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, which returns the placements and the straps, routes the net list of the same name and writes the GDS, netlist and a JSON record into build/. The record gives each route's steps and cuts, the straps, how each pair was routed (mirror images, or side by side with the net routed first, the cut prices and whether the second followed the first) and, under ``detours``, each net that took stubs with their total steps and where each one starts. An error names the net, pin or instance and writes nothing.
 
 Net lists
 ~~~~~~~~~
@@ -390,25 +396,29 @@ Net lists
 
    ports = ["OUTP", "OUTN", "INP", "INN", "TAIL", "VBN", "VDD", "VSS"]
    pairs = [["OUTP", "OUTN"]]
+   supplies = { VDD = "met1", VSS = "met1" }
 
    [nets]
    OUTP = ["pair/OUTP", "loads/OUTP"]
    OUTN = ["pair/OUTN", "loads/OUTN"]
+   VDD = ["pair/VDD"]
+   VSS = ["loads/VSS"]
 
    [exported]
    INP = "pair/INP"
-   VSS = "loads/VSS"
 
-A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins, ``exported`` makes a single pin a port without a route, and ``ports`` gives the routed cell's ports in order. The router refuses, and writes nothing, when:
+A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins and each supply one or more, ``exported`` makes a single pin a port without a route, and ``ports`` gives the routed cell's ports in order. The router refuses, and writes nothing, when:
 
 - the file is not TOML, or has an unknown key, or lacks ``ports`` or ``nets``
 - a pin is not INSTANCE/LABEL, names no placed instance, or names a label that the cell does not have or that is not a port of the cell's netlist
 - a pin's label lies on no metal of its own layer, as when nfet_odd's met1 gate pad is deleted and its G label falls through to li1
 - a pin is labelled only on met3 or met4
 - a net has one pin, or a pin is on two nets, or a port of a placed cell is on no net and not exported
-- a pair names a net with itself, a net that is not routed, or a net that is in another pair
+- a pair names a net with itself, a net that is not routed, a supply, or a net that is in another pair
 - a port is neither a net nor exported, or an exported pin is not a port
-- a placement's origin is off the grid, or two placements have one name
+- a supply is not a net of ``nets`` or its layer is not li1, met1 or met2
+- a placement's origin is off the grid, two placements have one name, or two placed cells overlap or touch
+- a strap is on a net that is not a supply, on another layer, or not a box, a supply has no strap on its own layer, a strap is in pieces or has a cut that its metal does not cover, or a strap misses a pin of its supply, touches other metal of a placed cell or touches another supply's strap
 - the metal of two nets' pins is one polygon, or a pin has no free node, or a net has no path, or a pair cannot be routed alike
 
 Routed cells
@@ -417,6 +427,10 @@ Routed cells
 stage_demo is one delay stage: input_pair with load_pair centred under it, at least 3 um below, placed by cells/routed/stage_demo.py, and OUTP and OUTN routed as a pair from the pair's lower pins to the loads' upper pins. The loads' pins lie eight columns to the right of the pair's, so each output drops on met2, jogs on met1 and drops again, the two jogs on neighbouring tracks. Every other port is exported. stage_demo is in signoff/vco.toml's cell list with its own netlist.
 
 cd_demo places stage_loads centred over cd_array, at least 3 um above its outline, by cells/routed/cd_demo.py, and routes each load's output from the loads' lower pins to its capacitor's pin (OUTP1 to n1p, and so on to OUTN3 to OUTN) as three pairs, and VSS from the loads' bulk pin to the array's. RI and VBN are exported. It is the routed case that reaches every node of cd_array through the router on met2, and it is in signoff/vco.toml's cell list with its own netlist.
+
+supply_demo places three delay stages side by side, 24.38 um apart, each an input_pair with a load_pair centred under it as in stage_demo, by cells/routed/supply_demo.py. VDD is one met1 strap over the top sides of the three pairs' rings and VSS one under the bottom sides of the loads' rings, each running 0.3 um outward from the ring's met1, short of the pins' outer nodes. Each stage's outputs are routed as a pair, and the gates, tails and VBN lines are exported.
+
+branch_demo joins one input_pair to two load_pairs placed off its axis and above it at different heights, so OUTP and OUTN are nets of three pins, by cells/routed/branch_demo.py. Its pair comes out unequal in length with equal cuts every way the router tries and takes a stub of three steps on OUTP. VDD is strapped on the pair's ring, and VSS runs along the top of each load's ring to the gap between the loads, where met2 and two vias join the two straps. Both cells are in signoff/vco.toml's cell list.
 
 Extracted netlists
 ------------------
@@ -456,7 +470,7 @@ On every ringed cell ``make rings``, which ``make check`` calls, runs the ring c
 
 On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A net's length is the sum of its runs along their centrelines on the three layers, with each arm of a corner, T or cross counted once. Each merged polygon is shrunk to strips 2 nm wide that are split into horizontal and vertical runs, and a run's length is its strip's length less the two end caps plus the width lost in the shrink. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire narrower or wider than the router draws on its layer or one that its runs do not rebuild exactly, on a run shorter than its two end caps, on a net list without pairs, and on a missing or unreadable GDS or net list.
 
-The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. A net in a case can also be given as several paths that share nodes, and the branched cases are a T on met1, a T on li1 and a cross on met2, each measured against a hand count of grid steps, and a net that branches paired with one that turns through a via, equal, one grid step apart, and one step and 5 nm apart with either net the longer. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair without comparing its routes and moves the met2 run from the second net's first pin one column to the right, away from the first net, and ``make routes`` must then report every routed pair unequal (stage_demo's and cd_demo's).
+The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. A net in a case can also be given as several paths that share nodes, and the branched cases are a T on met1, a T on li1 and a cross on met2, each measured against a hand count of grid steps, and a net that branches paired with one that turns through a via, equal, one grid step apart, and one step and 5 nm apart with either net the longer. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair routed side by side without comparing its two nets and carries the second net on by stubs of three or four steps, and ``make routes`` must then report the routed pairs unequal (stage_demo's, cd_demo's, supply_demo's and branch_demo's).
 
 The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
 

@@ -1371,3 +1371,89 @@ Every binding row still holds on the schematic. Against the section Sub-block ce
      - 1.61
 
 Over 40 mismatch samples at tt the swing lies between 383.94 mV (sample 37) and 415.09 mV (sample 11). Pushing at ss_hot_low rose from 2.33 to 2.62 %/V, still inside the 3 %/V stretch row. The run was not timed, so the 2-core budget of signoff/pending (part:timed_ci) was not measured again.
+
+Router for the block
+--------------------
+
+The router now straps supplies, refuses overlapping placements and evens side-by-side pairs by stubs (see the manual's Router). The figures below come from ``.ci/run`` of commit 74189de in a fresh clone with an empty HOME, under ``taskset -c 0,1``, on 2026-12-23. The run took 17 min 50 s. 1011 unit tests passed with one expected failure, listed in signoff/pending, and ``make check`` and ``make sweep`` passed. Lock was not compared, because the clone did not lie beside ../shared. Drc, lvs and pex passed for all 27 cells, faults passed 5 of 5, and the spec check failed only rows listed in signoff/pending.
+
+supply_demo and branch_demo were clean in the kit's KLayout deck and in Magic's full rules and matched their netlists in LVS with sizes. ``make routes`` and ``make pair-caps`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Pair
+     - Lengths (um)
+     - Cuts
+     - Capacitance (fF)
+     - Apart (%)
+   * - supply_demo
+     - 2,989.7
+     - each OUTPk, OUTNk
+     - 7.360, 7.360
+     - 2, 2
+     - 42.545, 42.554
+     - 0.02
+   * - branch_demo
+     - 2,134.7
+     - OUTP, OUTN
+     - 35.420, 35.420
+     - 6, 6
+     - 58.870, 58.226
+     - 1.09
+
+In branch_demo OUTP was routed first and OUTN followed it, and OUTP then took a stub of three steps (1.38 um) on met1 from the left load's lower pin, which the record lists under ``detours``. Without stubs the router refuses that placement, as tests/test_router.py shows. cd_demo's n1 pair is still 1.95% apart. The router evens lengths and cuts and not the routes' neighbours, so the outermost route keeps its extra fringe.
+
+signoff's fault check planted the new tests/faults/unequal_pair_routes.patch, and ``make routes`` reported every routed pair unequal: 1.840 um apart in stage_demo, cd_demo and supply_demo, and 3.220 um apart with 6 and 4 cuts in branch_demo, where the patch took the first way tried, whose cuts differ, and lengthened its second net further.
+
+``make route-benchmark`` was run three times in the working checkout of commit 3aca8eb under ``taskset -c 4,5`` while nothing else ran on those cores. The table gives the middle of the three times. The pairs field is 100 by 100 tracks with six blocks, six pairs whose pins lie on neighbouring columns, the first net left (three of three pins a net, three of four), twelve other nets of two or three pins, and VDD and VSS as met1 straps along rows 96 and 4 over five pads each. Its pairs took 25 steps of stubs (Q0 10, Q3 5, Q5 10), four of its pair nets (P4, Q4, P5 and Q0) were routed at a cut price of 80, and P2 and Q2 were equal with Q2 routed first and P2 following it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Nets routed
+     - Pairs
+     - Grid steps routed
+     - Time (s)
+     - Peak memory (MiB)
+   * - stage_demo
+     - 2
+     - 1
+     - 32
+     - 0.02
+     - 84.5
+   * - field
+     - 26
+     - 2
+     - 1815
+     - 0.35
+     - 84.7
+   * - pairs
+     - 24
+     - 6
+     - 2441
+     - 2.64
+     - 86.3
+
+In the CI run above ``make sweep`` routed the pairs field again, signoff's DRC found it clean, and the routes check passed its six pairs, 32.66 to 82.80 um long with 3 to 7 vias, the two nets of each within one step. tests/test_router.py extracts both made-up fields with klayout, and every net's pins, the supplies' pads included, were on one net and no two nets were joined.
+
+``bench/pair_trials.py``, which ``make route-benchmark`` also runs, routes input_pair's outputs to two load_pairs at 600 placements drawn from seed 20261224, each load above or below the pair with its outline at least 3 um from the others, so each output is a net of three pins. In the same runs the router took each way as follows. The router of commit 6cf7745, run on the same 600 placements with the same cells, routed the 510 of the first row and refused the other 90.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - Placements
+   * - side by side at the cut price of 20, as before
+     - 510
+   * - side by side at other cut prices
+     - 11
+   * - evened by stubs (2, 3 or 4 steps on 44, 18 and 8 placements)
+     - 70
+   * - refused, the cut counts unequal every way
+     - 9
+
+No placement was routed equal by the second net following the first without stubs. A first form of the trials, in the working checkout of commit 74189de, kept each load 3 um from the other but not from the pair, and there stubs of 21 to 63 steps were taken at 9 of 600 placements. Each of those placements has a load whose outline comes within 3 um of the pair's, which the present form leaves out.
