@@ -33,6 +33,27 @@ SUPPLY_ROWS = {"VDD": TRACKS - 4, "VSS": 4}
 SUPPLY_PINS = 5
 
 
+def clear(taken, i, j, reach):
+    return all((i + di, j + dj) not in taken for di in range(-reach, reach + 1) for dj in range(-reach, reach + 1))
+
+
+def draw_blocks(rng, layout, cell, taken, count, largest, fits):
+    """Blocks of met1 and met2 at random nodes, each kept where fits(i, j, width, height, box, blocks) allows,
+    with the nodes around each marked taken."""
+    blocks = []
+    while len(blocks) < count:
+        i, j = rng.randrange(8, TRACKS - 20), rng.randrange(8, TRACKS - 20)
+        width, height = rng.randrange(3, largest), rng.randrange(3, largest)
+        box = db.Box(i * P + 200, j * P + 200, (i + width) * P - 200, (j + height) * P - 200)
+        if not fits(i, j, width, height, box, blocks):
+            continue
+        blocks.append(box)
+        taken.update((a, b) for a in range(i - 1, i + width + 2) for b in range(j - 1, j + height + 2))
+    for box in blocks:
+        for name in ("met1", "met2"):
+            cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+
+
 def field(build):
     """The made-up case: one cell of labelled met2 pins and met1 and met2 blocks, and its net list."""
     rng = random.Random(SEED)
@@ -42,20 +63,12 @@ def field(build):
     taken = set()
 
     def free(i, j, reach=2):
-        return all((i + di, j + dj) not in taken for di in range(-reach, reach + 1) for dj in range(-reach, reach + 1))
+        return clear(taken, i, j, reach)
 
-    blocks = []
-    while len(blocks) < 8:
-        i, j = rng.randrange(8, TRACKS - 20), rng.randrange(8, TRACKS - 20)
-        width, height = rng.randrange(3, 12), rng.randrange(3, 12)
-        box = db.Box(i * P + 200, j * P + 200, (i + width) * P - 200, (j + height) * P - 200)
-        if any(box.enlarged(2 * P, 2 * P).overlaps(other) for other in blocks):
-            continue
-        blocks.append(box)
-        taken.update((a, b) for a in range(i - 1, i + width + 2) for b in range(j - 1, j + height + 2))
-    for box in blocks:
-        for name in ("met1", "met2"):
-            cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+    def apart(i, j, width, height, box, blocks):
+        return not any(box.enlarged(2 * P, 2 * P).overlaps(other) for other in blocks)
+
+    draw_blocks(rng, layout, cell, taken, 8, 12, apart)
 
     def place(label):
         while True:
@@ -109,20 +122,12 @@ def pairs_field(build):
     taken = {(i, j) for row in SUPPLY_ROWS.values() for i in range(TRACKS + 1) for j in range(row - 2, row + 3)}
 
     def free(i, j, reach=2):
-        return all((i + di, j + dj) not in taken for di in range(-reach, reach + 1) for dj in range(-reach, reach + 1))
+        return clear(taken, i, j, reach)
 
-    blocks = []
-    while len(blocks) < 6:
-        i, j = rng.randrange(8, TRACKS - 20), rng.randrange(8, TRACKS - 20)
-        width, height = rng.randrange(3, 10), rng.randrange(3, 10)
-        if not all(free(a, b, 1) for a in range(i, i + width + 1) for b in range(j, j + height + 1)):
-            continue
-        box = db.Box(i * P + 200, j * P + 200, (i + width) * P - 200, (j + height) * P - 200)
-        blocks.append(box)
-        taken.update((a, b) for a in range(i - 1, i + width + 2) for b in range(j - 1, j + height + 2))
-    for box in blocks:
-        for name in ("met1", "met2"):
-            cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+    def open_ground(i, j, width, height, box, blocks):
+        return all(free(a, b, 1) for a in range(i, i + width + 1) for b in range(j, j + height + 1))
+
+    draw_blocks(rng, layout, cell, taken, 6, 10, open_ground)
 
     def pin(label, i, j):
         taken.add((i, j))

@@ -110,6 +110,12 @@ def test_planted_case(tmp_path, path):
     ("equal", {"li": 0, "met1": 2, "met2": 8, "vias": 2, "mcons": 0}),
     # the same with the turn taken on li1 between two stacks of via and mcon
     ("li_hop", {"li": 2, "met1": 0, "met2": 8, "vias": 2, "mcons": 2}),
+    # a bar of 4 and a stem of 4 on met1, a via at the stem's end
+    ("tee_met1", {"li": 0, "met1": 8, "met2": 0, "vias": 1, "mcons": 0}),
+    # a bar of 4 and a stem of 3 on li1, an mcon at one end of the bar
+    ("tee_li", {"li": 7, "met1": 0, "met2": 0, "vias": 0, "mcons": 1}),
+    # an upright of 6 and a crossbar of 4 on met2, a via at the upright's top
+    ("cross_met2", {"li": 0, "met1": 0, "met2": 10, "vias": 1, "mcons": 0}),
 ])
 def test_lengths_match_a_hand_count(tmp_path, name, hand):
     case = read_case(CASES / f"{name}.toml")
@@ -118,24 +124,7 @@ def test_lengths_match_a_hand_count(tmp_path, name, hand):
         found = wiring[net]
         assert found.lengths == {layer: hand[layer] * P for layer in ("li", "met1", "met2")}
         assert (found.vias, found.mcons) == (hand["vias"], hand["mcons"])
-    assert wiring["OUTP"].length == 10 * P == 4600
-
-
-@pytest.mark.parametrize("name, hand", [
-    # grid steps by hand: a bar of 4 and a stem of 4 on met1, a via at the stem's end
-    ("tee_met1", {"li": 0, "met1": 8, "met2": 0, "vias": 1, "mcons": 0}),
-    # a bar of 4 and a stem of 3 on li1, an mcon at one end of the bar
-    ("tee_li", {"li": 7, "met1": 0, "met2": 0, "vias": 0, "mcons": 1}),
-    # an upright of 6 and a crossbar of 4 on met2, a via at the upright's top
-    ("cross_met2", {"li": 0, "met1": 0, "met2": 10, "vias": 1, "mcons": 0}),
-])
-def test_branches_match_a_hand_count(tmp_path, name, hand):
-    case = read_case(CASES / f"{name}.toml")
-    wiring = routes.measure(plant(case, tmp_path / "case.gds"), ["OUTP", "OUTN"])
-    for net in ("OUTP", "OUTN"):
-        found = wiring[net]
-        assert found.lengths == {layer: hand[layer] * P for layer in ("li", "met1", "met2")}
-        assert (found.vias, found.mcons) == (hand["vias"], hand["mcons"])
+        assert found.length == (hand["li"] + hand["met1"] + hand["met2"]) * P
 
 
 SHAPES = {

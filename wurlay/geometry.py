@@ -70,3 +70,24 @@ class Drawing:
         for box in found[1:]:
             whole = whole.union(box)
         return whole
+
+
+def clusters(items, joined):
+    """The items in groups that joined(a, b) links directly or through others, each group and its members in
+    the items' order."""
+    parent = list(range(len(items)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for a in range(len(items)):
+        for b in range(a + 1, len(items)):
+            if joined(items[a], items[b]):
+                parent[root(b)] = root(a)
+    found = {}
+    for index, item in enumerate(items):
+        found.setdefault(root(index), []).append(item)
+    return list(found.values())

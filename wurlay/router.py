@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay.cell import write_views
-from wurlay.geometry import Box
+from wurlay.geometry import Box, clusters
 from wurlay.rings import Ring
 from wurlay.spec import SpecError, check_keys, net_name, read_table
 from wurlay.tech import DBU_UM, LAYERS, ROUTE_PITCH, RULES
@@ -391,22 +391,14 @@ def draw_straps(layout, top, placements, straps, supplies, pins):
 
 def count_pieces(boxes):
     """How many connected pieces a strap's boxes make, metal joined to metal on its layer and through cuts."""
-    parent = list(range(len(boxes)))
+    def joined(first, second):
+        (layer_a, box_a), (layer_b, box_b) = first, second
+        if layer_a == layer_b:
+            return box_a.touches(box_b)
+        through = layer_b in STRAP_CUTS.get(layer_a, ()) or layer_a in STRAP_CUTS.get(layer_b, ())
+        return through and box_a.overlaps(box_b)
 
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for a, (layer_a, box_a) in enumerate(boxes):
-        for b in range(a + 1, len(boxes)):
-            layer_b, box_b = boxes[b]
-            joined = (layer_a == layer_b and box_a.touches(box_b)) or \
-                (layer_b in STRAP_CUTS.get(layer_a, ()) or layer_a in STRAP_CUTS.get(layer_b, ())) and box_a.overlaps(box_b)
-            if joined:
-                parent[root(a)] = root(b)
-    return len({root(index) for index in range(len(boxes))})
+    return len(clusters(boxes, joined))
 
 
 def metal_under(layout, placements, pin, metal, point):

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from wurlay.checks import extract
 from wurlay.checks.gates import CheckError
+from wurlay.geometry import clusters
 from wurlay.tech import GRID
 
 # centroids closer than half a grid step coincide on the grid
@@ -51,25 +52,12 @@ def devices(fingers):
 
 def groups(found):
     """Devices of one kind and size that share a diffusion net form a matched group."""
-    parent = list(range(len(found)))
+    def joined(first, second):
+        same = (first.first.kind, first.first.w, first.first.l) == (second.first.kind, second.first.w, second.first.l)
+        return same and bool(set(first.first.side_ids) & set(second.first.side_ids))
 
-    def root(n):
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-
-    for a, first in enumerate(found):
-        for b in range(a + 1, len(found)):
-            second = found[b]
-            same = (first.first.kind, first.first.w, first.first.l) == (second.first.kind, second.first.w, second.first.l)
-            if same and set(first.first.side_ids) & set(second.first.side_ids):
-                parent[root(b)] = root(a)
-    joined = {}
-    for n, device in enumerate(found):
-        joined.setdefault(root(n), []).append(device)
     result = []
-    for members in joined.values():
+    for members in clusters(found, joined):
         shared = set.intersection(*(set(device.first.side_ids) for device in members))
         names = sorted({name for device in members for name, cluster in zip(device.first.sides, device.first.side_ids)
                         if cluster in shared})
