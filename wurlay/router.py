@@ -28,9 +28,9 @@ LABEL_LAYERS = {"li.label": LI, "met1.label": MET1, "met2.label": MET2}
 # li1 is about a hundred times more resistive than met1, so it is a last resort
 STEP_COST = {LI: 40, MET1: 10, MET2: 10}
 CUT_COST = 20
-# the prices of a cut for a pair's first and second net, tried in turn until the two take equal cuts
 # a pair's second net may be drawn to the tracks beside its first, its steps there this much cheaper
 BESIDE_DISCOUNT = 4
+# the prices of a cut for a pair's first and second net, tried in turn until the two take equal cuts
 CUT_PRICES = tuple((CUT_COST * a // 4, CUT_COST * b // 4) for a, b in ((4, 4), (4, 1), (4, 16), (1, 4), (16, 4),
                                                                       (1, 1), (16, 16)))
 MARGIN = 4
@@ -749,8 +749,8 @@ def free(grid, node):
 
 
 def route_all(grid, netlist, pins):
-    """Every pair first, then the other nets from the shortest; returns the routes by net and the stubs that
-    evened each pair's shorter net."""
+    """Every pair first, then the other nets from the shortest; returns the routes by net, the stubs that
+    evened each pair's shorter net and how each pair was routed."""
     groups = {net: pin_groups(grid, pins[net], net) for net in netlist.nets}
     routes, stubs, ways = {}, {}, {}
     for pair in netlist.pairs:
