@@ -200,7 +200,7 @@ IN = "a/G"
     (GOOD.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "a/D"]'), "1 pin"),
     (GOOD.replace("pairs = []", 'pairs = [["OUT", "OUT"]]'), "OUT is paired with itself"),
     (GOOD.replace("pairs = []", 'pairs = [["OUT", "IN"]]'), "IN is not a net of nets"),
-    (GOOD.replace("pairs = []", 'pairs = ["OUT"]'), "is not \\[NET, NET\\]"),
+    (GOOD.replace("pairs = []", 'pairs = ["OUT"]'), "is not a list of \\[P, N\\] pairs of nets"),
     (GOOD.replace('"a/D", "b/D"', '"a.D", "b/D"'), "'a.D' is not a pin"),
     (GOOD.replace('IN = "a/G"', 'IN = "a/D"'), "a/D is on OUT too"),
     (GOOD.replace('ports = ["OUT", "IN"]', 'ports = ["OUT", "IN", "X"]'), "X is neither a net nor exported"),
@@ -669,3 +669,23 @@ def test_pair_trials_refuse_a_record_without_its_pair():
     trials = run_path(str(ROOT / "bench" / "pair_trials.py"))
     with pytest.raises(ValueError):
         trials["kind"]({"pair_routes": [], "detours": {}})
+
+
+def test_stubs_that_fall_short_are_taken_back():
+    # a met1 route from column 0 to 3 with walls at columns -1 and 5: one step of stub fits, four are wanted
+    layout = db.Layout()
+    layout.dbu = 0.001
+    walls = layout.create_cell("walls")
+    for i in (-1, 5):
+        walls.shapes(layout.layer(*LAYERS["met1"])).insert(node_wall("met1", i, 0)[1])
+    top = layout.create_cell("routed")
+    top.insert(db.CellInstArray(walls.cell_index(), db.Trans()))
+    grid = router.Grid(layout, top, [])
+    nodes = {(MET1, i, 0) for i in range(4)}
+    route = router.Route("A", set(nodes), {((MET1, i, 0), (MET1, i + 1, 0)) for i in range(3)})
+    router.claim(grid, route)
+    assert router.lengthen(grid, route, 4) is None
+    assert route.nodes == nodes and len(route.edges) == 3
+    assert set(grid.owner) == nodes
+    assert router.lengthen(grid, route, 2) == [((MET1, 3, 0), (1, 0), 1)]
+    assert (MET1, 4, 0) in route.nodes and grid.owner[(MET1, 4, 0)] == "A"

@@ -424,10 +424,6 @@ def net_list(cell, leaf_ports, cell_ports):
     return "\n".join(lines) + "\n"
 
 
-def bbox(build_dir, name):
-    return json.loads((Path(build_dir) / "cells" / f"{name}.json").read_text())["bbox_nm"]
-
-
 def snap(value, pitch):
     return -(-value // pitch) * pitch
 
@@ -436,11 +432,11 @@ def placements(cell, build_dir, kinds):
     """Shelves of leaves, the pMOS arrays first, then the nMOS arrays and the MiM arrays, each kind
     tallest first, and each shelf no wider than the widest leaf or the side of a square of SPREAD times the leaves' area, with a
     routing channel under every shelf."""
-    from wurlay.router import Placement
+    from wurlay.router import Placement, built_record
     from wurlay.tech import ROUTE_PITCH
 
     pitch = ROUTE_PITCH
-    boxes = {part.name: bbox(build_dir, f"{cell}_{part.name}") for part in BLOCKS[cell].leaves}
+    boxes = {part.name: built_record(build_dir, f"{cell}_{part.name}")["bbox_nm"] for part in BLOCKS[cell].leaves}
     sizes = {name: (x1 - x0, y1 - y0) for name, (x0, y0, x1, y1) in boxes.items()}
     tallest = sorted(sizes, key=lambda name: -sizes[name][1])
     order = [name for kind in ("p", "n", "c") for name in tallest if kinds[name] == kind]

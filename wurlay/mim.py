@@ -413,7 +413,7 @@ def array_box(spec):
 
 
 def bars(spec, strips, bar_levels):
-    """Each capacitor's bar across its strips, by letter, with the side that it lies on."""
+    """Each capacitor's bar across its strips, by letter."""
     units = array_box(spec)
     reach = {}
     for strip in strips:
@@ -425,10 +425,10 @@ def bars(spec, strips, bar_levels):
         level = bar_levels[side][letter]
         if side == "top":
             y0 = units.y1 + BAR_CLEAR + level * BAR_PITCH
-            found[letter] = (Box(x0, y0, x1, y0 + BAR), side)
+            found[letter] = Box(x0, y0, x1, y0 + BAR)
         else:
             y1 = units.y0 - BAR_CLEAR - level * BAR_PITCH
-            found[letter] = (Box(x0, y1 - BAR, x1, y1), side)
+            found[letter] = Box(x0, y1 - BAR, x1, y1)
     return found
 
 
@@ -536,7 +536,7 @@ def draw_mim(layout, spec):
     # strips, each from its farthest unit to its bar
     joined = bars(spec, strips, bar_levels)
     for strip in strips:
-        bar, _ = joined[strip.letter]
+        bar = joined[strip.letter]
         boxes = [unit_box(spec, row, strip.column) for row in strip.rows]
         x0, x1 = strip_x(boxes[0])
         via = x0 + (STRIP - CUT) // 2
@@ -550,7 +550,7 @@ def draw_mim(layout, spec):
             drawing.add("met4", Box(x0, bar.y0, x1, far))
 
     # bars
-    for letter, (bar, _) in joined.items():
+    for letter, bar in joined.items():
         drawing.add("met4", bar)
         drawing.label("met4.label", spec.capacitor(letter).top, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
     return cell

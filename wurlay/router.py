@@ -9,7 +9,7 @@ import klayout.db as db
 from wurlay.cell import write_views
 from wurlay.geometry import Box, clusters
 from wurlay.rings import Ring
-from wurlay.spec import SpecError, check_keys, net_name, read_table
+from wurlay.spec import SpecError, check_keys, net_name, read_pairs, read_table
 from wurlay.tech import DBU_UM, LAYERS, ROUTE_PITCH, RULES
 
 R = RULES
@@ -31,8 +31,9 @@ CUT_COST = 20
 # a pair's second net may be drawn to the tracks beside its first, its steps there this much cheaper
 BESIDE_DISCOUNT = 4
 # the prices of a cut for a pair's first and second net, tried in turn until the two take equal cuts
-CUT_PRICES = tuple((CUT_COST * a // 4, CUT_COST * b // 4) for a, b in ((4, 4), (4, 1), (4, 16), (1, 4), (16, 4),
-                                                                      (1, 1), (16, 16)))
+CHEAP_CUT, DEAR_CUT = CUT_COST // 4, CUT_COST * 4
+CUT_PRICES = ((CUT_COST, CUT_COST), (CUT_COST, CHEAP_CUT), (CUT_COST, DEAR_CUT), (CHEAP_CUT, CUT_COST),
+              (DEAR_CUT, CUT_COST), (CHEAP_CUT, CHEAP_CUT), (DEAR_CUT, DEAR_CUT))
 MARGIN = 4
 
 PIN = re.compile(r"([A-Za-z][A-Za-z0-9_]*)/([A-Za-z][A-Za-z0-9_]*)")
@@ -81,12 +82,19 @@ class Strap:
     box: tuple
 
 
+def built_record(build_dir, cell):
+    """The record that the drawer or the router wrote beside a built cell's GDS."""
+    path = Path(build_dir) / "cells" / f"{cell}.json"
+    if not path.is_file():
+        raise RouteError(f"{path}: no such file; build {cell} first")
+    return json.loads(path.read_text())
+
+
 def stacked(fixed, moving, gap, build_dir, above):
     """The grid origin that centres built cell moving over (or under) built cell fixed, placed at the
     origin, at least gap nm from it."""
-    records = Path(build_dir) / "cells"
-    lower = json.loads((records / f"{fixed}.json").read_text())["bbox_nm"]
-    upper = json.loads((records / f"{moving}.json").read_text())["bbox_nm"]
+    lower = built_record(build_dir, fixed)["bbox_nm"]
+    upper = built_record(build_dir, moving)["bbox_nm"]
     x = round(((lower[0] + lower[2]) - (upper[0] + upper[2])) / 2 / ROUTE_PITCH) * ROUTE_PITCH
     if above:
         return x, -(-(lower[3] + gap - upper[1]) // ROUTE_PITCH) * ROUTE_PITCH
@@ -95,7 +103,7 @@ def stacked(fixed, moving, gap, build_dir, above):
 
 def ring_metal(build_dir, cell, side):
     """The met1 of one side of a built cell's guard ring, as (x0, y0, x1, y1) nm in the cell."""
-    record = json.loads((Path(build_dir) / "cells" / f"{cell}.json").read_text())
+    record = built_record(build_dir, cell)
     if not record.get("rings"):
         raise RouteError(f"{cell} has no guard ring")
     ring = record["rings"][0]
@@ -194,26 +202,10 @@ def read_netlist(path):
         if name not in ports:
             raise RouteError(f"exported.{name}: not in ports")
 
-    pairs = []
-    paired = set()
-    given = table.get("pairs", [])
-    if not isinstance(given, list):
-        raise RouteError("pairs: a list of [NET, NET]")
-    for pair in given:
-        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair):
-            raise RouteError(f"pairs: {pair!r} is not [NET, NET]")
-        first, second = pair
-        if first == second:
-            raise RouteError(f"pairs: {first} is paired with itself")
-        for name in pair:
-            if name not in nets:
-                raise RouteError(f"pairs: {name} is not a net of nets")
-            if name in supplies:
-                raise RouteError(f"pairs: {name} is a supply, which is strapped and not routed")
-            if name in paired:
-                raise RouteError(f"pairs: {name} is in two pairs")
-            paired.add(name)
-        pairs.append((first, second))
+    pairs = read_pairs(table.get("pairs", []), nets, "a net of nets")
+    strapped = [name for pair in pairs for name in pair if name in supplies]
+    if strapped:
+        raise RouteError(f"pairs: {strapped[0]} is a supply, which is strapped and not routed")
     return Netlist(nets, pairs, list(ports), exported, dict(supplies))
 
 
@@ -363,6 +355,15 @@ def draw_straps(layout, top, placements, straps, supplies, pins):
                 if not regions[first][layer].interacting(regions[second][layer]).is_empty():
                     raise RouteError(f"the straps of {first} and {second} touch on {layer}")
 
+    merged = {}
+
+    def placed(placement, layer):
+        if (placement.name, layer) not in merged:
+            region = layer_region(layout, layout.cell(placement.cell), layer).merged()
+            merged[placement.name, layer] = region.moved(placement.x, placement.y)
+        return merged[placement.name, layer]
+
+    by_name = {placement.name: placement for placement in placements}
     for net in nets:
         own = [(layer, point) for _, points in pins[net] for layer, point in points]
         for layer in METALS:
@@ -370,15 +371,14 @@ def draw_straps(layout, top, placements, straps, supplies, pins):
             if strap.is_empty():
                 continue
             for placement in placements:
-                child = layout.cell(placement.cell)
-                placed = layer_region(layout, child, layer).merged().moved(placement.x, placement.y)
-                for polygon in placed.interacting(strap).each():
+                for polygon in placed(placement, layer).interacting(strap).each():
                     if not any(METALS[metal] == layer and polygon.inside(point) for metal, point in own):
                         raise RouteError(f"{net}'s strap touches {layer} of {placement.name} at {polygon.bbox()}, "
                                          f"which is no {net} pin")
         for pin, points in pins[net]:
-            if not any(not regions[net][METALS[metal]].interacting(metal_under(layout, placements, pin, metal, point))
-                       .is_empty() for metal, point in points):
+            under = [(METALS[metal], polygon) for metal, point in points
+                     for polygon in placed(by_name[pin.instance], METALS[metal]).each() if polygon.inside(point)]
+            if not any(not regions[net][layer].interacting(db.Region(polygon)).is_empty() for layer, polygon in under):
                 layers = sorted({METALS[metal] for metal, _ in points})
                 raise RouteError(f"{pin} does not touch {net}'s strap (the pin is labelled on {', '.join(layers)})")
 
@@ -399,14 +399,6 @@ def count_pieces(boxes):
         return through and box_a.overlaps(box_b)
 
     return len(clusters(boxes, joined))
-
-
-def metal_under(layout, placements, pin, metal, point):
-    """The merged metal of a placed cell that holds one of its pin's label points, in the routed cell."""
-    placement = next(placement for placement in placements if placement.name == pin.instance)
-    region = layer_region(layout, layout.cell(placement.cell), METALS[metal]).merged()
-    region.move(placement.x, placement.y)
-    return db.Region([polygon for polygon in region.each() if polygon.inside(point)])
 
 
 class Grid:
@@ -465,9 +457,12 @@ class Grid:
         j_high = min(box.top // P, self.j1)
         return [(i, j) for i in range(i_low, i_high + 1) for j in range(j_low, j_high + 1)]
 
+    def within(self, i, j):
+        return self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1
+
     def usable(self, net, node):
         metal, i, j = node
-        if not (self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1):
+        if not self.within(i, j):
             return False
         if self.owner.get(node, net) != net:
             return False
@@ -700,7 +695,7 @@ def lengthen(grid, route, missing):
     """Stubs that carry the route on along its own tracks over free nodes, no cut added, until it is at most one
     step short of missing steps longer. The route is claimed with them; returns them, or None with the route
     as it was."""
-    stubs = []
+    stubs, added = [], []
     while missing > 1:
         best = None
         for node in sorted(route.nodes):
@@ -722,21 +717,18 @@ def lengthen(grid, route, missing):
         if best is None:
             break
         node, direction, run = best
-        for a, b in zip([node] + run, run):
-            route.edges.add(tuple(sorted((a, b))))
+        edges = {tuple(sorted(edge)) for edge in zip([node] + run, run)}
         route.nodes.update(run)
+        route.edges.update(edges)
         claim(grid, Route(route.net, set(run)))
+        added.append((run, edges))
         stubs.append((node, direction, len(run)))
         missing -= len(run)
     if missing > 1:
-        for node, direction, length in stubs:
-            run = [(node[0], node[1] + direction[0] * step, node[2] + direction[1] * step)
-                   for step in range(1, length + 1)]
-            for a, b in zip([node] + run, run):
-                route.edges.discard(tuple(sorted((a, b))))
-            for step in run:
-                route.nodes.discard(step)
-                del grid.owner[step]
+        for run, edges in added:
+            route.nodes.difference_update(run)
+            route.edges.difference_update(edges)
+            release(grid, [Route(route.net, set(run))])
         return None
     return stubs
 
@@ -744,8 +736,7 @@ def lengthen(grid, route, missing):
 def free(grid, node):
     """A node that no net owns and no placed shape comes near on its layer."""
     metal, i, j = node
-    return (grid.i0 <= i <= grid.i1 and grid.j0 <= j <= grid.j1 and node not in grid.owner
-            and not grid.blocks[metal].get((i, j)))
+    return grid.within(i, j) and node not in grid.owner and not grid.blocks[metal].get((i, j))
 
 
 def route_all(grid, netlist, pins):
