@@ -8,7 +8,7 @@ import pytest
 from wurlay import router
 from wurlay.cell import write_cell
 from wurlay.checks import extract, routes
-from wurlay.router import MET1, MET2, Placement, RouteError, Strap, read_netlist
+from wurlay.router import MET1, MET2, Keepout, Pad, Placement, RouteError, Strap, read_netlist
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
 
@@ -126,6 +126,46 @@ def test_walled_in_pin_is_a_clear_error(tmp_path):
               nets=PAIR_NETS.replace('pairs = [["A", "B"]]\n', ""))
 
 
+ONE_NET = 'ports = ["A"]\n[nets]\nA = ["top/A", "bottom/A"]\n'
+
+
+def keep_out(tmp_path, boxes):
+    """Net A from a pin at node (0, 10) down to one at (0, 0), with keep-outs."""
+    build = tmp_path / "build"
+    make_cell(build, "top_pin", {"A": (0, 0)})
+    make_cell(build, "bottom_pin", {"A": (0, 0)})
+    placements = [Placement("top", "top_pin", 0, 10 * P), Placement("bottom", "bottom_pin", 0, 0)]
+    placements += [Keepout(box) for box in boxes]
+    paths = router.build("kept", placements, write_netlist(tmp_path / "kept.toml", ONE_NET), build)
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    return json.loads(paths["cells"].read_text())["routes"]["A"], layout
+
+
+def test_route_goes_round_a_keep_out(tmp_path):
+    straight, _ = keep_out(tmp_path, [])
+    assert straight["steps"] == 10
+    # the straight column and one beside it are kept out between rows 3 and 7
+    found, layout = keep_out(tmp_path, [(-P - 100, 3 * P - 100, P + 100, 7 * P + 100)])
+    assert found["steps"] > 10
+    wires = db.Region()
+    for name in ("li", "met1", "met2"):
+        wires.insert(db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*LAYERS[name]))))
+    nodes = [(i, j) for i in (-1, 0, 1) for j in range(3, 8)]
+    assert not any(wires.interacting(db.Region(db.Box(i * P - 1, j * P - 1, i * P + 1, j * P + 1))).count()
+                   for i, j in nodes)
+
+
+def test_keep_out_round_a_pin_leaves_it_unreachable(tmp_path):
+    with pytest.raises(RouteError, match="A: no grid node on bottom/A is free to land on"):
+        keep_out(tmp_path, [(-2 * P, -2 * P, 2 * P, 2 * P)])
+
+
+def test_keep_out_that_is_no_box_is_refused(tmp_path):
+    with pytest.raises(RouteError, match="a keep-out: .* is not a box"):
+        keep_out(tmp_path, [(P, 0, 0, P)])
+
+
 @pytest.mark.parametrize("order", [("top/A", "bottom/A"), ("bottom/A", "top/A")])
 def test_pin_order_does_not_change_the_route(tmp_path, order):
     nets = PAIR_NETS.replace('A = ["top/A", "bottom/A"]', f'A = ["{order[0]}", "{order[1]}"]')
@@ -219,6 +259,16 @@ IN = "a/G"
      "nets.VDD: no pin"),
     (GOOD.replace("pairs = []", 'pairs = [["OUT", "VDD"]]\nsupplies = { VDD = "met1" }')
          .replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nVDD = ["a/B"]'), "VDD is a supply"),
+    (GOOD.replace("pairs = []", 'pairs = []\npads = ["X"]'), "pads: X is not a net of nets"),
+    (GOOD.replace("pairs = []", 'pairs = []\npads = "OUT"'), "pads: a list of the nets"),
+    (GOOD.replace("pairs = []", 'pairs = []\npads = ["OUT", "OUT"]'), "pads: a net is listed twice"),
+    (GOOD.replace("pairs = []", 'pairs = []\npads = ["OUT"]').replace('ports = ["OUT", "IN"]', 'ports = ["IN"]')
+         .replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nX = ["a/S", "b/S"]')
+         .replace('ports = ["IN"]', 'ports = ["IN", "X"]'), "pads: OUT is not in ports"),
+    (GOOD.replace("pairs = []", 'pairs = []\ninternal = ["a/D"]'), "internal: a/D is on OUT too"),
+    (GOOD.replace("pairs = []", 'pairs = []\ninternal = ["b/IN"]'), "b/IN's label IN is a net or a port"),
+    (GOOD.replace("pairs = []", 'pairs = []\ninternal = ["a/M", "b/M"]'), "two pins are labelled M"),
+    (GOOD.replace("pairs = []", 'pairs = []\ninternal = "a/M"'), "internal: a list of pins"),
 ])
 def test_bad_netlist_is_refused(tmp_path, text, message):
     with pytest.raises(SpecError, match=message):
@@ -236,6 +286,12 @@ def test_supply_of_one_pin_reads(tmp_path):
     text = text.replace('OUT = ["a/D", "b/D"]', 'OUT = ["a/D", "b/D"]\nVDD = ["a/B"]')
     netlist = read_netlist(write_netlist(tmp_path / "nets.toml", text))
     assert netlist.supplies == {"VDD": "met1"} and netlist.nets["VDD"] == [router.Pin("a", "B")]
+
+
+def test_internal_pins_read_as_their_labels(tmp_path):
+    netlist = read_netlist(write_netlist(tmp_path / "nets.toml", GOOD.replace("pairs = []",
+                                                                              'pairs = []\ninternal = ["b/M"]')))
+    assert netlist.internal == (router.Pin("b", "M"),)
 
 
 def test_missing_netlist_is_refused(tmp_path):
@@ -576,7 +632,7 @@ def test_strap_with_a_via_joins_its_pieces(tmp_path):
       Strap("VDD", "met1", (7 * P, 3 * P - 130, 10 * P, 3 * P + 130))], "VDD's strap is 2 pieces"),
     ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)), Strap("VDD", "via", (0, 0, 150, 150))],
      "the via at .* is not covered by the strap's met1"),
-    ("not a list", "something other than a Placement or a Strap"),
+    ("not a list", "something other than a Placement, a Strap, a Pad or a Keepout"),
 ])
 def test_bad_strap_is_refused(tmp_path, straps, message):
     with pytest.raises(RouteError, match=message):
@@ -615,6 +671,93 @@ def test_strap_over_another_nets_pin_is_refused(tmp_path):
     with pytest.raises(RouteError, match="VDD's strap touches met2 of p"):
         strapped(tmp_path, [Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)),
                             Strap("VDD", "met2", (-200, -200, 200, 3 * P + 130))] + router.strap_via("VDD", 0, 3 * P))
+
+
+# pads of the routed cell
+
+PAD_NETS = '''ports = ["A", "VDD"]
+pads = ["A", "VDD"]
+supplies = {{ VDD = "met1" }}
+
+[nets]
+A = ["p/A", "q/A"]
+VDD = [{pins}]
+'''
+VDD_STRAP = Strap("VDD", "met1", (0, 3 * P - 130, 14 * P, 3 * P + 130))
+
+
+def padded(tmp_path, pads, straps=(VDD_STRAP,), pins='"p/VDD", "q/VDD"'):
+    """The two bar cells of strapped, with net A from p's pin to a pad and the given pads and straps."""
+    build = tmp_path / "build"
+    strapped(tmp_path, [VDD_STRAP])
+    netlist = write_netlist(tmp_path / "pads.toml", PAD_NETS.format(pins=pins))
+    placements = [Placement("p", "bar", 0, 0), Placement("q", "bar", 10 * P, 0)] + list(straps) + list(pads)
+    return router.build("pads", placements, netlist, build)
+
+
+A_PAD = Pad("A", "met2", (5 * P - 130, -8 * P - 500, 5 * P + 130, -8 * P + 500))
+VDD_PAD = Pad("VDD", "met1", (14 * P, 3 * P - 130, 16 * P, 3 * P + 130))
+
+
+def test_pad_is_reached_as_a_pin_and_carries_the_label(tmp_path):
+    paths = padded(tmp_path, [A_PAD, VDD_PAD])
+    record = json.loads(paths["cells"].read_text())
+    assert set(record["routes"]) == {"A"} and record["pads"][0]["net"] == "A"
+
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.top_cell()
+    labels = {}
+    for name in ("met1.label", "met2.label"):
+        for shape in top.shapes(layout.layer(*LAYERS[name])).each():
+            labels.setdefault(shape.text.string, []).append((shape.text.x, shape.text.y))
+    # A is labelled on its pad alone, and VDD on its strap and its pad
+    assert labels["A"] == [(5 * P, -8 * P)]
+    assert len(labels["VDD"]) == 2
+    l2n, layers = extract.stack(layout, top, ("li", "mcon", "met1", "via", "met2"))
+    l2n.extract_netlist()
+    pad = l2n.probe_net(layers["met2"], db.DPoint(5 * P / 1000, -8 * P / 1000))
+    pin = l2n.probe_net(layers["met2"], db.DPoint(0, 0))
+    assert pad.cluster_id == pin.cluster_id
+    assert "Xp A VDD bar" in paths["spice"].read_text()
+
+
+@pytest.mark.parametrize("pads, straps, message", [
+    ([VDD_PAD], (VDD_STRAP,), "pads: A has no pad"),
+    ([A_PAD, VDD_PAD, Pad("B", "met2", (0, -20 * P, 260, -19 * P))], (VDD_STRAP,),
+     "a pad on B, which the net list does not name under pads"),
+    ([A_PAD, Pad("VDD", "met3", (14 * P, 3 * P - 130, 16 * P, 3 * P + 130))], (VDD_STRAP,), "VDD's pad: 'met3' is not"),
+    ([Pad("A", "met2", (5 * P, 0, 0, 1)), VDD_PAD], (VDD_STRAP,), "A's pad: .* is not a box"),
+    ([Pad("A", "met2", (-130, -500, 130, 500)), VDD_PAD], (VDD_STRAP,), "A's pad touches met2 of p"),
+    ([A_PAD, VDD_PAD, Pad("VDD", "met2", (5 * P - 130, -8 * P + 500, 5 * P + 130, -5 * P))], (VDD_STRAP,),
+     "A's pad touches VDD's pad"),
+    ([A_PAD, Pad("VDD", "met1", (16 * P, 3 * P - 130, 18 * P, 3 * P + 130))], (VDD_STRAP,),
+     "VDD's pad does not touch VDD's strap"),
+    ([A_PAD, VDD_PAD], (VDD_STRAP, Strap("VDD", "met2", (5 * P - 130, -8 * P, 5 * P + 130, 3 * P)))
+     + tuple(router.strap_via("VDD", 5 * P, 3 * P)), "VDD's strap touches A's pad"),
+])
+def test_bad_pad_is_refused(tmp_path, pads, straps, message):
+    with pytest.raises(RouteError, match=message):
+        padded(tmp_path, pads, straps)
+    assert not (tmp_path / "build" / "gds" / "pads.gds").exists()
+
+
+def test_internal_pin_takes_its_label_as_net(tmp_path):
+    build = tmp_path / "build"
+    make_cell(build, "stack", {"A": (0, 0), "M": (4, 0)})
+    make_cell(build, "end", {"A": (0, 0)})
+    placements = [Placement("p", "stack", 0, 0), Placement("q", "end", 10 * P, 0)]
+    netlist = write_netlist(tmp_path / "n.toml", 'ports = ["A"]\ninternal = ["p/M"]\n[nets]\nA = ["p/A", "q/A"]\n')
+    paths = router.build("n", placements, netlist, build)
+    assert "Xp A M stack" in paths["spice"].read_text()
+    assert set(json.loads(paths["cells"].read_text())["routes"]) == {"A"}
+
+    netlist.write_text('ports = ["A"]\ninternal = ["q/M"]\n[nets]\nA = ["p/A", "q/A"]\n')
+    with pytest.raises(RouteError, match="q/M: M is not a port of end's netlist"):
+        router.build("n", placements, netlist, build)
+    netlist.write_text('ports = ["A"]\n[nets]\nA = ["p/A", "q/A"]\n')
+    with pytest.raises(RouteError, match="p/M: on no net and not exported"):
+        router.build("n", placements, netlist, build)
 
 
 # the routed demonstration cells with supplies

@@ -83,12 +83,16 @@ def replace(path, write):
 
 
 def write_views(name, layout, netlist, record, build_dir="build"):
-    """The cell's GDS, netlist and record under build_dir, each replaced whole."""
+    """The cell's GDS, netlist and record under build_dir, each replaced whole; a netlist of None is not
+    written."""
     build_dir = Path(build_dir)
     paths = {kind: build_dir / kind / f"{name}.{suffix}"
              for kind, suffix in (("gds", "gds"), ("spice", "spice"), ("cells", "json"))}
+    if netlist is None:
+        del paths["spice"]
     replace(paths["gds"], lambda path: write_gds(layout, path))
-    replace(paths["spice"], lambda path: Path(path).write_text(netlist))
+    if netlist is not None:
+        replace(paths["spice"], lambda path: Path(path).write_text(netlist))
     replace(paths["cells"], lambda path: Path(path).write_text(json.dumps(record, indent=1) + "\n"))
     return paths
 

@@ -37,7 +37,7 @@ CUT_PRICES = ((CUT_COST, CUT_COST), (CUT_COST, CHEAP_CUT), (CUT_COST, DEAR_CUT),
 MARGIN = 4
 
 PIN = re.compile(r"([A-Za-z][A-Za-z0-9_]*)/([A-Za-z][A-Za-z0-9_]*)")
-NETLIST_KEYS = {"ports", "pairs", "nets", "exported", "supplies"}
+NETLIST_KEYS = {"ports", "pairs", "nets", "exported", "supplies", "pads", "internal"}
 # what a strap may be drawn on: the routing layers and their cuts
 STRAP_LAYERS = ("li", "mcon", "met1", "via", "met2")
 STRAP_CUTS = {"mcon": ("li", "met1"), "via": ("met1", "met2")}
@@ -63,6 +63,8 @@ class Netlist:
     ports: list
     exported: dict
     supplies: dict = field(default_factory=dict)
+    pads: tuple = ()
+    internal: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -72,6 +74,28 @@ class Placement:
     cell: str
     x: int
     y: int
+
+
+@dataclass(frozen=True)
+class Pad:
+    """A box of the routed cell's own pin on one of the routing layers, as (x0, y0, x1, y1) nm, labelled with
+    its net; the net's route reaches it as it reaches a placed cell's pin."""
+    net: str
+    layer: str
+    box: tuple
+
+    def __str__(self):
+        return f"{self.net}'s pad"
+
+
+@dataclass(frozen=True)
+class Keepout:
+    """A box of the routed cell, as (x0, y0, x1, y1) nm, whose grid nodes no route may use on any layer."""
+    box: tuple
+
+
+# a grid node's tag for a keep-out, which no net's name equals
+KEPT_OUT = object()
 
 
 @dataclass(frozen=True)
@@ -144,7 +168,8 @@ def read_pin(where, text):
 
 
 def read_netlist(path):
-    """The nets, pairs, ports, exported pins and supplies of a routed cell; a bad line stops with its key."""
+    """The nets, pairs, ports, exported pins, supplies, pads and internal pins of a routed cell; a bad line stops
+    with its key."""
     table = read_table(path)
     check_keys(table, NETLIST_KEYS, ("ports", "nets"))
     supplies = table.get("supplies", {})
@@ -153,6 +178,11 @@ def read_netlist(path):
     for name, layer in supplies.items():
         if layer not in METALS:
             raise RouteError(f"supplies.{name}: {layer!r} is not one of {', '.join(METALS)}")
+    pads = table.get("pads", [])
+    if not isinstance(pads, list) or not all(isinstance(name, str) for name in pads):
+        raise RouteError("pads: a list of the nets that have a pad of the routed cell")
+    if len(set(pads)) != len(pads):
+        raise RouteError("pads: a net is listed twice")
 
     nets, seen = {}, {}
     if not isinstance(table["nets"], dict):
@@ -162,7 +192,7 @@ def read_netlist(path):
         if not isinstance(pins, list):
             raise RouteError(f"nets.{name}: a list of pins")
         found = [read_pin(f"nets.{name}", text) for text in pins]
-        if name not in supplies and len(set(found)) < 2:
+        if name not in supplies and len(set(found)) + (name in pads) < 2:
             raise RouteError(f"nets.{name}: {len(set(found))} pin; a routed net joins two or more")
         if not found:
             raise RouteError(f"nets.{name}: no pin")
@@ -174,6 +204,9 @@ def read_netlist(path):
     for name in supplies:
         if name not in nets:
             raise RouteError(f"supplies.{name}: not a net of nets")
+    for name in pads:
+        if name not in nets:
+            raise RouteError(f"pads: {name} is not a net of nets")
 
     exported = {}
     given = table.get("exported", {})
@@ -189,6 +222,23 @@ def read_netlist(path):
         seen[pin] = name
         exported[name] = pin
 
+    # pins that their own cell joins inside, such as the middle node of a gate stack, take no route and
+    # no port; the routed netlist names each after its label
+    internal = table.get("internal", [])
+    if not isinstance(internal, list):
+        raise RouteError("internal: a list of pins that their own cells join inside")
+    inner = []
+    for text in internal:
+        pin = read_pin("internal", text)
+        if pin in seen:
+            raise RouteError(f"internal: {pin} is on {seen[pin]} too")
+        if pin.label in nets or pin.label in exported:
+            raise RouteError(f"internal: {pin}'s label {pin.label} is a net or a port of the routed cell")
+        if pin.label in {other.label for other in inner}:
+            raise RouteError(f"internal: two pins are labelled {pin.label}")
+        seen[pin] = pin.label
+        inner.append(pin)
+
     ports = table["ports"]
     if not isinstance(ports, list) or not ports:
         raise RouteError("ports: a list of the routed cell's ports, in order")
@@ -201,12 +251,15 @@ def read_netlist(path):
     for name in exported:
         if name not in ports:
             raise RouteError(f"exported.{name}: not in ports")
+    for name in pads:
+        if name not in ports:
+            raise RouteError(f"pads: {name} is not in ports")
 
     pairs = read_pairs(table.get("pairs", []), nets, "a net of nets")
     strapped = [name for pair in pairs for name in pair if name in supplies]
     if strapped:
         raise RouteError(f"pairs: {strapped[0]} is a supply, which is strapped and not routed")
-    return Netlist(nets, pairs, list(ports), exported, dict(supplies))
+    return Netlist(nets, pairs, list(ports), exported, dict(supplies), tuple(pads), tuple(inner))
 
 
 def subckt_ports(path, cell):
@@ -317,20 +370,56 @@ def find_pin(layout, placements, pin):
     return found
 
 
-def draw_straps(layout, top, placements, straps, supplies, pins):
+def read_box(owner, box):
+    if (not isinstance(box, tuple) or len(box) != 4 or not all(isinstance(value, int) for value in box)
+            or box[0] >= box[2] or box[1] >= box[3]):
+        raise RouteError(f"{owner}: {box!r} is not a box (x0, y0, x1, y1) in nm")
+    return db.Box(*box)
+
+
+def draw_pads(layout, top, placements, pads, named):
+    """Draws each pad with its net's label at its centre, once it touches no placed metal and no other net's pad;
+    returns each net's pads as pins, (pad, [(metal, label point)])."""
+    found = {net: [] for net in named}
+    boxes = []
+    for pad in pads:
+        if pad.net not in found:
+            raise RouteError(f"a pad on {pad.net}, which the net list does not name under pads")
+        if pad.layer not in METALS:
+            raise RouteError(f"{pad}: {pad.layer!r} is not one of {', '.join(METALS)}")
+        boxes.append((pad, read_box(str(pad), pad.box)))
+    for net, given in found.items():
+        if not any(pad.net == net for pad, _ in boxes):
+            raise RouteError(f"pads: {net} has no pad")
+
+    for number, (pad, box) in enumerate(boxes):
+        for placement in placements:
+            metal = layer_region(layout, layout.cell(placement.cell), pad.layer).moved(placement.x, placement.y)
+            if not metal.interacting(db.Region(box)).is_empty():
+                raise RouteError(f"{pad} touches {pad.layer} of {placement.name}")
+        for other, other_box in boxes[number + 1:]:
+            if other.net != pad.net and other.layer == pad.layer and box.touches(other_box):
+                raise RouteError(f"{pad} touches {other}")
+
+    for pad, box in boxes:
+        top.shapes(layout.layer(*LAYERS[pad.layer])).insert(box)
+        # the label on the 5 nm grid, inside the box
+        centre = db.Point(box.center().x // 5 * 5, box.center().y // 5 * 5)
+        top.shapes(layout.layer(*LAYERS[f"{pad.layer}.label"])).insert(db.Text(pad.net, db.Trans(centre)))
+        found[pad.net].append((pad, [(METALS.index(pad.layer), centre)]))
+    return found
+
+
+def draw_straps(layout, top, placements, straps, supplies, pins, pads=()):
     """Draws each supply's strap into the routed cell, once it is one piece that touches every pin of its
-    supply and no other placed metal; pins maps each supply to its pins' label points."""
+    supply and no other placed metal or other net's pad; pins maps each supply to its pins' label points."""
     given = {net: [] for net in supplies}
     for strap in straps:
         if strap.net not in supplies:
             raise RouteError(f"a strap on {strap.net}, which is not a supply of the net list")
         if strap.layer not in STRAP_LAYERS:
             raise RouteError(f"{strap.net}'s strap: {strap.layer!r} is not one of {', '.join(STRAP_LAYERS)}")
-        box = strap.box
-        if (not isinstance(box, tuple) or len(box) != 4 or not all(isinstance(value, int) for value in box)
-                or box[0] >= box[2] or box[1] >= box[3]):
-            raise RouteError(f"{strap.net}'s strap: {box!r} is not a box (x0, y0, x1, y1) in nm")
-        given[strap.net].append((strap.layer, db.Box(*box)))
+        given[strap.net].append((strap.layer, read_box(f"{strap.net}'s strap", strap.box)))
 
     regions = {}
     for net, boxes in given.items():
@@ -376,11 +465,19 @@ def draw_straps(layout, top, placements, straps, supplies, pins):
                         raise RouteError(f"{net}'s strap touches {layer} of {placement.name} at {polygon.bbox()}, "
                                          f"which is no {net} pin")
         for pin, points in pins[net]:
-            under = [(METALS[metal], polygon) for metal, point in points
-                     for polygon in placed(by_name[pin.instance], METALS[metal]).each() if polygon.inside(point)]
+            if isinstance(pin, Pad):
+                under = [(pin.layer, db.Polygon(db.Box(*pin.box)))]
+            else:
+                under = [(METALS[metal], polygon) for metal, point in points
+                         for polygon in placed(by_name[pin.instance], METALS[metal]).each() if polygon.inside(point)]
             if not any(not regions[net][layer].interacting(db.Region(polygon)).is_empty() for layer, polygon in under):
                 layers = sorted({METALS[metal] for metal, _ in points})
                 raise RouteError(f"{pin} does not touch {net}'s strap (the pin is labelled on {', '.join(layers)})")
+
+    for net in nets:
+        for pad in pads:
+            if pad.net != net and not regions[net][pad.layer].interacting(db.Region(db.Box(*pad.box))).is_empty():
+                raise RouteError(f"{net}'s strap touches {pad}")
 
     for net in nets:
         for layer, box in given[net]:
@@ -410,7 +507,7 @@ class Grid:
     the spacing.
     """
 
-    def __init__(self, layout, top, points):
+    def __init__(self, layout, top, points, keepouts=()):
         box = top.bbox()
         self.i0, self.j0 = box.left // P - MARGIN, box.bottom // P - MARGIN
         self.i1, self.j1 = -(-box.right // P) + MARGIN, -(-box.top // P) + MARGIN
@@ -449,6 +546,10 @@ class Grid:
             reach = size // 2 + space - 1
             for cut in layer_region(layout, top, name).each():
                 self.cut_blocks[metal].update(self.nodes_inside(cut.bbox().enlarged(reach, reach)))
+        for keepout in keepouts:
+            for node in self.nodes_inside(db.Box(*keepout.box)):
+                for metal in (LI, MET1, MET2):
+                    self.blocks[metal].setdefault(node, set()).add(KEPT_OUT)
 
     def nodes_inside(self, box):
         i_low = max(-(-box.left // P), self.i0)
@@ -823,8 +924,9 @@ def cut_boxes(route):
     return found
 
 
-def draw(layout, top, routes, exported):
-    """Writes the routes into the top cell, with a label on each routed net and on each exported pin."""
+def draw(layout, top, routes, exported, padded=()):
+    """Writes the routes into the top cell, with a label on each routed net that has no pad and on each exported
+    pin."""
     def layer(name):
         return layout.layer(*LAYERS[name])
 
@@ -835,6 +937,8 @@ def draw(layout, top, routes, exported):
         for lower, boxes in cut_boxes(route).items():
             for box in boxes:
                 top.shapes(layer(CUTS[lower][0])).insert(box)
+        if net in padded:
+            continue
         metal, i, j = min(route.nodes, key=lambda node: (-node[0], node[1], node[2]))
         top.shapes(layer(f"{METALS[metal]}.label")).insert(db.Text(net, db.Trans(i * P, j * P)))
     for name, (metal, point) in exported.items():
@@ -849,6 +953,8 @@ def subcircuit(name, netlist, placements, child_ports, children):
             net_of[pin] = net
     for port, pin in netlist.exported.items():
         net_of[pin] = port
+    for pin in netlist.internal:
+        net_of[pin] = pin.label
     lines = [f"* {name}: routed by wurlay.router from its net list", f".subckt {name} {' '.join(netlist.ports)}"]
     for placement in placements:
         nets = []
@@ -862,21 +968,27 @@ def subcircuit(name, netlist, placements, child_ports, children):
     return "".join(text for text in children) + "\n" + "\n".join(lines) + "\n"
 
 
-def build(name, placed, netlist_path, build_dir="build"):
-    """Places, straps, routes and writes a routed cell's GDS, netlist and record; placed holds the placements
-    and the supplies' straps. Nothing is written on an error."""
+def build(name, placed, netlist_path, build_dir="build", write_netlist=True):
+    """Places, straps, routes and writes a routed cell's GDS, netlist and record; placed holds the placements,
+    the supplies' straps and the cell's pads. Nothing is written on an error, and the netlist is not written
+    where write_netlist is false, as for a cell whose netlist for LVS is written apart."""
     netlist = read_netlist(netlist_path)
     placements = [item for item in placed if isinstance(item, Placement)]
     straps = [item for item in placed if isinstance(item, Strap)]
-    if len(placements) + len(straps) != len(placed):
-        raise RouteError("the placement script gave something other than a Placement or a Strap")
+    pads = [item for item in placed if isinstance(item, Pad)]
+    keepouts = [item for item in placed if isinstance(item, Keepout)]
+    if len(placements) + len(straps) + len(pads) + len(keepouts) != len(placed):
+        raise RouteError("the placement script gave something other than a Placement, a Strap, a Pad or a Keepout")
+    for keepout in keepouts:
+        read_box("a keep-out", keepout.box)
     layout, top = assemble(name, placements, build_dir)
     child_ports, children = {}, []
     for cell in dict.fromkeys(placement.cell for placement in placements):
         path = Path(build_dir) / "spice" / f"{cell}.spice"
         child_ports[cell] = subckt_ports(path, cell)
         children.append(path.read_text())
-    for net, pins in list(netlist.nets.items()) + [(port, [pin]) for port, pin in netlist.exported.items()]:
+    for net, pins in (list(netlist.nets.items()) + [(port, [pin]) for port, pin in netlist.exported.items()]
+                      + [("internal", list(netlist.internal))]):
         for pin in pins:
             cell = next((p.cell for p in placements if p.name == pin.instance), None)
             if cell is None:
@@ -885,15 +997,17 @@ def build(name, placed, netlist_path, build_dir="build"):
                 raise RouteError(f"{pin}: {pin.label} is not a port of {cell}'s netlist")
     spice = subcircuit(name, netlist, placements, child_ports, children)
 
-    pins = {net: [(pin, find_pin(layout, placements, pin)) for pin in found] for net, found in netlist.nets.items()}
+    padded = draw_pads(layout, top, placements, pads, netlist.pads)
+    pins = {net: [(pin, find_pin(layout, placements, pin)) for pin in found] + padded.get(net, [])
+            for net, found in netlist.nets.items()}
     exported = {port: find_pin(layout, placements, pin)[0] for port, pin in netlist.exported.items()}
-    draw_straps(layout, top, placements, straps, netlist.supplies, {net: pins[net] for net in netlist.supplies})
+    draw_straps(layout, top, placements, straps, netlist.supplies, {net: pins[net] for net in netlist.supplies}, pads)
     grid = Grid(layout, top, [(net, metal, point) for net, found in pins.items()
-                              for _, points in found for metal, point in points])
+                              for _, points in found for metal, point in points], keepouts)
     routed = Netlist({net: found for net, found in netlist.nets.items() if net not in netlist.supplies},
                      netlist.pairs, netlist.ports, netlist.exported)
     routes, detours, ways = route_all(grid, routed, {net: pins[net] for net in routed.nets})
-    draw(layout, top, routes, exported)
+    draw(layout, top, routes, exported, netlist.pads)
 
     record = {"cell": name, "pitch_nm": P,
               "placements": [{"name": p.name, "cell": p.cell, "x_nm": p.x, "y_nm": p.y} for p in placements],
@@ -903,4 +1017,6 @@ def build(name, placed, netlist_path, build_dir="build"):
               "pairs": [list(pair) for pair in netlist.pairs],
               "pair_routes": ways,
               "detours": detours}
-    return write_views(name, layout, spice, record, build_dir)
+    if pads:
+        record["pads"] = [{"net": pad.net, "layer": pad.layer, "box_nm": list(pad.box)} for pad in pads]
+    return write_views(name, layout, spice if write_netlist else None, record, build_dir)
