@@ -6,6 +6,7 @@ import pytest
 from tests.loading import script
 from wurlay.array import array_spec
 from wurlay.mim import mim_spec
+from wurlay.router import Placement, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 blocks = script("vco/blocks.py")
@@ -136,14 +137,14 @@ def test_leaf_takes_the_sizing_and_declares_unequal_counts():
     assert blocks.leaf_table("replica_amp", follower, devices)["ring"] == {"kind": "ntap", "net": "VBN"}
 
 
-def test_net_reaching_one_leaf_must_be_a_port():
-    with pytest.raises(blocks.BlockError, match="XBIAS_G2 reaches one leaf and is no port"):
-        blocks.net_list("bias", {"level": ["VG", "XBIAS_G2", "VSS"], "off": ["VG", "VSS"]}, ["VG", "VSS"])
-    text = blocks.net_list("bias", {"level": ["VG", "XBIAS_G2", "VSS"], "off": ["VG", "VSS"]},
-                           ["VG", "XBIAS_G2", "VSS"])
-    table = tomllib.loads(text)
-    assert table["nets"] == {"VG": ["level/VG", "off/VG"], "VSS": ["level/VSS", "off/VSS"]}
-    assert table["exported"] == {"XBIAS_G2": "level/XBIAS_G2"}
+def test_net_reaching_one_leaf_stays_inside_it_and_every_port_takes_a_pad():
+    leaf_ports = {"level": ["VG", "XBIAS_G2", "VSS"], "off": ["VG", "IBIAS", "VSS"]}
+    table = tomllib.loads(blocks.net_list("bias", leaf_ports, ["IBIAS", "VG", "VSS"]))
+    assert table["nets"] == {"IBIAS": ["off/IBIAS"], "VG": ["level/VG", "off/VG"], "VSS": ["level/VSS", "off/VSS"]}
+    assert table["internal"] == ["level/XBIAS_G2"]
+    assert table["pads"] == ["IBIAS", "VG", "VSS"] and "exported" not in table
+    with pytest.raises(blocks.BlockError, match="no leaf reaches port PB"):
+        blocks.net_list("bias", leaf_ports, ["IBIAS", "PB", "VG", "VSS"])
 
 
 def test_ports_are_what_other_cells_and_pins_use():
@@ -151,6 +152,81 @@ def test_ports_are_what_other_cells_and_pins_use():
     leaf_ports = {"a": ["ENA", "NB", "XBIAS_PCS", "VDD"], "b": ["NB", "XBIAS_PCS", "XBIAS_G2", "VSS"]}
     ports = blocks.ports("bias", devices, leaf_ports)
     assert ports[-2:] == ["VDD", "VSS"]
-    assert "XBIAS_PCS" not in ports
-    assert {"ENA", "NB", "XBIAS_G2", "IBIAS", "PB", "PC", "VG", "ENB"} <= set(ports)
+    assert "XBIAS_PCS" not in ports and "XBIAS_G2" not in ports
+    assert {"ENA", "NB", "IBIAS", "PB", "PC", "VG", "ENB"} <= set(ports)
     assert ports.index("IBIAS") < ports.index("ENA")
+
+
+# the cell's edges
+
+@pytest.fixture(scope="module")
+def park(tmp_path_factory):
+    """The park switches' cell, built with its leaf into a folder of its own."""
+    build = tmp_path_factory.mktemp("park")
+    paths = blocks.build("park", build)
+    return build, paths
+
+
+def read_layout(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def test_every_port_has_a_pad_on_the_pin_side_and_the_bar_is_outermost(park):
+    import json
+
+    build, paths = park
+    record = json.loads(paths["cells"].read_text())
+    pads = {pad["net"]: pad for pad in record["pads"]}
+    ports = subckt_ports(paths["spice"], "park")
+    assert set(pads) == set(ports)
+
+    bar = pads.pop("VSS")
+    layout, top = read_layout(paths["gds"])
+    assert bar["layer"] == "met1" and top.bbox().bottom == bar["box_nm"][1]
+    rows = {(pad["box_nm"][1] + pad["box_nm"][3]) // 2 for pad in pads.values()}
+    columns = sorted((pad["box_nm"][0] + pad["box_nm"][2]) // 2 for pad in pads.values())
+    assert len(rows) == 1 and all(pad["layer"] == "met1" for pad in pads.values())
+    assert min(b - a for a, b in zip(columns, columns[1:])) >= blocks.PAD_SPACING * 460
+    # the pads lie on the top, where park meets the rows above it
+    assert rows.pop() > (top.bbox().bottom + top.bbox().top) // 2
+
+
+@pytest.mark.parametrize("outside, gap, message", [
+    (True, 100, "metal lies beyond the VSS bar"),
+    (False, 150, "met1 at .* lies within 300 nm of the VSS bar's inner edge"),
+    (False, 299, "met1 at .* lies within 300 nm of the VSS bar's inner edge"),
+    (False, 301, None),
+], ids=["beyond", "150 nm", "299 nm", "301 nm"])
+def test_metal_near_a_bar_is_refused(park, tmp_path, outside, gap, message):
+    import json
+
+    import klayout.db as db
+    from wurlay.router import Pad
+    from wurlay.tech import LAYERS
+
+    _, paths = park
+    layout, top = read_layout(paths["gds"])
+    given = next(pad for pad in json.loads(paths["cells"].read_text())["pads"] if pad["net"] == "VSS")
+    x0, y0, x1, y1 = given["box_nm"]
+    # a met1 box this far below the bar's outer edge or above its inner one
+    bottom = y0 - gap - 200 if outside else y1 + gap
+    top.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(x0, bottom, x0 + 400, bottom + 200))
+    path = tmp_path / "park.gds"
+    layout.write(str(path))
+    bars = [Pad("VSS", "met1", tuple(given["box_nm"]))]
+    if message is None:
+        blocks.check_bars("park", path, bars)
+    else:
+        with pytest.raises(blocks.BlockError, match=message):
+            blocks.check_bars("park", path, bars)
+
+
+def test_a_port_that_no_leaf_labels_is_refused(park):
+    build, _ = park
+    placed = [Placement("switches", "park_switches", 0, 0)]
+    with pytest.raises(blocks.BlockError, match="park: no leaf labels XNONE on met2"):
+        blocks.edges("park", placed, build, ["VSS"], ["PARK", "XNONE"])

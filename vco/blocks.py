@@ -22,7 +22,22 @@ SUPPLIES = ("VDD", "VSS")
 # blocks' areas over a sweep of the three
 LEAF_GAP = 6
 CHANNEL = 8
+# the sequence's logic leaves bring about forty lines to their channels, so it is given wider gaps
+ROOM = {"sequence": (10, 10)}
 SPREAD = 1.2
+# each supply's bar lies this many router pitches beyond the leaves, is this tall either side of its track,
+# and keeps every other shape this far from its inner edge, in nm
+BAR_ROWS = 5
+BAR_HALF = 230
+BAR_CLEAR = 300
+# every other port's pad: its row inside the bar on the cell's pin side, the least number of columns between two
+# pads, and its half width and half height in nm (a router's via landing on met1, which a route of the level above
+# reaches on met2 from beyond the bar)
+PAD_ROWS = 2
+PAD_SPACING = 3
+PAD_HALF = (170, 140)
+# the cells whose ports face the row below them, not the one above
+PIN_SIDE = {"vtoi": "bottom", "sequence": "bottom"}
 
 
 class BlockError(ValueError):
@@ -62,6 +77,7 @@ class Leaf:
     matched: bool = False
     mim: bool = False
     paired: bool = False
+    pairs: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -90,7 +106,9 @@ def capacitors(name, pattern, **devices):
 
 # every device of ring_vco sits in one cell; a cell placed more than once lists each copy's devices
 DRAWN = {
-    "input_pair": (("XS1.XM1", "XS1.XM2"), ("XS2.XM1", "XS2.XM2"), ("XS3.XM1", "XS3.XM2")),
+    "crossed_pair": (("XS1.XM1", "XS1.XM2"),),
+    "input_pair": (("XS2.XM1", "XS2.XM2"),),
+    "output_pair": (("XS3.XM1", "XS3.XM2"),),
     "stage_loads": (("XS1.XM3", "XS1.XM4", "XS2.XM3", "XS2.XM4", "XS3.XM3", "XS3.XM4", "XREPLICA.XM5"),),
     "tail_mirror": (("XMIRROR.XMP0", "XMIRROR.XM12A", "XMIRROR.XM12B", "XMIRROR.XM12C", "XMIRROR.XMI1"),),
     "cd_array": (("XC1P", "XC1N", "XC2P", "XC2N", "XC3P", "XC3N"),),
@@ -173,9 +191,11 @@ BLOCKS = {
         leaf("reference", "D" + "A" * 12 + "D/D" + "B" * 26 + "D", A="XMIRROR.XMP0C", B="XMIRROR.XMI1C"),
         leaf("off", "DAAD", A="XMIRROR.XMPMOFF"),
     )),
+    # the stage nodes' pins side by side, each positive node left of its negative one, as the stage cells give them
     "park": Block(("XS1.XMPP", "XS1.XMPN", "XS2.XMPP", "XS2.XMPN", "XS3.XMPP", "XS3.XMPN"), (
-        leaf("switches", "DAABBCCD/DEEFFGGD", A="XS1.XMPP", B="XS2.XMPP", C="XS3.XMPP",
-             E="XS1.XMPN", F="XS2.XMPN", G="XS3.XMPN"),
+        Leaf("switches", "DAABBCCD/DEEFFGGD", dict(A="XS1.XMPP", B="XS2.XMPP", C="XS3.XMPP",
+                                                   E="XS1.XMPN", F="XS2.XMPN", G="XS3.XMPN"),
+             pairs=(("N1P", "N1N"), ("N2P", "N2N"), ("OUTP", "OUTN"))),
     )),
 }
 
@@ -362,6 +382,8 @@ def leaf_table(cell, part, devices, sizing=SIZING):
         first, second = found["A"].nets, found["B"].nets
         table["pairs"] = [[first[index], second[index]] for index in (0, 1)
                           if first[index] != second[index] and bulk not in (first[index], second[index])]
+    elif part.pairs:
+        table["pairs"] = [list(pair) for pair in part.pairs]
     if len(set(counts.values())) > 1:
         table["ratio"] = counts
     return {"name": f"{cell}_{part.name}", **table}
@@ -390,16 +412,14 @@ def reach(leaf_ports):
 
 
 def ports(cell, devices, leaf_ports):
-    """The cell's ports: nets that devices of other cells or the top's pins use, the supplies that its
-    leaves reach, and nets that only one leaf reaches, which the router exports. The top's order first,
-    then by name, then the supplies."""
+    """The cell's ports: nets that devices of other cells or the top's pins use, and the supplies that its
+    leaves reach. The top's order first, then by name, then the supplies."""
     mine = cell_devices(cell, devices)
     inside = {net for device in mine for net in device.nets}
     outside = {net for device in devices if device not in mine for net in device.nets}
     top_ports = [port.upper() for port in read_subcircuits(TEMPLATE.read_text())[TOP][0]]
     reached = reach(leaf_ports)
     wanted = {net for net in inside if net in outside or net in top_ports}
-    wanted |= {net for net, leaves in reached.items() if len(leaves) == 1}
     order = {net: index for index, net in enumerate(top_ports)}
     named = [net for net in wanted if net not in SUPPLIES]
     supplies = [net for net in SUPPLIES if net in reached]
@@ -407,20 +427,22 @@ def ports(cell, devices, leaf_ports):
 
 
 def net_list(cell, leaf_ports, cell_ports):
-    """The router's net list: every net that two leaves share is routed, and a port that one leaf
-    alone reaches is exported from it."""
+    """The router's net list: every port is routed to its pad at the cell's edge, the supplies to their bars, every
+    other net that two leaves share is routed between them, and a net that one leaf alone reaches is left inside
+    that leaf."""
     reached = reach(leaf_ports)
+    missing = [port for port in cell_ports if port not in reached]
+    if missing:
+        raise BlockError(f"{cell}: no leaf reaches port {missing[0]}")
+    inner = [f"{reached[net][0]}/{net}" for net in sorted(reached)
+             if len(reached[net]) == 1 and net not in cell_ports]
     lines = [f"# {cell}: written by vco/blocks.py from the schematic and the leaves' ports",
-             f"ports = [{', '.join(json.dumps(port) for port in cell_ports)}]", "", "[nets]"]
+             f"ports = [{', '.join(json.dumps(port) for port in cell_ports)}]",
+             f"pads = [{', '.join(json.dumps(port) for port in cell_ports)}]",
+             f"internal = [{', '.join(json.dumps(pin) for pin in inner)}]", "", "[nets]"]
     for net in sorted(reached):
-        if len(reached[net]) > 1:
+        if len(reached[net]) > 1 or net in cell_ports:
             lines.append(f"{net} = [{', '.join(json.dumps(f'{name}/{net}') for name in reached[net])}]")
-    lines += ["", "[exported]"]
-    for net in sorted(reached):
-        if len(reached[net]) == 1:
-            if net not in cell_ports:
-                raise BlockError(f"{cell}: {net} reaches one leaf and is no port")
-            lines.append(f"{net} = {json.dumps(reached[net][0] + '/' + net)}")
     return "\n".join(lines) + "\n"
 
 
@@ -442,7 +464,7 @@ def placements(cell, build_dir, kinds):
     order = [name for kind in ("p", "n", "c") for name in tallest if kinds[name] == kind]
     area = sum(w * h for w, h in sizes.values())
     width = max(max(w for w, _ in sizes.values()), math.isqrt(int(SPREAD * area)))
-    channel = CHANNEL * pitch
+    gap, channel = (pitch * value for value in ROOM.get(cell, (LEAF_GAP, CHANNEL)))
 
     shelves, x = [[]], 0
     for name in order:
@@ -450,7 +472,7 @@ def placements(cell, build_dir, kinds):
             shelves.append([])
             x = 0
         shelves[-1].append(name)
-        x += sizes[name][0] + LEAF_GAP * pitch
+        x += sizes[name][0] + gap
 
     found, top = [], 0
     for shelf in shelves:
@@ -460,10 +482,93 @@ def placements(cell, build_dir, kinds):
             origin_x = snap(x - x0, pitch)
             origin_y = (top - y1) // pitch * pitch
             found.append(Placement(name, f"{cell}_{name}", origin_x, origin_y))
-            x = origin_x + x1 + LEAF_GAP * pitch
+            x = origin_x + x1 + gap
             bottom = min(bottom, origin_y + y0)
         top = bottom - channel
     return found
+
+
+def edges(cell, placed, build_dir, supplies, signals):
+    """VDD's bar along the top of the leaves and VSS's along their bottom, each a met1 pad that the cell's route of
+    that supply reaches and that a strap of the level above meets from outside, with a keep-out beyond it; and a
+    met1 pad for each other port in a row just inside the bar on the cell's pin side, so that the level above
+    reaches every port at the cell's edge. A port's pad lies on the free column nearest its leaves' labels."""
+    from wurlay.router import Keepout, Pad, texts
+    from wurlay.tech import ROUTE_PITCH
+
+    import klayout.db as db
+
+    pitch = ROUTE_PITCH
+    boxes, points = [], {}
+    for placement in placed:
+        layout = db.Layout()
+        layout.read(str(Path(build_dir) / "gds" / f"{placement.cell}.gds"))
+        box = layout.top_cell().bbox()
+        boxes.append((placement.x + box.left, placement.y + box.bottom, placement.x + box.right, placement.y + box.top))
+        for text, point in texts(layout, layout.top_cell(), "met2.label"):
+            points.setdefault(text, []).append(placement.x + point.x)
+    left = min(box[0] for box in boxes) // 5 * 5
+    right = -(-max(box[2] for box in boxes) // 5) * 5
+    top = -(-max(box[3] for box in boxes) // pitch) + BAR_ROWS
+    bottom = min(box[1] for box in boxes) // pitch - BAR_ROWS
+    rows = {"VDD": top, "VSS": bottom}
+    far = 10 ** 9
+    beyond = {"VDD": (-far, top * pitch + pitch // 2, far, far), "VSS": (-far, -far, far, bottom * pitch - pitch // 2)}
+    found = [Pad(net, "met1", (left, rows[net] * pitch - BAR_HALF, right, rows[net] * pitch + BAR_HALF))
+             for net in supplies]
+    found += [Keepout(beyond[net]) for net in supplies]
+
+    side = PIN_SIDE.get(cell, "top")
+    row = top - PAD_ROWS if side == "top" else bottom + PAD_ROWS
+    first, last = -(-left // pitch) + 1, right // pitch - 1
+    taken = set()
+    for net in signals:
+        if net not in points:
+            raise BlockError(f"{cell}: no leaf labels {net} on met2")
+        wanted = round(sum(points[net]) / len(points[net]) / pitch)
+        free = [column for column in range(first, last + 1)
+                if all(abs(column - other) >= PAD_SPACING for other in taken)]
+        if not free:
+            raise BlockError(f"{cell}: no room for {net}'s pad on the {side} edge")
+        column = min(free, key=lambda column: (abs(column - wanted), column))
+        taken.add(column)
+        x, y = column * pitch, row * pitch
+        found.append(Pad(net, "met1", (x - PAD_HALF[0], y - PAD_HALF[1], x + PAD_HALF[0], y + PAD_HALF[1])))
+    return found
+
+
+def check_bars(cell, path, bars):
+    """Each supply's bar is the cell's outermost metal on its side, so that a strap meets it from outside and comes
+    near nothing else: no other metal or cut lies within BAR_CLEAR of the bar's inner edge or beyond it, but its
+    own net's, which touches the bar."""
+    import klayout.db as db
+    from wurlay.tech import LAYERS
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box = top.bbox()
+    for bar in bars:
+        x0, y0, x1, y1 = bar.box
+        if bar.net == "VDD":
+            band, edge = db.Box(box.left, y0 - BAR_CLEAR, box.right, box.top), box.top == y1
+        else:
+            band, edge = db.Box(box.left, box.bottom, box.right, y1 + BAR_CLEAR), box.bottom == y0
+        if not edge:
+            raise BlockError(f"{cell}: metal lies beyond the {bar.net} bar")
+        own = db.Region(db.Box(x0, y0, x1, y1))
+        for name in ("li", "mcon", "met1", "via", "met2"):
+            index = layout.find_layer(*LAYERS[name])
+            if index is None:
+                continue
+            near = (db.Region(top.begin_shapes_rec(index)) & db.Region(band)).merged()
+            for polygon in near.each():
+                if name == "met1" and not own.interacting(db.Region(polygon)).is_empty():
+                    continue
+                if name in ("via", "met2") and not (db.Region(polygon) & own).is_empty():
+                    continue
+                raise BlockError(f"{cell}: {name} at {polygon.bbox()} lies within {BAR_CLEAR} nm of the "
+                                 f"{bar.net} bar's inner edge or beyond it")
 
 
 def schematic_netlist(cell, devices, expand, cell_ports, dummies):
@@ -515,7 +620,11 @@ def build(cell, build_dir="build"):
     cell_ports = ports(cell, devices, leaf_ports)
     netlist_path = scratch / f"{cell}.toml"
     netlist_path.write_text(net_list(cell, leaf_ports, cell_ports))
-    paths = router.build(cell, placements(cell, build_dir, kinds), netlist_path, build_dir)
+    placed = placements(cell, build_dir, kinds)
+    supplies = [net for net in SUPPLIES if net in reach(leaf_ports)]
+    sides = edges(cell, placed, build_dir, supplies, [port for port in cell_ports if port not in SUPPLIES])
+    paths = router.build(cell, placed + sides, netlist_path, build_dir)
+    check_bars(cell, paths["gds"], [pad for pad in sides if isinstance(pad, router.Pad) and pad.net in supplies])
 
     drawn = schematic.arrays(ROOT / "cells", sizing_path)
     text = schematic_netlist(cell, devices, lambda template: schematic.expand(template, sizing, drawn), cell_ports,
