@@ -11,8 +11,10 @@ BLOCKS := $(shell python3 vco/blocks.py --list cells)
 LEAVES := $(shell python3 vco/blocks.py --list mos)
 MATCHED := $(shell python3 vco/blocks.py --list matched)
 MIM_LEAVES := $(shell python3 vco/blocks.py --list mim)
+# stage 1's and stage 3's pairs, which vco/layout.py draws from input_pair's spec under names of their own
+STAGE_PAIRS := crossed_pair output_pair
 # signoff simulates these cells from their extraction with equal fingers merged
-REDUCED := $(ARRAYS) cd_array $(BLOCKS)
+REDUCED := $(ARRAYS) cd_array $(BLOCKS) ring_vco
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
 MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
@@ -20,7 +22,7 @@ RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.tom
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
 SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
 # every layout cell of ring_vco, which the coverage check reads
-VCO_CELLS := input_pair stage_loads tail_mirror cd_array $(BLOCKS)
+VCO_CELLS := $(STAGE_PAIRS) input_pair stage_loads tail_mirror cd_array $(BLOCKS)
 # the cells whose extracted wiring the sizing counts on each stage node
 WIRED := cd_array input_pair stage_loads
 # the specs that pair nets, cell specs and net lists alike, each checked against Magic's netlist of its cell
@@ -28,7 +30,7 @@ PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
 # the sub-block leaves that pair nets, as BLOCK/LEAF; each is written with its block
 PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
-.PHONY: all cells blocks schematic sizing check mim-checks rings routes pair-caps coverage route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
 
 all: cells schematic reduced
 
@@ -37,7 +39,7 @@ all: cells schematic reduced
 	.venv/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds) blocks
+cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds) blocks build/gds/ring_vco.gds
 
 blocks: $(BLOCKS:%=build/gds/%.gds)
 
@@ -50,6 +52,13 @@ build/gds/%.gds: cells/%.toml $(SOURCES) vco/sizing.toml | .venv/installed
 
 build/gds/%.gds: cells/routed/%.py cells/routed/%.toml $(CELLS:%=build/gds/%.gds) $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay route $< > /dev/null
+
+$(STAGE_PAIRS:%=build/gds/%.gds) &: cells/input_pair.toml vco/layout.py vco/blocks.py vco/sizing.toml $(SOURCES) | .venv/installed
+	$(PYTHON) vco/layout.py --pairs > /dev/null
+
+# the block from its cells, placed, strapped and routed; its netlist for LVS is written with it
+build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO_CELLS:%=build/gds/%.gds) | .venv/installed
+	$(PYTHON) vco/layout.py > /dev/null
 
 schematic: build/spice/ring_vco.spice
 
@@ -73,10 +82,11 @@ build/reduced/%.spice: build/extracted/%.spice wurlay/reduce.py | .venv/installe
 sizing: $(WIRED:%=build/extracted/%.spice) | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-checks rings routes pair-caps coverage
-	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml) $(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
-	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
+check: cells mim-checks rings routes pair-caps coverage dummies
+	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml) $(STAGE_PAIRS:%=build/blocks/ring_vco/%.toml) \
+		$(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
+	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
 	$(PYTHON) bench/loads.py $(wildcard bench/*.sp)
 
 # each MiM check reads the cell's record beside its GDS for the spec's capacitors
@@ -84,22 +94,31 @@ mim-checks: $(MIMS:%=build/gds/%.gds) blocks
 	$(PYTHON) -m wurlay.checks.mim_centroid $(MIMS:%=build/gds/%.gds) $(MIM_LEAVES:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.mim_neighbours $(MIMS:%=build/gds/%.gds) $(MIM_LEAVES:%=build/gds/%.gds)
 
-rings: $(RINGED:%=build/gds/%.gds) blocks
-	$(PYTHON) -m wurlay.checks.rings $(RINGED:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+# ring_vco flattened, so that every ring of its cells is measured where it is placed
+rings: $(RINGED:%=build/gds/%.gds) blocks build/gds/ring_vco.gds
+	$(PYTHON) -m wurlay.checks.rings $(RINGED:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) \
+		$(LEAVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds) build/gds/ring_vco.gds
 
 $(foreach leaf,$(PAIRED_LEAVES),$(eval build/gds/$(notdir $(leaf)).gds: build/gds/$(patsubst %/,%,$(dir $(leaf))).gds))
 
-pair-caps: $(foreach spec,$(PAIRED),build/extracted/$(basename $(notdir $(spec))).spice) $(foreach leaf,$(PAIRED_LEAVES),build/extracted/$(notdir $(leaf)).spice) | .venv/installed
+pair-caps: $(foreach spec,$(PAIRED),build/extracted/$(basename $(notdir $(spec))).spice) $(foreach leaf,$(PAIRED_LEAVES),build/extracted/$(notdir $(leaf)).spice) \
+		$(STAGE_PAIRS:%=build/extracted/%.spice) build/extracted/ring_vco.spice | .venv/installed
 	$(PYTHON) -m wurlay.checks.pair_caps $(foreach spec,$(PAIRED),$(spec):build/extracted/$(basename $(notdir $(spec))).spice) \
-		$(foreach leaf,$(PAIRED_LEAVES),build/blocks/$(leaf).toml:build/extracted/$(notdir $(leaf)).spice)
+		$(foreach leaf,$(PAIRED_LEAVES),build/blocks/$(leaf).toml:build/extracted/$(notdir $(leaf)).spice) \
+		$(foreach pair,$(STAGE_PAIRS),build/blocks/ring_vco/$(pair).toml:build/extracted/$(pair).spice) vco/ring_vco.toml:build/extracted/ring_vco.spice
 
 # every device of the expanded schematic is drawn in exactly one of ring_vco's cells, counted from
 # Magic's netlists of the cells
 coverage: $(VCO_CELLS:%=build/extracted/%.spice) build/spice/ring_vco.spice | .venv/installed
 	$(PYTHON) vco/coverage.py $(VCO_CELLS:%=build/extracted/%.spice)
 
-routes: $(ROUTED:%=build/gds/%.gds)
-	$(PYTHON) -m wurlay.checks.routes $^
+# the dummies that Magic's extraction of ring_vco keeps are those that its netlist for LVS lists
+dummies: build/extracted/ring_vco.spice | .venv/installed
+	$(PYTHON) vco/dummies.py build/extracted/ring_vco.spice build/schematic/ring_vco.spice
+
+routes: $(ROUTED:%=build/gds/%.gds) build/gds/ring_vco.gds
+	$(PYTHON) -m wurlay.checks.routes $(ROUTED:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.routes --nets vco build/gds/ring_vco.gds
 
 # times the router on the routed cells and on two larger made-up cases, and counts how it routes a
 # three-pin pair at trial placements of the built cells; not part of CI

@@ -1,20 +1,19 @@
-"""The output load of every deck that runs the ring: 50 fF from OUTP and from OUTN to ground, and
-on each stage node the capacitor that stands in for its wiring, of the value in vco/sizing.toml.
+"""The output load of every deck that runs the ring: 50 fF from OUTP and from OUTN to ground, and no
+wiring stand-in (a capacitor whose name starts with cwire, on any net), since the extracted block
+carries the ring's wiring.
 
     python bench/loads.py bench/*.sp
 
-A deck with no ring_vco instance is not judged. The check exits 1 when a ring deck lacks a load or
-a stand-in, carries another value, or cannot be read."""
+A deck with no ring_vco instance is not judged. The check exits 1 when a ring deck lacks a load,
+carries another value or a stand-in, or cannot be read."""
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 LOAD = 50e-15
 # the load is one plain value; 0.1% allows its printing and nothing more
 TOLERANCE = 1e-3
 PORTS = ("VDD", "VSS", "EN", "VC", "VREF", "IBIAS", "OUTP", "OUTN")
-SIZING = Path(__file__).resolve().parent.parent / "vco" / "sizing.toml"
 # a stand-in is a capacitor whose name starts so; the others on an output are its load
 STAND_IN = "cwire"
 GROUNDS = {"0", "gnd"}
@@ -77,20 +76,6 @@ def statements(text):
     return kept
 
 
-def stand_ins(path=SIZING):
-    """The wiring stand-in of each stage node from the sizing, in farads."""
-    try:
-        table = tomllib.loads(Path(path).read_text())["node"]["stand_in_ff"]
-        values = {node: float(value) * 1e-15 for node, value in table.items()}
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DeckError(f"{path}: {error}") from None
-    except (KeyError, TypeError, ValueError):
-        raise DeckError(f"{path}: no [node.stand_in_ff] table of numbers") from None
-    if not values:
-        raise DeckError(f"{path}: [node.stand_in_ff] is empty")
-    return values
-
-
 def rings(kept):
     """(line, instance, OUTP net, OUTN net, VSS net) of every ring_vco instance."""
     found = []
@@ -111,12 +96,10 @@ def to_ground(capacitors, net, grounds):
     return sum(value for a, b, value in capacitors if (a == net and b in grounds) or (b == net and a in grounds))
 
 
-def load_faults(text, wiring=None):
-    """Why the deck's ring outputs do not carry 50 fF each, or its stage nodes their wiring stand-ins,
-    one reason per node; empty when they do or when the deck has no ring. wiring gives each stage
-    node's stand-in in farads (the sizing's when None, none at all when empty). An unreadable deck
-    raises DeckError."""
-    wiring = stand_ins() if wiring is None else wiring
+def load_faults(text):
+    """Why the deck's ring outputs do not carry 50 fF each, one reason per output, and each wiring
+    stand-in it carries; empty when neither or when the deck has no ring. An unreadable deck raises
+    DeckError."""
     kept = statements(text)
     instances = rings(kept)
     loads, wires = [], []
@@ -126,12 +109,14 @@ def load_faults(text, wiring=None):
             continue
         if len(tokens) < 4:
             raise DeckError(f"line {number}: capacitor {tokens[0]} has no value")
-        found = (tokens[1].lower(), tokens[2].lower(), spice_value(tokens[3], f"line {number}"))
-        (wires if tokens[0].lower().startswith(STAND_IN) else loads).append(found)
+        value = spice_value(tokens[3], f"line {number}")
+        if tokens[0].lower().startswith(STAND_IN):
+            wires.append(f"line {number}: {tokens[0]} is a wiring stand-in; the extracted block carries its wiring")
+        else:
+            loads.append((tokens[1].lower(), tokens[2].lower(), value))
 
     faults = []
-    reached = set(GROUNDS)
-    for number, instance, outp, outn, vss in instances:
+    for number, _, outp, outn, vss in instances:
         grounds = GROUNDS | {vss}
         for port, net in (("OUTP", outp), ("OUTN", outn)):
             if net in grounds:
@@ -141,18 +126,8 @@ def load_faults(text, wiring=None):
             if abs(total - LOAD) > LOAD * TOLERANCE:
                 faults.append(f"line {number}: ring_vco's {port} ({net}) carries {total * 1e15:.4g} fF to ground, "
                               f"{LOAD * 1e15:.0f} fF needed")
-
-        # the stand-ins, on the outputs by their nets and inside by the instance's path
-        nets = {node: {"OUTP": outp, "OUTN": outn}.get(node, f"{instance}.{node.lower()}") for node in wiring}
-        for node, value in wiring.items():
-            total = to_ground(wires, nets[node], grounds)
-            if abs(total - value) > value * TOLERANCE:
-                faults.append(f"line {number}: ring_vco's {node} ({nets[node]}) has a wiring stand-in of "
-                              f"{total * 1e15:.4g} fF, {value * 1e15:.4g} fF in the sizing")
-        reached |= set(nets.values()) | grounds
     if instances:
-        stray = sorted({net for a, b, _ in wires for net in (a, b)} - reached)
-        faults += [f"a wiring stand-in on {net}, which is no stage node of a ring_vco" for net in stray]
+        faults += wires
     return faults
 
 
@@ -165,16 +140,11 @@ def main(argv=None):
     if not paths:
         print("loads: no deck named", file=sys.stderr)
         return 1
-    try:
-        wiring = stand_ins()
-    except DeckError as error:
-        print(f"loads: {error}")
-        return 1
     failed = False
     for name in paths:
         path = Path(name)
         try:
-            faults = load_faults(path.read_text(), wiring)
+            faults = load_faults(path.read_text())
         except (OSError, UnicodeDecodeError, DeckError) as error:
             print(f"{path}: {error}")
             failed = True

@@ -40,9 +40,21 @@ def header(corner_name, seed=None):
     return text + ".include ring_vco.spice\n"
 
 
+def stand_ins():
+    """Capacitors that stand in for each stage node's wiring on the schematic, which has none: the sizing's
+    figures from the extracted cells and a route allowance, on the outputs by their nets and inside by path."""
+    table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
+    return "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
+                   for node, value in table["node"]["stand_in_ff"].items())
+
+
 def bench_body(name):
-    """A bench deck without its title line, as signoff puts it under its own header."""
-    return (ROOT / "bench" / f"{name}.sp").read_text().split("\n", 1)[1]
+    """A bench deck without its title line, as signoff puts it under its own header, with the wiring stand-ins
+    after the ring's instance, because the benches run the extracted block and these runs the schematic."""
+    body = (ROOT / "bench" / f"{name}.sp").read_text().split("\n", 1)[1]
+    body, count = re.subn(r"^(xdut .* ring_vco\n)", lambda match: match.group(1) + stand_ins(), body, flags=re.M)
+    assert count == 1, f"{name}.sp has no single ring instance"
+    return body
 
 
 def start(folder, deck):

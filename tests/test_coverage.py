@@ -70,7 +70,8 @@ def test_every_cell_drawn_once_passes(ring):
     good, lines = coverage.check(ring, extracted(ring))
     assert good, lines
     assert lines[-1].startswith("pass  ring_vco")
-    assert any("input_pair" in line and "placed 3 times" in line for line in lines)
+    for cell in ("crossed_pair", "input_pair", "output_pair"):
+        assert any(line.startswith(f"pass  {cell}: 24 fingers") for line in lines), cell
 
 
 @pytest.mark.parametrize("cell", ["bias", "sequence", "input_pair", "cd_array"])

@@ -13,17 +13,17 @@ RING_DECKS = [path for path in sorted((ROOT / "bench").glob("*.sp")) if loads.ha
 
 
 def test_the_ring_benches_are_found():
-    assert {path.name for path in RING_DECKS} >= {"tune.sp", "powerdown.sp"}
+    assert {path.name for path in RING_DECKS} >= {"tune.sp", "swing.sp", "pushing.sp", "powerdown.sp"}
 
 
 @pytest.mark.parametrize("deck", RING_DECKS, ids=lambda path: path.name)
-def test_every_ring_bench_loads_both_outputs(deck):
+def test_every_ring_bench_loads_both_outputs_and_carries_no_stand_in(deck):
     assert loads.load_faults(deck.read_text()) == []
 
 
 @pytest.mark.parametrize("case", ["loaded", "near_tolerance", "no_ring"])
 def test_loaded_cases_pass(case):
-    assert loads.load_faults((CASES / f"{case}.sp").read_text(), {}) == []
+    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == []
 
 
 @pytest.mark.parametrize("case, faults", [
@@ -36,7 +36,7 @@ def test_loaded_cases_pass(case):
                     "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
 ])
 def test_unloaded_cases_fail(case, faults):
-    assert loads.load_faults((CASES / f"{case}.sp").read_text(), {}) == faults
+    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == faults
 
 
 @pytest.mark.parametrize("case, says", [
@@ -45,7 +45,7 @@ def test_unloaded_cases_fail(case, faults):
 ])
 def test_unreadable_cases_fail(case, says):
     with pytest.raises(loads.DeckError, match=says.replace("{", r"\{").replace("}", r"\}")):
-        loads.load_faults((CASES / f"{case}.sp").read_text(), {})
+        loads.load_faults((CASES / f"{case}.sp").read_text())
 
 
 DECK = "* title\nxdut vdd 0 en vc vref ibias outp outn ring_vco\ncp outp 0 50f\ncn outn 0 50f\n"
@@ -53,11 +53,11 @@ DECK = "* title\nxdut vdd 0 en vc vref ibias outp outn ring_vco\ncp outp 0 50f\n
 
 def test_an_output_on_ground_fails():
     deck = DECK.replace("ibias outp outn", "ibias 0 outn")
-    assert loads.load_faults(deck, {}) == ["line 2: ring_vco's OUTP is on ground"]
+    assert loads.load_faults(deck) == ["line 2: ring_vco's OUTP is on ground"]
 
 
 def test_the_title_line_is_no_element():
-    assert loads.load_faults(DECK, {}) == []
+    assert loads.load_faults(DECK) == []
     assert not loads.has_ring("xdut vdd 0 en vc vref ibias outp outn ring_vco\n.end\n")
 
 
@@ -98,6 +98,7 @@ def test_script_passes_on_the_benches():
 @pytest.mark.parametrize("paths", [
     [CASES / "loaded.sp", CASES / "one_missing.sp"],
     [CASES / "expression.sp"],
+    [CASES / "loaded.sp", CASES / "inner_stand_in.sp"],
     [CASES / "absent.sp"],
     [],
 ])
@@ -109,62 +110,60 @@ def test_script_fails(paths):
 
 # wiring stand-ins
 
-WIRING = {"n1p": 134.3e-15, "OUTP": 136.5e-15, "OUTN": 131.9e-15}
-WIRED = DECK + "cwire1p xdut.n1p 0 134.3f\ncwire3p outp 0 136.5f\ncwire3n outn 0 131.9f\n"
+STAND_IN = "line {}: {} is a wiring stand-in; the extracted block carries its wiring"
 
 
-def test_stand_ins_of_the_sizing_pass():
-    assert loads.load_faults(WIRED, WIRING) == []
+@pytest.mark.parametrize("case, faults", [
+    ("inner_stand_in", [STAND_IN.format(5, "cwire1p")]),
+    ("output_stand_in", [STAND_IN.format(5, "cwire3p")]),
+])
+def test_stand_in_cases_fail(case, faults):
+    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == faults
 
 
-@pytest.mark.parametrize("value, passes", [("134.43f", True), ("134.45f", False), ("134.17f", True),
-                                           ("134.15f", False)])
-def test_stand_in_tolerance(value, passes):
-    deck = WIRED.replace("134.3f", value)
-    assert (loads.load_faults(deck, WIRING) == []) is passes
+@pytest.mark.parametrize("name, faults", [
+    ("cwire3n", [STAND_IN.format(5, "cwire3n")]),
+    ("CWIRE3N", [STAND_IN.format(5, "CWIRE3N")]),
+    ("cwire", [STAND_IN.format(5, "cwire")]),
+    ("cwir3n", ["line 2: ring_vco's OUTN (outn) carries 181.9 fF to ground, 50 fF needed"]),
+    ("cloadwire", ["line 2: ring_vco's OUTN (outn) carries 181.9 fF to ground, 50 fF needed"]),
+])
+def test_a_stand_in_is_named_by_its_start(name, faults):
+    assert loads.load_faults(DECK + f"{name} outn 0 131.9f\n") == faults
 
 
-def test_a_missing_stand_in_fails():
-    deck = WIRED.replace("cwire1p xdut.n1p 0 134.3f\n", "")
-    assert loads.load_faults(deck, WIRING) == [
-        "line 2: ring_vco's n1p (xdut.n1p) has a wiring stand-in of 0 fF, 134.3 fF in the sizing"]
+@pytest.mark.parametrize("line", ["cwirebias xdut.vbn 0 10f", "cwire0 0 outp 0", "cwirec outp outn 1e-18"])
+def test_a_stand_in_of_any_value_on_any_net_fails(line):
+    assert loads.load_faults(DECK + line + "\n") == [STAND_IN.format(5, line.split()[0])]
 
 
 def test_a_stand_in_is_no_output_load():
-    # the load alone must still be 50 fF, whatever the stand-in on the same net
-    deck = WIRED.replace("cp outp 0 50f\n", "")
-    assert loads.load_faults(deck, WIRING) == ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed"]
+    deck = DECK.replace("cp outp 0 50f", "cwire3p outp 0 50f")
+    assert loads.load_faults(deck) == ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
+                                       STAND_IN.format(3, "cwire3p")]
 
 
-def test_a_load_is_no_stand_in():
-    deck = WIRED.replace("cwire3n outn 0 131.9f", "cextra outn 0 131.9f")
-    assert loads.load_faults(deck, WIRING) == [
-        "line 2: ring_vco's OUTN (outn) carries 181.9 fF to ground, 50 fF needed",
-        "line 2: ring_vco's OUTN (outn) has a wiring stand-in of 0 fF, 131.9 fF in the sizing"]
+def test_every_stand_in_is_named():
+    deck = DECK + "cwire1p xdut.n1p 0 156.4f\ncwire1n xdut.n1n 0\n+ 156.7f\n"
+    assert loads.load_faults(deck) == [STAND_IN.format(5, "cwire1p"), STAND_IN.format(6, "cwire1n")]
 
 
-def test_a_stand_in_on_another_net_fails():
-    deck = WIRED + "cwirebias xdut.vbn 0 10f\n"
-    assert loads.load_faults(deck, WIRING) == ["a wiring stand-in on xdut.vbn, which is no stage node of a ring_vco"]
+def test_a_stand_in_in_a_deck_without_the_ring_is_not_judged():
+    assert loads.load_faults("* title\nxinv a y vdd 0 vco_inv\ncwire1p xinv.y 0 156.4f\n") == []
 
 
-def test_the_sizing_gives_six_stand_ins():
-    wiring = loads.stand_ins()
-    assert list(wiring) == ["n1p", "n1n", "n2p", "n2n", "OUTP", "OUTN"]
-    assert all(100e-15 < value < 200e-15 for value in wiring.values())
+@pytest.mark.parametrize("line, says", [
+    ("cwire1p xdut.n1p 0 big", "line 5: capacitor value 'big' is not a plain number"),
+    ("cwire1p xdut.n1p 0", "line 5: capacitor cwire1p has no value"),
+])
+def test_a_garbled_stand_in_fails(line, says):
+    with pytest.raises(loads.DeckError, match=re.escape(says)):
+        loads.load_faults(DECK + line + "\n")
 
 
-@pytest.mark.parametrize("text", [None, "[node]\nmim_ff = 700\n", "[node.stand_in_ff]\nn1p = \"big\"\n",
-                                  "[node.stand_in_ff]\n", "[node.stand_in_ff\n"])
-def test_a_sizing_without_stand_ins_fails(tmp_path, text):
-    path = tmp_path / "sizing.toml"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(loads.DeckError):
-        loads.stand_ins(path)
-
-
-def test_the_command_fails_on_a_deck_without_stand_ins(tmp_path):
+def test_the_command_judges_stand_ins(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK)
+    assert loads.main([str(deck)]) == 0
+    deck.write_text(DECK + "cwire1p xdut.n1p 0 156.4f\n")
     assert loads.main([str(deck)]) == 1

@@ -54,11 +54,24 @@ def test_limit_of_the_larger(tmp_path, capsys, smaller, passes, larger_net):
     assert line.endswith(f"{100 - smaller:.2f}% apart, {'OK' if passes else 'FAIL'}")
 
 
-@pytest.mark.parametrize("pairs", ['[["OUTP", "OUTX"]]', '[["OUTP", "outn"]]', '[["OUTP", "OUTN"], ["INP", "INN"]]'])
+@pytest.mark.parametrize("pairs", ['[["OUTP", "OUTX"]]', '[["OUTP", "OUTN"], ["INP", "INN"]]'])
 def test_net_without_a_capacitor_fails(tmp_path, capsys, pairs):
     argument = write(tmp_path, [("OUTP", "VSS", "1f"), ("OUTN", "VSS", "1f")], pairs)
     assert pair_caps.main([argument]) == 1
     assert "no capacitor names" in capsys.readouterr().out
+
+
+def test_a_net_is_found_in_either_case(tmp_path, capsys):
+    # the extraction keeps a label's case on the ports alone, as ring_vco's n1p for the net list's N1P
+    argument = write(tmp_path, [("OUTP", "VSS", "1f"), ("outn", "VSS", "1f")], '[["OUTP", "OUTN"]]')
+    assert pair_caps.main([argument]) == 0
+    assert capsys.readouterr().out.strip() == "cell OUTP OUTN: 1.000 fF, 1.000 fF, 0.00% apart, OK"
+
+
+def test_nets_that_differ_only_in_case_fail(tmp_path, capsys):
+    argument = write(tmp_path, [("OUTP", "VSS", "1f"), ("OUTN", "VSS", "1f"), ("outn", "VSS", "1f")])
+    assert pair_caps.main([argument]) == 1
+    assert "OUTN and outn differ only in case, FAIL" in capsys.readouterr().out
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -24,12 +24,9 @@ sizing = script("vco/sizing.py")
 def point(tmp_path_factory):
     """One transient of the schematic at tt from EN rising, and its operating point with EN held high."""
     folder = tmp_path_factory.mktemp("point")
-    table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
     write_ring(folder)
     tt = spice.corner("tt")
-    # the wiring stand-ins, as the benches carry them
-    wires = "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
-                    for node, value in table["node"]["stand_in_ff"].items())
+    wires = spice.stand_ins()
     top = f"""{spice.header("tt")}xdut vdd 0 en vc vref ibias outp outn ring_vco
 cloadp outp 0 50f
 cloadn outn 0 50f
@@ -84,7 +81,10 @@ def window_figures(wave):
 
 
 def test_the_point_carries_the_output_load_and_the_stand_ins(point):
-    assert loads.load_faults(point["deck"]) == []
+    # the schematic has no wiring of its own, so this deck keeps the six stand-ins that the benches of the
+    # extracted block may not carry
+    faults = loads.load_faults(point["deck"])
+    assert len(faults) == 6 and all("is a wiring stand-in" in fault for fault in faults), faults
 
 
 def test_crossing_count_agrees_with_meas(point):

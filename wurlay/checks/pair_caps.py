@@ -57,16 +57,26 @@ def femto(farads):
 
 
 def compare(cell, pairs, totals):
-    """One line a pair, and whether every pair holds."""
+    """One line a pair, and whether every pair holds. A net is found in either case, as ngspice reads it, because
+    the extraction keeps a label's case only on the cell's ports."""
+    by_case = {}
+    for net, total in totals.items():
+        by_case.setdefault(net.lower(), []).append((net, total))
     lines, passed = [], True
     for first, second in pairs:
         head = f"{cell} {first} {second}"
-        missing = [net for net in (first, second) if net not in totals]
+        found = {net: by_case.get(net.lower(), []) for net in (first, second)}
+        missing = [net for net, names in found.items() if not names]
         if missing:
             lines.append(f"{head}: no capacitor names {' or '.join(missing)}, FAIL")
             passed = False
             continue
-        a, b = totals[first], totals[second]
+        twice = [net for net, names in found.items() if len(names) > 1]
+        if twice:
+            lines.append(f"{head}: {' and '.join(name for name, _ in found[twice[0]])} differ only in case, FAIL")
+            passed = False
+            continue
+        a, b = found[first][0][1], found[second][0][1]
         larger = max(a, b)
         if not larger:
             lines.append(f"{head}: no capacitance on either net, FAIL")
