@@ -226,15 +226,15 @@ With the rings and the router built, the plan for assembling ring_vco was read o
    * - 28
      - the replica at double W planted in the layout: the array drawer refuses two widths in stage_loads, so the fault would be a refused build and no catch
      - high
-     - the fault doubles M5's fingers with a declared ratio, the V-to-I open is a cut in its sub-block's generator, and each layout fault rebuilds the GDS, the extraction and the reduction
-     - both layout spec faults reported caught by signoff
-     - no (fault:replica_double_w, fault:vtoi_open)
+     - the fault doubles M5's fingers with a declared ratio, the V-to-I open is a cut in its sub-block's generator, and each layout fault rebuilds the GDS, the extraction and the reduction; tried under signoff, a layout that fails LVS gets no spec row judged on it (signoff extract writes no netlist of it, and a build without extraction leaves the row on the clean block's netlist), so both faults are held to LVS of ring_vco
+     - tests/faults/replica_double_w.patch (M5 at eight fingers in stage_loads, centred, ratio declared) and tests/faults/vtoi_open.patch (MCAS's drain on a net of its own inside vtoi), each caught by signoff's fault check on lvs:ring_vco; the experiment in doc/results.rst, Faults on the layout
+     - yes for LVS; the spec rows' form no (fault:replica_double_w_spec, fault:vtoi_open_spec, a 'tool:' reason)
    * - 29
      - LVS of ring_vco: the amplifiers' pairs, the cascodes and the divider keep off-rail dummies as devices, which the planned netlist left out
      - medium
      - ring_vco's LVS netlist is the schematic with the kept dummies of every placed cell, taken from the cells' own netlists
-     - LVS of ring_vco; a test that the kept dummies extracted from the block equal that list
-     - no (part:vco_layout)
+     - LVS of ring_vco through signoff against build/schematic/ring_vco.spice, which vco/layout.py writes with the 48 kept dummies of its cells; ``make dummies`` (vco/dummies.py) holds the dummies that Magic's extraction of the block keeps to that list, and tests/test_dummies.py and tests/test_layout.py hold the comparison and the renaming
+     - yes
    * - 30
      - VDD and VSS by straps: every port of a placed cell must be on a net or exported, and straps drawn after routing are unseen by the router
      - medium
@@ -245,14 +245,14 @@ With the rings and the router built, the plan for assembling ring_vco was read o
      - the CI budget as tabulated left out the layout faults' rebuilds and the fourth cheap fault, about 64 minutes on 2 cores in all
      - medium
      - the omitted items enter the table, and the benches' coarse passes, windows and point counts are cut, never the rows, corners or samples
-     - the whole .ci/run timed under taskset -c 0,1
+     - the whole .ci/run timed under taskset -c 0,1 on a clean clone with the extracted block, every bench and every fault (doc/results.rst, Block assembly, Run time)
      - no (part:timed_ci)
    * - 32
      - the ring's pairs by this router: input_pair gave OUTN left of OUTP and stage_loads OUTPk left of OUTNk, so neither pair mode could join them
      - high
      - every cell gives a pair's pins on neighbouring columns, the first net left: the array drawer's and the MiM drawer's ``pairs`` key. Side by side, the router tries both orders at seven pairs of cut prices, then with the second net drawn to the first's flanks, and evens a pair with equal cuts by stubs of whole grid steps on its shorter net's own tracks before it refuses
      - tests/test_array.py (neighbouring columns, first net left, shields and the lines' order and span); the MiM pin order in tests/test_mim.py; stage_demo, cd_demo and supply_demo, whose pairs are routed alike; branch_demo, a pair of three pins a net off the pair's axis that takes a three-step stub, clean in DRC and LVS and passed by the routes check; tests/test_router.py's pairs of three and four pins off any axis, refused without stubs and routed with them, and a pair whose shorter net has no free track, refused with the reason
-     - yes; for ring_vco's stage pairs with its layout (part:vco_layout)
+     - yes; ring_vco's three stage pairs are routed alike and passed by the routes check (doc/results.rst, Block assembly)
    * - overlap
      - two placements whose cells overlap were routed and written without a word, and only DRC and LVS of the routed cell failed
      - medium
@@ -264,7 +264,7 @@ With the rings and the router built, the plan for assembling ring_vco was read o
      - medium for the library, low for this ring
      - each pair between bulk shields on neighbouring columns, its lines side by side in the other order on odd rows, every line from its channel's first via and the pair's two ending together; in the MiM arrays, pairs on neighbouring bar levels of equal length and pins between bottom-net pins
      - ``make pair-caps`` in ``make check``, on every cell with pairs (input_pair, stage_loads, load_pair, cd_array, mim_demo, stage_demo, cd_demo and the sub-blocks' three input pairs), with tests/test_pair_caps.py at 1.9% and 2.1% in both orders
-     - yes for the cells; ring_vco's pairs with its layout (part:vco_layout)
+     - yes; ring_vco's three stage pairs in Magic's netlist of the block, within 1% (doc/results.rst, Block assembly)
 
 Schematic design
 ----------------

@@ -385,9 +385,13 @@ Where no way meets both, the ways with equal cuts are taken in order of their le
 
 Supplies are not routed. The net list names them under ``supplies`` with the layer of each one's strap, and the placement script returns the straps with the placements, as ``Strap(net, layer, box)`` boxes on li1, mcon, met1, via or met2. The straps are drawn before routing, so the grid sees them as placed metal that every routed net must keep clear of. Each supply's strap must be one piece, joined on each layer and through its own cuts, with every cut covered by the strap's metal above and below. It must touch every pin of its supply, on the pin's own layer, and no other metal of a placed cell, nor another supply's strap. The supply is labelled on its strap in the top cell, and the routed cell's netlist joins its pins by name. ``ring_metal(build_dir, cell, side)`` gives the met1 of one side of a built cell's guard ring, which is where a bulk supply's strap usually lies, and ``strap_via(net, x, y)`` gives a via with its two landings.
 
+A routed cell's own pins are pads. The net list names the nets that have them under ``pads``, and the placement script returns each as ``Pad(net, layer, box)`` on li1, met1 or met2. A pad is drawn in the top cell before routing, with its net's label at its centre, and its net reaches it as it reaches a placed cell's pin, so a net of one cell pin and a pad is routed too. A pad must touch no placed metal on its layer and no other net's pad, and a supply's pad must touch its strap, which touches no other net's pad. A net with a pad is labelled on its pads and not on its route, so that a view written from the GDS finds each pin where the pad is. ``Keepout(box)`` returns a box whose nodes no route may use on any layer, such as the rows beyond a sub-block cell's supply bars (see Sub-block cells).
+
+A pin that its own cell joins inside, such as the middle node of a gate stack that one array draws, is listed under ``internal``. It takes no route and no port, and the routed cell's netlist names its net after its label, which must not be a net or port of the routed cell nor the label of another internal pin.
+
 Placements whose cells' drawn shapes overlap or touch on any layer are refused before anything is routed, naming both instances. The rule is the drawn shapes and not the outlines, so that a cell drawn only on met3 and met4 can lie over the device rows.
 
-The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, which returns the placements and the straps, routes the net list of the same name and writes the GDS, netlist and a JSON record into build/. The record gives each route's steps and cuts, the straps, how each pair was routed (mirror images, or side by side with the net routed first, the cut prices and whether the second followed the first) and, under ``detours``, each net that took stubs with their total steps and where each one starts. An error names the net, pin or instance and writes nothing.
+The routes are written into the routed cell's GDS with a label of each routed net on the leftmost node of its highest layer, and each exported pin is labelled in the top cell with its port name. The routed cell's netlist comes from the net list, with one instance of each placed cell and the placed cells' own netlists ahead of it, never from the routes. ``python -m wurlay route SCRIPT.py`` runs a placement script's ``placements(build_dir)``, which returns the placements, the straps, the pads and the keep-outs, routes the net list of the same name and writes the GDS, netlist and a JSON record into build/. A caller of ``wurlay.router.build`` may leave the netlist unwritten, as ring_vco does, whose netlist for LVS is written apart. The record gives each route's steps and cuts, the straps, the pads where there are any, how each pair was routed (mirror images, or side by side with the net routed first, the cut prices and whether the second followed the first) and, under ``detours``, each net that took stubs with their total steps and where each one starts. An error names the net, pin or instance and writes nothing.
 
 Net lists
 ~~~~~~~~~
@@ -407,7 +411,7 @@ Net lists
    [exported]
    INP = "pair/INP"
 
-A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins and each supply one or more, ``exported`` makes a single pin a port without a route, and ``ports`` gives the routed cell's ports in order. The router refuses, and writes nothing, when:
+A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins, a pad counting as one, and each supply one or more, ``exported`` makes a single pin a port without a route, ``pads`` lists the nets that have pads, ``internal`` the pins left inside their cells, and ``ports`` gives the routed cell's ports in order. The router refuses, and writes nothing, when:
 
 - the file is not TOML, or has an unknown key, or lacks ``ports`` or ``nets``
 - a pin is not INSTANCE/LABEL, names no placed instance, or names a label that the cell does not have or that is not a port of the cell's netlist
@@ -417,8 +421,11 @@ A pin is INSTANCE/LABEL. ``nets`` gives each routed net two or more pins and eac
 - a pair names a net with itself, a net that is not routed, a supply, or a net that is in another pair
 - a port is neither a net nor exported, or an exported pin is not a port
 - a supply is not a net of ``nets`` or its layer is not li1, met1 or met2
+- ``pads`` is not a list of nets, lists a net twice, or names a net that is not a net of ``nets`` or not a port, a net of ``pads`` has no pad, or a pad is on another net, on another layer or not a box, touches placed metal on its layer or another net's pad, or is a supply's pad that its strap misses
+- an internal pin is on a net too, or its label is a net or port of the routed cell or another internal pin's label
+- a keep-out is not a box
 - a placement's origin is off the grid, two placements have one name, or two placed cells overlap or touch
-- a strap is on a net that is not a supply, on another layer, or not a box, a supply has no strap on its own layer, a strap is in pieces or has a cut that its metal does not cover, or a strap misses a pin of its supply, touches other metal of a placed cell or touches another supply's strap
+- a strap is on a net that is not a supply, on another layer, or not a box, a supply has no strap on its own layer, a strap is in pieces or has a cut that its metal does not cover, or a strap misses a pin of its supply, touches other metal of a placed cell, another supply's strap or another net's pad
 - the metal of two nets' pins is one polygon, or a pin has no free node, or a net has no path, or a pair cannot be routed alike
 
 Routed cells
@@ -468,13 +475,13 @@ The planted cases in tests/cases/mim/ replace a built cell's GDS with an edited 
 
 On every ringed cell ``make rings``, which ``make check`` calls, runs the ring check. It reads the GDS alone. The tap is merged into polygons, each of which is taken as a ring, and a ring's net is the label that tap, licon, li1, mcon, met1, via and met2 join it to. A ring is an n-tap when nsdm covers all of its tap and the tap lies wholly in n-well, and a p-tap when psdm covers all of it and no n-well touches it. Diffusion is p where psdm covers all of it and n where nsdm does. Every diffusion must lie wholly in a hole of a ring, and the innermost ring that holds it must be of the kind that guards it, a p-tap around n diffusion and an n-tap around p diffusion, so a double ring passes on its inner ring. The check prints each ring with its kind, net, hole count, the number of diffusions that it holds and the box of its hole. It fails on a ring without a hole (an open ring), with more than one hole, of no kind or the wrong kind, on no labelled net or with no diffusion inside, on diffusion outside every ring or under neither implant, and on a cell without tap and a missing or unreadable GDS. It checks closure and containment, not spacing, which is DRC's.
 
-On every routed cell ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list in cells/routed/ and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes, are measured. A net's length is the sum of its runs along their centrelines on the three layers, with each arm of a corner, T or cross counted once. Each merged polygon is shrunk to strips 2 nm wide that are split into horizontal and vertical runs, and a run's length is its strip's length less the two end caps plus the width lost in the shrink. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire narrower or wider than the router draws on its layer or one that its runs do not rebuild exactly, on a run shorter than its two end caps, on a net list without pairs, and on a missing or unreadable GDS or net list.
+On every routed cell and on ring_vco ``make routes``, which ``make check`` calls, runs the routes check. It reads the pairs from the cell's net list, in cells/routed/ or, with ``--nets vco``, vco/ring_vco.toml, and everything else from the GDS alone. li1, met1 and met2 are joined through mcon and via with klayout's LayoutToNetlist and named by the top cell's labels, and of each paired net only the shapes of the top cell itself, the routes and any pad, are measured. ring_vco's output pads are met2 of the routes' width, so each counts as a run of its net. A net's length is the sum of its runs along their centrelines on the three layers, with each arm of a corner, T or cross counted once. Each merged polygon is shrunk to strips 2 nm wide that are split into horizontal and vertical runs, and a run's length is its strip's length less the two end caps plus the width lost in the shrink. Within a pair the lengths must differ by one grid step (0.46 um) or less and the cut counts, vias and mcons together, must be equal. The check prints each pair's lengths by layer and its cuts. It fails on a pair net that is not labelled in the top cell, on a wire narrower or wider than the router draws on its layer or one that its runs do not rebuild exactly, on a run shorter than its two end caps, on a net list without pairs, and on a missing or unreadable GDS or net list.
 
-The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. A net in a case can also be given as several paths that share nodes, and the branched cases are a T on met1, a T on li1 and a cross on met2, each measured against a hand count of grid steps, and a net that branches paired with one that turns through a via, equal, one grid step apart, and one step and 5 nm apart with either net the longer. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router accept a pair routed side by side without comparing its two nets and carries the second net on by stubs of three or four steps, and ``make routes`` must then report the routed pairs unequal (stage_demo's, cd_demo's, supply_demo's and branch_demo's).
+The planted cases in tests/cases/routes/ draw two routes on the grid over a cell of labelled pin landings: mirror images, one grid step apart (at the limit), one step and 5 nm apart, two steps apart with either net the longer, equal lengths with one more via on either net, a turn taken on li1, a net without its label and a spur 0.2 um wide. A net in a case can also be given as several paths that share nodes, and the branched cases are a T on met1, a T on li1 and a cross on met2, each measured against a hand count of grid steps, and a net that branches paired with one that turns through a via, equal, one grid step apart, and one step and 5 nm apart with either net the longer. tests/faults/unequal_pair_routes.patch is signoff's fault for the check: it lets the router take ring_vco's first stage pair, N1P and N1N, as it is first routed side by side, without comparing the two nets or evening them, and carries the second net on by stubs of three or four steps, and ``make routes`` must then report that pair of ring_vco unequal.
 
-The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens input_pair's ring by one tap's length on its left side, and ``make rings`` must then report the ring open.
+The planted cases in tests/cases/rings/ edit a built cell's GDS: cuts of one grid step (5 nm) through the left and right sides, cuts of a whole tap's length (0.29 um) through the top and bottom, a second hole, a finger beside the ring, a side moved 5 nm into the diffusion and 5 nm short of it, the implant of the ring swapped, the label taken away, and a ring inside a ring in both orders of kind. tests/faults/pair_ring_cut.patch is signoff's fault for the check: it opens the ring of stage 3's pair, output_pair, by one tap's length on its left side, and ``make rings`` must then report the ring open in ring_vco, which it checks flattened.
 
-On every cell whose spec or net list has a top-level ``pairs`` line, ``make pair-caps``, which ``make check`` calls, runs the pair-capacitance check. It reads Magic's netlist of the cell rather than the GDS, ``build/extracted/CELL.spice`` as ``signoff extract`` writes it, because that capacitance is what the benches simulate. ``python -m wurlay.checks.pair_caps SPEC:NETLIST ...`` takes each spec with its netlist. The sub-blocks' input pairs (vtoi_pair, replica_amp_pair and sequence_pair) are in signoff/vco.toml's cell list so that ``signoff extract`` writes their netlists, and their specs are the ones that vco/blocks.py writes into build/blocks/. A net's total is the sum of every C line that has the net on exactly one terminal, so coupling to every other net counts, the other net of the pair included. Device lines do not count, MiM units included. The two totals of a pair must differ by no more than 2% of the larger. Net names are compared as written, since Magic keeps the labels' case. The check prints one line a pair with the cell, the two nets, their totals in fF, their difference in percent and OK or FAIL, and exits with status 1 when any pair fails or any input is bad.
+On every cell whose spec or net list has a top-level ``pairs`` line, ``make pair-caps``, which ``make check`` calls, runs the pair-capacitance check. It reads Magic's netlist of the cell rather than the GDS, ``build/extracted/CELL.spice`` as ``signoff extract`` writes it, because that capacitance is what the benches simulate. ``python -m wurlay.checks.pair_caps SPEC:NETLIST ...`` takes each spec with its netlist. The sub-blocks' input pairs (vtoi_pair, replica_amp_pair and sequence_pair) are in signoff/vco.toml's cell list so that ``signoff extract`` writes their netlists, and their specs are the ones that vco/blocks.py writes into build/blocks/. A net's total is the sum of every C line that has the net on exactly one terminal, so coupling to every other net counts, the other net of the pair included. Device lines do not count, MiM units included. The two totals of a pair must differ by no more than 2% of the larger. A net is found in either case, as ngspice reads it, because the extraction keeps a label's case only on the cell's ports (ring_vco's N1P is n1p in its netlist), and two nets of the netlist that differ only in case fail the pair. The check prints one line a pair with the cell, the two nets, their totals in fF, their difference in percent and OK or FAIL, and exits with status 1 when any pair fails or any input is bad.
 
 A C line must read ``CNAME NET NET VALUE``, and may be continued on ``+`` lines. The value is a plain or exponent number with an optional SPICE scale suffix (such as f or p) and must not be negative. Any other C line fails the check, as do a missing or unreadable spec or netlist, a spec without ``pairs`` or with a pair that is not two different nets, a pair net that no C line names, a pair that carries no capacitance at all, and a netlist whose subcircuit is not the spec's cell. A netlist without a ``.subckt``, with one left open or without a C line fails too, and so does one with more than one subcircuit, because only a flat netlist can be summed by net. tests/test_pair_caps.py holds pairs 1.9% and 2.1% apart with either net the larger, a pair 1.99% apart, which is over the limit when taken of the smaller, a hand-summed netlist of several nets, and each bad input.
 
@@ -635,7 +642,7 @@ At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica lo
 Sub-block cells
 ~~~~~~~~~~~~~~~
 
-Every device of ring_vco is drawn in exactly one layout cell. The four arrays of cells/ hold the stage pairs (input_pair, placed three times), the stage and replica loads (stage_loads), the tail mirror without its cascodes (tail_mirror) and Cd (cd_array). ``vco/blocks.py`` draws the rest as seven sub-block cells. A device is named by its path in the schematic, the instance names from the top down (``XREPLICA.XA1.XMA`` is A1's first input). In the floorplan the cascodes go in the pMOS row beside tail_mirror and the park switches in the nMOS row beside stage_loads. The other five cells hold both kinds and go at the end of the rows, with their pMOS leaves towards the pMOS row.
+Every device of ring_vco is drawn in exactly one layout cell. The arrays hold the stage pairs (input_pair for stage 2, and crossed_pair and output_pair for stages 1 and 3, which ``vco/layout.py`` draws from input_pair's spec, see Block assembly), the stage and replica loads (stage_loads), the tail mirror without its cascodes (tail_mirror) and Cd (cd_array). ``vco/blocks.py`` draws the rest as seven sub-block cells. A device is named by its path in the schematic, the instance names from the top down (``XREPLICA.XA1.XMA`` is A1's first input).
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +653,7 @@ Every device of ring_vco is drawn in exactly one layout cell. The four arrays of
      - Leaves
    * - bias
      - every device of XBIAS (MSW, MIBOFF, MB0, MNBOFF, MB1, MBP, MPBOFF, MBC, MPCS, MPC, MPCOFF, MGP, MG1, MG2, MGOFF)
-     - IBIAS ENA ENB NB PB PC VG XBIAS_G2 VDD VSS
+     - IBIAS ENA ENB NB PB PC VG VDD VSS
      - the NB mirror MB0 : MB1 : MBC (4 : 8 : 4, two rows), the VG diode stack, the four nMOS off switches, MSW, and in the pMOS leaves MBP, MGP, MPBOFF, MPCS and MPC
    * - vtoi
      - every device of XVTOI, A2 included
@@ -662,7 +669,7 @@ Every device of ring_vco is drawn in exactly one layout cell. The four arrays of
      - MRS, MRCLAMP with MHOLD, MPU, the boost source MBP, MBS, and CRI as 3 x 3 units in a dummy ring
    * - sequence
      - every device of XSEQ, and the enable inverters XE1 and XE2
-     - EN VREF BOOSTB ENA ENB HOLD PARK PB RI, the eight gate stack nodes XSEQ_*_M, VDD VSS
+     - EN VREF BOOSTB ENA ENB HOLD PARK PB RI VDD VSS
      - the nMOS of the nine inverters with the latches' first nMOS and MTD (two rows), the nand stacks with the latches' second nMOS (two rows), MCS, the detector's loads, the matching two pMOS leaves, MCSOFF with MTS, the detector's tail with MCSL (4 : 2), MTP, the detector's input pair, and CT as 2 x 2 units in a dummy ring
    * - cascodes
      - XMIRROR's MP0C, M12AC, M12BC, M12CC, MI1C and MPMOFF
@@ -671,24 +678,86 @@ Every device of ring_vco is drawn in exactly one layout cell. The four arrays of
    * - park
      - the park switches MPP and MPN of the three stages
      - VREF OUTP OUTN N1N N1P N2N N2P PARK VSS
-     - one leaf, MPP of each stage in one row on VREF and MPN in the other on VSS
+     - one leaf, MPP of each stage in one row on VREF and MPN in the other on VSS, whose pins give each stage node's P left of its N
 
 Each leaf is an array of one polarity, W and L (see Matched arrays), or an array of MiM units, in a ring of its own on its devices' bulk, and its name is the cell's with the leaf's added (bias_mirror). The leaves whose offset matters are matched: A1's, A2's and the detector's input pairs and loads in two-row common-centroid patterns, the divider as ``DBAABD``, and the NB mirror and the two tail mirrors. ``make check`` runs the centroid check on these and the neighbour, gates and rings checks on every transistor leaf, the MiM checks on every MiM leaf, and the rings check on each cell as a whole. A transistor leaf takes its W and L from the sizing and names each device's size, so the expander gives every finger the leaf's diffusion. The leaves ask for the bulk's met2 pins and the MiM leaves for ``met2_pins``, so that the router reaches every net on met2.
 
 The array drawer fixes some finger counts. A row whose devices have their source on the bulk must end on source strips, so such a device alone in a row needs an even number of fingers, and a matched pair in two rows needs four fingers each. The sizing therefore splits every single-finger device with its source on a rail into two fingers of half the width, and gives the amplifiers' pairs and loads four fingers of a quarter of the width, and the divider two fingers of half. The split keeps each device's W and L as a total, and the sizing and the schematic were run again with it (see the results). Two devices that drain into one net cannot share a leaf, so the parallel pMOS of each nand and the parallel nMOS of each nor are in different leaves. The replica capacitor (31.5 um square in the first sizing, over the drawer's 30 um) is nine units of 10.5 um, the Miller capacitor four units of 9.075 um and the timer four units of 6 um, each in a ring of dummy units, because the MiM drawer gives every active unit a neighbour on each side. The schematic writes these as units in parallel.
 
-``python vco/blocks.py CELL`` draws the cell's leaves into build/, writes the router's net list into build/blocks/CELL/, places the leaves and routes them with ``wurlay.router``. The schematic is flattened, every net of the top keeping its name in upper case and every inner net named by its path (``XBIAS_PCS``). A net that two leaves reach is routed, and a net that one leaf reaches is exported as a pin of the cell, because every port of a placed cell must be on a net. The cell's ports are the nets that other cells or the block's pins use, the supplies and these exported nets. The leaves are placed in shelves, the pMOS leaves first, then the nMOS and the MiM leaves, each kind tallest first, with 2.76 um between leaves and a channel of eight routing tracks under each shelf, and no shelf wider than the widest leaf or the side of a square of 1.2 times the leaves' area.
+``python vco/blocks.py CELL`` draws the cell's leaves into build/, writes the router's net list into build/blocks/CELL/, places the leaves and routes them with ``wurlay.router``. The schematic is flattened, every net of the top keeping its name in upper case and every inner net named by its path (``XBIAS_PCS``). The cell's ports are the nets that other cells or the block's pins use, and the supplies. A net that two leaves reach is routed, and so is every port, to its pad at the cell's edge. A net that one leaf reaches and no other cell uses, such as the middle node of a nand's stack, is joined inside that leaf and is an internal pin of the net list. The leaves are placed in shelves, the pMOS leaves first, then the nMOS and the MiM leaves, each kind tallest first, with 2.76 um between leaves and a channel of eight routing tracks under each shelf (4.6 um and ten tracks in sequence, whose logic leaves bring about forty lines to their channels), and no shelf wider than the widest leaf or the side of a square of 1.2 times the leaves' area.
+
+Each cell meets the level above at its edges. VDD has a met1 bar 0.46 um tall across the top of the leaves and VSS one across their bottom, each on the fifth grid row beyond the leaves, and the cell's route of each supply reaches its bar. A keep-out beyond each bar holds every route inside it, so the bar is the cell's outermost metal on its side, and a strap of the level above meets it from outside. The cell checks this after routing and refuses itself when any other metal or cut lies within 0.3 um of a bar's inner edge or beyond it. Every other port has a met1 pad of a via landing's size two rows inside the bar on the cell's pin side, the top for every cell but vtoi and sequence, whose pins face the row below them (sequence's channels are too full above its leaves for nine pads). A pad lies on the free column nearest the mean of its leaves' labels, at least three columns from the next pad. A route of the level above reaches a pad on met2 down its column, which nothing of the cell's own blocks, because the pad keeps other nets' met2 off the rows beside it and no route of the cell goes beyond the bar.
 
 The cell's netlist for LVS (build/schematic/CELL.spice) is not the routed netlist. It is the cell's devices from the schematic, flattened and sized by the schematic's own expander, with the leaves' kept dummies (``XDUMMY_n`` on a net other than the bulk) added, so that LVS compares the layout with the schematic and not with itself. Each cell is listed in signoff/vco.toml with that netlist and with its reduced extraction.
 
-``make coverage`` (part of ``make check``) runs ``vco/coverage.py`` on Magic's netlist of each of ring_vco's eleven cells. It first holds the partition: every device of the schematic in exactly one cell, and every device of a sub-block in exactly one of its leaves. It then counts the fingers and MiM units of each extracted netlist by kind, W and L, leaving out dummies (drain on source, or both plates on one net), and compares each cell, times the number of its placements, and the whole with the expanded schematic's ``m`` counts. A device drawn twice or not at all, a finger more or less, a size 1% off and a dummy off its strip each fail. A missing, unknown or unreadable netlist is an error (exit status 2). tests/test_coverage.py holds these cases on netlists written in Magic's form, and tests/test_blocks.py applies tests/faults/coverage_drop.patch (the leaf of XBIAS.XMSW removed) and tests/faults/coverage_twice.patch (XBIAS.XMNBOFF drawn in two leaves) to a copy of vco/blocks.py and requires the partition to be refused.
+``make coverage`` (part of ``make check``) runs ``vco/coverage.py`` on Magic's netlist of each of ring_vco's thirteen cells. It first holds the partition: every device of the schematic in exactly one cell, and every device of a sub-block in exactly one of its leaves. It then counts the fingers and MiM units of each extracted netlist by kind, W and L, leaving out dummies (drain on source, or both plates on one net), and compares each cell, times the number of its placements, and the whole with the expanded schematic's ``m`` counts. A device drawn twice or not at all, a finger more or less, a size 1% off and a dummy off its strip each fail. A missing, unknown or unreadable netlist is an error (exit status 2). tests/test_coverage.py holds these cases on netlists written in Magic's form, and tests/test_blocks.py applies tests/faults/coverage_drop.patch (the leaf of XBIAS.XMSW removed) and tests/faults/coverage_twice.patch (XBIAS.XMNBOFF drawn in two leaves) to a copy of vco/blocks.py and requires the partition to be refused.
+
+Block assembly
+~~~~~~~~~~~~~~
+
+``vco/layout.py`` assembles ring_vco from its thirteen cells, and ``make cells`` runs it once they are built. It draws crossed_pair and output_pair from cells/input_pair.toml into build/blocks/ring_vco/ and build/, places every cell, draws the supplies' straps and the block's pads, routes the net list ``vco/ring_vco.toml`` with ``wurlay.router``, and writes build/gds/ring_vco.gds with its record and the netlist for LVS, build/schematic/ring_vco.spice. The router's own netlist is not written, because build/spice/ring_vco.spice is the schematic.
+
+Stage 1's pair takes the ring's crossover, OUTP on its INN and OUTN on its INP. crossed_pair is input_pair's spec with its gates' pair given in the other order, INN left of INP, so that every cell gives each stage node's P pin one column left of its N pin and each stage's two nets can be routed side by side as translations of each other. output_pair is input_pair's spec under a name of its own, so that stage 3's ring, which drives the block's outputs, can be told from the others (the pair_ring_cut fault opens it alone). Both are in signoff/vco.toml's cell list, and ``make check`` runs the gates, centroid, neighbour, rings and pair-capacitance checks on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the top
+     - Cells, from the left
+   * - pMOS row
+     - crossed_pair, input_pair, output_pair, tail_mirror, 2.76 um apart, their tops in line
+   * - over the pMOS row
+     - cd_array, its pin stubs starting 2 um above the pairs
+   * - first nMOS row, 9.2 um (20 tracks) below
+     - stage_loads and park under the pairs, vtoi, and cascodes under the mirror's pins
+   * - second nMOS row, 11.04 um (24 tracks) below
+     - replica_amp, sequence, replica_switches, bias
+
+cd_array lies over the three pairs and the left end of the mirror, and reaches down over the tops of stage_loads, park and vtoi. Its units and sheet are met3 and met4, which no cell under it uses, since none there holds a MiM leaf, and its bottom plate on VSS shields the rows. Its met2 stubs and pin row lie above the pMOS row and its strap, so the stage nodes reach the Cd pins in a channel above the pairs and the loads and park switches in the channel below them. Over the rows the block takes 69,501 um2. ``python vco/layout.py --cd-study`` estimates the block with the array beside the rows from the outlines of the cells placed so, grown by the built block's margin: 84,800 um2 with it above the pMOS row and a channel between, and 90,326 um2 with it left of the rows. The array therefore lies over the rows.
+
+VDD and VSS are straps, drawn before the routes and given to the router as supplies. VDD's strap lies on the top sides of the four pMOS rings, run 0.3 um outward and joined across the gaps, and on a met1 rail along the VDD bars of each row of sub-blocks. Every bar of a row lies half a bar above a grid row, so the bars of a row are in line, and the assembler refuses the floorplan otherwise. A met2 spine 3.68 um right of the cells joins the rails through a via on each. VSS has a met1 rail under each nMOS row on the VSS bar of its tallest cell (vtoi and replica_amp), a met2 riser with a via at each end from every other bar and from the VSS pins of stage_loads and park, and a met1 strap along cd_array's pin row from its leftmost VSS pin, whose via's met2 is no wider than the pin, because the next pin is 0.18 um away. A met2 spine left of the cells joins them. The supplies' pads are the spines' outer ends, VDD's at the top right corner and VSS's at the bottom left.
+
+Every other pin of the block is a met2 pad 0.26 um wide and 1 um long on a grid node at the block's edge, labelled with the pin's name: VC, VREF and EN beyond the VSS spine on the left, IBIAS beyond the VDD spine on the right, and OUTP and OUTN above cd_array's output pins, P left of N.
+
+The net list routes the six stage nodes as three pairs, each net joining its pair's drains, the next pair's gates, its load, its Cd pin and its park switch, and the block's outputs their pads too. The other nets join the tails and the mirror's halves to the cascodes, the bias lines, the replica loop, the sequence's lines and the inputs to their pads. The route takes about 40 s. Its record gives each pair's way and the stubs that evened it (doc/results.rst, Block assembly, has the lengths and cuts of a run).
+
+The netlist for LVS is the schematic with every device flattened to the top, sized by the schematic's own expander as the sub-block cells' are, and the kept dummies of every placed cell. These are the dummy lines of each cell's netlist for LVS (the drawer's for the arrays and stage pairs, a sub-block's own for a sub-block), renamed into the instance (``Xpair1_DUMMY_0``), with each net on a port of the cell taken to the block's net on that port, as TAIL to T1. A sub-block's inner nets already carry the schematic's flattened names. ``make dummies`` (part of ``make check``) runs ``vco/dummies.py`` on Magic's netlist of the block and this netlist. A kept dummy is a transistor whose drain and source are one net other than its bulk, counted by that net, its gate, its bulk, model, W and L, with names in lower case as ngspice and netgen read them. The check fails when the two counts differ in any key, and a missing file, a transistor without four nets or without a plain W, L and m, and a netlist that ends inside a ``.subckt`` are errors (exit status 2). tests/test_dummies.py holds a dummy more on either side, one of another L, net or gate, a bulk dummy that neither side counts, ``m``, and each bad input.
+
+signoff/vco.toml gives ring_vco this layout and netlist with parasitics "c" and its reduced extraction (``make reduced``), on which every row is judged. ``make check`` runs the rings check on ring_vco flattened, so every ring of its cells is found where it is placed, the routes check with its pairs from vco/ring_vco.toml, and the pair-capacitance check on each stage's two nets in Magic's netlist of the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Must fail
+   * - ibias_left_on
+     - the powerdown bench's reference left on with EN low
+     - spec:powerdown_current
+   * - pair_ring_cut
+     - output_pair's ring opened by one tap's length in the ring drawer
+     - make rings on ring_vco
+   * - metal_spacing_cut
+     - the met2 riser from stage_loads' VSS pin moved 0.15 um toward its VBN pin, 0.05 um from it
+     - drc
+   * - unequal_pair_routes
+     - the router's comparing and evening skipped for N1P and N1N, the second carried on by stubs
+     - make routes on ring_vco
+   * - replica_double_w
+     - M5 drawn at eight fingers in stage_loads, centred, with the ratio declared
+     - lvs:ring_vco
+   * - vtoi_open
+     - MCAS's drain drawn on a net of its own inside vtoi, so that no route joins the V-to-I output to PM
+     - lvs:ring_vco
+
+Each layout fault's build is ``make cells``, which rebuilds what its patch touches and ring_vco. The plan holds the last two to spec:swing_high and spec:tuning_high. signoff cannot judge a spec row on a layout that fails LVS, so they are held to LVS and their spec rows' form is a pending row (doc/results.rst, Faults on the layout, says what was seen).
 
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. Until the ring is laid out and extracted, each bench also puts a capacitor on each of the six stage nodes that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance). The inner nodes are reached by their path in the instance, as in ``cwire1p xdut.n1p 0 140.7f``, and the outputs by their nets. Stand-ins are the capacitors whose names begin with ``cwire``, and the extracted netlist will replace them.
+The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. The benches run ring_vco's reduced extraction, which carries the wiring of every node, so they carry no other capacitor. The tests that run a bench on the schematic (tests/test_bench_points.py and tests/test_vco_point.py) add a capacitor on each stage node that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance), named ``cwire``, on the inner nodes by their path in the instance (``cwire_n1p xdut.n1p 0 156.4f``) and on the outputs by their nets.
 
-``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails when a stage node's stand-ins to ground differ from the sizing's value by more than 0.1%, and on a stand-in on any other net. A sizing without the stand-in table fails. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
+``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails on a wiring stand-in on any net, a capacitor whose name begins with ``cwire``, because the extracted block carries its wiring and a stand-in would count it twice. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
 ``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
 
@@ -758,4 +827,4 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
 
 ``tests/test_swing_post.py`` and ``tests/test_pushing_post.py`` hold both scripts to synthetic runs. ``tests/test_bench_points.py`` runs each deck once in ngspice with the sizing's corner header and holds it to a second simulation: the swing of sample 1's point_20 against a plain transient of the same sample at the same VC read with ``.meas`` (pp of V(OUTP) - V(OUTN) over the same window) within 1%, with the plain run's frequency within 0.1% of the bench's and the circuit without mismatch more than 1% away; and the pushing figure at tt against three plain transients at the bench's VC and 3.2, 3.3 and 3.4 V, whose ``.meas`` frequencies over 20 periods give the figure within 1%.
 
-Two planted cases of the plan are patches to the schematic's template, ``vco/ring_vco.spice``, and their fault entries rebuild the schematic with ``make schematic``. ``tests/faults/replica_double_w.patch`` gives the replica load M5 twice the stage loads' W, and must fail ``spec:swing_high/schematic``. ``tests/faults/vtoi_open.patch`` cuts the V-to-I cascode's drain from the mirror, so that only the offset current feeds the ring, and must fail ``spec:tuning_high/schematic``. Once the VCO's layout exists both move to the layout generator.
+The plan's two spec faults were first planted on the schematic's template, ``vco/ring_vco.spice``, where they failed ``spec:swing_high/schematic`` and ``spec:tuning_high/schematic``. With the layout, signoff judges every row on the extraction alone and has no ``/schematic`` item, so both are planted in the layout's generators (see Block assembly).

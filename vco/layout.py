@@ -5,13 +5,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "vco"))
+# this checkout's library ahead of the installed one, which in a copy of the project, such as a planted fault's,
+# is still the original's
+sys.path[:0] = [str(ROOT), str(ROOT / "vco")]
 
 import blocks  # noqa: E402
 
 from wurlay import router  # noqa: E402
 from wurlay.cell import read_any, write_views, build as build_cell  # noqa: E402
-from wurlay.router import Pad, Placement, Strap, built_record, ring_metal, strap_via  # noqa: E402
+from wurlay.router import Pad, Placement, Strap, ring_metal, strap_via  # noqa: E402
 from wurlay.spec import SpecError  # noqa: E402
 from wurlay.tech import ROUTE_PITCH as P  # noqa: E402
 
@@ -42,6 +44,8 @@ PAD_WIDTH = 260
 PAD_LENGTH = 1000
 PAD_ROOM = 4
 TOP_ROOM = 14
+# VREF's pad above the replica amplifier's middle and EN's below the sequence's, this many pitches, apart from VC's
+INPUT_STEP = 20
 
 
 # the cell of each instance
@@ -108,101 +112,72 @@ class Floor:
             self.layouts[cell] = layout
         return self.layouts[cell]
 
-    def outline(self, cell):
-        box = self.layout(cell).top_cell().bbox()
+    def outline(self, name):
+        box = self.layout(CELLS[name]).top_cell().bbox()
         return box.left, box.bottom, box.right, box.top
 
-    def place(self, name, cell, left=None, top=None, right=None, x=None, y=None):
-        x0, y0, x1, y1 = self.outline(cell)
-        if x is None:
-            x = snap_up(left - x0) if right is None else snap_down(right - x1)
-        if y is None:
-            y = snap_down(top - y1)
-        self.placed[name] = Placement(name, cell, x, y)
+    def place(self, name, left=None, top=None, x=None, y=None):
+        """Places an instance by the left and top of its outline, or at an origin."""
+        x0, _, _, y1 = self.outline(name)
+        x = snap_up(left - x0) if x is None else x
+        y = snap_down(top - y1) if y is None else y
+        self.placed[name] = Placement(name, CELLS[name], x, y)
         return self.box(name)
 
     def box(self, name):
         placement = self.placed[name]
-        x0, y0, x1, y1 = self.outline(placement.cell)
+        x0, y0, x1, y1 = self.outline(name)
         return placement.x + x0, placement.y + y0, placement.x + x1, placement.y + y1
 
     def row(self, names, left, top):
-        for name, cell in names:
-            left = self.place(name, cell, left=left, top=top)[2] + GAP * P
+        """Instances side by side from left, their outlines' tops at top; returns the next free left."""
+        for name in names:
+            left = self.place(name, left=left, top=top)[2] + GAP * P
         return left
 
     def ring(self, name, side):
         placement = self.placed[name]
-        x0, y0, x1, y1 = ring_metal(self.build_dir, placement.cell, side)
+        x0, y0, x1, y1 = ring_metal(self.build_dir, CELLS[name], side)
         return placement.x + x0, placement.y + y0, placement.x + x1, placement.y + y1
 
-    def pin(self, name, label, lowest=True):
-        """The point of a placed cell's met2 label, the lowest one or the highest."""
+    def pin(self, name, label):
+        """The lowest point of a placed cell's met2 label, the leftmost of those."""
         placement = self.placed[name]
-        layout = self.layout(placement.cell)
+        layout = self.layout(CELLS[name])
         points = [point for text, point in router.texts(layout, layout.top_cell(), "met2.label") if text == label]
         if not points:
             raise LayoutError(f"{name} has no met2 label {label}")
-        point = min(points, key=lambda point: (point.y, point.x)) if lowest else \
-            max(points, key=lambda point: (point.y, -point.x))
+        point = min(points, key=lambda point: (point.y, point.x))
         return placement.x + point.x, placement.y + point.y
 
 
 def placements(build_dir):
+    """The cells, the straps of VDD and VSS and the block's pads, for the router."""
     floor = Floor(build_dir)
 
     # pMOS row: the three stage pairs, then the tail mirror
-    right = floor.row([(name, CELLS[name]) for name in ("pair1", "pair2", "pair3", "mirror")], 0, 0)
-    row_p_bottom = min(floor.box(name)[1] for name in ("pair1", "pair2", "pair3", "mirror"))
-    row_p_top = max(floor.box(name)[3] for name in ("pair1", "pair2", "pair3", "mirror"))
+    row_p = ("pair1", "pair2", "pair3", "mirror")
+    floor.row(row_p, 0, 0)
+    row_p_bottom = min(floor.box(name)[1] for name in row_p)
+    row_p_top = max(floor.box(name)[3] for name in row_p)
 
     # cd_array over the pairs, its pin stubs above the row
-    cd_x0 = floor.outline("cd_array")[0]
-    floor.place("cd", CELLS["cd"], x=snap_up(floor.box("pair1")[0] - cd_x0),
+    floor.place("cd", x=snap_up(floor.box("pair1")[0] - floor.outline("cd")[0]),
                 y=snap_up(row_p_top + CD_CLEAR - stub_bottom(floor)))
 
-    # first nMOS row: the loads and the park switches under the pairs, the V-to-I, and the cascodes under the
-    # mirror's pins
+    # first nMOS row: the loads and the park switches under the pairs, the V-to-I converter, and the cascodes
+    # under the mirror's pins
     row_1_top = row_p_bottom - CHANNEL_A * P
-    left = floor.row([(name, CELLS[name]) for name in ("loads", "park", "vtoi")], floor.box("pair1")[0], row_1_top)
-    floor.place("cascodes", CELLS["cascodes"], left=max(left, floor.box("mirror")[2] - (floor.outline("cascodes")[2]
-                                                                               - floor.outline("cascodes")[0])),
-                top=row_1_top)
+    left = floor.row(("loads", "park", "vtoi"), floor.box("pair1")[0], row_1_top)
+    width = floor.outline("cascodes")[2] - floor.outline("cascodes")[0]
+    floor.place("cascodes", left=max(left, floor.box("mirror")[2] - width), top=row_1_top)
     row_1_bottom = min(floor.box(name)[1] for name in ("loads", "park", "vtoi", "cascodes"))
 
     # second nMOS row
-    row_2_top = row_1_bottom - CHANNEL_B * P
-    floor.row([(name, CELLS[name]) for name in ("amp", "seq", "switches", "bias")], floor.box("pair1")[0], row_2_top)
+    floor.row(("amp", "seq", "switches", "bias"), floor.box("pair1")[0], row_1_bottom - CHANNEL_B * P)
 
-    found = list(floor.placed.values())
-    straps, spines = supplies(floor, row_p_top, row_1_top, row_2_top)
-    return found + straps + pads(floor, spines)
-
-
-def pad(net, x, y, vertical=True):
-    """A met2 pad centred on the grid node nearest (x, y)."""
-    i, j = round(x / P) * P, round(y / P) * P
-    if vertical:
-        return Pad(net, "met2", (i - PAD_WIDTH // 2, j - PAD_LENGTH // 2, i + PAD_WIDTH // 2, j + PAD_LENGTH // 2))
-    return Pad(net, "met2", (i - PAD_LENGTH // 2, j - PAD_WIDTH // 2, i + PAD_LENGTH // 2, j + PAD_WIDTH // 2))
-
-
-def pads(floor, spines):
-    """The block's pins at its edges: the supplies at the ends of their spines, the outputs above the Cd array's
-    output pins, the inputs beside the cells that take them."""
-    (vss_x, vss_bottom), (vdd_x, vdd_top) = spines
-    found = [Pad("VDD", "met2", (vdd_x - SPINE // 2, vdd_top, vdd_x + SPINE // 2, vdd_top + PAD_LENGTH)),
-             Pad("VSS", "met2", (vss_x - SPINE // 2, vss_bottom - PAD_LENGTH, vss_x + SPINE // 2, vss_bottom))]
-    top = max(floor.box(name)[3] for name in floor.placed) + TOP_ROOM * P
-    for net in ("OUTP", "OUTN"):
-        x, _ = floor.pin("cd", net)
-        found.append(pad(net, x, top))
-    left = vss_x - SPINE // 2 - PAD_ROOM * P
-    right = vdd_x + SPINE // 2 + PAD_ROOM * P
-    middle = {name: (floor.box(name)[1] + floor.box(name)[3]) // 2 for name in ("vtoi", "seq", "bias", "amp")}
-    found += [pad("VC", left, middle["vtoi"]), pad("VREF", left, middle["amp"] + 20 * P),
-              pad("EN", left, middle["seq"] - 20 * P), pad("IBIAS", right, middle["bias"])]
-    return found
+    straps, spines = supplies(floor)
+    return list(floor.placed.values()) + straps + pads(floor, spines)
 
 
 def stub_bottom(floor):
@@ -210,73 +185,72 @@ def stub_bottom(floor):
     import klayout.db as db
     from wurlay.tech import LAYERS
 
-    layout = floor.layout("cd_array")
+    layout = floor.layout(CELLS["cd"])
     return db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*LAYERS["met2"]))).bbox().bottom
 
 
-def supplies(floor, row_p_top, row_1_top, row_2_top):
+def supplies(floor):
+    """The straps: VDD on the pMOS rings' top sides and on a rail over each row of blocks, VSS on a rail under each
+    nMOS row and along the Cd array's pin row, each supply's rails joined by a met2 spine beyond the cells, VDD's on
+    the right and VSS's on the left. Returns the straps and each spine's x with its outer end."""
     boxes = [floor.box(name) for name in floor.placed]
-    left = min(box[0] for box in boxes)
-    right = max(box[2] for box in boxes)
-    bottom = min(box[1] for box in boxes)
-    top = max(box[3] for box in boxes)
+    left, bottom = min(box[0] for box in boxes), min(box[1] for box in boxes)
+    right, top = max(box[2] for box in boxes), max(box[3] for box in boxes)
     vss_x = snap_down(left - SPINE_ROOM * P)
     vdd_x = snap_up(right + SPINE_ROOM * P)
+    half = SPINE // 2
     straps = []
 
-    # VDD: the pMOS rings' top sides, the bars of the blocks, one spine on the right
-    rail_top = 0
-    pieces = []
+    # the pMOS rings' top sides, each run outward and joined to the next across the gap
+    sides = []
     for name in ("pair1", "pair2", "pair3", "mirror"):
         x0, y0, x1, y1 = floor.ring(name, "top")
-        pieces.append((x0, y0, x1, y1 + REACH))
-        rail_top = max(rail_top, y1 + REACH)
-    for (x0, y0, x1, y1), (u0, v0, u1, v1) in zip(pieces, pieces[1:]):
+        sides.append((x0, y0, x1, y1 + REACH))
+    straps += [Strap("VDD", "met1", side) for side in sides]
+    for (_, y0, x1, y1), (u0, v0, _, v1) in zip(sides, sides[1:]):
         straps.append(Strap("VDD", "met1", (x1 - 100, max(y0, v0), u0 + 100, min(y1, v1))))
-    straps += [Strap("VDD", "met1", piece) for piece in pieces]
-    last = pieces[-1]
-    straps.append(Strap("VDD", "met1", (last[2] - 100, last[1], vdd_x + SPINE // 2, last[3])))
-    spine_top = max(last[3], top)
+    last = sides[-1]
+    straps.append(Strap("VDD", "met1", (last[2] - 100, last[1], vdd_x + half, last[3])))
     straps += strap_via("VDD", vdd_x, (last[1] + last[3]) // 2 // 5 * 5)
 
+    # a rail on the VDD bars of each row of blocks; every bar's top edge lies half a bar above a grid row, so the
+    # bars of a row are in line
+    lowest = None
     for names in (("vtoi", "cascodes"), ("amp", "seq", "switches", "bias")):
-        # every bar's top edge lies half a bar above a grid row, so the bars of one row meet one rail
         tops = {floor.box(name)[3] for name in names}
         if len(tops) != 1:
             raise LayoutError(f"the VDD bars of {', '.join(names)} are not in line")
-        x0, row_top = min(floor.box(name)[0] for name in names), tops.pop()
-        rail = (x0, row_top, vdd_x + SPINE // 2, row_top + RAIL)
-        straps.append(Strap("VDD", "met1", rail))
-        straps += strap_via("VDD", vdd_x, (rail[1] + rail[3]) // 2 // 5 * 5)
-    straps.append(Strap("VDD", "met2", (vdd_x - SPINE // 2, rail[1], vdd_x + SPINE // 2, spine_top)))
+        lowest = tops.pop()
+        straps.append(Strap("VDD", "met1", (min(floor.box(name)[0] for name in names), lowest, vdd_x + half,
+                                            lowest + RAIL)))
+        straps += strap_via("VDD", vdd_x, (lowest + RAIL // 2) // 5 * 5)
+    straps.append(Strap("VDD", "met2", (vdd_x - half, lowest, vdd_x + half, max(last[3], top))))
 
-    # VSS: the bars and met2 pins of the nMOS cells down to a rail under each row, one spine on the left
-    for row_bottom, bars, pins in ((min(floor.box(name)[1] for name in ("loads", "park", "vtoi")), ("vtoi",),
-                                    ("loads", "park")),
-                                   (bottom, ("amp", "seq", "switches", "bias"), ())):
-        rail_y = row_bottom - RAIL
-        straps.append(Strap("VSS", "met1", (vss_x - SPINE // 2, rail_y, max(floor.box(name)[2] for name in bars),
-                                            row_bottom)))
-        straps += strap_via("VSS", vss_x, rail_y + RAIL // 2)
+    # a rail under each nMOS row, on the VSS bar of its tallest block, with a riser from every other bar and from
+    # the loads' and the park switches' VSS pins
+    for bars, pins in ((("vtoi",), ("loads", "park")), (("amp", "seq", "switches", "bias"), ())):
+        row_bottom = min(floor.box(name)[1] for name in bars + pins)
+        rail = row_bottom - RAIL
+        straps.append(Strap("VSS", "met1", (vss_x - half, rail, max(floor.box(name)[2] for name in bars), row_bottom)))
+        straps += strap_via("VSS", vss_x, rail + RAIL // 2)
         for name in bars:
-            x0, y0, x1, y1 = floor.box(name)
+            x0, y0, _, _ = floor.box(name)
             if y0 > row_bottom:
-                # a riser from the bar's left end down to the rail
-                x = snap_up(x0 + 1000)
-                straps.append(Strap("VSS", "met2", (x - 130, rail_y, x + 130, y0 + BAR_MIDDLE)))
-                straps += strap_via("VSS", x, y0 + BAR_MIDDLE) + strap_via("VSS", x, rail_y + RAIL // 2)
+                x, y = snap_up(x0 + 1000), y0 + blocks.BAR_HALF
+                straps.append(Strap("VSS", "met2", (x - 130, rail, x + 130, y)))
+                straps += strap_via("VSS", x, y) + strap_via("VSS", x, rail + RAIL // 2)
         for name in pins:
             x, y = floor.pin(name, "VSS")
-            straps.append(Strap("VSS", "met2", (x - 130, rail_y, x + 130, y)))
-            straps += strap_via("VSS", x, rail_y + RAIL // 2)
+            straps.append(Strap("VSS", "met2", (x - 130, rail, x + 130, y)))
+            straps += strap_via("VSS", x, rail + RAIL // 2)
 
     # cd_array's VSS from its leftmost pin along its pin row to the spine; the via's met2 is no wider than the
     # pin, which has another pin 0.18 um beside it
     x, y = floor.pin("cd", "VSS")
-    straps.append(Strap("VSS", "met1", (vss_x - SPINE // 2, y - 130, x + 160, y + 130)))
+    straps.append(Strap("VSS", "met1", (vss_x - half, y - 130, x + 160, y + 130)))
     straps += narrow_via("VSS", x, y) + strap_via("VSS", vss_x, y)
-    straps.append(Strap("VSS", "met2", (vss_x - SPINE // 2, bottom - RAIL, vss_x + SPINE // 2, y + 245)))
-    return straps, ((vss_x, bottom - RAIL), (vdd_x, spine_top))
+    straps.append(Strap("VSS", "met2", (vss_x - half, bottom - RAIL, vss_x + half, y + 245)))
+    return straps, ((vss_x, bottom - RAIL), (vdd_x, max(last[3], top)))
 
 
 def narrow_via(net, x, y):
@@ -285,8 +259,27 @@ def narrow_via(net, x, y):
             Strap(net, "met2", (x - 130, y - 160, x + 130, y + 160))]
 
 
-# the middle of a block's VSS bar above its outline's bottom edge
-BAR_MIDDLE = blocks.BAR_HALF
+def pad(net, x, y):
+    """A vertical met2 pad on the grid node nearest (x, y)."""
+    i, j = round(x / P) * P, round(y / P) * P
+    return Pad(net, "met2", (i - PAD_WIDTH // 2, j - PAD_LENGTH // 2, i + PAD_WIDTH // 2, j + PAD_LENGTH // 2))
+
+
+def pads(floor, spines):
+    """The block's pins at its edges: the supplies at the outer ends of their spines, the outputs above the Cd
+    array's output pins, and the inputs beside the cells that take them."""
+    (vss_x, vss_end), (vdd_x, vdd_end) = spines
+    half = SPINE // 2
+    found = [Pad("VDD", "met2", (vdd_x - half, vdd_end, vdd_x + half, vdd_end + PAD_LENGTH)),
+             Pad("VSS", "met2", (vss_x - half, vss_end - PAD_LENGTH, vss_x + half, vss_end))]
+    top = max(floor.box(name)[3] for name in floor.placed) + TOP_ROOM * P
+    found += [pad(net, floor.pin("cd", net)[0], top) for net in ("OUTP", "OUTN")]
+    left = vss_x - half - PAD_ROOM * P
+    right = vdd_x + half + PAD_ROOM * P
+    middle = {name: (floor.box(name)[1] + floor.box(name)[3]) // 2 for name in ("vtoi", "seq", "bias", "amp")}
+    found += [pad("VC", left, middle["vtoi"]), pad("VREF", left, middle["amp"] + INPUT_STEP * P),
+              pad("EN", left, middle["seq"] - INPUT_STEP * P), pad("IBIAS", right, middle["bias"])]
+    return found
 
 
 def cell_netlist(build_dir, cell):
@@ -338,6 +331,36 @@ def lvs_netlist(build_dir="build", sizing_path=ROOT / "vco" / "sizing.toml"):
     return "\n".join(lines) + "\n"
 
 
+def cd_study(build_dir="build"):
+    """The block's area with cd_array over the rows, as built, and estimates with it beside them: above the pMOS row
+    with a channel between, or left of the rows. An estimate is the outline of the cells placed so, grown by the
+    built block's own margin beyond its cells (spines, pads and routes)."""
+    import klayout.db as db
+
+    floor = Floor(build_dir)
+    for item in placements(build_dir):
+        if isinstance(item, Placement):
+            floor.placed[item.name] = item
+    layout = db.Layout()
+    layout.read(str(Path(build_dir) / "gds" / f"{TOP}.gds"))
+    block = layout.top_cell().bbox()
+
+    def outline(names):
+        boxes = [floor.box(name) for name in names]
+        return (max(box[2] for box in boxes) - min(box[0] for box in boxes),
+                max(box[3] for box in boxes) - min(box[1] for box in boxes))
+
+    width, height = outline(floor.placed)
+    margin = block.width() - width, block.height() - height
+    rows = outline([name for name in floor.placed if name != "cd"])
+    x0, y0, x1, y1 = floor.outline("cd")
+    cd = x1 - x0, y1 - y0
+    above = (max(rows[0], cd[0]) + margin[0]) * (rows[1] + cd[1] + CHANNEL_A * P + margin[1])
+    left = (rows[0] + cd[0] + GAP * P + margin[0]) * (max(rows[1], cd[1]) + margin[1])
+    return {"over the rows": block.width() * block.height() / 1e6, "above the pMOS row": above / 1e6,
+            "left of the rows": left / 1e6}
+
+
 def build(build_dir="build"):
     build_pairs(build_dir)
     placed = placements(build_dir)
@@ -352,14 +375,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="draw ring_vco from its cells")
     parser.add_argument("--build", default="build")
     parser.add_argument("--pairs", action="store_true", help="draw stage 1's and stage 3's pairs only")
+    parser.add_argument("--cd-study", action="store_true", help="print the block's area with cd_array over the "
+                                                                 "rows, as built, and estimates with it beside them")
     args = parser.parse_args(argv)
     try:
-        paths = build_pairs(args.build) if args.pairs else build(args.build)
+        if args.cd_study:
+            for where, area in cd_study(args.build).items():
+                print(f"cd_array {where}: {area:,.0f} um2")
+            return 0
+        written = ([path for paths in build_pairs(args.build).values() for path in paths.values()] if args.pairs
+                   else list(build(args.build).values()))
     except (OSError, LayoutError, SpecError, blocks.BlockError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
-    for path in (paths.values() if not args.pairs else [p for found in paths.values() for p in found.values()]):
-        print(path)
+    print("\n".join(str(path) for path in written))
     return 0
 
 
