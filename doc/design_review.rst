@@ -245,8 +245,8 @@ With the rings and the router built, the plan for assembling ring_vco was read o
      - the CI budget as tabulated left out the layout faults' rebuilds and the fourth cheap fault, about 64 minutes on 2 cores in all
      - medium
      - the omitted items enter the table, and the benches' coarse passes, windows and point counts are cut, never the rows, corners or samples
-     - the whole .ci/run timed under taskset -c 0,1 on a clean clone with the extracted block, every bench and every fault (doc/results.rst, Block assembly, Run time)
-     - no (part:timed_ci)
+     - the whole .ci/run timed under taskset -c 0,1 on a clean clone with the extracted block, every bench built so far and every fault: 30 min 24 s at commit c397a48 (doc/results.rst, Block assembly, Run time)
+     - yes for what is built; the jitter and model benches are still to be timed (part:timed_ci)
    * - 32
      - the ring's pairs by this router: input_pair gave OUTN left of OUTP and stage_loads OUTPk left of OUTNk, so neither pair mode could join them
      - high

@@ -686,7 +686,7 @@ The array drawer fixes some finger counts. A row whose devices have their source
 
 ``python vco/blocks.py CELL`` draws the cell's leaves into build/, writes the router's net list into build/blocks/CELL/, places the leaves and routes them with ``wurlay.router``. The schematic is flattened, every net of the top keeping its name in upper case and every inner net named by its path (``XBIAS_PCS``). The cell's ports are the nets that other cells or the block's pins use, and the supplies. A net that two leaves reach is routed, and so is every port, to its pad at the cell's edge. A net that one leaf reaches and no other cell uses, such as the middle node of a nand's stack, is joined inside that leaf and is an internal pin of the net list. The leaves are placed in shelves, the pMOS leaves first, then the nMOS and the MiM leaves, each kind tallest first, with 2.76 um between leaves and a channel of eight routing tracks under each shelf (4.6 um and ten tracks in sequence, whose logic leaves bring about forty lines to their channels), and no shelf wider than the widest leaf or the side of a square of 1.2 times the leaves' area.
 
-Each cell meets the level above at its edges. VDD has a met1 bar 0.46 um tall across the top of the leaves and VSS one across their bottom, each on the fifth grid row beyond the leaves, and the cell's route of each supply reaches its bar. A keep-out beyond each bar holds every route inside it, so the bar is the cell's outermost metal on its side, and a strap of the level above meets it from outside. The cell checks this after routing and refuses itself when any other metal or cut lies within 0.3 um of a bar's inner edge or beyond it. Every other port has a met1 pad of a via landing's size two rows inside the bar on the cell's pin side, the top for every cell but vtoi and sequence, whose pins face the row below them (sequence's channels are too full above its leaves for nine pads). A pad lies on the free column nearest the mean of its leaves' labels, at least three columns from the next pad. A route of the level above reaches a pad on met2 down its column, which nothing of the cell's own blocks, because the pad keeps other nets' met2 off the rows beside it and no route of the cell goes beyond the bar.
+Each cell meets the level above at its edges. VDD has a met1 bar 0.46 um tall across the top of the leaves and VSS one across their bottom, each on the fifth grid row beyond the leaves, and the cell's route of each supply reaches its bar. A keep-out beyond each bar holds every route inside it, so the bar is the cell's outermost metal on its side, and a strap of the level above meets it from outside. The cell checks this after routing and refuses itself when any other metal or cut lies within 0.3 um of a bar's inner edge or beyond it. Every other port has a met1 pad of a via landing's size two rows inside the bar on the cell's pin side. That is the top for every cell but two: vtoi's pads face the row below it, and sequence's lie along its bottom, because its channels above the leaves left no room for the pads' routes (XSEQ_TN found no path to its pullup leaf with the pads on top). A pad lies on the free column nearest the mean of its leaves' labels, at least three columns from the next pad. A route of the level above reaches a pad on met2 down its column, which nothing of the cell's own blocks, because the pad keeps other nets' met2 off the rows beside it and no route of the cell goes beyond the bar.
 
 The cell's netlist for LVS (build/schematic/CELL.spice) is not the routed netlist. It is the cell's devices from the schematic, flattened and sized by the schematic's own expander, with the leaves' kept dummies (``XDUMMY_n`` on a net other than the bulk) added, so that LVS compares the layout with the schematic and not with itself. Each cell is listed in signoff/vco.toml with that netlist and with its reduced extraction.
 

@@ -1457,3 +1457,186 @@ In the CI run above ``make sweep`` routed the pairs field again, signoff's DRC f
      - 9
 
 No placement was routed equal by the second net following the first without stubs. A first form of the trials, in the working checkout of commit 74189de, kept each load 3 um from the other but not from the pair, and there stubs of 21 to 63 steps were taken at 9 of 600 placements. Each of those placements has a load whose outline comes within 3 um of the pair's, which the present form leaves out.
+
+Block assembly
+--------------
+
+``vco/layout.py`` assembles ring_vco from its thirteen cells (see the manual's Block assembly). The figures below come from ``.ci/run`` of commit c397a48 in a fresh clone beside ../shared with an empty HOME, under ``taskset -c 0,1``, on 2026-12-24, unless another run is named. The run ended ``SIGNOFF OPEN``: lock, drc, lvs and pex passed for all 30 cells, faults passed 6 of 6, and the spec check failed only the two rows listed in signoff/pending. 1062 unit tests passed with one expected failure, listed in signoff/pending, and ``make check`` and ``make sweep`` passed.
+
+Layout
+~~~~~~
+
+ring_vco has no violation in the kit's KLayout deck or in Magic's full rules, and its 190 devices and 8 ports match the netlist for LVS, build/schematic/ring_vco.spice, with sizes. Magic's netlist of the block holds 950 devices, which the reduction merges to 408, and 4,998 fF of wiring. ``make dummies`` found the 48 dummies that the extraction keeps equal to the 48 that the netlist for LVS lists: 4 on each stage's tail, 2 on each of the mirror's five halves, and those of the amplifiers' tails, the divider, the cascode diodes and the single-finger leaves.
+
+The block's outline is 257.46 by 269.95 um, 69,501 um2, against the 20,000 um2 of the area row, which is a stretch row. Its thirteen cells take 45,428 um2 by signoff's areas, 40,306 um2 without cd_array, which lies over the others, and the seven sub-blocks 34,457 um2 of that, up from 31,661 um2 before their supply bars and port pads. The rows' channels, the supplies' spines and the pads take the rest. ``python vco/layout.py --cd-study`` on the same build estimates 84,800 um2 with cd_array above the pMOS row and 90,326 um2 with it left of the rows, so the array lies over them. tests/test_layout.py holds both estimates to a hand calculation.
+
+``vco/layout.py`` drew the stage pairs and placed, strapped and routed the block's 30 nets in 36 s on one idle core (``taskset -c 3``, commit c397a48's tree). Each stage pair was routed side by side with its N net first and its P net following, at the cut price of 20. N1N took a stub of two steps on met1 and OUTP one of two steps, and the routes check, which counts each output pad as a run of its net, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Length (um)
+     - Layers (um)
+     - Cuts
+   * - N1P, N1N
+     - 72.220, 72.220
+     - met1 57.500, met2 14.720; met1 58.420, met2 13.800
+     - 7, 7 (vias)
+   * - N2P, N2N
+     - 57.040, 57.500
+     - li1 0.920, met1 33.580, met2 22.540; li1 0.460, met1 34.500, met2 22.540
+     - 8, 8 (6 vias and 2 mcons each)
+   * - OUTP, OUTN
+     - 91.760, 91.760
+     - met1 58.420, met2 33.340; met1 57.500, met2 34.260
+     - 10, 10 (vias)
+
+The rings check found 47 rings in ring_vco flattened, each closed around its diffusion, 70 in all, and crossed_pair and output_pair each pass the gates, centroid, neighbour, rings and pair-capacitance checks on their own (0.30% on the drains and 0.05% on the gates).
+
+Stage nodes
+~~~~~~~~~~~
+
+The table gives each stage node's wiring in Magic's netlist of the block, every C line on the net (``make pair-caps``), against the sizing's figure, the cells' wiring read from their own extraction and the 40 fF route allowance (``[node.stand_in_ff]`` of vco/sizing.toml). The block's routes and the park switches' cell add 30.5 to 35.9 fF to the cells' wiring, so every node is 4.1 to 9.5 fF lighter than the sizing took, and the MiM units are the sizing's, 14 on each inner node and 13 on the outputs. Each pair's two nets lie within 1% of each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Sizing (fF)
+     - Extracted (fF)
+     - Pair apart
+   * - N1P, N1N
+     - 156.4, 156.7
+     - 149.4, 150.9
+     - 0.96%
+   * - N2P, N2N
+     - 160.4, 160.7
+     - 151.3, 151.2
+     - 0.09%
+   * - OUTP, OUTN
+     - 173.9, 174.1
+     - 169.4, 170.0
+     - 0.41%
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+Every row is now judged on the block's reduced extraction, with 50 fF on each output and no stand-in. The table gives the extracted figure at each corner beside the schematic's from the run in Pair capacitance (Stage nodes), which carried the stand-ins. Every binding row holds where it is measured. At ss_hot_low the tune bench left out f_low_mhz and f_high_mhz, because the in-band runs' crossing count and ``.meas`` differed by 0.669% (0.5% allowed), and both tuning rows fail there. The bench's in-band runs last 1.8 us with their window from 1.2 us, and the ring there settles in 1.44 us, so the frequency still drifts in the window. The coarse pass's ends at ss_hot_low, which the tune bench does not use as the rows' figures, ran at 7.83 MHz (VC = 0.5 V) and 28.81 MHz (2.5 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted (schematic)
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf_hot_low
+     - fs_cold_high
+   * - f_low (MHz)
+     - 9.73 (9.42)
+     - left out (7.63)
+     - 12.10 (11.69)
+     - 7.95 (7.75)
+     - 11.91 (11.49)
+   * - f_high (MHz)
+     - 41.27 (41.2)
+     - left out (28.6)
+     - 58.95 (58.5)
+     - 30.48 (30.4)
+     - 55.16 (54.8)
+   * - swing (mV)
+     - 371.5 to 375.7 (396.5 to 402.4)
+     - 363.6 to 381.7 (389.1 to 404.5)
+     - 344.4 to 350.6 (372.7 to 377.6)
+     - 360.5 to 376.4 (384.9 to 398.5)
+     - 354.2 to 358.7 (383.7 to 386.5)
+   * - idd at 20 MHz (uA)
+     - 156.6 (159.9)
+     - 174.9 (176.8)
+     - 138.1 (138.1)
+     - 174.1 (174.9)
+     - 151.0 (139.2)
+   * - t_settle (us)
+     - 1.149 (0.634)
+     - 1.441 (0.683)
+     - 0.930 (0.586)
+     - 1.312 (0.717)
+     - 0.952 (0.593)
+   * - inl (%)
+     - 0.73 (0.17)
+     - 2.46 (0.65)
+     - 0.81 (0.69)
+     - 1.79 (0.65)
+     - 0.91 (0.74)
+   * - vbn_headroom (mV)
+     - 1313 (1300)
+     - 299 (279)
+     - 1913 (1903)
+     - 538 (526)
+     - 1752 (1741)
+   * - powerdown (nA)
+     - 1.79 (1.63)
+     - 1.96 (1.81)
+     - 1.86 (1.69)
+     - 12.01 (11.86)
+     - 1.86 (1.68)
+   * - pushing (%/V)
+     - 1.78 (1.66)
+     - left out (2.62)
+     - 1.52 (1.53)
+     - left out (2.04)
+     - 1.60 (1.61)
+
+Over 40 mismatch samples at tt the swing lies between 357.06 mV (sample 25) and 396.94 mV (sample 39), against 383.94 and 415.09 mV on the schematic. The swing fell by 22 to 30 mV at every corner, and ff_cold_high's least swing is 4.4 mV from its limit. The start-up time rose at every corner, to 1.44 us at ss_hot_low. In band_1 at ss_hot_low (16.48 MHz) VBN stays low until about 0.5 us, as the sequence holds it until the replica drain first reaches VREF, rises to 1.906 V by 0.8 us, and then falls by 70 mV to 1.835 V by 2 us, which sets the ring's last drift. The pushing bench left its figure out at ss_hot_low and sf_hot_low, because its run at the corner's supply landed at 19.33 and 19.48 MHz, more than 1% from 20 MHz: its 1.6 us coarse runs end before the ring has settled there, so the VC that it interpolates for 20 MHz is off. These are the closure's work.
+
+Faults on the layout
+~~~~~~~~~~~~~~~~~~~~
+
+The replica at double W was first planted in the layout under signoff, in a copy of the tree at commit b31ef70 with the layout form of tests/faults/replica_double_w.patch, and ``fails = "spec:swing_high"``:
+
+- With ``build = "make reduced"``, ``signoff extract`` of ring_vco stopped with "the layout does not match the schematic: XREPLICA_XM5 is nfet_g5v0d10v5 W=2.4 L=2.5 in the schematic and W=4.8 L=2.5 in the layout" and wrote no netlist, so the build failed, which signoff reported as no catch.
+- With ``build = "make build/gds/ring_vco.gds"``, which redraws the layout alone, signoff's fault run judged swing_high on the reduced netlist that signoff/vco.toml names, still the clean block's, and the row passed with 381.724 mV at ss_hot_low as on the clean block. signoff reported that no item of spec:swing_high went from pass to fail.
+
+signoff therefore judges no spec row on a layout that fails LVS, and both faults are held to LVS of ring_vco. In the run above every fault was caught: ibias_left_on by spec:powerdown_current (2012 nA at sf_hot_low), pair_ring_cut by ``make rings`` on ring_vco, metal_spacing_cut by drc (KLayout's m2.2 at 52.135, -52.52 um), unequal_pair_routes by ``make routes`` on ring_vco's N1P and N1N, replica_double_w by LVS (M5's W 4.8 um against 2.4 um) and vtoi_open by LVS (PM unmatched). The schematic forms of the two spec faults fail nothing now: in ``signoff run`` of commit b31ef70 (8 cores, not timed) signoff reported that no item of spec:swing_high/schematic or spec:tuning_high/schematic went from pass to fail, because with a layout it judges every row on the extraction alone.
+
+Run time
+~~~~~~~~
+
+The run above took 30 min 24 s. The table sets it against the plan's budget table. The benches' times are the sums over their runs' folders of the time from each deck to its post script's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - This run
+   * - ahead of signoff: install, unit tests, build with the router, make check and the sweeps
+     - 6 core-minutes, about 4 minutes on 2 cores
+     - 4 min 30 s (unit tests 2 min 0 s)
+   * - DRC, LVS and extraction of every cell and of ring_vco
+     - 8 core-minutes
+     - drc 29 s; lvs and pex 2 min 56 s, beside the benches
+   * - tune bench, 5 corners
+     - 11 core-minutes
+     - 12.9 core-minutes (2 min 25 s to 2 min 43 s a corner)
+   * - swing bench, 40 samples
+     - 18 core-minutes
+     - 24.6 core-minutes (about 37 s a sample)
+   * - powerdown, pushing and jitter, 5 corners
+     - 8 core-minutes
+     - 5.3 core-minutes; jitter not built
+   * - model bench
+     - 2 core-minutes
+     - not built
+   * - spec faults on the tune bench, two at once
+     - 13 minutes of tail
+     - none: the two are held to LVS
+   * - faults, two at once
+     - 4 minutes of tail
+     - 3 min 49 s for all six
+   * - whole run on 2 cores
+     - about 45 minutes
+     - 30 min 24 s (signoff 25 min 50 s)
+
+The run is 14 minutes under the plan's 45. The jitter and model benches and the closure's runs are still to come, so the tune bench's coarse pass and windows were not cut.

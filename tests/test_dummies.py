@@ -80,7 +80,7 @@ def test_a_dummy_of_another_size_or_net_fails(tmp_path, change, what):
     (EXTRACTED.replace(f"X5 xvtoi_x VSS xvtoi_x VSS {NFET}", f"X5 xvtoi_x xvtoi_x VSS {NFET}"), "with 3 nets"),
     (EXTRACTED.replace("w=10 l=1", "l=1"), "no plain w, l and m"),
     (EXTRACTED.replace(".ends\n", ""), "ends inside a .subckt"),
-    ("+ w=1\n" + EXTRACTED, "a continuation with nothing to continue"),
+    ("+ w=1\n" + EXTRACTED, "a continuation with no line to continue"),
     (EXTRACTED.replace(".subckt block", f"X9 t1 VDD t1 VDD {PFET} w=1 l=1\n.subckt block"), "outside a .subckt"),
 ])
 def test_garbled_netlist_fails(tmp_path, capsys, text, message):

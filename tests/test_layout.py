@@ -93,3 +93,14 @@ def test_the_netlist_for_lvs_is_the_flat_schematic_with_the_dummies(tmp_path):
     # every size written out, with the schematic's multiplicity
     assert not re.search(r"[{}]", text)
     assert re.search(r"^XS2_XM1 N2N N1P T2 VDD \S+ w=10 l=0\.5 .* m=12 mult=12$", text, re.M)
+
+
+def test_the_cd_array_beside_the_rows_by_hand():
+    # rows 244.745 by 252.47 um, the array 86.19 by 59.42 um, a margin of 12.715 by 8.28 um
+    above, left = layout.beside((244745, 252470), (86190, 59420), (12715, 8280))
+    # above: 257.46 um wide, 252.47 + 59.42 + 9.2 (the channel) + 8.28 um tall
+    assert above / 1e6 == pytest.approx(257.46 * 329.37, rel=1e-9)
+    # left: 244.745 + 86.19 + 2.76 (the gap) + 12.715 um wide, 260.75 um tall
+    assert left / 1e6 == pytest.approx(346.41 * 260.75, rel=1e-9)
+    # an array wider than the rows sets the width above them
+    assert layout.beside((50000, 100000), (86190, 59420), (0, 0))[0] == 86190 * (100000 + 59420 + 9200)

@@ -36,7 +36,8 @@ BAR_CLEAR = 300
 PAD_ROWS = 2
 PAD_SPACING = 3
 PAD_HALF = (170, 140)
-# the cells whose ports face the row below them, not the one above
+# the cells whose port pads lie along their bottom: vtoi's face the row below it, and the sequence's channels
+# above its leaves have no room for the pads' routes
 PIN_SIDE = {"vtoi": "bottom", "sequence": "bottom"}
 
 

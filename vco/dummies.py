@@ -5,6 +5,10 @@ from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wurlay.reduce import Card, ReduceError, read_cards  # noqa: E402
+
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 PARAM = re.compile(r"(\w+)=(\S+)")
 
@@ -17,20 +21,15 @@ def kept(text, where):
     """The kept dummies of a flat netlist: transistors whose drain and source are one net other than the bulk,
     counted by that net, gate, bulk, model, W and L. Net names are compared in lower case, as ngspice and netgen
     read them."""
+    try:
+        cards = [item for item in read_cards(text) if isinstance(item, Card)]
+    except ReduceError as error:
+        raise DummyError(f"{where}, {error}") from None
     found = Counter()
     inside = False
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+"):
-            if not lines:
-                raise DummyError(f"{where}, line {number}: a continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {raw[1:]}")
-        else:
-            lines.append((number, raw))
-    for number, line in lines:
+    for card in cards:
+        number, line = card.number, card.text
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             if inside:

@@ -351,14 +351,19 @@ def cd_study(build_dir="build"):
                 max(box[3] for box in boxes) - min(box[1] for box in boxes))
 
     width, height = outline(floor.placed)
-    margin = block.width() - width, block.height() - height
-    rows = outline([name for name in floor.placed if name != "cd"])
     x0, y0, x1, y1 = floor.outline("cd")
-    cd = x1 - x0, y1 - y0
-    above = (max(rows[0], cd[0]) + margin[0]) * (rows[1] + cd[1] + CHANNEL_A * P + margin[1])
-    left = (rows[0] + cd[0] + GAP * P + margin[0]) * (max(rows[1], cd[1]) + margin[1])
+    above, left = beside(outline([name for name in floor.placed if name != "cd"]), (x1 - x0, y1 - y0),
+                         (block.width() - width, block.height() - height))
     return {"over the rows": block.width() * block.height() / 1e6, "above the pMOS row": above / 1e6,
             "left of the rows": left / 1e6}
+
+
+def beside(rows, cd, margin):
+    """The block's area in nm2 with the Cd array above the rows, a channel between, and with it left of them, from
+    the rows' outline, the array's and the block's margin beyond its cells, each as (width, height) in nm."""
+    above = (max(rows[0], cd[0]) + margin[0]) * (rows[1] + cd[1] + CHANNEL_A * P + margin[1])
+    left = (rows[0] + cd[0] + GAP * P + margin[0]) * (max(rows[1], cd[1]) + margin[1])
+    return above, left
 
 
 def build(build_dir="build"):
