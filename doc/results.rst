@@ -1466,7 +1466,7 @@ Block assembly
 Layout
 ~~~~~~
 
-ring_vco has no violation in the kit's KLayout deck or in Magic's full rules, and its 190 devices and 8 ports match the netlist for LVS, build/schematic/ring_vco.spice, with sizes. Magic's netlist of the block holds 950 devices, which the reduction merges to 408, and 4,998 fF of wiring. ``make dummies`` found the 48 dummies that the extraction keeps equal to the 48 that the netlist for LVS lists: 4 on each stage's tail, 2 on each of the mirror's five halves, and those of the amplifiers' tails, the divider, the cascode diodes and the single-finger leaves.
+ring_vco has no violation in the kit's KLayout deck or in Magic's full rules, and its 190 devices and 8 ports match the netlist for LVS, build/schematic/ring_vco.spice, with sizes. Magic's netlist of the block holds 950 devices, which the reduction merges to 408, and 4,998 fF of wiring. ``make dummies`` found the 48 dummies that the extraction keeps equal to the 48 that the netlist for LVS lists: 4 on each stage's tail, 2 on each of the mirror's five halves in the cascodes, 4 on each of the three amplifiers' tails, 2 on VREF beside the park switches, and 12 on the other off-rail nets of the smaller leaves.
 
 The block's outline is 257.46 by 269.95 um, 69,501 um2, against the 20,000 um2 of the area row, which is a stretch row. Its thirteen cells take 45,428 um2 by signoff's areas, 40,306 um2 without cd_array, which lies over the others, and the seven sub-blocks 34,457 um2 of that, up from 31,661 um2 before their supply bars and port pads. The rows' channels, the supplies' spines and the pads take the rest. ``python vco/layout.py --cd-study`` on the same build estimates 84,800 um2 with cd_array above the pMOS row and 90,326 um2 with it left of the rows, so the array lies over them. tests/test_layout.py holds both estimates to a hand calculation.
 

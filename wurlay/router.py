@@ -970,8 +970,8 @@ def subcircuit(name, netlist, placements, child_ports, children):
 
 def build(name, placed, netlist_path, build_dir="build", write_netlist=True):
     """Places, straps, routes and writes a routed cell's GDS, netlist and record; placed holds the placements,
-    the supplies' straps and the cell's pads. Nothing is written on an error, and the netlist is not written
-    where write_netlist is false, as for a cell whose netlist for LVS is written apart."""
+    the supplies' straps, the cell's pads and the keep-outs. Nothing is written on an error, and the netlist is
+    not written where write_netlist is false, as for a cell whose netlist for LVS is written apart."""
     netlist = read_netlist(netlist_path)
     placements = [item for item in placed if isinstance(item, Placement)]
     straps = [item for item in placed if isinstance(item, Strap)]
