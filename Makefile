@@ -57,7 +57,7 @@ $(STAGE_PAIRS:%=build/gds/%.gds) &: cells/input_pair.toml vco/layout.py vco/bloc
 	$(PYTHON) vco/layout.py --pairs > /dev/null
 
 # the block from its cells, placed, strapped and routed; its netlist for LVS is written with it
-build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO_CELLS:%=build/gds/%.gds) | .venv/installed
+build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO_CELLS:%=build/gds/%.gds) $(SOURCES) | .venv/installed
 	$(PYTHON) vco/layout.py > /dev/null
 
 schematic: build/spice/ring_vco.spice

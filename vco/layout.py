@@ -295,8 +295,7 @@ def kept_dummies(build_dir, netlist):
     schematic's flattened names."""
     net_of = {pin: net for net, pins in netlist.nets.items() for pin in pins}
     found = []
-    placed = {pin.instance: None for pins in netlist.nets.values() for pin in pins}
-    for instance in placed:
+    for instance in dict.fromkeys(pin.instance for pins in netlist.nets.values() for pin in pins):
         cell = CELLS[instance]
         path = cell_netlist(build_dir, cell)
         if not path.is_file():
