@@ -1,4 +1,7 @@
 PYTHON := .venv/bin/python
+# this checkout's library ahead of the installed one, which in a copy of the project, such as a planted fault's,
+# is still the original's
+export PYTHONPATH := $(CURDIR)
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 MIMS := $(sort $(basename $(notdir $(shell grep -l '^\[capacitors\]' cells/*.toml))))
 MOS := $(filter-out $(MIMS),$(CELLS))

@@ -670,8 +670,6 @@ LISTS = {
 
 
 def main(argv=None):
-    # this checkout's library ahead of the installed one, which in a copy of the project is still the original's
-    sys.path.insert(0, str(ROOT))
     parser = argparse.ArgumentParser(description="draw and route the VCO's sub-block cells")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every block)")
     parser.add_argument("--build", default="build")

@@ -4,10 +4,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from wurlay.reduce import Card, ReduceError, read_cards  # noqa: E402
+from wurlay.reduce import Card, ReduceError, read_cards
 
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 PARAM = re.compile(r"(\w+)=(\S+)")

@@ -5,9 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# this checkout's library ahead of the installed one, which in a copy of the project, such as a planted fault's,
-# is still the original's
-sys.path[:0] = [str(ROOT), str(ROOT / "vco")]
+sys.path.insert(0, str(ROOT / "vco"))
 
 import blocks  # noqa: E402
 
