@@ -12,7 +12,7 @@ from tests.conftest import MIMS
 from tests.loading import script
 from wurlay import mim, router
 from wurlay.cell import build, write_cell, write_gds
-from wurlay.checks import extract, mim_centroid, mim_neighbours
+from wurlay.checks import extract, mim_centroid, mim_neighbours, pair_caps
 from wurlay.checks.gates import CheckError, read_top
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS, ROUTE_PITCH as P
@@ -310,10 +310,10 @@ def test_cd_array_centre_column_has_two_strips_alike(built):
                      if x0 <= box.left and box.right <= x1 and box.width() == mim.STRIP), key=lambda box: box.left)
     assert len(strips) == 2
     assert strips[1].left - strips[0].left == mim.TRACK_PITCH
-    # both start at the bottom of the last pattern row, and OUTN's ends one level further out, on its own bar
+    # both start at the bottom of the last pattern row and end on OUTN's bar, one level beyond OUTP's
     last = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == (7, 7))
     assert strips[0].bottom == strips[1].bottom == last["capm_nm"][1]
-    assert strips[1].top - strips[0].top == mim.LEVEL_PITCH
+    assert strips[1].top == strips[0].top
 
 
 def test_every_strip_runs_the_pattern_height(tmp_path):
@@ -361,6 +361,101 @@ def test_a_column_of_two_capacitors_needs_room_for_two_tracks(w, drawn):
     else:
         assert ("column 1 (AB) holds A B, and a 2.045 um unit has room for 1 strip"
                 in refused("AB/BA", met2_pins=True, w=w))
+
+
+def two_pairs():
+    path = CASES / "two_pairs.toml"
+    return mim.mim_spec(tomllib.loads(path.read_text()), path.stem)
+
+
+def test_each_column_nests_its_pairs_about_its_centre():
+    columns = {}
+    for strip in mim.plan_tracks(two_pairs()):
+        columns.setdefault(strip.column, []).append((strip.track, strip.letter))
+    assert len(columns) == 6
+    assert {"".join(letter for _, letter in sorted(strips)) for strips in columns.values()} == {"ACEB"}
+
+
+def test_a_capacitor_without_its_partner_in_the_column_takes_the_middle():
+    capacitors = {**PAIR, "C": {"name": "CC", "top": "TC"}, "E": {"name": "CE", "top": "TE"}}
+    spec = mim.mim_spec(table("ABCECEAB", capacitors, met2_pins=True, w=4.85, pairs=[["TA", "TB"], ["TC", "TE"]]))
+    assert mim.nested(spec, {"A", "B", "C"}) == ["A", "C", "B"]
+    assert mim.nested(spec, {"E", "C", "A"}) == ["C", "A", "E"]
+    assert mim.nested(spec, {"E", "B"}) == ["B", "E"]
+
+
+def strips_by_column(paths):
+    record = json.loads(paths["cells"].read_text())
+    found = {}
+    for box in met4_boxes(paths["gds"]):
+        if box.width() != mim.STRIP:
+            continue
+        unit = next(unit for unit in record["units"] if unit["row"] == 0
+                    and unit["capm_nm"][0] <= box.left and box.right <= unit["capm_nm"][2])
+        found.setdefault(unit["column"], []).append(box)
+    return record, {column: sorted(boxes, key=lambda box: box.left) for column, boxes in found.items()}
+
+
+def test_a_pair_in_one_column_ends_on_its_farther_bar(tmp_path):
+    paths = write_cell(CASES / "two_pairs.toml", tmp_path)
+    _, columns = strips_by_column(paths)
+    for strips in columns.values():
+        first, second, third, fourth = strips
+        assert first.top == fourth.top
+        assert second.top == third.top == first.top + 2 * mim.LEVEL_PITCH
+
+
+def test_the_strips_of_a_column_are_centred_between_its_ties(tmp_path):
+    paths = write_cell(CASES / "two_pairs.toml", tmp_path)
+    record, columns = strips_by_column(paths)
+    ties = [box for box in met4_boxes(paths["gds"]) if box.width() != mim.STRIP]
+    # the first column's left neighbour is the ring's column, whose dummies tie on their far side
+    measured = 0
+    for column, strips in columns.items():
+        x0, y0, x1, _ = next(unit["capm_nm"] for unit in record["units"]
+                             if (unit["row"], unit["column"]) == (0, column))
+        row = [box for box in ties if box.bottom >= y0]
+        left = [box.right for box in row if x0 - mim.GAP < box.right <= x0]
+        right = min(box.left for box in row if x0 < box.left < x1)
+        if left:
+            assert strips[0].left - left[0] == right - strips[-1].right > mim.R["met4.2"], column
+            measured += 1
+    assert measured == len(columns) - 1
+
+
+def test_a_lone_strip_keeps_its_inset():
+    spec = mim.mim_spec(table("ABBA", met2_pins=True))
+    assert {strip.left for strip in mim.plan_tracks(spec)} == {mim.STRIP_INSET}
+
+
+def extracted_caps(spec_path, folder):
+    """Magic's netlist of a built case, extracted by signoff as the tests' magic fixture does."""
+    built = write_cell(spec_path, folder)
+    cell = spec_path.stem
+    config = folder / f"{cell}_extract.toml"
+    config.write_text(f'include = "{ROOT / "signoff" / "vco.limits.toml"}"\nname = "{cell}"\n[library]\n'
+                      f'cells = ["{cell}"]\nlayout = "{built["gds"].parent}/{{cell}}.gds"\n'
+                      f'schematic = "{built["spice"].parent}/{{cell}}.spice"\n')
+    run = subprocess.run(["signoff", "extract", config.name, cell], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "build" / "extracted" / f"{cell}.spice"
+
+
+def test_two_pairs_in_every_column_are_equal_after_extraction(tmp_path, capsys):
+    path = CASES / "two_pairs.toml"
+    netlist = extracted_caps(path, tmp_path)
+    assert pair_caps.main([f"{path}:{netlist}"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in lines] == ["two_pairs P1 N1", "two_pairs P2 N2"]
+    assert all(line.endswith("OK") for line in lines)
+
+
+def test_strips_in_bar_order_fail_the_pair_check(tmp_path, capsys, monkeypatch):
+    # deliberate test bug: each column's strips in bar order from the left, as the drawer had them
+    monkeypatch.setattr(mim, "nested", lambda spec, letters: sorted(letters, key=spec.levels.get))
+    path = CASES / "two_pairs.toml"
+    assert pair_caps.main([f"{path}:{extracted_caps(path, tmp_path)}"]) == 1
+    assert capsys.readouterr().out.count("FAIL") == 2
 
 
 @pytest.mark.parametrize("pairs, message", [

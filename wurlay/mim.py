@@ -9,7 +9,7 @@ from wurlay.geometry import Box, Drawing, cuts
 from wurlay.netlist import um
 from wurlay.spec import (DUMMY, SpecError, check_counts, check_keys, check_range, net_name, parse_pattern,
                          read_pairs, sizing_entry, to_nm)
-from wurlay.tech import DBU_UM, MIM_DEVICES, ROUTE_PITCH, RULES, snap_up
+from wurlay.tech import DBU_UM, MIM_DEVICES, ROUTE_PITCH, RULES, snap_down, snap_up
 
 R = RULES
 KEYS = {"name", "device", "w", "l", "sizing", "size", "pattern", "dummy_ring", "bottom", "capacitors", "ratio",
@@ -124,6 +124,12 @@ class Strip:
     side: str
     rows: tuple
     track: int = 0
+    inset: int = STRIP_INSET
+
+    @property
+    def left(self):
+        """The strip's left edge from its unit's left edge."""
+        return self.inset + self.track * TRACK_PITCH
 
 
 @dataclass(frozen=True)
@@ -349,27 +355,50 @@ def track_room(w):
     return max(0, (w - TIE_EDGE - R["met4.2"] - STRIP_INSET - STRIP) // TRACK_PITCH + 1)
 
 
+def nested(spec, letters):
+    """A column's capacitors from the left: each pair's P and N mirrored about the column's centre, the outer
+    pair first, and every capacitor without its partner in the column in the middle, by bar level."""
+    left, middle, right = [], [], []
+    for group in spec.groups:
+        present = [letter for letter in group if letter in letters]
+        if len(group) == 2 and len(present) == 2:
+            left.append(group[0])
+            right.insert(0, group[1])
+        else:
+            middle += present
+    return left + sorted(middle, key=spec.levels.get) + right
+
+
 def plan_tracks(spec):
     """Every column's strips under met2 pins, each capacitor on a track of its own, all joined from the top.
 
-    A column's capacitors take its tracks from the left in bar order, and each strip runs the whole
-    height of the pattern.
+    A column's capacitors take its tracks in nested order, and each strip runs the whole height of
+    the pattern.
     """
     rows = spec.rows
     ring = 1 if spec.dummy_ring else 0
-    levels = spec.levels
     room = track_room(spec.w)
     strips = []
     for column in range(len(rows[0])):
-        here = sorted({row[column] for row in rows} - {DUMMY}, key=levels.get)
+        here = nested(spec, {row[column] for row in rows} - {DUMMY})
         if len(here) > room:
             pattern = "".join(row[column - ring] for row in spec.pattern_rows)
             raise SpecError(f"pattern: column {column + 1 - ring} ({pattern}) holds {' '.join(here)}, and a "
                             f"{spec.w / 1000:g} um unit has room for {room} strip{'s' if room > 1 else ''}")
         for track, letter in enumerate(here):
             rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
-            strips.append(Strip(column, letter, "top", rows_here, track))
+            strips.append(Strip(column, letter, "top", rows_here, track, track_inset(spec.w, len(here))))
     return strips
+
+
+def track_inset(w, count):
+    """Where a column's first strip starts from the unit's left edge: the strips centred between the tie that
+    reaches in from the gap on the left and the unit's own tie on the right, so that the outermost strips
+    see their nearest shapes at equal spacing. A lone strip keeps the inset."""
+    if count < 2:
+        return STRIP_INSET
+    group = count * TRACK_PITCH - R["met4.2"]
+    return snap_down((TIE_REACH - GAP + w - TIE_EDGE - group) // 2)
 
 
 def unit_box(spec, row, column):
@@ -503,13 +532,19 @@ def draw_pinned(drawing, spec):
     sheet = draw_units(drawing, spec, left)
     joined, shield = level_bars(spec)
     low = unit_box(spec, len(spec.rows) - 1 - (1 if spec.dummy_ring else 0), 0).y0
+    # where a column holds both strips of a pair, both end on the farther of its two bars, so that each runs
+    # beside the other as far
+    partners = {letter: group for group in spec.groups for letter in group}
+    held = {(strip.column, strip.letter) for strip in strips}
     for strip in strips:
         bar = joined[strip.letter]
-        x0 = unit_box(spec, 0, strip.column).x0 + STRIP_INSET + strip.track * TRACK_PITCH
+        beside = [letter for letter in partners[strip.letter] if (strip.column, letter) in held]
+        end = max(joined[letter].y1 for letter in beside)
+        x0 = unit_box(spec, 0, strip.column).x0 + strip.left
         via = x0 + (STRIP - CUT) // 2
         for row in strip.rows:
             draw_cuts(drawing, via, cut_rows(unit_box(spec, row, strip.column)))
-        drawing.add("met4", Box(x0, low, x0 + STRIP, bar.y1))
+        drawing.add("met4", Box(x0, low, x0 + STRIP, end))
         draw_cuts(drawing, via, [(bar.y0 + bar.y1 - CUT) // 2])
 
     for letter, bar in joined.items():
