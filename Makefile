@@ -19,7 +19,7 @@ STAGE_PAIRS := crossed_pair output_pair
 # signoff simulates these cells from their extraction with equal fingers merged
 REDUCED := $(ARRAYS) cd_array $(BLOCKS) ring_vco
 SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/drawer_sweep/*.toml))))
-MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml))))
+MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml)))) two_pairs
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
 # a routed cell is a placement script and its net list of the same name
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
@@ -148,6 +148,9 @@ build/sweep/gds/%.gds: tests/cases/drawer_sweep/%.toml $(SOURCES) | .venv/instal
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 build/sweep/gds/mim_%.gds: tests/cases/mim_sweep/mim_%.toml $(SOURCES) | .venv/installed
+	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
+
+build/sweep/gds/two_pairs.gds: tests/cases/mim/two_pairs.toml $(SOURCES) | .venv/installed
 	$(PYTHON) -m wurlay cell $< --build build/sweep > /dev/null
 
 build/sweep/gds/ring_%.gds: tests/cases/ring_sweep/ring_%.toml $(SOURCES) | .venv/installed
