@@ -90,6 +90,7 @@ check: cells mim-checks rings routes pair-caps coverage dummies
 		$(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)
 	$(PYTHON) -m wurlay.checks.neighbours $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
+	$(PYTHON) -m wurlay.checks.cuts $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(LEAVES:%=build/gds/%.gds)
 	$(PYTHON) bench/loads.py $(wildcard bench/*.sp)
 
 # each MiM check reads the cell's record beside its GDS for the spec's capacitors

@@ -463,6 +463,12 @@ neighbours
 
 A missing or unreadable GDS fails both checks.
 
+On every array cell, stage pair and sub-block leaf ``make check`` also runs the cut check, ``python -m wurlay.checks.cuts GDS...``. It finds the transistors as the centroid and neighbour checks do, and reads the cell's record beside the GDS (``build/cells/NAME.json`` for ``build/gds/NAME.gds``) for each finger's row, position and device, and so for which of its two strips is the source. The active fingers of one kind, W and L in a cell form one group, which in an array cell is every active finger whatever its device. Dummies are left out.
+
+For each active finger the check counts the licons on its source strip and on its drain strip, the mcons on the li1 that those licons land on and the vias on the met1 over those mcons, and the licons on the poly head that joins its gate. A strip between two gates is counted whole for both fingers that share it, so every finger of a uniform array reads the same, and a cut missing from a shared strip is reported on both fingers. Each count must be equal on every finger of the group. Head licons are compared only between fingers whose heads join the same number of gates, because a head carries cuts along its whole length. A head length that occurs once in a group is therefore compared with nothing. The check prints each group with its counts, and every finger whose count differs from the group's commonest value (the larger of two equally common) with its row, position, device, gate net and both values. It fails on any difference, on a finger that the record gives as a dummy and the GDS draws with two diffusion nets or the reverse, on a cell without an active finger, and on a missing or unreadable GDS or record.
+
+tests/test_cuts.py edits a copy of input_pair's GDS. One licon is removed from a drain strip of M1 and of M2 in turn, one from a source strip that M1 and M2 share, one mcon, and one licon of a poly head that still joins its two gates through the other two, and each must fail. One strip is left with a licon more than every other, early and late in the fingers' order, and must fail too, while one licon removed from every strip leaves the counts equal and passes.
+
 On every MiM cell ``make mim-checks``, which ``make check`` calls, runs the MiM centroid and neighbour checks. Both read the GDS and join capm, met3 and met4 with klayout's LayoutToNetlist, through via3 on capm for the top plate and via3 off capm for the bottom plate, with the met3 and met4 labels. Every capm rectangle over met3 is a unit, and its plates' nets are probed at its centre. A unit with both plates on one net is a dummy, and the other units are joined into capacitors by their top-plate net. Both checks fail on a capm that is not a rectangle or not over met3, on a plate whose net has no label, on a cell without capm or without an active unit, and on a missing or unreadable GDS.
 
 mim_centroid
