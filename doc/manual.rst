@@ -251,7 +251,7 @@ Each unit is a capm rectangle (89/44) over one met3 sheet (70/20), and the top p
 
 Without met2 pins the top plates are joined on met4 alone, so no capacitor's wiring crosses another's. A column carries at most two strips. The capacitor whose units lie in the upper part of the column is reached from a bar above the array, and the one in the lower part from a bar below it. A strip runs from its bar to the farthest unit of its capacitor in that column and so passes only over that capacitor's units and dummy units. Each capacitor is joined from one side. Along a side the columns of the capacitors must nest (``ABBA``) and never interleave (``ABAB``), and a capacitor whose columns span another's has its bar one level further out, at a pitch of 0.8 um. The generator tries every choice of sides for the capacitors that fill whole columns, the top first, and takes the first under which both sides nest. Each capacitor's pin is the label of its top net on its bar.
 
-With ``met2_pins = true`` (the default is false) the top plates are joined on met3 instead, and every net gets met2 pins that the router can land on. Met4 bars serve no array whose capacitors are all centred, such as cd_array, because bars on one side that do not nest have disjoint spans while every centred capacitor spans the centre column. Every capacitor is joined from the top. Each column carries one strip for every capacitor that has a unit in it, side by side on tracks at a 0.8 um pitch, and each strip keeps met4.2 from its neighbours and from a dummy's tie. A 4.85 um unit has room for five tracks. A column's pairs are nested about its centre, so that P and N of a pair see the same neighbours along the column: the first pair's P on the left and its N on the right, the next pair inside them, and a capacitor whose partner has no unit in the column in the middle, by bar level. A column of two or more strips is centred between the tie that reaches in from the left neighbour's dummies and the column's own ties, so that its outermost strips have equal spacing to their nearest shapes; a lone strip starts 45 nm from the unit's left edge. Where a column holds both strips of a pair, both end on the pair's outer bar, so that each runs beside the other to the same height. Every strip runs from the bottom edge of the pattern's lowest row up past the sheet and has cuts only on its own capacitor's units, so it passes over other capacitors' units and over dummies without a via. Columns that carry no strip tie their dummies on the side away from the array's centre.
+With ``met2_pins = true`` (the default is false) the top plates are joined on met3 instead, and every net gets met2 pins that the router can land on. Met4 bars serve no array whose capacitors are all centred, such as cd_array, because bars on one side that do not nest have disjoint spans while every centred capacitor spans the centre column. Every capacitor is joined from the top. Each column carries one strip for every capacitor that has a unit in it, side by side on tracks, and each strip keeps met4.2 from its neighbours and from a dummy's tie. A 4.85 um unit has room for five tracks at the least pitch of 0.8 um. A column's strips spread as wide as its unit allows, up to an even spread over the column's pitch, so that they lie no closer together than to the strips of the next column (2.845 um for two strips on a 4.85 um unit, 1.2 um for four), because the strips of a pair couple across a differential node. A column's pairs are nested about its centre, so that P and N of a pair see the same neighbours along the column: the first pair's P on the left and its N on the right, the next pair inside them, and a capacitor whose partner has no unit in the column in the middle, by bar level. A column of two or more strips is centred between the tie that reaches in from the left neighbour's dummies and the column's own ties, so that its outermost strips have equal spacing to their nearest shapes; a lone strip starts 45 nm from the unit's left edge. Where a column holds both strips of a pair, both end on the pair's outer bar, so that each runs beside the other to the same height. Every strip runs from the bottom edge of the pattern's lowest row up past the sheet and has cuts only on its own capacitor's units, so it passes over other capacitors' units and over dummies without a via. Columns that carry no strip tie their dummies on the side away from the array's centre.
 
 Above the sheet each capacitor has one met3 bar, 0.5 um wide, that spans the whole array. The first bar lies 1.34 um from the units (capm.11), so 0.5 um from the sheet, and the bars follow at a 1 um pitch, so every bar has the same gap on both sides. The strips cross the inner bars on met4 and have one via3, on their own bar. A shield bar on the bottom net follows the last bar at the same pitch and is joined to the sheet by a 0.3 um met3 riser at each end, which the bars stop 0.5 um short of. The bars are ordered outward from the sheet by the ``pairs`` key, a list of ``[P, N]`` top nets: each pair on two neighbouring levels with P inside, the pairs in the order given, then every unpaired capacitor by letter.
 
@@ -696,7 +696,7 @@ Each cell meets the level above at its edges. VDD has a met1 bar 0.46 um tall ac
 
 The cell's netlist for LVS (build/schematic/CELL.spice) is not the routed netlist. It is the cell's devices from the schematic, flattened and sized by the schematic's own expander, with the leaves' kept dummies (``XDUMMY_n`` on a net other than the bulk) added, so that LVS compares the layout with the schematic and not with itself. Each cell is listed in signoff/vco.toml with that netlist and with its reduced extraction.
 
-``make coverage`` (part of ``make check``) runs ``vco/coverage.py`` on Magic's netlist of each of ring_vco's thirteen cells. It first holds the partition: every device of the schematic in exactly one cell, and every device of a sub-block in exactly one of its leaves. It then counts the fingers and MiM units of each extracted netlist by kind, W and L, leaving out dummies (drain on source, or both plates on one net), and compares each cell, times the number of its placements, and the whole with the expanded schematic's ``m`` counts. A device drawn twice or not at all, a finger more or less, a size 1% off and a dummy off its strip each fail. A missing, unknown or unreadable netlist is an error (exit status 2). tests/test_coverage.py holds these cases on netlists written in Magic's form, and tests/test_blocks.py applies tests/faults/coverage_drop.patch (the leaf of XBIAS.XMSW removed) and tests/faults/coverage_twice.patch (XBIAS.XMNBOFF drawn in two leaves) to a copy of vco/blocks.py and requires the partition to be refused.
+``make coverage`` (part of ``make check``) runs ``vco/coverage.py`` on Magic's netlist of each of ring_vco's thirteen cells. It first holds the partition: every device of the schematic in exactly one cell, and every device of a sub-block in exactly one of its leaves. It then counts the fingers and MiM units of each extracted netlist by kind, W and L, leaving out dummies (drain on source, or both plates on one net), and compares each cell, times the number of its placements, and the whole with the expanded schematic's ``m`` counts. A device drawn twice or not at all, a finger more or less, a size 1% off and a dummy off its strip each fail. A missing, unknown or unreadable netlist is an error (exit status 2). tests/test_coverage.py holds these cases on netlists written in Magic's form, and tests/test_blocks.py applies tests/faults/coverage_drop.patch (the leaf of XBIAS.XMSW removed) and tests/faults/coverage_twice.patch (XBIAS.XMNBOFF drawn in two leaves) to a copy of vco/leaves.py, which holds the partition and the leaves' tables for vco/blocks.py and vco/schematic.py, and requires the partition to be refused.
 
 Block assembly
 ~~~~~~~~~~~~~~

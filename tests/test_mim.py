@@ -309,7 +309,7 @@ def test_cd_array_centre_column_has_two_strips_alike(built):
     strips = sorted((box for box in met4_boxes(built["cd_array"]["gds"])
                      if x0 <= box.left and box.right <= x1 and box.width() == mim.STRIP), key=lambda box: box.left)
     assert len(strips) == 2
-    assert strips[1].left - strips[0].left == mim.TRACK_PITCH
+    assert strips[1].left - strips[0].left == mim.track_pitch(4850, 2)
     # both start at the bottom of the last pattern row and end on OUTN's bar, one level beyond OUTP's
     last = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == (7, 7))
     assert strips[0].bottom == strips[1].bottom == last["capm_nm"][1]
@@ -418,9 +418,25 @@ def test_the_strips_of_a_column_are_centred_between_its_ties(tmp_path):
         left = [box.right for box in row if x0 - mim.GAP < box.right <= x0]
         right = min(box.left for box in row if x0 < box.left < x1)
         if left:
-            assert strips[0].left - left[0] == right - strips[-1].right > mim.R["met4.2"], column
+            assert strips[0].left - left[0] == right - strips[-1].right >= mim.R["met4.2"], column
             measured += 1
     assert measured == len(columns) - 1
+
+
+@pytest.mark.parametrize("w, count, pitch", [
+    (4.85, 2, 2845),    # the even spread over the column's pitch of 5.69 um
+    (4.85, 4, 1200),    # as wide as the unit has room for
+    (4.85, 5, 900),
+    (2.05, 2, 800),     # the least pitch, where the unit has room for no more
+])
+def test_strips_spread_over_the_room_of_their_column(w, count, pitch):
+    assert mim.track_pitch(round(w * 1000), count) == pitch
+
+
+@pytest.mark.parametrize("w, pitch", [(4.85, 2845), (2.05, 800)])
+def test_a_column_of_a_pair_takes_the_spread(w, pitch):
+    strips = mim.plan_tracks(mim.mim_spec(table("AB/BA", met2_pins=True, w=w)))
+    assert {strip.pitch for strip in strips} == {pitch}
 
 
 def test_a_lone_strip_keeps_its_inset():

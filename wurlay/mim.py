@@ -125,11 +125,12 @@ class Strip:
     rows: tuple
     track: int = 0
     inset: int = STRIP_INSET
+    pitch: int = TRACK_PITCH
 
     @property
     def left(self):
         """The strip's left edge from its unit's left edge."""
-        return self.inset + self.track * TRACK_PITCH
+        return self.inset + self.track * self.pitch
 
 
 @dataclass(frozen=True)
@@ -387,17 +388,28 @@ def plan_tracks(spec):
                             f"{spec.w / 1000:g} um unit has room for {room} strip{'s' if room > 1 else ''}")
         for track, letter in enumerate(here):
             rows_here = tuple(index for index, row in enumerate(rows) if row[column] == letter)
-            strips.append(Strip(column, letter, "top", rows_here, track, track_inset(spec.w, len(here))))
+            pitch = track_pitch(spec.w, len(here))
+            strips.append(Strip(column, letter, "top", rows_here, track, track_inset(spec.w, len(here), pitch), pitch))
     return strips
 
 
-def track_inset(w, count):
+def track_pitch(w, count):
+    """The pitch of a column's strips: as wide as the unit has room for, up to the even spread of
+    count strips over the column's pitch, so that the strips of one column lie no closer together
+    than to their neighbours in the next."""
+    if count < 2:
+        return TRACK_PITCH
+    room = (w - TIE_EDGE - R["met4.2"] - STRIP_INSET - STRIP) // (count - 1)
+    return max(TRACK_PITCH, snap_down(min(room, (w + GAP) // count)))
+
+
+def track_inset(w, count, pitch=TRACK_PITCH):
     """Where a column's first strip starts from the unit's left edge: the strips centred between the tie that
     reaches in from the gap on the left and the unit's own tie on the right, so that the outermost strips
     see their nearest shapes at equal spacing. A lone strip keeps the inset."""
     if count < 2:
         return STRIP_INSET
-    group = count * TRACK_PITCH - R["met4.2"]
+    group = (count - 1) * pitch + STRIP
     return snap_down((TIE_REACH - GAP + w - TIE_EDGE - group) // 2)
 
 
