@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 from runpy import run_path
 
@@ -627,7 +628,8 @@ def test_strap_with_a_via_joins_its_pieces(tmp_path):
     ([Strap("VDD", "met3", (0, 3 * P - 130, 10 * P, 3 * P + 130))], "'met3' is not one of"),
     ([Strap("VDD", "met1", (10 * P, 3 * P - 130, 0, 3 * P + 130))], "is not a box"),
     ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)),
-      Strap("VDD", "met1", (0, 3 * P, 260, 5 * P + 100))], "VDD's strap touches met1 of p at"),
+      Strap("VDD", "met1", (0, 3 * P, 260, 5 * P + 100))],
+     r"VDD's strap touches met1 of p at \(.*\), unlabelled metal, which is no VDD pin"),
     ([Strap("VDD", "met1", (0, 3 * P - 130, 3 * P, 3 * P + 130)),
       Strap("VDD", "met1", (7 * P, 3 * P - 130, 10 * P, 3 * P + 130))], "VDD's strap is 2 pieces"),
     ([Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)), Strap("VDD", "via", (0, 0, 150, 150))],
@@ -668,9 +670,54 @@ def test_straps_of_two_supplies_that_touch_are_refused(tmp_path):
 
 
 def test_strap_over_another_nets_pin_is_refused(tmp_path):
-    with pytest.raises(RouteError, match="VDD's strap touches met2 of p"):
+    with pytest.raises(RouteError, match=r"VDD's strap touches met2 of p at \(.*\), pin p/A, which is no VDD pin"):
         strapped(tmp_path, [Strap("VDD", "met1", (0, 3 * P - 130, 10 * P, 3 * P + 130)),
                             Strap("VDD", "met2", (-200, -200, 200, 3 * P + 130))] + router.strap_via("VDD", 0, 3 * P))
+
+
+PAIR_SUPPLY_NETS = '''ports = ["OUTP", "OUTN", "VDD"]
+supplies = { VDD = "met2" }
+
+[nets]
+OUTP = ["pair/OUTP", "load/OUTP"]
+OUTN = ["pair/OUTN", "load/OUTN"]
+VDD = ["pair/VDD", "load/VDD"]
+'''
+
+
+def strapped_pair(tmp_path, straps, blocks=()):
+    """Two cells of met2 pins OUTP, OUTN and VDD, ten rows apart, VDD strapped on met2 along row 4 and by the
+    given boxes."""
+    build = tmp_path / "build"
+    make_cell(build, "diff", {"OUTP": (0, 0), "OUTN": (4, 0), "VDD": (2, 4)}, blocks)
+    netlist = write_netlist(tmp_path / "n.toml", PAIR_SUPPLY_NETS)
+    placements = [Placement("pair", "diff", 0, 0), Placement("load", "diff", 10 * P, 0),
+                  Strap("VDD", "met2", (2 * P - 100, 4 * P - 100, 12 * P + 100, 4 * P + 100))] + list(straps)
+    return router.build("n", placements, netlist, build)
+
+
+def test_strap_over_a_signal_pin_names_the_pin(tmp_path):
+    strapped_pair(tmp_path, [])
+    landing = re.escape(str(router.landing((MET2, 4, 0))))
+    with pytest.raises(RouteError, match=f"VDD's strap touches met2 of pair at {landing}, pin pair/OUTN, which is no "
+                                         "VDD pin"):
+        strapped_pair(tmp_path, [Strap("VDD", "met2", (4 * P - 100, 0, 4 * P + 100, 4 * P))])
+    with pytest.raises(RouteError, match="pin load/OUTP, which is no VDD pin"):
+        strapped_pair(tmp_path, [Strap("VDD", "met2", (10 * P - 100, 0, 10 * P + 100, 4 * P))])
+
+
+def test_strap_over_metal_of_two_labels_names_both(tmp_path):
+    # OUTP's and OUTN's pins joined by a met2 bar, which the router would refuse later as a short
+    with pytest.raises(RouteError, match="pin pair/OUTN, pair/OUTP, which is no VDD pin"):
+        strapped_pair(tmp_path, [Strap("VDD", "met2", (4 * P - 100, 0, 4 * P + 100, 4 * P))],
+                      [("met2", db.Box(0, -100, 4 * P, 100))])
+
+
+def test_strap_over_unlabelled_metal_says_it_is_no_pin(tmp_path):
+    with pytest.raises(RouteError, match=r"VDD's strap touches met2 of load at \(.*\), unlabelled metal, which is "
+                                         r"no VDD pin"):
+        strapped_pair(tmp_path, [Strap("VDD", "met2", (8 * P - 100, 0, 8 * P + 100, 4 * P))],
+                      [("met2", db.Box(-2 * P - 100, P, -2 * P + 100, 3 * P))])
 
 
 # pads of the routed cell

@@ -452,6 +452,16 @@ def draw_straps(layout, top, placements, straps, supplies, pins, pads=()):
             merged[placement.name, layer] = region.moved(placement.x, placement.y)
         return merged[placement.name, layer]
 
+    labels = {}
+
+    def labelled(placement, layer, polygon):
+        """The pins whose labels lie on a polygon of a placed cell, as instance/label."""
+        if (placement.cell, layer) not in labels:
+            labels[placement.cell, layer] = list(texts(layout, layout.cell(placement.cell), f"{layer}.label"))
+        shift = db.Trans(placement.x, placement.y)
+        return sorted({str(Pin(placement.name, text)) for text, point in labels[placement.cell, layer]
+                       if polygon.inside(shift * point)})
+
     by_name = {placement.name: placement for placement in placements}
     for net in nets:
         own = [(layer, point) for _, points in pins[net] for layer, point in points]
@@ -462,8 +472,10 @@ def draw_straps(layout, top, placements, straps, supplies, pins, pads=()):
             for placement in placements:
                 for polygon in placed(placement, layer).interacting(strap).each():
                     if not any(METALS[metal] == layer and polygon.inside(point) for metal, point in own):
+                        names = labelled(placement, layer, polygon)
+                        what = f"pin {', '.join(names)}, which" if names else "unlabelled metal, which"
                         raise RouteError(f"{net}'s strap touches {layer} of {placement.name} at {polygon.bbox()}, "
-                                         f"which is no {net} pin")
+                                         f"{what} is no {net} pin")
         for pin, points in pins[net]:
             if isinstance(pin, Pad):
                 under = [(pin.layer, db.Polygon(db.Box(*pin.box)))]
