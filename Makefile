@@ -47,7 +47,7 @@ cells: $(CELLS:%=build/gds/%.gds) $(ROUTED:%=build/gds/%.gds) blocks build/gds/r
 blocks: $(BLOCKS:%=build/gds/%.gds)
 
 # a block's leaves, its net list and its netlist for LVS are written with it
-$(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: vco/blocks.py vco/ring_vco.spice vco/sizing.toml vco/schematic.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
+$(BLOCKS:%=build/gds/%.gds): build/gds/%.gds: vco/blocks.py vco/leaves.py vco/ring_vco.spice vco/sizing.toml vco/schematic.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
 	$(PYTHON) vco/blocks.py $* > /dev/null
 
 build/gds/%.gds: cells/%.toml $(SOURCES) vco/sizing.toml | .venv/installed
@@ -66,7 +66,7 @@ build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO
 schematic: build/spice/ring_vco.spice
 
 # the expander takes each array device's diffusion from the cell that draws it
-build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
+build/spice/ring_vco.spice: vco/ring_vco.spice vco/sizing.toml vco/schematic.py vco/leaves.py $(wildcard cells/*.toml) $(SOURCES) | .venv/installed
 	$(PYTHON) vco/schematic.py
 
 reduced: $(REDUCED:%=build/reduced/%.spice)

@@ -1,3 +1,7 @@
+import ast
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -10,6 +14,7 @@ from wurlay.router import Placement, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 blocks = script("vco/blocks.py")
+leaves = script("vco/leaves.py")
 
 NESTED = """\
 .subckt inner a b vdd vss
@@ -28,7 +33,7 @@ def template():
 
 
 def test_flatten_names_nets_by_path():
-    devices = {device.path: device for device in blocks.flatten(NESTED)}
+    devices = {device.path: device for device in leaves.flatten(NESTED)}
     assert set(devices) == {"XI.XM1", "XI.XM2", "XC"}
     assert devices["XI.XM1"].nets == ("EN", "Y", "VSS", "VSS")
     assert devices["XI.XM2"].nets == ("XI_M", "EN", "VDD", "VDD")
@@ -47,44 +52,44 @@ def test_flatten_names_nets_by_path():
     (("XC y VSS", "C1 y VSS"), "C1 is not an instance"),
 ])
 def test_garbled_schematic_is_refused(change, message):
-    with pytest.raises(blocks.BlockError, match=message):
-        blocks.flatten(NESTED.replace(*change))
+    with pytest.raises(leaves.BlockError, match=message):
+        leaves.flatten(NESTED.replace(*change))
 
 
 def test_every_device_of_the_schematic_is_in_one_cell():
-    devices = blocks.flatten(template())
-    owners = blocks.partition(devices)
+    devices = leaves.flatten(template())
+    owners = leaves.partition(devices)
     assert set(owners) == {device.path for device in devices}
-    drawn = {path for block in blocks.BLOCKS.values() for part in block.leaves for path in part.devices.values()}
-    in_blocks = {path for path, (cell, _) in owners.items() if cell in blocks.BLOCKS}
+    drawn = {path for block in leaves.BLOCKS.values() for part in block.leaves for path in part.devices.values()}
+    in_blocks = {path for path, (cell, _) in owners.items() if cell in leaves.BLOCKS}
     assert drawn == in_blocks
 
 
 def test_device_in_two_cells_is_refused():
-    devices = blocks.flatten(template())
-    drawn = {**blocks.DRAWN, "spare": (("XS1.XMPP",),)}
-    with pytest.raises(blocks.BlockError, match="XS1.XMPP is in spare and park"):
-        blocks.partition(devices, drawn=drawn)
+    devices = leaves.flatten(template())
+    drawn = {**leaves.DRAWN, "spare": (("XS1.XMPP",),)}
+    with pytest.raises(leaves.BlockError, match="XS1.XMPP is in spare and park"):
+        leaves.partition(devices, drawn=drawn)
 
 
 def test_device_in_no_cell_is_refused():
-    devices = blocks.flatten(template())
-    drawn = {cell: paths for cell, paths in blocks.DRAWN.items() if cell != "tail_mirror"}
-    with pytest.raises(blocks.BlockError, match="XMIRROR.XMP0 is in no cell"):
-        blocks.partition(devices, drawn=drawn)
+    devices = leaves.flatten(template())
+    drawn = {cell: paths for cell, paths in leaves.DRAWN.items() if cell != "tail_mirror"}
+    with pytest.raises(leaves.BlockError, match="XMIRROR.XMP0 is in no cell"):
+        leaves.partition(devices, drawn=drawn)
 
 
 def planted(tmp_path, name):
-    """A copy of vco/blocks.py with a deliberate test bug from tests/faults applied, loaded as a module."""
+    """A copy of vco/leaves.py with a deliberate test bug from tests/faults applied, loaded as a module."""
     import importlib.util
     import subprocess
 
     copy = tmp_path / "vco"
     copy.mkdir()
-    (copy / "blocks.py").write_text((ROOT / "vco" / "blocks.py").read_text())
+    (copy / "leaves.py").write_text((ROOT / "vco" / "leaves.py").read_text())
     patch = (ROOT / "tests" / "faults" / f"{name}.patch").read_text()
     subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], input=patch, text=True, check=True)
-    spec = importlib.util.spec_from_file_location(f"planted_{name}", copy / "blocks.py")
+    spec = importlib.util.spec_from_file_location(f"planted_{name}", copy / "leaves.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -101,40 +106,60 @@ def test_planted_partition_faults_are_refused(tmp_path, name, message):
         module.partition(devices)
 
 
+def test_leaves_schematic_and_blocks_import_one_way():
+    # each loaded first in a fresh interpreter, so that no other test has imported what it needs
+    probe = ('import sys; sys.path.insert(0, "vco"); import {}; '
+             'print(*sorted({{"leaves", "schematic", "blocks"}} & set(sys.modules)))')
+    loaded = {}
+    for name in ("leaves", "schematic", "blocks"):
+        run = subprocess.run([sys.executable, "-c", probe.format(name)], cwd=ROOT, capture_output=True, text=True,
+                             env={**os.environ, "PYTHONPATH": str(ROOT)})
+        assert run.returncode == 0, run.stderr
+        loaded[name] = run.stdout.split()
+    assert loaded == {"leaves": ["leaves"], "schematic": ["leaves", "schematic"], "blocks": ["blocks", "leaves"]}
+
+    # nor inside a function: the leaves import neither script, and the schematic not the blocks
+    for name, lower in (("leaves", set()), ("schematic", {"leaves"})):
+        tree = ast.parse((ROOT / "vco" / f"{name}.py").read_text())
+        imported = {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+        imported |= {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+        assert imported & {"leaves", "schematic", "blocks"} == lower, name
+
+
 def test_every_leaf_is_accepted_by_its_drawer():
-    tables = blocks.leaf_tables()
-    assert len(tables) == sum(len(block.leaves) for block in blocks.BLOCKS.values())
+    tables = leaves.leaf_tables()
+    assert len(tables) == sum(len(block.leaves) for block in leaves.BLOCKS.values())
     for name, table in tables.items():
         spec = mim_spec(table, name) if "capacitors" in table else array_spec(table, name)
         assert spec.name == name
 
 
 def test_leaf_of_two_kinds_or_two_bulks_is_refused():
-    devices = {device.path: device for device in blocks.flatten(template())}
-    mixed = blocks.leaf("mixed", "DAABBD", A="XE1.XMN", B="XE1.XMP")
-    with pytest.raises(blocks.BlockError, match="more than one kind"):
-        blocks.leaf_table("sequence", mixed, devices)
-    wells = blocks.leaf("wells", "DAABBD", A="XREPLICA.XMS1", B="XREPLICA.XMBS")
-    with pytest.raises(blocks.BlockError, match="more than one bulk"):
-        blocks.leaf_table("replica_amp", wells, devices)
-    sizes = blocks.leaf("sizes", "DAABBD", A="XBIAS.XMSW", B="XBIAS.XMIBOFF")
-    with pytest.raises(blocks.BlockError, match="more than one W and L"):
-        blocks.leaf_table("bias", sizes, devices)
-    listed = blocks.leaf("listed", "AA/AA", A="XSEQ.XCT")
-    with pytest.raises(blocks.BlockError, match="listed as transistors"):
-        blocks.leaf_table("sequence", listed, devices)
+    devices = {device.path: device for device in leaves.flatten(template())}
+    mixed = leaves.leaf("mixed", "DAABBD", A="XE1.XMN", B="XE1.XMP")
+    with pytest.raises(leaves.BlockError, match="more than one kind"):
+        leaves.leaf_table("sequence", mixed, devices)
+    wells = leaves.leaf("wells", "DAABBD", A="XREPLICA.XMS1", B="XREPLICA.XMBS")
+    with pytest.raises(leaves.BlockError, match="more than one bulk"):
+        leaves.leaf_table("replica_amp", wells, devices)
+    sizes = leaves.leaf("sizes", "DAABBD", A="XBIAS.XMSW", B="XBIAS.XMIBOFF")
+    with pytest.raises(leaves.BlockError, match="more than one W and L"):
+        leaves.leaf_table("bias", sizes, devices)
+    listed = leaves.leaf("listed", "AA/AA", A="XSEQ.XCT")
+    with pytest.raises(leaves.BlockError, match="listed as transistors"):
+        leaves.leaf_table("sequence", listed, devices)
 
 
 def test_leaf_takes_the_sizing_and_declares_unequal_counts():
-    devices = {device.path: device for device in blocks.flatten(template())}
+    devices = {device.path: device for device in leaves.flatten(template())}
     sizing = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["device"]
-    part = next(part for part in blocks.BLOCKS["bias"].leaves if part.name == "mirror")
-    table = blocks.leaf_table("bias", part, devices)
+    part = next(part for part in leaves.BLOCKS["bias"].leaves if part.name == "mirror")
+    table = leaves.leaf_table("bias", part, devices)
     assert (table["w"], table["l"]) == (sizing["nb_diode"]["w"], sizing["nb_diode"]["l"])
     assert table["ratio"] == {"A": 4, "B": 8, "C": 4}
     assert table["ring"] == {"kind": "ptap", "net": "VSS"}
-    follower = next(part for part in blocks.BLOCKS["replica_amp"].leaves if part.name == "follower")
-    assert blocks.leaf_table("replica_amp", follower, devices)["ring"] == {"kind": "ntap", "net": "VBN"}
+    follower = next(part for part in leaves.BLOCKS["replica_amp"].leaves if part.name == "follower")
+    assert leaves.leaf_table("replica_amp", follower, devices)["ring"] == {"kind": "ntap", "net": "VBN"}
 
 
 def test_net_reaching_one_leaf_stays_inside_it_and_every_port_takes_a_pad():
@@ -148,7 +173,7 @@ def test_net_reaching_one_leaf_stays_inside_it_and_every_port_takes_a_pad():
 
 
 def test_ports_are_what_other_cells_and_pins_use():
-    devices = blocks.flatten(template())
+    devices = leaves.flatten(template())
     leaf_ports = {"a": ["ENA", "NB", "XBIAS_PCS", "VDD"], "b": ["NB", "XBIAS_PCS", "XBIAS_G2", "VSS"]}
     ports = blocks.ports("bias", devices, leaf_ports)
     assert ports[-2:] == ["VDD", "VSS"]

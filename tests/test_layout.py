@@ -10,6 +10,7 @@ from wurlay.router import read_netlist
 ROOT = Path(__file__).resolve().parent.parent
 layout = script("vco/layout.py")
 blocks = script("vco/blocks.py")
+leaves = script("vco/leaves.py")
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -29,7 +30,7 @@ def test_the_net_list_places_every_cell_of_the_partition():
     netlist = read_netlist(layout.NETS)
     placed = {pin.instance for pins in netlist.nets.values() for pin in pins}
     assert placed == set(layout.CELLS)
-    assert sorted(layout.CELLS.values()) == sorted(blocks.copies())
+    assert sorted(layout.CELLS.values()) == sorted(leaves.copies())
     assert netlist.ports == ["VDD", "VSS", "EN", "VC", "VREF", "IBIAS", "OUTP", "OUTN"]
     assert set(netlist.pads) == set(netlist.ports)
     assert netlist.pairs == (("N1P", "N1N"), ("N2P", "N2N"), ("OUTP", "OUTN"))

@@ -7,9 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "vco"))
 
-import blocks  # noqa: E402
+import leaves  # noqa: E402
 
-MOS = (blocks.NFET, blocks.PFET)
+MOS = (leaves.NFET, leaves.PFET)
 PARAM = re.compile(r"(\w+)=(\S+)")
 
 
@@ -27,8 +27,8 @@ def size_key(model, params, where):
 
 def flat_schematic(text):
     try:
-        return blocks.flatten(text)
-    except blocks.BlockError as error:
+        return leaves.flatten(text)
+    except leaves.BlockError as error:
         raise CoverageError(f"schematic: {error}") from None
 
 
@@ -49,7 +49,7 @@ def drawn_counts(text, where):
     drain and source (or two plates) are one net."""
     counts = Counter()
     inside = False
-    for number, words, head in blocks.statements(text):
+    for number, words, head in leaves.statements(text):
         if head == ".subckt":
             inside = True
             continue
@@ -60,7 +60,7 @@ def drawn_counts(text, where):
             raise CoverageError(f"{where}, line {number}: outside a .subckt")
         if not head.startswith(("x", "c", "r")):
             raise CoverageError(f"{where}, line {number}: {words[0]} is not a device")
-        model = next((word for word in words if word.startswith(blocks.KIT)), None)
+        model = next((word for word in words if word.startswith(leaves.KIT)), None)
         if model is None:
             if head.startswith(("c", "r")):
                 continue
@@ -79,7 +79,7 @@ def drawn_counts(text, where):
 
 def describe(key):
     model, w, l = key
-    return f"{model.removeprefix(blocks.KIT)} W {w:g} L {l:g}"
+    return f"{model.removeprefix(leaves.KIT)} W {w:g} L {l:g}"
 
 
 def check(schematic_text, extracted):
@@ -88,10 +88,10 @@ def check(schematic_text, extracted):
     devices = flat_schematic(schematic_text)
     paths = schematic_counts(devices)
     try:
-        owners = blocks.partition(devices)
-    except blocks.BlockError as error:
+        owners = leaves.partition(devices)
+    except leaves.BlockError as error:
         return False, [f"partition: {error}"]
-    copies = {cell: len(listed) for cell, listed in blocks.copies().items()}
+    copies = {cell: len(listed) for cell, listed in leaves.copies().items()}
     missing = sorted(set(copies) - set(extracted))
     if missing:
         raise CoverageError(f"no extracted netlist of {', '.join(missing)}")

@@ -13,7 +13,7 @@ from wurlay.tech import DEVICES
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "vco"))
 
-import blocks  # noqa: E402
+from leaves import BlockError, leaf_tables  # noqa: E402
 
 REPEAT = re.compile(r"^(X\w+)\[(\d+)\](\s.*)$")
 MOS = re.compile(r"^X\S*\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_g5v0d10v5)\s")
@@ -49,8 +49,8 @@ def arrays(cells, sizing_path, leaves=True):
         tables.append((path.stem, {**table, "sizing": str(ROOT / table["sizing"])}))
     if leaves:
         try:
-            drawn = blocks.leaf_tables(Path(sizing_path).resolve())
-        except (OSError, KeyError, tomllib.TOMLDecodeError, blocks.BlockError) as error:
+            drawn = leaf_tables(Path(sizing_path).resolve())
+        except (OSError, KeyError, tomllib.TOMLDecodeError, BlockError) as error:
             raise SchematicError(f"the sub-blocks' leaves: {error}") from None
         tables += [(name, table) for name, table in drawn.items() if "device_map" in table]
 
