@@ -1640,3 +1640,86 @@ The run above took 30 min 24 s. The table sets it against the plan's budget tabl
      - 30 min 24 s (signoff 25 min 50 s)
 
 The run is 14 minutes under the plan's 45. The jitter and model benches and the closure's runs are still to come, so the tune bench's coarse pass and windows were not cut.
+
+Matching repairs
+----------------
+
+MiM pairs in one column
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/mim/two_pairs.toml is four capacitors of six 4.85 um units, two pairs (P1 and N1, P2 and N2), each with a unit in every column of a point-symmetric pattern of four rows by six, inside a dummy ring. Each drawing below was extracted alone by ``signoff extract``, as tests/test_mim.py does, and judged by ``python -m wurlay.checks.pair_caps``. The first and the last three rows are the drawers of commits c021b96, 24615b1 and ebfe7c0; the others are the steps between, drawn from the working tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strips in each column
+     - P1, N1 (fF)
+     - Apart
+     - P2, N2 (fF)
+     - Apart
+   * - in bar order from the left, each ending on its own bar (c021b96)
+     - 56.63, 64.05
+     - 11.58%
+     - 65.14, 57.70
+     - 11.43%
+   * - nested about the column's centre
+     - 56.63, 56.93
+     - 0.52%
+     - 64.79, 65.17
+     - 0.58%
+   * - nested and centred between the ties
+     - 56.16, 57.19
+     - 1.80%
+     - 64.79, 65.17
+     - 0.58%
+   * - nested, a pair's strips ending on its outer bar
+     - 57.92, 57.21
+     - 1.23%
+     - 66.44, 66.25
+     - 0.29%
+   * - nested, centred, a pair's strips ending on its outer bar (24615b1)
+     - 57.45, 57.47
+     - 0.03%
+     - 66.43, 66.24
+     - 0.28%
+   * - the same, spread over the column (ebfe7c0)
+     - 56.28, 56.38
+     - 0.17%
+     - 60.07, 59.88
+     - 0.31%
+
+In bar order every P strip but one had its partner on one side only, and N1's strip ran one bar further than P1's, beside E's. Nesting the pairs about the column's centre gave each strip the same neighbours along the array. What was left came from two sources. A strip that ends on its own bar leaves its partner running on alone for one bar pitch, and the outer strips were 300 nm from the left neighbour's ties in the ring row and 1.5 um from their own. The drawer therefore centres a column of two or more strips between those ties and ends both strips of a pair that share a column on the outer of their two bars. Spreading the strips over the column lowers the coupling between the two strips of a pair, which acts twice across a differential node (Closure after extraction, below).
+
+cd_array, in its pattern of that time (one capacitor a column, 14 and 13 units), was extracted in the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawer
+     - n1p, n1n
+     - n2p, n2n
+     - OUTP, OUTN
+   * - c021b96
+     - 36.92, 37.14 fF (0.59%)
+     - 37.01, 37.18 fF (0.48%)
+     - 49.72, 49.86 fF (0.28%)
+   * - 24615b1
+     - 36.91, 37.13 fF (0.61%)
+     - 37.02, 37.19 fF (0.47%)
+     - 49.88, 50.35 fF (0.95%)
+   * - ebfe7c0
+     - 36.95, 37.17 fF (0.58%)
+     - 37.04, 37.22 fF (0.48%)
+     - 48.10, 48.89 fF (1.63%)
+
+Only cd_array's centre column holds two strips (OUTP and OUTN) in that pattern, and its five dummies tie on the right, beside OUTN's strip, while the column to its left has two. Centring a lone strip as well was tried and reverted: it took cd_array's OUTP and OUTN to 2.58% and mim_demo's TA and TB to 2.57% apart, where the lone strips at the 45 nm inset give 0.28% and 0.66%. mim_demo draws the same bytes as before. The closure after extraction replaced cd_array's pattern with one that holds a pair in every column (Closure after extraction, below).
+
+Cuts of matched fingers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m wurlay.checks.cuts`` runs in ``make check`` on every array, stage pair and leaf, 48 cells in all. In a run on commit 38218fa every cell passed with one group of equal counts. input_pair, crossed_pair and output_pair have 24 active fingers with 29 licons, 27 mcons and 1 via on each source and drain strip and 3 gate licons on each head of two gates. tests/test_cuts.py drops one drain licon from each of input_pair's two devices in turn, one shared source licon, one mcon and one licon of a gate head, and each is reported with the finger and both counts. A head whose size occurs once in its group has nothing to be compared with, so a cut dropped there is not caught: tail_mirror's middle-row head of 38 gates, bias_level's head, sequence_stacks' head of three and cascodes_reference's heads of 12 and 26, and every leaf of a single device.
+
+Strap refusal and the VCO scripts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A supply strap refused over a placed cell's metal now names the pin labelled there, as in "VDD's strap touches met2 of pair at (1710,-160;1970,160), pin pair/OUTN, which is no VDD pin", or says that the metal is unlabelled; tests/test_router.py holds both messages. vco/leaves.py holds the flattened schematic, the partition into cells and the leaves' tables, which vco/schematic.py and vco/blocks.py both import, so the scripts depend one way (blocks on schematic on leaves), which tests/test_blocks.py checks by importing each alone. Every cell, block netlist and record drawn at c021b96 with and without the move was byte-identical when built from the same folder.
