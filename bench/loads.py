@@ -1,21 +1,18 @@
-"""The output load of every deck that runs the ring: 50 fF from OUTP and from OUTN to ground, and no
-wiring stand-in (a capacitor whose name starts with cwire, on any net), since the extracted block
-carries the ring's wiring.
+"""The output load of every deck that runs the ring: 100 fF from OUTP and from OUTN to ground, and no
+capacitor on a net inside the ring, since the extracted block carries its own wiring.
 
     python bench/loads.py bench/*.sp
 
 A deck with no ring_vco instance is not judged. The check exits 1 when a ring deck lacks a load,
-carries another value or a stand-in, or cannot be read."""
+carries another value or a capacitor inside the ring, or cannot be read."""
 import re
 import sys
 from pathlib import Path
 
-LOAD = 50e-15
+LOAD = 100e-15
 # the load is one plain value; 0.1% allows its printing and nothing more
 TOLERANCE = 1e-3
 PORTS = ("VDD", "VSS", "EN", "VC", "VREF", "IBIAS", "OUTP", "OUTN")
-# a stand-in is a capacitor whose name starts so; the others on an output are its load
-STAND_IN = "cwire"
 GROUNDS = {"0", "gnd"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?$")
@@ -97,11 +94,12 @@ def to_ground(capacitors, net, grounds):
 
 
 def load_faults(text):
-    """Why the deck's ring outputs do not carry 50 fF each, one reason per output, and each wiring
-    stand-in it carries; empty when neither or when the deck has no ring. An unreadable deck raises
+    """Why the deck's ring outputs do not carry 100 fF each, one reason per output, and each capacitor
+    on a net inside a ring; empty when neither or when the deck has no ring. An unreadable deck raises
     DeckError."""
     kept = statements(text)
     instances = rings(kept)
+    inside = tuple(f"{instance}." for _, instance, _, _, _ in instances)
     loads, wires = [], []
     for number, line in kept:
         tokens = line.split()
@@ -110,8 +108,10 @@ def load_faults(text):
         if len(tokens) < 4:
             raise DeckError(f"line {number}: capacitor {tokens[0]} has no value")
         value = spice_value(tokens[3], f"line {number}")
-        if tokens[0].lower().startswith(STAND_IN):
-            wires.append(f"line {number}: {tokens[0]} is a wiring stand-in; the extracted block carries its wiring")
+        inner = [node for node in tokens[1:3] if inside and node.lower().startswith(inside)]
+        if inner:
+            wires.append(f"line {number}: {tokens[0]} is on {inner[0]}, inside the ring; the extracted block "
+                         "carries its own wiring")
         else:
             loads.append((tokens[1].lower(), tokens[2].lower(), value))
 
@@ -126,9 +126,7 @@ def load_faults(text):
             if abs(total - LOAD) > LOAD * TOLERANCE:
                 faults.append(f"line {number}: ring_vco's {port} ({net}) carries {total * 1e15:.4g} fF to ground, "
                               f"{LOAD * 1e15:.0f} fF needed")
-    if instances:
-        faults += wires
-    return faults
+    return faults + wires
 
 
 def has_ring(text):

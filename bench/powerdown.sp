@@ -1,8 +1,8 @@
 * ring VCO power-down bench: EN low, VC at the top of its range
 xdut vdd 0 en vc vref ibias outp outn ring_vco
-* the ASK switch network's 50 fF on each output
-cloadp outp 0 50f
-cloadn outn 0 50f
+* 100 fF on each output: the ASK switch network with its filter, the loop's limiter and their wiring
+cloadp outp 0 100f
+cloadn outn 0 100f
 vdd vdd 0 {vdd}
 ven en 0 0
 vvc vc 0 2.5

@@ -3,9 +3,9 @@
 .param ton=50n
 .param vsup={vdd}
 xdut vdd 0 en vc vref ibias outp outn ring_vco
-* the ASK switch network's 50 fF on each output
-cloadp outp 0 50f
-cloadn outn 0 50f
+* 100 fF on each output: the ASK switch network with its filter, the loop's limiter and their wiring
+cloadp outp 0 100f
+cloadn outn 0 100f
 vdd vdd 0 {vsup}
 ven en 0 pwl(0 0 {ton} 0 {ton+2n} {vsup})
 vvc vc 0 1.5
@@ -18,8 +18,8 @@ set wr_singlescale
 set wr_vecnames
 setplot const
 
-* coarse pass at the corner's supply over the VC that gives 20 MHz at the five corners (1.17 to
-* 1.70 V on the schematic), with room for the extracted block's heavier nodes
+* coarse pass at the corner's supply over the VC that gives 20 MHz at the five corners (1.21 to
+* 1.75 V on the extracted block); every window starts after the start-up at the slowest corner
 let coarse_vc = vector(5)
 let coarse_vc[0] = 1.0
 let coarse_vc[1] = 1.3
@@ -33,16 +33,16 @@ let k = 0
 while k < 5
   let vcx = coarse_vc[k]
   alter vvc dc = $&vcx
-  tran 0.5n 1.6u
+  tran 0.5n 2.2u
   let d = v(outp) - v(outn)
   let t_first = 0
   let t_sixth = 0
   let dmax = 0
   let dmin = 0
-  meas tran t_first when d=0 rise=1 from=1.0u
-  meas tran t_sixth when d=0 rise=6 from=1.0u
-  meas tran dmax max d from=1.0u
-  meas tran dmin min d from=1.0u
+  meas tran t_first when d=0 rise=1 from=1.6u
+  meas tran t_sixth when d=0 rise=6 from=1.6u
+  meas tran dmax max d from=1.6u
+  meas tran dmin min d from=1.6u
   meas tran ibias_low min v(ibias) from=0 to=45n
   meas tran ibias_high max v(ibias) from=0 to=45n
   meas tran vdd_level avg v(vdd) from=0 to=45n
@@ -55,7 +55,7 @@ while k < 5
   let const.coarse_f[k] = fx
   let const.nominal = vdd_level
   wrdata coarse_{$&k}.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
-  echo "pushing: run=coarse_$&k vc=$&vcx file=coarse_{$&k}.dat window=1.0e-06 end=1.6e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
+  echo "pushing: run=coarse_$&k vc=$&vcx file=coarse_{$&k}.dat window=1.6e-06 end=2.2e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
   setplot const
   destroy all
   let k = k + 1
@@ -96,12 +96,12 @@ end
 
 if found = 1
   alter vvc dc = $&vcx
-  tran 0.5n 1.6u
+  tran 0.5n 2.2u
   let d = v(outp) - v(outn)
   let t_first = 0
   let t_sixth = 0
-  meas tran t_first when d=0 rise=1 from=1.0u
-  meas tran t_sixth when d=0 rise=6 from=1.0u
+  meas tran t_first when d=0 rise=1 from=1.6u
+  meas tran t_sixth when d=0 rise=6 from=1.6u
   meas tran ibias_low min v(ibias) from=0 to=45n
   meas tran ibias_high max v(ibias) from=0 to=45n
   meas tran vdd_level avg v(vdd) from=0 to=45n
@@ -111,7 +111,7 @@ if found = 1
   end
   let const.fseek = fx
   wrdata seek.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
-  echo "pushing: run=seek vc=$&vcx file=seek.dat window=1.0e-06 end=1.6e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
+  echo "pushing: run=seek vc=$&vcx file=seek.dat window=1.6e-06 end=2.2e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
   setplot const
   destroy all
   if fseek > 0
@@ -142,12 +142,12 @@ if found = 1
     alterparam vsup = $&vs
     reset
     alter vvc dc = $&vcx
-    tran 0.5n 3.0u
+    tran 0.5n 3.3u
     let d = v(outp) - v(outn)
     let t_first = 0
     let t_last = 0
-    meas tran t_first when d=0 rise=1 from=1.5u
-    meas tran t_last when d=0 rise=21 from=1.5u
+    meas tran t_first when d=0 rise=1 from=1.8u
+    meas tran t_last when d=0 rise=21 from=1.8u
     meas tran ibias_low min v(ibias) from=0 to=45n
     meas tran ibias_high max v(ibias) from=0 to=45n
     meas tran vdd_level avg v(vdd) from=0 to=45n
@@ -163,7 +163,7 @@ if found = 1
       set run = supply_high
     end
     wrdata {$run}.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
-    echo "pushing: run=$run vc=$&vcx file={$run}.dat window=1.5e-06 end=3.0e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
+    echo "pushing: run=$run vc=$&vcx file={$run}.dat window=1.8e-06 end=3.3e-06 edge=none start=0 meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
     setplot const
     destroy all
     let j = j + 1

@@ -1,9 +1,9 @@
 * ring VCO swing bench: in one mismatch sample, a short coarse pass over the typical corner's band, then the band's edges and middle found by interpolation, each run from EN rising
 .param ton=50n
 xdut vdd 0 en vc vref ibias outp outn ring_vco
-* the ASK switch network's 50 fF on each output
-cloadp outp 0 50f
-cloadn outn 0 50f
+* 100 fF on each output: the ASK switch network with its filter, the loop's limiter and their wiring
+cloadp outp 0 100f
+cloadn outn 0 100f
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ton} 0 {ton+2n} {vdd})
 vvc vc 0 1.3

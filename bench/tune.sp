@@ -1,9 +1,9 @@
 * ring VCO tune bench: coarse VC pass, in-band points placed by frequency, start-up and restart
 .param ton=50n toff=1 tre=2
 xdut vdd 0 en vc vref ibias outp outn ring_vco
-* the ASK switch network's 50 fF on each output
-cloadp outp 0 50f
-cloadn outn 0 50f
+* 100 fF on each output: the ASK switch network with its filter, the loop's limiter and their wiring
+cloadp outp 0 100f
+cloadn outn 0 100f
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0 {tre} 0 {tre+2n} {vdd})
 vvc vc 0 1.5
@@ -16,23 +16,24 @@ set wr_singlescale
 set wr_vecnames
 setplot const
 
-* coarse pass over the whole VC range; its two ends must start from EN
+* coarse pass over the whole VC range, measured after the start-up as the in-band runs are; its two
+* ends must start from EN
 let coarse_vc = 0.5 + 0.25 * vector(9)
 let coarse_f = 0 * vector(9)
 let k = 0
 while k < 9
   let vcx = coarse_vc[k]
   alter vvc dc = $&vcx
-  tran 0.5n 2.4u
+  tran 0.5n 2.8u
   let d = v(outp) - v(outn)
   let t_first = 0
   let t_sixth = 0
   let dmax = 0
   let dmin = 0
-  meas tran t_first when d=0 rise=1 from=1.4u
-  meas tran t_sixth when d=0 rise=6 from=1.4u
-  meas tran dmax max d from=1.4u
-  meas tran dmin min d from=1.4u
+  meas tran t_first when d=0 rise=1 from=1.8u
+  meas tran t_sixth when d=0 rise=6 from=1.8u
+  meas tran dmax max d from=1.8u
+  meas tran dmin min d from=1.8u
   meas tran ibias_low min v(ibias) from=0 to=45n
   meas tran ibias_high max v(ibias) from=0 to=45n
   meas tran vdd_level avg v(vdd) from=0 to=45n
@@ -51,7 +52,7 @@ while k < 9
     let start = 1
   end
   wrdata coarse_{$&k}.dat v(outp) v(outn) i(vdd) v(en) v(xdut.vbn)
-  echo "tune: run=coarse_$&k vc=$&vcx file=coarse_{$&k}.dat window=1.4e-06 end=2.4e-06 edge=none start=$&start meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
+  echo "tune: run=coarse_$&k vc=$&vcx file=coarse_{$&k}.dat window=1.8e-06 end=2.8e-06 edge=none start=$&start meas_f=$&fx ibias_low=$&ibias_low ibias_high=$&ibias_high vdd=$&vdd_level"
   setplot const
   destroy all
   let k = k + 1
@@ -96,9 +97,10 @@ while j < 10
   end
 
   if found = 1
-    * the lowest and highest in-band runs are timed from EN, the restart from its second EN edge
-    let tend = 1.8e-6
-    let window = 1.2e-6
+    * the lowest and highest in-band runs are timed from EN, the restart from its second EN edge; the
+    * others are measured from 1.8 us, after the start-up at the slowest corner (1.5 us at ss_hot_low)
+    let tend = 2.4e-6
+    let window = 1.8e-6
     let edge = 0
     if j = 1
       let tend = 6.65e-6

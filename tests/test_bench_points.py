@@ -11,7 +11,7 @@ from tune_post import measure_folder
 # signoff numbers its samples from 1 and seeds each with its number
 SEED = 1
 SWING_WINDOW = (1.2e-6, 1.8e-6)
-PUSH_WINDOW = (1.5e-6, 3.0e-6)
+PUSH_WINDOW = (1.8e-6, 3.3e-6)
 PUSH_PERIODS = 20
 SUPPLIES = (3.2, 3.3, 3.4)
 

@@ -17,7 +17,7 @@ def test_the_ring_benches_are_found():
 
 
 @pytest.mark.parametrize("deck", RING_DECKS, ids=lambda path: path.name)
-def test_every_ring_bench_loads_both_outputs_and_carries_no_stand_in(deck):
+def test_every_ring_bench_loads_both_outputs_and_nothing_inside_the_ring(deck):
     assert loads.load_faults(deck.read_text()) == []
 
 
@@ -27,13 +27,14 @@ def test_loaded_cases_pass(case):
 
 
 @pytest.mark.parametrize("case, faults", [
-    ("one_missing", ["line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
-    ("just_under", ["line 2: ring_vco's OUTN (outn) carries 49.9 fF to ground, 50 fF needed"]),
-    ("just_over", ["line 2: ring_vco's OUTP (outp) carries 50.1 fF to ground, 50 fF needed"]),
-    ("differential", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
-                      "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
-    ("in_control", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
-                    "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 50 fF needed"]),
+    ("one_missing", ["line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 100 fF needed"]),
+    ("just_under", ["line 2: ring_vco's OUTN (outn) carries 99.8 fF to ground, 100 fF needed"]),
+    ("just_over", ["line 2: ring_vco's OUTP (outp) carries 100.2 fF to ground, 100 fF needed"]),
+    ("differential", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 100 fF needed",
+                      "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 100 fF needed"]),
+    ("in_control", ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 100 fF needed",
+                    "line 2: ring_vco's OUTN (outn) carries 0 fF to ground, 100 fF needed"]),
+    ("output_extra", ["line 2: ring_vco's OUTP (outp) carries 273.9 fF to ground, 100 fF needed"]),
 ])
 def test_unloaded_cases_fail(case, faults):
     assert loads.load_faults((CASES / f"{case}.sp").read_text()) == faults
@@ -48,7 +49,7 @@ def test_unreadable_cases_fail(case, says):
         loads.load_faults((CASES / f"{case}.sp").read_text())
 
 
-DECK = "* title\nxdut vdd 0 en vc vref ibias outp outn ring_vco\ncp outp 0 50f\ncn outn 0 50f\n"
+DECK = "* title\nxdut vdd 0 en vc vref ibias outp outn ring_vco\ncp outp 0 100f\ncn outn 0 100f\n"
 
 
 def test_an_output_on_ground_fails():
@@ -98,7 +99,7 @@ def test_script_passes_on_the_benches():
 @pytest.mark.parametrize("paths", [
     [CASES / "loaded.sp", CASES / "one_missing.sp"],
     [CASES / "expression.sp"],
-    [CASES / "loaded.sp", CASES / "inner_stand_in.sp"],
+    [CASES / "loaded.sp", CASES / "inner_capacitor.sp"],
     [CASES / "absent.sp"],
     [],
 ])
@@ -108,47 +109,31 @@ def test_script_fails(paths):
     assert run.stdout or run.stderr
 
 
-# wiring stand-ins
+# capacitors inside the ring
 
-STAND_IN = "line {}: {} is a wiring stand-in; the extracted block carries its wiring"
-
-
-@pytest.mark.parametrize("case, faults", [
-    ("inner_stand_in", [STAND_IN.format(5, "cwire1p")]),
-    ("output_stand_in", [STAND_IN.format(5, "cwire3p")]),
-])
-def test_stand_in_cases_fail(case, faults):
-    assert loads.load_faults((CASES / f"{case}.sp").read_text()) == faults
+INSIDE = "line {}: {} is on {}, inside the ring; the extracted block carries its own wiring"
 
 
-@pytest.mark.parametrize("name, faults", [
-    ("cwire3n", [STAND_IN.format(5, "cwire3n")]),
-    ("CWIRE3N", [STAND_IN.format(5, "CWIRE3N")]),
-    ("cwire", [STAND_IN.format(5, "cwire")]),
-    ("cwir3n", ["line 2: ring_vco's OUTN (outn) carries 181.9 fF to ground, 50 fF needed"]),
-    ("cloadwire", ["line 2: ring_vco's OUTN (outn) carries 181.9 fF to ground, 50 fF needed"]),
-])
-def test_a_stand_in_is_named_by_its_start(name, faults):
-    assert loads.load_faults(DECK + f"{name} outn 0 131.9f\n") == faults
+def test_a_capacitor_inside_the_ring_fails():
+    assert loads.load_faults((CASES / "inner_capacitor.sp").read_text()) == [INSIDE.format(5, "cwire1p", "xdut.n1p")]
 
 
-@pytest.mark.parametrize("line", ["cwirebias xdut.vbn 0 10f", "cwire0 0 outp 0", "cwirec outp outn 1e-18"])
-def test_a_stand_in_of_any_value_on_any_net_fails(line):
-    assert loads.load_faults(DECK + line + "\n") == [STAND_IN.format(5, line.split()[0])]
+@pytest.mark.parametrize("line", ["cnode xdut.vbn 0 10f", "c0 0 XDUT.n1n 0", "cx xdut.n1p xdut.n1n 1e-18"])
+def test_a_capacitor_of_any_name_and_value_inside_the_ring_fails(line):
+    name, first, second = line.split()[:3]
+    assert loads.load_faults(DECK + line + "\n") == [INSIDE.format(5, name, second if first == "0" else first)]
 
 
-def test_a_stand_in_is_no_output_load():
-    deck = DECK.replace("cp outp 0 50f", "cwire3p outp 0 50f")
-    assert loads.load_faults(deck) == ["line 2: ring_vco's OUTP (outp) carries 0 fF to ground, 50 fF needed",
-                                       STAND_IN.format(3, "cwire3p")]
-
-
-def test_every_stand_in_is_named():
+def test_every_capacitor_inside_the_ring_is_named():
     deck = DECK + "cwire1p xdut.n1p 0 156.4f\ncwire1n xdut.n1n 0\n+ 156.7f\n"
-    assert loads.load_faults(deck) == [STAND_IN.format(5, "cwire1p"), STAND_IN.format(6, "cwire1n")]
+    assert loads.load_faults(deck) == [INSIDE.format(5, "cwire1p", "xdut.n1p"), INSIDE.format(6, "cwire1n", "xdut.n1n")]
 
 
-def test_a_stand_in_in_a_deck_without_the_ring_is_not_judged():
+def test_a_net_of_another_instance_is_not_inside_the_ring():
+    assert loads.load_faults(DECK + "xinv a y vdd 0 vco_inv\ncy xinv.y 0 10f\n") == []
+
+
+def test_a_deck_without_the_ring_is_not_judged():
     assert loads.load_faults("* title\nxinv a y vdd 0 vco_inv\ncwire1p xinv.y 0 156.4f\n") == []
 
 
@@ -156,12 +141,12 @@ def test_a_stand_in_in_a_deck_without_the_ring_is_not_judged():
     ("cwire1p xdut.n1p 0 big", "line 5: capacitor value 'big' is not a plain number"),
     ("cwire1p xdut.n1p 0", "line 5: capacitor cwire1p has no value"),
 ])
-def test_a_garbled_stand_in_fails(line, says):
+def test_a_garbled_capacitor_fails(line, says):
     with pytest.raises(loads.DeckError, match=re.escape(says)):
         loads.load_faults(DECK + line + "\n")
 
 
-def test_the_command_judges_stand_ins(tmp_path):
+def test_the_command_judges_capacitors_inside_the_ring(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK)
     assert loads.main([str(deck)]) == 0

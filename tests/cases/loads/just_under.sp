@@ -1,5 +1,5 @@
-* a ring deck whose OUTN carries 49.9 fF
+* a ring deck whose OUTN carries 99.8 fF
 xdut vdd 0 en vc vref ibias outp outn ring_vco
-cloadp outp 0 50f
-cloadn outn 0 49.9f
+cloadp outp 0 100f
+cloadn outn 0 99.8f
 .end
