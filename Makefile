@@ -26,14 +26,12 @@ ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
 SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
 # every layout cell of ring_vco, which the coverage check reads
 VCO_CELLS := $(STAGE_PAIRS) input_pair stage_loads tail_mirror cd_array $(BLOCKS)
-# the cells whose extracted wiring the sizing counts on each stage node
-WIRED := cd_array input_pair stage_loads
 # the specs that pair nets, cell specs and net lists alike, each checked against Magic's netlist of its cell
 PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
 # the sub-block leaves that pair nets, as BLOCK/LEAF; each is written with its block
 PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
-.PHONY: all cells blocks schematic sizing check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing sizing-check check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
 
 all: cells schematic reduced
 
@@ -81,11 +79,17 @@ build/extracted/%.spice: build/gds/%.gds
 build/reduced/%.spice: build/extracted/%.spice wurlay/reduce.py | .venv/installed
 	$(PYTHON) -m wurlay.reduce $< $@
 
-# the hand analysis runs ngspice at every corner and reads the cells' wiring; its output is committed
-sizing: $(WIRED:%=build/extracted/%.spice) | .venv/installed
+# the hand analysis runs ngspice at every corner and reads ring_vco's stage nodes from its reduced extraction;
+# its output is committed
+sizing: build/reduced/ring_vco.spice | .venv/installed
 	$(PYTHON) vco/sizing.py
 
-check: cells mim-checks rings routes pair-caps coverage dummies
+# the committed sizing is what the hand analysis writes from the block drawn with it
+sizing-check: build/reduced/ring_vco.spice | .venv/installed
+	$(PYTHON) vco/sizing.py --out build/sizing.toml > /dev/null
+	cmp build/sizing.toml vco/sizing.toml
+
+check: cells mim-checks rings routes pair-caps coverage dummies sizing-check
 	$(PYTHON) -m wurlay.checks.gates $(MOS:%=cells/%.toml) $(STAGE_PAIRS:%=build/blocks/ring_vco/%.toml) \
 		$(foreach leaf,$(LEAVES),$(wildcard build/blocks/*/$(leaf).toml))
 	$(PYTHON) -m wurlay.checks.centroid $(ARRAYS:%=build/gds/%.gds) $(STAGE_PAIRS:%=build/gds/%.gds) $(MATCHED:%=build/gds/%.gds)

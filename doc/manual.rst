@@ -298,7 +298,7 @@ MiM cells
      - 13 columns by 7 rows in a dummy ring, in cells/cd_array.toml, met2 pins, three pairs
      - n1p n1n n2p n2n OUTP OUTN VSS
 
-cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml. Each capacitor fills two columns placed mirror-wise about the centre column. A centroid of 13 units can only lie on the centre of an array with an odd number of columns and rows, and through a unit off the mirrored pairs. C3P and C3N therefore leave one unit of each of their columns to a dummy, one row above and one row below the middle respectively, and each takes the unit of the centre column two rows off the middle on the same side. The centre column's other five units are dummies, and it carries full-height strips of both C3P and C3N, so the two are alike in length and in what they pass over. The pairs are n1p and n1n, n2p and n2n, then OUTP and OUTN, so the bars lie in that order outward from the sheet and the pins read VSS n1p n1n VSS n2p n2n VSS OUTP OUTN VSS from the left.
+cd_array is the Cd of the six stage nodes, with the unit and the counts of ``[device.cd]`` in vco/sizing.toml: 14 units a node and 12 on stage 3, whose outputs carry the 100 fF load. Each column holds the two capacitors of one pair, alternating down its seven rows, and each pair fills two columns on each side of the centre, mirrored about it, so that every capacitor's centroid lies on the array's centre and P and N of a pair share every column's surroundings. The first column of a pair holds four units of P and three of N, the second the reverse. Stage 3's columns give their middle unit to a dummy. The pairs are n1p and n1n, n2p and n2n, then OUTP and OUTN, so the bars lie in that order outward from the sheet and the pins read VSS n1p n1n VSS n2p n2n VSS OUTP OUTN VSS from the left.
 
 Guard rings
 -----------
@@ -574,11 +574,11 @@ Sizing
 
 ``make sizing`` runs ``vco/sizing.py``, which writes ``vco/sizing.toml``. The device table and the design choices live in the script, and the analysis reads each corner of ``signoff/vco.limits.toml`` and the kit's models through one ngspice deck of device curves per corner. The node capacitance of one MiM unit comes from the kit's ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` at each capacitor corner.
 
-``make sizing`` first extracts the three cells whose wiring it counts (``build/extracted/CELL.spice``), so the sizing follows the cells as drawn. ``vco/sizing.toml`` records each node's capacitance by part under ``[node]``, with the node's total at tt (``total_ff``, which ``vco/delay_factor.py`` divides by), the stand-in of each node, and under ``[ceiling]`` VBN's ceiling at every corner of the specification and of tests/cases/crossings.toml. tests/test_sizing.py runs the script on Magic's extraction of the same checkout and compares its output with the committed file byte for byte.
+``make sizing`` reads the six stage nodes from ring_vco's reduced extraction (``build/reduced/ring_vco.spice``), so the sizing follows the block as drawn and routed. The block is drawn from the sizing it reads, so the committed sizing must be a fixed point: ``make sizing-check``, part of ``make check``, runs the script on the extraction of the same checkout and compares its output with ``vco/sizing.toml`` byte for byte. Where a count changes, ``make sizing`` is run again on the redrawn block until it holds. ``vco/sizing.toml`` records each node's capacitance by part under ``[node]``, with the node's total at tt (``total_ff``, which ``vco/delay_factor.py`` divides by) and each node's extracted wiring under ``[node.wiring_ff]``, and under ``[ceiling]`` VBN's ceiling at every corner of the specification and of tests/cases/crossings.toml.
 
-The tail current needed at a frequency is I2 = 6 f C VREF / K, where C is the capacitance of one stage node and K is the ratio of the schematic's frequency to the delay relation's. C is the node's MiM, the drain junctions of its pair, loads and park switch, and its wiring. The junctions are taken from the kit's models at each corner (the ``capbd`` of each device with its schematic areas, the node at 0.2 V). The wiring is the sum of every capacitor on the node's nets in the extracted netlists of cd_array, input_pair and stage_loads, written by ``signoff extract``: the node's Cd bar, its stage's drain line, the next stage's gate line and its load's drain. Coupling to another net is counted as if to ground. To this the sizing adds 40 fF for the block's routes, about 300 um of met1 and met2 at the 0.136 fF/um that stage_demo's routes measured. K = 1.672 covers the gates on each node and the waveform not settling within a half period. It is taken at the 20 MHz point of the tune bench at tt, with the 50 fF output load and the wiring stand-ins below, by ``vco/delay_factor.py RUN``, which reads the run folder that ``signoff sim`` leaves, finds the band run nearest 20 MHz and takes I2 from an operating point of the same netlist at its VC with EN high.
+The tail current needed at a frequency is I2 = 6 f C VREF / K, where C is the capacitance of one stage node and K is the ratio of the schematic's frequency to the delay relation's. C is the node's MiM, the drain junctions of its pair, loads and park switch, and its wiring. The junctions are taken from the kit's models at each corner (the ``capbd`` of each device with its schematic areas, the node at 0.2 V). The wiring is the sum of every capacitor on the node's net in ring_vco's reduced extraction: the cells' lines, the routes, cd_array's strips and bars and the pair's lines between the cells. Coupling to another net is counted as if to ground, and the sizing takes the mean of the six nodes. K = 1.688 covers the gates on each node, the coupling between a node's two nets, which the differential swing doubles, and the waveform not settling within a half period. It is taken at the 20 MHz point of the tune bench at tt on the extracted block, with the 100 fF output load, by ``vco/delay_factor.py RUN``, which reads the run folder that ``signoff sim`` leaves, finds the band run nearest 20 MHz and takes I2 from an operating point of the schematic at its VC with EN high, where the extraction, which adds only capacitance, has the same operating point.
 
-The Cd units make MiM plus junctions and wiring come nearest the node capacitance that gives 20 MHz at a tail target of 25.5 uA, within whole pairs of units. An odd capacitor needs a unit in cd_array's centre column, which the pattern gives to stage 3's two capacitors, so only they can be odd. Stage 3's outputs carry the 50 fF load and take one unit fewer.
+The Cd units make MiM plus junctions and wiring come nearest the node capacitance that gives 20 MHz at a tail target of 25.5 uA, within whole pairs of units, so that each of cd_array's columns holds a pair with the same number of units of each. Stage 3's outputs carry the 100 fF load and take two units fewer.
 
 At each corner and at 16, 20 and 24 MHz the script finds VBN from the replica load's curve, the stage gain at the balanced point from the pair's transconductance and the load's and pair's output conductances, A1's output (VBN less MS1's source-gate voltage) and its range, VBN's ceiling, and the VC that gives the frequency from MVI's curve at the divider's Vd. It fails (exit status 1) when a check fails.
 
@@ -761,9 +761,9 @@ Each layout fault's build is ``make cells``, which rebuilds what its patch touch
 Benches
 ~~~~~~~
 
-The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 50 fF to ground, which stands for the ASK switch network and which stage 3's Cd is one unit short of. A bench is not a signed-off block, so these are plain capacitors. The benches run ring_vco's reduced extraction, which carries the wiring of every node, so they carry no other capacitor. The tests that run a bench on the schematic (tests/test_bench_points.py and tests/test_vco_point.py) add a capacitor on each stage node that stands in for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.stand_in_ff]`` (the cells' wiring and the route allowance), named ``cwire``, on the inner nodes by their path in the instance (``cwire_n1p xdut.n1p 0 156.4f``) and on the outputs by their nets.
+The benches are ngspice decks that signoff runs at every corner, or for the swing bench on the mismatch samples at tt. Each one feeds the block from VDD, holds VREF at 400 mV throughout, and draws the 2 uA reference from VDD through a source that follows EN, so the reference counts in the supply current and is off while EN is low. Each loads OUTP and OUTN with 100 fF to ground, which stands for the ASK switch network with the filter behind it, the loop's limiter and their wiring, and which stage 3's Cd is two units short of. A bench is not a signed-off block, so these are plain capacitors. The benches run ring_vco's reduced extraction, which carries the wiring of every node, so they carry no other capacitor. The tests that run a bench on the schematic (tests/test_bench_points.py and tests/test_vco_point.py) add a capacitor on each stage node for its wiring, of the value that ``vco/sizing.toml`` gives under ``[node.wiring_ff]`` from the extraction, on the inner nodes by their path in the instance (``cwire_n1p xdut.n1p 0 171.7f``) and on the outputs by their nets.
 
-``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 50 fF to ground, within 0.1%, summed over the capacitors other than stand-ins from that net to node 0, gnd or the ring's VSS net. It also fails on a wiring stand-in on any net, a capacitor whose name begins with ``cwire``, because the extracted block carries its wiring and a stand-in would count it twice. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
+``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 100 fF to ground, within 0.1%, summed over the capacitors from that net to node 0, gnd or the ring's VSS net. It also fails on a capacitor with a node inside the ring (``xdut.n1p``), because the extracted block carries its wiring and such a capacitor would count it twice. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
 ``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
 

@@ -42,10 +42,10 @@ def header(corner_name, seed=None):
 
 def stand_ins():
     """Capacitors that stand in for each stage node's wiring on the schematic, which has none: the sizing's
-    figures from the extracted cells and a route allowance, on the outputs by their nets and inside by path."""
+    figures from ring_vco's extraction, on the outputs by their nets and inside by path."""
     table = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())
     return "".join(f"cwire_{node} {node.lower() if node.startswith('OUT') else f'xdut.{node}'} 0 {value}f\n"
-                   for node, value in table["node"]["stand_in_ff"].items())
+                   for node, value in table["node"]["wiring_ff"].items())
 
 
 def bench_body(name):

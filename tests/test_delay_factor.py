@@ -20,9 +20,9 @@ def test_node_capacitance_of_the_sizing():
 
 
 def test_the_committed_node_is_its_parts():
-    # MiM, junctions at tt and the mean stand-in, to the sizing's four digits
+    # MiM, junctions at tt and the mean extracted wiring, to the sizing's four digits
     node = tomllib.loads((ROOT / "vco" / "sizing.toml").read_text())["node"]
-    wiring = sum(node["stand_in_ff"].values()) / len(node["stand_in_ff"])
+    wiring = sum(node["wiring_ff"].values()) / len(node["wiring_ff"])
     assert node["total_ff"] == pytest.approx(node["mim_ff"] + node["junction_ff"]["tt"] + wiring, rel=2e-4)
 
 

@@ -194,7 +194,7 @@ def test_each_capacitor_has_one_pin(built, path):
 def test_cd_array_follows_the_sizing(built):
     record = json.loads(built["cd_array"]["cells"].read_text())
     units = {entry["name"]: entry["units"] for entry in record["capacitors"].values()}
-    assert units == {"C1P": 14, "C1N": 14, "C2P": 14, "C2N": 14, "C3P": 13, "C3N": 13}
+    assert units == {"C1P": 14, "C1N": 14, "C2P": 14, "C2N": 14, "C3P": 12, "C3N": 12}
     assert record["w_um"] == record["l_um"] == 4.85
 
 
@@ -302,7 +302,7 @@ def met4_boxes(gds):
     return [shape.bbox() for shape in top.shapes(layout.layer(*LAYERS["met4"])).each()]
 
 
-def test_cd_array_centre_column_has_two_strips_alike(built):
+def test_a_stage_3_column_of_cd_array_has_two_strips_alike(built):
     record = json.loads(built["cd_array"]["cells"].read_text())
     unit = next(entry for entry in record["units"] if (entry["row"], entry["column"]) == (2, 7))
     x0, _, x1, _ = unit["capm_nm"]

@@ -156,9 +156,9 @@ def test_own_subcircuits_carry_no_multiplier(netlist):
 
 def test_committed_counts_are_expanded(netlist):
     lines = netlist.splitlines()
-    # 14 cd units per node, one fewer at stage 3
+    # 14 cd units per node, two fewer at stage 3
     assert "XC1P n1p VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=14 mult=14" in lines
-    assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=13 mult=13" in lines
+    assert "XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=12 mult=12" in lines
     assert ("XM3 outp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=2.5 ad=0.084 as=0.084 pd=0.88 ps=0.88 "
             "m=4 mult=4") in lines
     assert not any("[" in line for line, _ in instances(netlist))

@@ -1,8 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -34,13 +30,13 @@ def verdicts(points):
 # delay relation
 
 def test_hand_frequency_by_hand():
-    # 1.672 * 25.5 uA / (6 * 900 fF * 0.4 V) = 42.636e-6 / 2.16e-12
-    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.7389e6, rel=1e-5)
+    # 1.688 * 25.5 uA / (6 * 900 fF * 0.4 V) = 43.044e-6 / 2.16e-12
+    assert sizing.hand_frequency(25.5e-6, 900e-15) == pytest.approx(19.9278e6, rel=1e-5)
 
 
 def test_tail_for_by_hand():
-    # 20 MHz * 6 * 900 fF * 0.4 V / 1.672 = 43.2e-6 / 1.672
-    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(25.8373e-6, rel=1e-5)
+    # 20 MHz * 6 * 900 fF * 0.4 V / 1.688 = 43.2e-6 / 1.688
+    assert sizing.tail_for(20e6, 900e-15) == pytest.approx(25.5924e-6, rel=1e-5)
 
 
 @pytest.mark.parametrize("frequency", [LOW, MIDDLE, HIGH])
@@ -253,25 +249,40 @@ def test_missing_netlist_fails(tmp_path):
         sizing.net_capacitance(tmp_path / "none.spice")
 
 
-@pytest.mark.xfail(reason="the arrays' paired lines and cd_array's full-width met3 bars put 116 to 134 fF of "
-                          "cell wiring on each node, over the 110 fF bound", strict=True)
-def test_node_wiring_sums_the_pieces_of_each_node(magic):
-    folder = magic("cd_array").parent
-    for cell in ("input_pair", "stage_loads"):
-        magic(cell)
-    wiring = sizing.node_wiring(folder)
+BLOCK = """* ring_vco, extracted by Magic
+.subckt ring_vco VDD VSS EN VC VREF IBIAS OUTP OUTN
+Cw0 n1p n1n 20f
+Cw1 n1p VSS 40f
+Cw2 n1n VSS 41f
+Cw3 n2p VSS 50f
+Cw4 n2n VSS 52f
+Cw5 OUTP n2n 3f
+Cw6 OUTP VSS 60f
+Cw7 OUTN VSS 61f
+.ends ring_vco
+"""
+
+
+def test_node_wiring_of_the_block_by_hand(tmp_path):
+    (tmp_path / "ring_vco.spice").write_text(BLOCK)
+    wiring = sizing.node_wiring(tmp_path)
     assert list(wiring) == ["n1p", "n1n", "n2p", "n2n", "OUTP", "OUTN"]
-    pair = sizing.net_capacitance(folder / "input_pair.spice")
-    assert wiring["OUTN"][1:3] == [pair["OUTN"], pair["INP"]]
-    # each node gets about 80 to 100 fF from the cells
-    assert all(70e-15 < sum(parts) < 110e-15 for parts in wiring.values())
-    assert sizing.stand_in(wiring["n1p"]) == pytest.approx(sum(wiring["n1p"]) + 40e-15)
+    assert [wiring[node] * 1e15 for node in wiring] == pytest.approx([60, 61, 50, 55, 63, 61])
 
 
-def test_a_net_missing_from_a_cell_fails(tmp_path):
-    for cell in ("cd_array", "input_pair", "stage_loads"):
-        (tmp_path / f"{cell}.spice").write_text(NETLIST)
-    with pytest.raises(sizing.SizingError, match="cd_array's extracted netlist has no capacitance on n1p"):
+def test_node_wiring_is_found_in_either_case(tmp_path):
+    (tmp_path / "ring_vco.spice").write_text(BLOCK.replace("n1p", "N1P").replace("OUTN", "outn"))
+    assert sizing.node_wiring(tmp_path)["n1p"] == pytest.approx(60e-15)
+
+
+def test_a_node_missing_from_the_block_fails(tmp_path):
+    (tmp_path / "ring_vco.spice").write_text(BLOCK.replace("n2p", "n2x"))
+    with pytest.raises(sizing.SizingError, match="ring_vco.spice: no capacitance on n2p"):
+        sizing.node_wiring(tmp_path)
+
+
+def test_a_missing_block_netlist_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="ring_vco.spice"):
         sizing.node_wiring(tmp_path)
 
 
@@ -280,7 +291,7 @@ def test_cd_units_are_even_and_nearest_the_target(pairs, units):
     # what the target leaves to MiM, in pairs of 50 fF units
     parasitic = sizing.node_target() - pairs * 100e-15
     found = sizing.cd_units(50e-15, parasitic)
-    assert found == (units, units - 1)
+    assert found == (units, units - 2)
 
 
 @pytest.mark.parametrize("text", [
@@ -319,33 +330,13 @@ def test_pair_junction_by_hand(tmp_path):
 
 # the hand analysis with ngspice
 
-def test_committed_sizing_is_the_script_output(tmp_path, magic):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
-    # the cells' wiring as Magic extracts them from this checkout
-    extracted = {magic(cell).parent for cell in ("cd_array", "input_pair", "stage_loads")}
-    assert len(extracted) == 1
-    out = tmp_path / "sizing.toml"
-    run = subprocess.run([sys.executable, str(SCRIPT.relative_to(ROOT)), "--out", str(out),
-                          "--keep", str(tmp_path / "curves"), "--extracted", str(extracted.pop())],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert out.read_bytes() == (ROOT / "vco" / "sizing.toml").read_bytes()
-
-
 def test_nodes_follow_the_ring():
-    # each stage drives its pair's OUTP and OUTN and its loads, and feeds the next pair's INP and INN
+    # the nets between the stages of the ring, which cd_array's capacitors reach
     text = (ROOT / "vco" / "ring_vco.spice").read_text()
-    expected = {}
-    for number, inp, inn, outp, outn in re.findall(r"^XS(\d) (\S+) (\S+) (\S+) (\S+) ", text, re.M):
-        expected.setdefault(outp, set()).update({("input_pair", "OUTP"), ("stage_loads", f"OUTP{number}")})
-        expected.setdefault(outn, set()).update({("input_pair", "OUTN"), ("stage_loads", f"OUTN{number}")})
-        expected.setdefault(inp, set()).add(("input_pair", "INP"))
-        expected.setdefault(inn, set()).add(("input_pair", "INN"))
-    for capacitor in tomllib.loads((ROOT / "cells" / "cd_array.toml").read_text())["capacitors"].values():
-        expected[capacitor["top"]].add(("cd_array", capacitor["top"]))
-    assert {node: set(pieces) for node, pieces in sizing.NODES.items()} == expected
+    stages = {net.lower() for line in re.findall(r"^XS\d (\S+ \S+ \S+ \S+) ", text, re.M) for net in line.split()}
+    tops = {capacitor["top"].lower()
+            for capacitor in tomllib.loads((ROOT / "cells" / "cd_array.toml").read_text())["capacitors"].values()}
+    assert {node.lower() for node in sizing.NODES} == stages == tops
 
 
 def test_the_junction_devices_take_the_schematic_diffusion():

@@ -11,8 +11,9 @@ from tests import spice
 from tests.spice import ngspice, write_ring
 
 ROOT = Path(__file__).resolve().parent.parent
-# where the tune bench at tt runs nearest 20 MHz (band_4 at 1.4111 V, doc/results.rst, Pair capacitance)
-VC = 1.41
+# where the tune bench at tt on the extracted block runs nearest 20 MHz (band_4 at 1.4199 V, doc/results.rst,
+# Closure after extraction)
+VC = 1.42
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
 
@@ -28,8 +29,8 @@ def point(tmp_path_factory):
     tt = spice.corner("tt")
     wires = spice.stand_ins()
     top = f"""{spice.header("tt")}xdut vdd 0 en vc vref ibias outp outn ring_vco
-cloadp outp 0 50f
-cloadn outn 0 50f
+cloadp outp 0 100f
+cloadn outn 0 100f
 {wires}vdd vdd 0 {{vdd}}
 vvc vc 0 {VC}
 vref vref 0 0.4
@@ -82,9 +83,11 @@ def window_figures(wave):
 
 def test_the_point_carries_the_output_load_and_the_stand_ins(point):
     # the schematic has no wiring of its own, so this deck keeps the six stand-ins that the benches of the
-    # extracted block may not carry
+    # extracted block may not carry: four inside the ring, and two that add to the outputs' loads
     faults = loads.load_faults(point["deck"])
-    assert len(faults) == 6 and all("is a wiring stand-in" in fault for fault in faults), faults
+    assert len(faults) == 6, faults
+    assert sum("inside the ring" in fault for fault in faults) == 4, faults
+    assert sum("fF to ground, 100 fF needed" in fault for fault in faults) == 2, faults
 
 
 def test_crossing_count_agrees_with_meas(point):

@@ -20,14 +20,14 @@ from wurlay.spec import MosSpec
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 CROSSINGS = ROOT / "tests" / "cases" / "crossings.toml"
-EXTRACTED = ROOT / "build" / "extracted"
+REDUCED = ROOT / "build" / "reduced"
 OUT = ROOT / "vco" / "sizing.toml"
 
 VREF = 0.4
 BAND_HZ = (16e6, 24e6)
 TARGET_HZ = 20e6
 VC_RANGE = (0.5, 2.5)
-OUTPUT_LOAD = 50e-15
+OUTPUT_LOAD = 100e-15
 IBIAS = 2e-6
 # every pmos source on the pb line is a unit of 1 uA
 UNIT_CURRENT = 1e-6
@@ -35,33 +35,26 @@ MIN_GAIN = 3.0
 CEILING_MARGIN = 0.05
 SATURATION = 0.95
 
-# f = DELAY_FACTOR * I2 / (6 C VREF), with C a node's MiM, drain junctions and wiring; the factor is the
-# schematic tune bench's 20 MHz point at tt with 50 fF on each output and the wiring stand-ins, and it
-# also covers the gates on each node and the waveform not settling within a half period
-DELAY_FACTOR = 1.672
+# f = DELAY_FACTOR * I2 / (6 C VREF), with C a node's MiM, drain junctions and extracted wiring; the
+# factor is the extracted block's 20 MHz point at tt with 100 fF on each output, and it also covers the
+# gates on each node and the waveform not settling within a half period
+DELAY_FACTOR = 1.688
 TAIL_TARGET = 25.5e-6
 
-# the block's routes on each stage node, about 300 um of met1 and met2 at the 0.136 fF/um of
-# stage_demo's extracted routes
-ROUTE_ALLOWANCE = 40e-15
 # junctions are taken with the node at the middle of its swing
 NODE_BIAS = VREF / 2
 
-# the cells' nets that make up each stage node: its Cd, its own stage's drains, the next stage's
-# gates and its load
-NODES = {
-    "n1p": (("cd_array", "n1p"), ("input_pair", "OUTP"), ("input_pair", "INP"), ("stage_loads", "OUTP1")),
-    "n1n": (("cd_array", "n1n"), ("input_pair", "OUTN"), ("input_pair", "INN"), ("stage_loads", "OUTN1")),
-    "n2p": (("cd_array", "n2p"), ("input_pair", "OUTP"), ("input_pair", "INP"), ("stage_loads", "OUTP2")),
-    "n2n": (("cd_array", "n2n"), ("input_pair", "OUTN"), ("input_pair", "INN"), ("stage_loads", "OUTN2")),
-    "OUTP": (("cd_array", "OUTP"), ("input_pair", "OUTP"), ("input_pair", "INN"), ("stage_loads", "OUTP3")),
-    "OUTN": (("cd_array", "OUTN"), ("input_pair", "OUTN"), ("input_pair", "INP"), ("stage_loads", "OUTN3")),
-}
+# ring_vco's nets of the six stage nodes, whose extracted wiring takes in the cells' lines, the routes
+# and cd_array's strips and bars
+NODES = ("n1p", "n1n", "n2p", "n2n", "OUTP", "OUTN")
+BLOCK = "ring_vco"
 # the drains on each stage node, every one drawn in an array
 NODE_DRAINS = ("pair", "load", "park")
 
 # swing centring, chosen from schematic runs over the five corners: the replica carries 13/12 of
-# the tail current less a constant sink, which widens the swing where the loads run at a small overdrive
+# the tail current less a constant sink, which widens the swing where the loads run at a small overdrive;
+# less replica current (25/24 of the tail, or a sink of 3.5 or 4 uA) makes VBN's loop relax at
+# ff_cold_high with VC under 0.8 V on the extracted block
 REPLICA_FINGERS = 26
 
 DEVICES = {
@@ -191,23 +184,17 @@ def net_capacitance(path):
         raise SizingError(f"{path}: {error}") from None
 
 
-def node_wiring(folder=EXTRACTED):
-    """Each stage node's wiring from the cells, as {node: [farads of each piece in NODES order]}."""
-    cells = {cell: net_capacitance(Path(folder) / f"{cell}.spice")
-             for cell in dict.fromkeys(cell for pieces in NODES.values() for cell, _ in pieces)}
+def node_wiring(folder=REDUCED):
+    """Each stage node's wiring in ring_vco's reduced extraction, in farads; the extraction names the
+    inner nets in lower case."""
+    path = Path(folder) / f"{BLOCK}.spice"
+    by_case = {net.lower(): value for net, value in net_capacitance(path).items()}
     wiring = {}
-    for node, pieces in NODES.items():
-        wiring[node] = []
-        for cell, net in pieces:
-            if net not in cells[cell]:
-                raise SizingError(f"{cell}'s extracted netlist has no capacitance on {net}")
-            wiring[node].append(cells[cell][net])
+    for node in NODES:
+        if node.lower() not in by_case:
+            raise SizingError(f"{path}: no capacitance on {node}")
+        wiring[node] = by_case[node.lower()]
     return wiring
-
-
-def stand_in(parts):
-    """The bench capacitor that stands in for a node's wiring: the cells' and the routes'."""
-    return sum(parts) + ROUTE_ALLOWANCE
 
 
 def header(corner, folder=None):
@@ -402,7 +389,7 @@ def node_target():
 
 def cd_units(unit_nominal, parasitic):
     """Cd units for each node, so that MiM and the node's parasitics come nearest the target, and for
-    stage 3 less its 50 fF output load. The count is even: an odd capacitor needs a unit in the array's
+    stage 3 less its 100 fF output load. The count is even: an odd capacitor needs a unit in the array's
     centre column, whose bars reach two capacitors only, and those are stage 3's."""
     units = 2 * round((node_target() - parasitic) / unit_nominal / 2)
     return units, units - round(OUTPUT_LOAD / unit_nominal)
@@ -555,7 +542,7 @@ def femto(value):
 
 def render(values, devices, node, points, findings, ceilings):
     lines = ["# generated by vco/sizing.py from its device table, the kit's models, signoff/vco.limits.toml and",
-             "# the cells' extracted netlists; edit vco/sizing.py and run make sizing", "", "[design]"]
+             "# ring_vco's reduced extraction; edit vco/sizing.py and run make sizing", "", "[design]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in values.items()]
     for name, entry in devices.items():
         lines += ["", f"[device.{name}]"]
@@ -563,14 +550,11 @@ def render(values, devices, node, points, findings, ceilings):
 
     # a stage node's capacitance by part, in fF
     lines += ["", "[node]", f"target_ff = {femto(node['target'])}", f"mim_ff = {femto(node['mim'])}",
-              f"total_ff = {femto(node['total'])}", f"route_ff = {femto(ROUTE_ALLOWANCE)}",
-              f"parts = [{', '.join(toml_value(f'{cell} {net}') for cell, net in NODES['n1p'])}]"]
+              f"total_ff = {femto(node['total'])}", f"load_ff = {femto(OUTPUT_LOAD)}"]
     lines += ["", "[node.junction_ff]"]
     lines += [f"{corner} = {femto(value)}" for corner, value in node["junction"].items()]
     lines += ["", "[node.wiring_ff]"]
-    lines += [f"{name} = [{', '.join(femto(part) for part in parts)}]" for name, parts in node["wiring"].items()]
-    lines += ["", "[node.stand_in_ff]"]
-    lines += [f"{name} = {femto(stand_in(parts))}" for name, parts in node["wiring"].items()]
+    lines += [f"{name} = {femto(value)}" for name, value in node["wiring"].items()]
     for p in points:
         lines += ["", "[[point]]"]
         lines += [f"{key} = {toml_value(getattr(p, key))}" for key in
@@ -587,8 +571,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="hand analysis of the ring VCO and its sizing")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--keep", type=Path, help="folder for the curve decks and their data")
-    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
-                        help="folder of the cells' extracted netlists (signoff extract)")
+    parser.add_argument("--reduced", type=Path, default=REDUCED,
+                        help="folder of ring_vco's reduced extraction (make reduced)")
     args = parser.parse_args(argv)
 
     try:
@@ -599,8 +583,8 @@ def main(argv=None):
             raise SizingError(f"{LIMITS}: the first corner is {corners[0].name}, not tt")
         folder = kit_folder()
         nominal = mim_unit("nom", folder)
-        wiring = node_wiring(args.extracted)
-        wired = sum(stand_in(parts) for parts in wiring.values()) / len(wiring)
+        wiring = node_wiring(args.reduced)
+        wired = sum(wiring.values()) / len(wiring)
 
         work = args.keep or Path(tempfile.mkdtemp(prefix="sizing"))
         with ThreadPoolExecutor(max(1, min(len(everywhere), os.cpu_count() or 1))) as pool:

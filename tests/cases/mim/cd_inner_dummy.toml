@@ -1,10 +1,10 @@
-# Deliberate test bug: cd_array with the dummy between OUTP's units in the first pattern row taken
-# out of the GDS, one of the centre column's dummies that lie inside the array
+# Deliberate test bug: cd_array with the first of stage 3's middle-row dummies taken out of the GDS,
+# one of the four dummies that lie inside the array
 cell = "cells/cd_array.toml"
 
 [expect]
-mim_centroid = "dummies: 53 in the spec, 52 found"
-mim_neighbours = "OUTP unit at (34140, 39830) nm has no unit on its right"
+mim_centroid = "dummies: 46 in the spec, 45 found"
+mim_neighbours = "n2p unit at (22760, 22760) nm has no unit on its right"
 
 [[edit]]
-remove = { row = 1, column = 7 }
+remove = { row = 4, column = 5 }
