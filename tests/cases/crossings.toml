@@ -1,14 +1,16 @@
-# the corner crossings that CI leaves out, run once outside CI with signoff sim
+# the corner crossings that CI leaves out, run outside CI with signoff sim on ring_vco's reduced extraction
 include = "signoff/vco.limits.toml"
 name = "crossings"
 
 [library]
 cells = ["ring_vco"]
+layout = "build/gds/{cell}.gds"
 
 [[cell]]
 name = "ring_vco"
-layout = ""
-schematic = "build/spice/ring_vco.spice"
+schematic = "build/schematic/ring_vco.spice"
+parasitics = "c"
+extracted = "build/reduced/ring_vco.spice"
 
 [[bench]]
 name = "tune"
