@@ -33,7 +33,7 @@ PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
 .PHONY: all cells blocks schematic sizing sizing-check check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
 
-all: cells schematic reduced
+all: cells schematic reduced lef
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -60,6 +60,15 @@ $(STAGE_PAIRS:%=build/gds/%.gds) &: cells/input_pair.toml vco/layout.py vco/bloc
 # the block from its cells, placed, strapped and routed; its netlist for LVS is written with it
 build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO_CELLS:%=build/gds/%.gds) $(SOURCES) | .venv/installed
 	$(PYTHON) vco/layout.py > /dev/null
+
+lef: build/lef/ring_vco.lef
+
+# IBIAS takes USE ANALOG, which LEF 5.8 allows beside SIGNAL, because it carries a current that the level above must
+# never buffer or read as a logic level
+build/lef/ring_vco.lef: build/gds/ring_vco.gds vco/ring_vco.toml wurlay/lef.py | .venv/installed
+	$(PYTHON) -m wurlay.lef $< --out $@ --nets vco/ring_vco.toml --pin VDD INOUT POWER --pin VSS INOUT GROUND \
+		--pin EN INPUT SIGNAL --pin VC INPUT SIGNAL --pin VREF INPUT SIGNAL --pin IBIAS INPUT ANALOG \
+		--pin OUTP OUTPUT SIGNAL --pin OUTN OUTPUT SIGNAL
 
 schematic: build/spice/ring_vco.spice
 

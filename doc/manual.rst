@@ -758,6 +758,49 @@ signoff/vco.toml gives ring_vco this layout and netlist with parasitics "c" and 
 
 Each layout fault's build is ``make cells``, which rebuilds what its patch touches and ring_vco. The plan holds the last two to spec:swing_high and spec:tuning_high. signoff cannot judge a spec row on a layout that fails LVS, so they are held to LVS and their spec rows' form is a pending row (doc/results.rst, Faults on the layout, says what was seen).
 
+LEF abstract
+~~~~~~~~~~~~
+
+``python -m wurlay.lef GDS --out LEF`` writes the LEF 5.8 abstract of a cell from its GDS, one macro of CLASS BLOCK in 1000 database units a micron. The cell is the file's only top cell, or the one that ``--cell`` names. ``make lef``, part of ``make all``, writes build/lef/ring_vco.lef from build/gds/ring_vco.gds.
+
+SIZE is the bounding box of every shape of the cell and its subcells. The shapes keep the layout's coordinates, and ORIGIN is the box's lower left corner negated, so that this corner lands on the placement point. FOREIGN names the cell with no offset. signoff's lef check reads a macro's outline from SIZE and ORIGIN in the same way and lays the shapes on the layout unmoved.
+
+The ports and their directions and uses are given on the command line, one ``--pin NAME DIRECTION USE`` each. Every port must be labelled in the top cell on the label layer (purpose 5) of li1, met1, met2, met3 or met4. Its PORT holds each shape of that metal, merged over the cell and its subcells, that one of its labels lies on, so a port labelled on two metals has shapes on both. Every other shape on li1 to met4 is merged by layer and written under OBS, with the ports' shapes left out, so that the level above can reach them. A merged shape with holes is cut into convex pieces, rectangles in a Manhattan layout, because a LEF POLYGON has no holes.
+
+A routed cell also carries a label on each routed net without a pad. ``--nets`` reads the router's net list of the cell: its ports must be exactly those of the command line, and the labels of its other nets are left out of the pins, their metal staying under OBS.
+
+.. list-table:: ring_vco's pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Shapes
+   * - VDD
+     - INOUT
+     - POWER
+     - the met1 strap over the pMOS rings, and the met2 spine with its pad
+   * - VSS
+     - INOUT
+     - GROUND
+     - one met1 rail, and the met2 spine with its pad
+   * - EN, VC, VREF
+     - INPUT
+     - SIGNAL
+     - the met2 pad
+   * - IBIAS
+     - INPUT
+     - ANALOG
+     - the met2 pad
+   * - OUTP, OUTN
+     - OUTPUT
+     - SIGNAL
+     - the met2 pad
+
+IBIAS takes USE ANALOG because it carries the reference current, which must never be buffered. The writer exits with status 2 and writes nothing when the GDS is missing, empty or unreadable, holds no cell, several top cells without ``--cell`` or not the named cell, or has a database unit that is no whole number of nanometres. It also fails on a cell without shapes, a label that lies on no shape of its metal (a label on a shape's edge lies on it), a label that is neither a port nor a net of the net list, two names labelled on one shape, a port without a label, a direction or use that LEF does not define, and a net list whose ports differ from the command line's.
+
+signoff/vco.toml gives ring_vco this LEF, and signoff's lef check holds the macro's size against the layout, each pin to its own net's metal and every piece of metal to a PIN or OBS shape. tests/test_lef.py writes the LEF of a small cell drawn in the test, a labelled met2 pin, a met1 obstruction and an li1 shape, and compares the pin, the obstructions, SIZE and ORIGIN with the drawing. It also holds a label on the shape's edge, which passes, and each failure above, among them a label 5 nm off its shape.
+
 Benches
 ~~~~~~~
 
