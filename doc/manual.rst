@@ -70,6 +70,9 @@ A primitive is described by a TOML table.
    * - ring
      - a guard ring instead of the body tap, ``{kind = "ptap", net = "VSS"}``, or ``"none"`` (the default)
      - ptap for an nFET, ntap for a pFET
+   * - met2_pins
+     - D, G and S on met2 pins across the ring, default false
+     - only with a ring
 
 The upper bound of L is that of the kit's model bins. A finger wider than 25 um is refused and must be split, so that taps on both sides of a row keep every point of its diffusion within the 15 um reach of LU.2 and LU.3. ``python -m wurlay cell SPEC.toml`` writes ``build/gds/NAME.gds``, ``build/spice/NAME.spice`` and ``build/cells/NAME.json``. Each file is written whole to a temporary name and then renamed, and it gets the mode that the umask gives a new file. The GDS carries no time stamps, so a rebuild of one spec gives the same bytes. A bad spec stops with a message that names the key and the rule, exits with status 2 and writes nothing.
 
@@ -93,6 +96,8 @@ A device cell wires its row to four met1 ports.
      - the body tap's met1, or the guard ring's met1 (see Guard rings), a p-tap for an nFET or an n-tap inside the n-well for a pFET
 
 Without a ring the body tap is a horizontal tap strip under the source bus, at least difftap.15b (0.37 um) from the diffusion. Where the top of the diffusion lies 15 um or more from its contacts, a second tap is drawn above the drain bus, and both carry a B label. A cell whose spec gives a ring is drawn inside it instead, and its body port takes the ring's net name. The body tap stays for the cells that stand for no group of the VCO and for the drawer's sweep.
+
+With ``met2_pins = true`` a ringed cell gives D, G and S on met2 across its ring, as an array does (see Matched arrays), so that the router can reach a single device. The drain bus, the gate pad and the source bus each take a via on the column of the router's grid nearest their middle, and are widened where the via's landing needs it. The drain's column is moved right where its landing would come within met1.2 of the gate pad. From each via a met2 pin 0.26 um wide crosses the ring, D and G above it and S below, and ends on a grid node at least 0.3 um outside the ring's met1, running 0.16 um past the node. The ports are then labelled at these nodes alone, the bulk stays labelled on the ring, and the cell's record lists the pins as an array's does. The bulk gets no met2 pin, so a block joins it with a strap on the ring's met1. A spec that asks for met2 pins without a ring is refused. Without the key the ports are labelled on their met1, and the cell has no via or met2. nfet_load and pfet_pair ask for the pins, and their rings' holes are the same as without them.
 
 The netlist has one kit device for each finger, in the order of the fingers, with the drawn W and L. Its drain and source areas and perimeters are those of the drawn strips, with a shared strip split half and half and the gate edge counted in the perimeter, as the models' ``permod = 1`` takes it and as Magic extracts it.
 
@@ -125,13 +130,13 @@ Demonstration cells
      - 2
      - 2.5
      - 4
-     - the delay stage's triode load, in a p-tap ring on VSS
+     - the delay stage's triode load, in a p-tap ring on VSS, with met2 pins
    * - pfet_pair
      - pFET
      - 10
      - 0.5
      - 4
-     - one side of the delay stage's input pair, in an n-tap ring on VDD
+     - one side of the delay stage's input pair, in an n-tap ring on VDD, with met2 pins
    * - nfet_odd
      - nFET
      - 0.425

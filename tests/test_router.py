@@ -842,6 +842,43 @@ def test_three_pin_pair_off_the_axis_takes_a_stub(tmp_path, monkeypatch):
         build_routed(tmp_path / "again", "branch_demo", ("input_pair", "load_pair"))
 
 
+def test_a_ringed_device_is_routed_from_its_met2_pins(tmp_path):
+    # nfet_load at the origin and a cell of one met2 pin below and left of its ring, so that the gate's
+    # route leaves the load's pin above the ring and comes round or over it
+    build = tmp_path / "build"
+    record = json.loads(write_cell(ROOT / "cells" / "nfet_load.toml", build)["cells"].read_text())
+    make_cell(build, "pins", {"A": (0, 0)})
+    placements = [Placement("load", "nfet_load", 0, 0), Placement("p", "pins", -4 * P, -6 * P)]
+    nets = ('ports = ["G", "D", "S", "VSS"]\n[nets]\nG = ["load/G", "p/A"]\n'
+            '[exported]\nD = "load/D"\nS = "load/S"\nVSS = "load/VSS"\n')
+    paths = router.build("n", placements, write_netlist(tmp_path / "n.toml", nets), build)
+    assert json.loads(paths["cells"].read_text())["routes"]["G"]["steps"] > 0
+    spice = paths["spice"].read_text()
+    assert "Xload D G S VSS nfet_load" in spice and "Xp G pins" in spice
+
+    # flattened, so that every net is one of the top cell's
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    l2n, layers = extract.stack(layout, top, ("poly", "licon", "li", "mcon", "met1", "via", "met2"))
+    l2n.extract_netlist()
+    middle = round(record["w_um"] * 1000) // 2
+
+    def probe(layer, x, y):
+        net = l2n.probe_net(layers[layer], db.Point(x, y))
+        assert net is not None, f"nothing on {layer} at ({x}, {y})"
+        return net.cluster_id
+
+    # the other cell's pin reaches every gate of the load and none of its strips or its ring
+    gates = {probe("poly", sum(gate["x_nm"]) // 2, middle) for gate in record["gates"]}
+    assert gates == {probe("met2", -4 * P, -6 * P)}
+    strips = {probe("li", sum(strip["x_nm"]) // 2, middle) for strip in record["strips"]}
+    outer = record["rings"][0]["outer_nm"]
+    ring = probe("met1", (outer[0] + outer[2]) // 2, outer[1] + 145)
+    assert len(strips) == 2 and gates.isdisjoint(strips | {ring})
+
+
 @pytest.mark.parametrize("way, detours, kind", [
     ({"mode": "mirror"}, {}, "as before, mirror images"),
     ({"mode": "side by side", "cut_prices": [20, 20], "beside": False}, {}, "as before, side by side"),

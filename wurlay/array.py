@@ -3,7 +3,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 from wurlay.geometry import Box, Drawing, cuts
-from wurlay.mos import LI_END, draw_wells, plan_row
+from wurlay.mos import LI_END, draw_pins, draw_wells, plan_row
 from wurlay.netlist import mean_diffusion, strip_shares, um, um2
 from wurlay.rings import draw_ring
 from wurlay.spec import (BODY_TAP, DUMMY, Device, MosSpec, RingSpec, SpecError, check_counts, check_keys, check_range,
@@ -26,8 +26,6 @@ HALF_GAP = 300
 STRAP_CLEARANCE = 500
 # from the outermost line to a strap's pin via, so that the via's met2 landing keeps m2.2 from the line
 PIN_LANDING = R["m2.2"] + R["m2.5"]
-# a pin's end node lies this far past the ring's met1 at least, so that a via there keeps met1.2 from the ring
-PIN_REACH = R["met1.2"] + R["via.1a"] // 2 + R["via.5a"]
 
 
 @dataclass(frozen=True)
@@ -411,31 +409,13 @@ def draw_array(layout, spec):
     for centre in shields:
         drawing.add("met1", Box(centre - STRAP // 2, ring.metal("bottom").y0, centre + STRAP // 2,
                                 ring.metal("top").y1))
-    pins = draw_pins(drawing, ring, centres, bottom, top)
+    # a met2 pin from each strap's end vias out across the ring, above and below
+    ends = [(net, centre, side, inner) for net, centre in centres.items()
+            for side, inner in (("top", top), ("bottom", bottom))]
+    pins = draw_pins(drawing, ring, ends)
 
     draw_implants(drawing, spec)
     return cell, rows, [ring], pins
-
-
-def draw_pins(drawing, ring, centres, low, high):
-    """A met2 pin from each strap's end vias out across the ring, above and below, ending on a router node.
-
-    low and high are the inner edges of the bottom and top vias. Returns the pins as (net, side, box),
-    each labelled at its end node.
-    """
-    half = STRAP // 2
-    cap = R["via.1a"] // 2 + R["m2.5"]
-    top = -(-(ring.metal("top").y1 + PIN_REACH) // ROUTE_PITCH) * ROUTE_PITCH
-    bottom = (ring.metal("bottom").y0 - PIN_REACH) // ROUTE_PITCH * ROUTE_PITCH
-    pins = []
-    for net, centre in centres.items():
-        above = Box(centre - half, high - R["m2.5"], centre + half, top + cap)
-        below = Box(centre - half, bottom - cap, centre + half, low + R["m2.5"])
-        for side, box, node in (("top", above, top), ("bottom", below, bottom)):
-            drawing.add("met2", box)
-            drawing.label("met2.label", net, centre, node)
-            pins.append((net, side, box))
-    return pins
 
 
 def draw_rows(drawing, spec, rows, lines, row_lines):

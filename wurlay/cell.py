@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay import array, mim
-from wurlay.mos import draw_cell
+from wurlay.mos import device_pins, draw_cell
 from wurlay.netlist import ports, subcircuit
 from wurlay.spec import mos_spec, read_table
 from wurlay.tech import DBU_UM
@@ -51,6 +51,10 @@ def build(spec):
         "gates": [{"finger": n, "x_nm": [g.x0, g.x1]} for n, g in enumerate(row.gates)],
         "rings": [ring.record() for ring in rings],
     }
+    pins = device_pins(spec, row, rings)
+    if pins:
+        record["pins"] = [{"net": net, "side": side, "layer": "met2", "box_nm": [box.x0, box.y0, box.x1, box.y1]}
+                          for net, side, box in pins]
     return layout, subcircuit(spec), record
 
 

@@ -2,12 +2,18 @@ from dataclasses import dataclass, field
 
 from wurlay.geometry import Box, Drawing, cuts
 from wurlay.rings import draw_ring
-from wurlay.tech import RULES, snap_down, snap_up
+from wurlay.tech import ROUTE_PITCH, RULES, snap_down, snap_up
 
 R = RULES
 
 # li.5 plus one grid step, so that a strip with one licon clears li.6 (0.17 x 0.33 um is exactly 0.0561 um2)
 LI_END = R["li.5"] + 5
+# met2 pins, as wide as the router's wires; a pin's end node lies this far past the ring's met1 at least,
+# so that a via there keeps met1.2 from the ring
+PIN_WIDTH = R["via.1a"] + 2 * R["m2.4"]
+PIN_REACH = R["met1.2"] + R["via.1a"] // 2 + R["via.5a"]
+# half a via's met1 landing along a bar, with via.5a at both ends
+LANDING = R["via.1a"] // 2 + R["via.5a"]
 
 
 @dataclass
@@ -99,15 +105,17 @@ def draw_row(drawing, row):
         drawing.add("hvntm", row.diff.grown(R["hvntm.3"]))
 
 
-def draw_cell(layout, spec):
-    """A standalone device cell: row, S and D buses, gate pin, and a guard ring or a body tap.
+@dataclass
+class Wiring:
+    """The met1 that joins a row to its ports, and with met2 pins each port's via as (net, via box)."""
+    source_bus: Box
+    drain_bus: Box
+    gate_mcon: Box
+    gate_pad: Box
+    vias: list = field(default_factory=list)
 
-    Returns the cell, its row and its rings.
-    """
-    cell = layout.create_cell(spec.name)
-    drawing = Drawing(layout, cell)
-    row = plan_row(spec)
-    draw_row(drawing, row)
+
+def plan_wiring(row, met2_pins=False):
     space = R["met1.2"]
     bus = 300
 
@@ -125,6 +133,43 @@ def draw_cell(layout, spec):
     pad_width = gate_mcon.width + 2 * R["met1.4"]
     pad_y1 = max(drain_bus.y1, gate_mcon.y1 + R["met1.5"], pad_y0 + snap_up(-(-R["met1.6"] // pad_width)))
     gate_pad = Box(gate_mcon.x0 - R["met1.4"], pad_y0, gate_mcon.x1 + R["met1.4"], pad_y1)
+    if not met2_pins:
+        return Wiring(source_bus, drain_bus, gate_mcon, gate_pad)
+
+    # each port's via on the grid column nearest the middle of its met1, which is widened to hold it;
+    # the drain's column keeps its landing met1.2 clear of the gate pad beside it
+    gate_pad, gate_via = via_on(gate_pad, nearest_column(gate_pad))
+    least = -(-(gate_pad.x1 + space + LANDING) // ROUTE_PITCH) * ROUTE_PITCH
+    drain_bus, drain_via = via_on(drain_bus, max(nearest_column(drain_bus), least))
+    source_bus, source_via = via_on(source_bus, nearest_column(source_bus))
+    return Wiring(source_bus, drain_bus, gate_mcon, gate_pad, [("D", drain_via), ("G", gate_via), ("S", source_via)])
+
+
+def nearest_column(bar):
+    return (bar.x0 + bar.x1 + ROUTE_PITCH) // (2 * ROUTE_PITCH) * ROUTE_PITCH
+
+
+def via_on(bar, x):
+    """A via at column x in the middle of a horizontal met1 bar, and the bar widened to land it."""
+    half = R["via.1a"] // 2
+    assert bar.height >= R["via.1a"] + 2 * R["via.4a"]
+    y0 = snap_down((bar.y0 + bar.y1) // 2 - half)
+    via = Box(x - half, y0, x + half, y0 + R["via.1a"])
+    return bar.union(Box(x - LANDING, bar.y0, x + LANDING, bar.y1)), via
+
+
+def draw_cell(layout, spec):
+    """A standalone device cell: row, S and D buses, gate pin, and a guard ring or a body tap.
+
+    Returns the cell, its row and its rings.
+    """
+    cell = layout.create_cell(spec.name)
+    drawing = Drawing(layout, cell)
+    row = plan_row(spec)
+    draw_row(drawing, row)
+    space = R["met1.2"]
+    wiring = plan_wiring(row, spec.met2_pins)
+    source_bus, drain_bus, gate_pad = wiring.source_bus, wiring.drain_bus, wiring.gate_pad
 
     for strip in row.strips:
         if strip.net == "S":
@@ -133,16 +178,22 @@ def draw_cell(layout, spec):
             drawing.add("met1", Box(strip.met1.x0, strip.met1.y0, strip.met1.x1, drain_bus.y1))
     drawing.add("met1", source_bus)
     drawing.add("met1", drain_bus)
-    drawing.add("mcon", gate_mcon)
+    drawing.add("mcon", wiring.gate_mcon)
     drawing.add("met1", gate_pad)
 
-    drawing.label("met1.label", "D", *drain_bus.centre)
-    drawing.label("met1.label", "S", *source_bus.centre)
-    drawing.label("met1.label", "G", *gate_pad.centre)
+    # with met2 pins the ports are labelled on the pins alone, as an array's are
+    if not spec.met2_pins:
+        drawing.label("met1.label", "D", *drain_bus.centre)
+        drawing.label("met1.label", "S", *source_bus.centre)
+        drawing.label("met1.label", "G", *gate_pad.centre)
+    for _, via in wiring.vias:
+        drawing.add("via", via)
 
     rings = []
     if spec.ring:
         rings.append(draw_ring(drawing, spec.ring.kind, spec.ring.net))
+        if spec.met2_pins:
+            draw_pins(drawing, rings[0], pin_ends(wiring))
     elif spec.body_tap:
         tap = draw_body_tap(drawing, row, met1_top=source_bus.y0 - space)
         if row.diff.y1 - tap.y1 >= R["LU.2"]:
@@ -150,6 +201,48 @@ def draw_cell(layout, spec):
 
     draw_wells(drawing, spec)
     return cell, row, rings
+
+
+def pin_ends(wiring):
+    """Each port's pin as (net, column, side, inner edge of its via): the source's below the ring, the
+    drain's and the gate's above it."""
+    return [(net, (via.x0 + via.x1) // 2, "bottom", via.y1) if net == "S" else
+            (net, (via.x0 + via.x1) // 2, "top", via.y0) for net, via in wiring.vias]
+
+
+def device_pins(spec, row, rings):
+    """The met2 pins of a device cell drawn with them, as (net, side, box), for its record."""
+    if not spec.met2_pins:
+        return []
+    return [(net, side, pin_box(rings[0], x, side, inner)[0])
+            for net, x, side, inner in pin_ends(plan_wiring(row, True))]
+
+
+def pin_box(ring, x, side, inner):
+    """A met2 pin on column x from a via whose inner edge is at inner, out across the ring's top or bottom
+    side to a grid node, and 0.16 um past the node, as the router's own wires run. Returns it and the
+    node's y."""
+    half = PIN_WIDTH // 2
+    cap = R["via.1a"] // 2 + R["m2.5"]
+    if side == "top":
+        node = -(-(ring.metal("top").y1 + PIN_REACH) // ROUTE_PITCH) * ROUTE_PITCH
+        return Box(x - half, inner - R["m2.5"], x + half, node + cap), node
+    node = (ring.metal("bottom").y0 - PIN_REACH) // ROUTE_PITCH * ROUTE_PITCH
+    return Box(x - half, node - cap, x + half, inner + R["m2.5"]), node
+
+
+def draw_pins(drawing, ring, ends):
+    """A met2 pin for each (net, column, side, inner edge of its via) of ends, labelled at its end node.
+
+    Returns the pins as (net, side, box).
+    """
+    pins = []
+    for net, x, side, inner in ends:
+        box, node = pin_box(ring, x, side, inner)
+        drawing.add("met2", box)
+        drawing.label("met2.label", net, x, node)
+        pins.append((net, side, box))
+    return pins
 
 
 def draw_body_tap(drawing, row, met1_top=None, met1_bottom=None):

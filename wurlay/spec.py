@@ -8,7 +8,7 @@ from pathlib import Path
 
 from wurlay.tech import DEVICES, GRID, RULES
 
-KEYS = {"name", "device", "w", "l", "fingers", "body_tap", "ring"}
+KEYS = {"name", "device", "w", "l", "fingers", "body_tap", "ring", "met2_pins"}
 DUMMY = "D"
 # the tap that ties each polarity's body
 BODY_TAP = {"n": "ptap", "p": "ntap"}
@@ -46,6 +46,7 @@ class MosSpec(Device):
     fingers: int
     body_tap: bool = True
     ring: RingSpec = None
+    met2_pins: bool = False
 
     @property
     def bulk(self):
@@ -153,7 +154,13 @@ def mos_spec(table, default_name="cell"):
             raise SpecError(f"ring.net: {ring.net} is a port of the device")
         body_tap = False
 
-    return MosSpec(name, device, w, l, fingers, body_tap, ring)
+    met2_pins = table.get("met2_pins", False)
+    if not isinstance(met2_pins, bool):
+        raise SpecError(f"met2_pins: {met2_pins!r} is not true or false")
+    if met2_pins and not ring:
+        raise SpecError("met2_pins: the pins cross a guard ring, so the cell needs a ring")
+
+    return MosSpec(name, device, w, l, fingers, body_tap, ring, met2_pins)
 
 
 def ring_spec(value, polarity, bulk=None):
