@@ -23,7 +23,7 @@ MIM_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/mim_sweep/*.toml)
 RING_SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/ring_sweep/*.toml))))
 # a routed cell is a placement script and its net list of the same name
 ROUTED := $(sort $(basename $(notdir $(wildcard cells/routed/*.py))))
-SOURCES := $(filter-out wurlay/reduce.py,$(wildcard wurlay/*.py))
+SOURCES := $(filter-out wurlay/reduce.py wurlay/lef.py,$(wildcard wurlay/*.py))
 # every layout cell of ring_vco, which the coverage check reads
 VCO_CELLS := $(STAGE_PAIRS) input_pair stage_loads tail_mirror cd_array $(BLOCKS)
 # the specs that pair nets, cell specs and net lists alike, each checked against Magic's netlist of its cell
@@ -31,9 +31,9 @@ PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
 # the sub-block leaves that pair nets, as BLOCK/LEAF; each is written with its block
 PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
-.PHONY: all cells blocks schematic sizing sizing-check check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing sizing-check lef model fit-model check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
 
-all: cells schematic reduced lef
+all: cells schematic reduced lef model
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -62,6 +62,17 @@ build/gds/ring_vco.gds: vco/layout.py vco/ring_vco.toml vco/ring_vco.spice $(VCO
 	$(PYTHON) vco/layout.py > /dev/null
 
 lef: build/lef/ring_vco.lef
+
+# the VCO's Verilog-A model, compiled for ngspice; its parameters are fitted outside CI by make fit-model
+# from a sign-off run, and the fitted file is committed
+model: build/model/vco.osdi
+
+build/model/vco.osdi: vco/model/vco.va vco/model/params.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > /dev/null
+
+fit-model: | .venv/installed
+	$(PYTHON) vco/model/fit.py
 
 # IBIAS takes USE ANALOG, which LEF 5.8 allows beside SIGNAL, because it carries a current that the level above must
 # never buffer or read as a logic level

@@ -152,14 +152,14 @@ def read_runs(path, bench="tune"):
     return runs
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     """The columns of a wrdata file that the bench needs, by lower-case name."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").splitlines()
     names = [name.lower() for name in lines[0].split()] if lines else []
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)} in the header")
     if len(lines) < 3:
@@ -175,7 +175,7 @@ def read_waveform(path):
         row = np.flatnonzero(~np.isfinite(table).all(axis=1))[0]
         raise BenchError(f"{path}: a value that is not finite in data row {row + 1}")
 
-    waveform = {name: table[:, names.index(name)] for name in COLUMNS}
+    waveform = {name: table[:, names.index(name)] for name in columns}
     if np.any(np.diff(waveform["time"]) < 0):
         raise BenchError(f"{path}: time runs backwards")
     return waveform

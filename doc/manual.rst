@@ -563,7 +563,7 @@ The divider sets Vd, the drain voltage of MVI, to about VREF/2, so that I_VI = k
 
 MS1 is a pMOS source follower from A1's output to VBN, in an n-well of its own on VBN, so that its gate-source voltage carries no body effect. With a two-stage A1 the ceiling of VBN is the pull-up's, about one overdrive below VDD, and ``vco/sizing.py`` holds VBN at least 50 mV under it at both band edges.
 
-The replica source MI1 has 26 fingers against each tail's 24, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV.
+The replica source MI1 has 26 fingers against each tail's 24, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV. On the extracted block the swing lies 17 to 25 mV lower, and less replica current (25/24 of the tail, or a sink of 3.5 or 4 uA) raised it but broke the oscillation at ff_cold_high with VC under 0.8 V, so both stay.
 
 A1's loop is compensated with the Miller capacitor (0.67 pF), a nulling resistor (a triode nMOS on VG) and a 2 pF capacitor on the replica drain. The loop's plant gain changes widely between the corners, because M5 runs close to saturation at the cold corners and deep in triode at the hot ones, and the capacitor on the replica drain keeps the loop stable where the plant gain is high.
 
@@ -806,6 +806,29 @@ IBIAS takes USE ANALOG because it carries the reference current, which must neve
 
 signoff/vco.toml gives ring_vco this LEF, and signoff's lef check holds the macro's size against the layout, each pin to its own net's metal and every piece of metal to a PIN or OBS shape. tests/test_lef.py writes the LEF of a small cell drawn in the test, a labelled met2 pin, a met1 obstruction and an li1 shape, and compares the pin, the obstructions, SIZE and ORIGIN with the drawing. It also holds a label on the shape's edge, which passes, and each failure above, among them a label 5 nm off its shape.
 
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+``vco/model/vco.va`` is a Verilog-A model of ring_vco with the block's pins, which ``make model`` compiles with OpenVAF into ``build/model/vco.osdi`` and which ngspice loads with ``pre_osdi`` (signoff through ``osdi`` under ``[spice]``). Its frequency follows VC through the V-to-I converter's knee, a slope that falls off where the converter saturates, and the offset current beneath both. The supply moves it by a fixed pushing, the temperature through the knee's threshold, the nMOS mobility and the offset current, and the kit's corner through five instance parameters that a deck sets from the kit's own corner parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Kit parameter
+   * - dvthn, u0n
+     - ``sw_vth0_sky130_fd_pr__nfet_g5v0d10v5``, ``sw_u0_sky130_fd_pr__nfet_g5v0d10v5``
+   * - dvthp, u0p
+     - ``sw_vth0_sky130_fd_pr__pfet_g5v0d10v5``, ``sw_u0_sky130_fd_pr__pfet_g5v0d10v5``
+   * - cam
+     - ``sw_cap_mim_ca``
+
+With EN low the outputs rest at OUTP high and OUTN low, as the parked block does, and the model draws the power-down current. After EN rises the outputs stay at rest until the start of oscillation, run fast at first by a decaying excess, and settle at a time that follows the temperature and the two thresholds. OUTP and OUTN are ideal sources about the block's common mode with the fitted differential swing. IBIAS sinks its current through 500 kohm, and EN, VC and VREF draw nothing.
+
+``make fit-model`` runs ``vco/model/fit.py`` after a sign-off run, outside CI, and writes ``vco/model/params.va``, whose first lines name the run's commit and what the fit used. It takes the tune bench's coarse runs at VC = 0.5, 1, 1.5, 2 and 2.5 V at tt, ss_hot_low, ff_cold_high and sf_hot_low, fits the frequency's eleven parameters to them by least squares of the log of the ratio, and takes the pushing as the mean of the pushing bench's figures there. The start-up's excess and time constant come from tt's last in-band run, the settling times from the first and last in-band runs of each fitted corner, the swing and the supply current from the coarse runs by linear least squares, the common mode from tt's in-band runs, and the power-down current from the powerdown bench. fs_cold_high and every VC point between the fit's are left to the model bench.
+
+``bench/model.sp`` runs the model beside the reduced extraction of ring_vco, each on its own supply and reference and with the same 100 fF loads, at VC = 0.75, 1.25, 1.75 and 2.25 V, each from EN rising at 50 ns to 3.2 us. ``bench/model_post.py`` counts each side's frequency over 2.2 to 3.2 us and times its settling from EN by the tune bench's rule (every later cycle within 1% of the final frequency and 10% of the final swing), and prints model_f_err_pct and model_restart_err_pct, the worst differences over the four points in percent of the block's. signoff/vco.toml holds them within 3% and 10% in the project's rows model_frequency and model_restart. The post script fails on a missing or garbled run line or waveform and on a side that does not oscillate or never settles.
+
 Benches
 ~~~~~~~
 
@@ -813,7 +836,7 @@ The benches are ngspice decks that signoff runs at every corner, or for the swin
 
 ``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 100 fF to ground, within 0.1%, summed over the capacitors from that net to node 0, gnd or the ring's VSS net. It also fails on a capacitor with a node inside the ring (``xdut.n1p``), because the extracted block carries its wiring and such a capacitor would count it twice. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
-``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.4 us transient from EN rising at 50 ns. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 1.8 us. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
+``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.8 us transient from EN rising at 50 ns with its window from 1.8 us. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 2.4 us with its window from 1.8 us. Every window starts after the extracted block's start-up at its slowest corner, 1.5 us at ss_hot_low, because a window that opens earlier sees the frequency still falling, and the crossing count and ``.meas`` then differ by more than the bench allows. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
 
 ::
 
@@ -875,10 +898,10 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
 
 ``bench/swing_spread.py FOLDER`` reads the sample folders that a sign-off run leaves (``build/signoff/vco/spec/swing`` after ``signoff run``), measures every point again with the same code, and prints for each point the mean, sigma, least and greatest swing over the samples, and the worst sample's margin to each swing row's limit in ``signoff/vco.limits.toml``. It fails when the folder holds no sample, a sample cannot be read, or a sample's figures were left out.
 
-``bench/pushing.sp`` runs at every corner. Its coarse pass runs VC = 1.0 to 2.2 V in steps of 0.3 V at the corner's supply, 1.6 us each. It interpolates the VC for 20 MHz, runs there (``seek``), and interpolates once more between that run and the coarse point on the other side of 20 MHz. At that VC it runs three transients of 3.0 us, with the window from 1.5 us, at the corner's supply and 0.1 V below and above it, clipped to 2.8 and 3.6 V (``supply_low``, ``supply_nominal`` and ``supply_high``), so a corner at 2.8 V runs 2.8, 2.8 and 2.9 V. The supply is the deck's parameter ``vsup``, which feeds VDD, EN's high level and the reference current, and each step is an ``alterparam`` and ``reset``. ``.meas`` counts 20 periods from each supply run's window. A corner takes 18.6 us of transient.
+``bench/pushing.sp`` runs at every corner. Its coarse pass runs VC = 1.0 to 2.2 V in steps of 0.3 V at the corner's supply, 2.2 us each with the window from 1.6 us. It interpolates the VC for 20 MHz, runs there (``seek``), and interpolates once more between that run and the coarse point on the other side of 20 MHz. At that VC it runs three transients of 3.3 us, with the window from 1.8 us, at the corner's supply and 0.1 V below and above it, clipped to 2.8 and 3.6 V (``supply_low``, ``supply_nominal`` and ``supply_high``), so a corner at 2.8 V runs 2.8, 2.8 and 2.9 V. The supply is the deck's parameter ``vsup``, which feeds VDD, EN's high level and the reference current, and each step is an ``alterparam`` and ``reset``. ``.meas`` counts 20 periods from each supply run's window. A corner takes 22.2 us of transient.
 
 ``bench/pushing_post.py`` prints ``push_pct_per_v``, the magnitude of (f_high - f_low) / f_nominal / (V_high - V_low) in percent per volt, from the crossing counts, and the signed value on its error stream. It leaves the figure out, with a line ``pushing bench leaves out push_pct_per_v: REASON``, when the coarse pass does not bracket 20 MHz (the deck then steps no supply), a supply run does not oscillate, its crossing count and ``.meas`` are more than 0.5% apart, or the run at the corner's supply lies more than 1% from 20 MHz. It fails on input it cannot read, on supply runs that are partial, out of order, at two VCs or at supplies that do not follow the clip, and on V(IBIAS) outside the rails with EN low.
 
 ``tests/test_swing_post.py`` and ``tests/test_pushing_post.py`` hold both scripts to synthetic runs. ``tests/test_bench_points.py`` runs each deck once in ngspice with the sizing's corner header and holds it to a second simulation: the swing of sample 1's point_20 against a plain transient of the same sample at the same VC read with ``.meas`` (pp of V(OUTP) - V(OUTN) over the same window) within 1%, with the plain run's frequency within 0.1% of the bench's and the circuit without mismatch more than 1% away; and the pushing figure at tt against three plain transients at the bench's VC and 3.2, 3.3 and 3.4 V, whose ``.meas`` frequencies over 20 periods give the figure within 1%.
 
-The plan's two spec faults were first planted on the schematic's template, ``vco/ring_vco.spice``, where they failed ``spec:swing_high/schematic`` and ``spec:tuning_high/schematic``. With the layout, signoff judges every row on the extraction alone and has no ``/schematic`` item, so both are planted in the layout's generators (see Block assembly).
+The plan's two spec faults were first planted on the schematic's template, ``vco/ring_vco.spice``, where they failed ``spec:swing_high/schematic`` and ``spec:tuning_high/schematic``. With the layout, signoff judges every row on the extraction alone and extracts no layout that differs from its schematic, so each fault now changes the layout's generators and the schematic alike: replica_double_w gives M5 a sizing entry of eight fingers that stage_loads' pattern and the schematic's M5 both take, and vtoi_open puts MCAS's drain on a net of its own in the template that the sub-block drawer follows. Each rebuilds with ``make reduced``, passes LVS, and must fail its row on the extracted block.
