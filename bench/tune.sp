@@ -103,21 +103,21 @@ while j < 10
     let window = 1.8e-6
     let edge = 0
     if j = 1
-      let tend = 6.65e-6
-      let window = 6.05e-6
+      let tend = 4.65e-6
+      let window = 4.05e-6
       let edge = 50e-9
     end
     if j = 7
-      let tend = 6.65e-6
-      let window = 6.05e-6
+      let tend = 4.65e-6
+      let window = 4.05e-6
       let edge = 50e-9
     end
     if j = 9
       alterparam toff=1.05u
       alterparam tre=2.05u
       reset
-      let tend = 8.65e-6
-      let window = 8.05e-6
+      let tend = 6.65e-6
+      let window = 6.05e-6
       let edge = 2.05e-6
     end
     alter vvc dc = $&vcx

@@ -26,7 +26,7 @@ F_CHECK_MAX_PCT = 0.5
 SETTLE_FREQUENCY = 0.01
 SETTLE_SWING = 0.10
 SETTLE_MARGIN = 0.2e-6
-TIMED_LEAD = 6e-6
+TIMED_LEAD = 4e-6
 
 # a limit that passes when met exactly must not fail on the last bit of a division
 ROUNDING = 1e-9

@@ -86,7 +86,7 @@ Plan review
      - high
      - VBN's ceiling computed from the chain at the hot corners with 50 mV to spare, wider loads or a two-stage A1, the corner spread measured again at a load that meets the ceiling
      - vco/sizing.py ceiling check, tune bench at ss_hot_low and sf_hot_low
-     - yes
+     - yes; on ring_vco's reduced extraction in .ci/run of commit b6119a2, VBN's headroom at ss_hot_low was 260 mV and every swing row held (doc/results.rst, Closure after extraction)
    * - 13
      - centring tt on 400 mV puts ff_cold_high at 319 to 336 mV, and an 8:9 ratio cannot be drawn if every device must have equal fingers
      - high
@@ -176,26 +176,26 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - ss_hot_low at 24 MHz after layout: the schematic has no junction capacitance and no wiring, while the extracted cells add 80 to 96 fF a node, which moves VBN to about 2.47 V against the 2.49 V bar and tuning_high to about 25 MHz
      - high
      - each finger's areas and perimeters in the schematic, the cells' wiring and a route allowance in the sizing, the delay factor taken again on that schematic, VBN's headroom printed by the tune bench
-     - ``vco/schematic.py`` writing every transistor's mean drain and source areas and perimeters, held within 5% of Magic's extraction of input_pair and stage_loads in tests/test_schematic.py; ``vco/sizing.py`` counting each node's junctions, the wiring of cd_array, input_pair and stage_loads from their extracted netlists and a 40 fF route allowance, choosing the Cd units on them, with tests/test_sizing.py comparing the committed sizing with a run on the same checkout's extraction; a wiring stand-in on each stage node of every ring bench, held to the sizing by ``bench/loads.py``; the delay factor taken again by ``vco/delay_factor.py``; the tune bench's vbn_headroom_mv at 5 corners and the sizing's ceiling check
-     - yes, on the schematic with stand-ins; the extracted block replaces them
+     - ``vco/schematic.py`` writing every transistor's mean drain and source areas and perimeters, held within 5% of Magic's extraction of input_pair and stage_loads in tests/test_schematic.py; ``vco/sizing.py`` counting each node's junctions and its wiring in ring_vco's reduced extraction and choosing the Cd units on them, with ``make sizing-check`` comparing the committed sizing with a run on the same checkout's extraction; ``bench/loads.py`` refusing any capacitor inside the ring; the delay factor taken again on the extracted block by ``vco/delay_factor.py``; the tune bench's vbn_headroom_mv at 5 corners and the sizing's ceiling check
+     - yes; the sizing reads each stage node from ring_vco's reduced extraction and make sizing-check holds it to a fixed point, with 171.7 to 181.2 fF of wiring a node; the benches carry no stand-in, and every row held on the extraction in .ci/run of commit b6119a2
    * - 23
      - the V-to-I opened or the replica at double W: no run in band and 20 MHz not bracketed, so the tune post script exited 1 at every corner, signoff voided the runs' figures, and the row became an error, which a fault check does not count as a catch
      - high
      - a post script exits non-zero only for unreadable input or a rail fault, and otherwise prints what it can and leaves out what depends on the missed condition
-     - tests/test_tune_post.py, one case for each missed condition and the unreadable and rail exits; fault:replica_double_w and fault:vtoi_open planted on the schematic and caught by signoff's fault check
-     - yes, on the schematic; both faults move to the layout generator with the layout
+     - tests/test_tune_post.py, one case for each missed condition and the unreadable and rail exits; fault:replica_double_w and fault:vtoi_open planted in the layout's generators and the schematic alike and caught by signoff's fault check on the extracted block
+     - yes; both faults change the layout and the schematic alike and were caught on swing_high and tuning_high on the extracted block in .ci/run of commit b6119a2
    * - 24
      - CI on 2 cores once the block is extracted: Magic keeps one device per finger, and a transient with every finger written out took five times as long, past the budget
      - high
      - sign off on the project's own reduction of Magic's netlist, parallel fingers merged and every capacitor kept, faults budgeted as a tail, the tune bench's coarse pass and windows cut first
      - ``wurlay/reduce.py``, run by ``make reduced`` after ``signoff extract`` on every array cell and cd_array, with ``extracted =`` in signoff/vco.toml so that signoff's LVS and pex checks hold the reduced netlists on every run; tests/test_reduce.py (device counts of tail_mirror and input_pair, a step and an AC run before and after reduction within 0.1%, a finger apart for each differing terminal, W, L or area, garbled and missing netlists refused); a timed 2-core run whenever a bench is added
-     - yes for the cells; ring_vco's extraction is reduced with its layout
+     - yes; .ci/run of commit b6119a2 with ring_vco's reduced extraction took 43 min 33 s under taskset -c 0,1 (doc/results.rst, Closure after extraction, Run time)
    * - 25
      - a wrong model fit with CI green: signoff runs only benches whose figures a row names, and no row names the model bench's
      - medium
      - the project's own rows in signoff/vco.toml for model_f_err_pct (at most 3%) and model_restart_err_pct (at most 10%)
      - the model bench in every sign-off run
-     - no (part:model)
+     - partly; model_frequency holds within 3% at every corner, model_restart misses its 10% (pending vco:spec:model_restart)
    * - 26
      - the replica's capacitor given as one 31.5 um square, which the MiM drawer refuses, and a single unit with no dummy ring
      - low

@@ -836,7 +836,7 @@ The benches are ngspice decks that signoff runs at every corner, or for the swin
 
 ``bench/loads.py DECK...`` reads each deck that instantiates ring_vco at its top level and fails (exit status 1) when OUTP or OUTN carries anything but 100 fF to ground, within 0.1%, summed over the capacitors from that net to node 0, gnd or the ring's VSS net. It also fails on a capacitor with a node inside the ring (``xdut.n1p``), because the extracted block carries its wiring and such a capacitor would count it twice. Comments and the ``.control`` section do not count. A value must be a plain number with its scale letter, so an expression such as ``{cl}`` is refused as unreadable, as are a ring instance without its eight nodes, a ``.subckt`` or ``.control`` section left open, and a file that cannot be read. The deck's first line is its title and never an element. A deck without the ring is not judged. ``make check`` runs it on every deck in bench/, and ``tests/test_loads.py`` on those and on the planted decks in tests/cases/loads/.
 
-``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.8 us transient from EN rising at 50 ns with its window from 1.8 us. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 6.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 8.65 us. Every other run lasts 2.4 us with its window from 1.8 us. Every window starts after the extracted block's start-up at its slowest corner, 1.5 us at ss_hot_low, because a window that opens earlier sees the frequency still falling, and the crossing count and ``.meas`` then differ by more than the bench allows. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
+``bench/tune.sp`` runs a coarse pass at VC = 0.5 to 2.5 V in steps of 0.25 V, each run a 2.8 us transient from EN rising at 50 ns with its window from 1.8 us. It then places ten runs by interpolating the coarse pass's frequencies: 15 MHz, seven targets spread evenly over 16 to 24 MHz, 25 MHz, and a restart at 20 MHz. The lowest and highest in-band runs last 4.65 us and are timed from EN. The restart runs, drops EN from 1.05 to 2.05 us, and is timed from the second EN edge to 6.65 us. A timed run's window starts at least 4 us after its EN edge, more than twice the slowest start-up, so that its final values are final. Every other run lasts 2.4 us with its window from 1.8 us. Every window starts after the extracted block's start-up at its slowest corner, 1.5 us at ss_hot_low, because a window that opens earlier sees the frequency still falling, and the crossing count and ``.meas`` then differ by more than the bench allows. Each run writes its waveform (V(OUTP), V(OUTN), I(VDD), V(EN) and VBN) and one line of the form
 
 ::
 

@@ -1723,3 +1723,258 @@ Strap refusal and the VCO scripts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A supply strap refused over a placed cell's metal now names the pin labelled there, as in "VDD's strap touches met2 of pair at (1710,-160;1970,160), pin pair/OUTN, which is no VDD pin", or says that the metal is unlabelled; tests/test_router.py holds both messages. vco/leaves.py holds the flattened schematic, the partition into cells and the leaves' tables, which vco/schematic.py and vco/blocks.py both import, so the scripts depend one way (blocks on schematic on leaves), which tests/test_blocks.py checks by importing each alone. Every cell, block netlist and record drawn at c021b96 with and without the move was byte-identical when built from the same folder.
+
+Closure after extraction
+------------------------
+
+The block
+~~~~~~~~~
+
+Every bench now loads OUTP and OUTN with 100 fF, which the plan's next release budgets for the ASK switch network with its filter, the loop's limiter and their wiring, and stage 3 takes 12 Cd units where stages 1 and 2 take 14. cd_array was redrawn so that every column holds one pair, alternating down the column (manual, MiM cells). Extracted alone by ``signoff extract`` and judged by ``python -m wurlay.checks.pair_caps``, its pairs came 0.04%, 0.45% and 0.11% apart, with 59.5 to 61.0 fF on each net. With the strips of a column at the least pitch of 0.8 um, the same pattern put 30.0 fF between n1p and n1n and 65.2 fF on each; spread over the column (commit ebfe7c0) they share 16.8 fF. Coupling between the two nets of a stage node counts twice against the differential swing, and the sizing, which counts coupling as if to ground, leaves that to the delay factor.
+
+The sizing reads the six stage nodes from ring_vco's reduced extraction. ``make sizing`` on the block drawn from the committed sizing writes the same file again (``make sizing-check``), so the layout, the schematic and the sizing agree. The table gives each node at tt as the sizing counts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - MiM
+     - Load
+     - Junctions
+     - Extracted wiring
+     - Total
+   * - n1p, n1n
+     - 700 fF
+     - 
+     - 17.9 fF
+     - 171.7, 172.9 fF
+     - 889.6, 890.8 fF
+   * - n2p, n2n
+     - 700 fF
+     - 
+     - 17.9 fF
+     - 174.8, 174.4 fF
+     - 892.7, 892.3 fF
+   * - OUTP, OUTN
+     - 600 fF
+     - 100 fF
+     - 17.9 fF
+     - 180.7, 181.2 fF
+     - 898.6, 899.1 fF
+
+The sizing takes the mean, 893.9 fF, against its target of 896.7 fF, and keeps 14 units. The cells and routes put 171.7 to 181.2 fF of wiring on each node, where the benches' stand-ins had counted 156.4 to 174.1 fF. ``vco/delay_factor.py`` on the tune bench's tt run of the extracted block (band_4, 20.016 MHz at VC = 1.4193 V, I2 = 25.45 uA) gave 1.6876, which the sizing takes as 1.688; on the final build the same run gave 1.6859 (band_4, 20.007 MHz at 1.4199 V).
+
+Rows on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted figures come from ``.ci/run`` of commit b6119a2 in a clean clone beside ../shared with an empty HOME under ``taskset -c 0,1``, which ended SIGNOFF PASS, and ``signoff sim`` of the same four benches on the build of the working tree that became commit 8a8c1c3 gave the same figures. The schematic figures come from ``signoff sim signoff/vco.toml tune swing pushing powerdown --schematic`` on that build, which runs build/spice/ring_vco.spice with neither wiring nor stand-ins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst
+     - Extracted, worst
+   * - tuning_low
+     - at most 16 MHz
+     - 14.56 MHz (ff_cold_high)
+     - 11.72 MHz (ff_cold_high)
+   * - tuning_high
+     - at least 24 MHz
+     - 33.84 MHz (ss_hot_low)
+     - 28.14 MHz (ss_hot_low)
+   * - swing_low
+     - at least 340 mV
+     - 363.64 mV (ff_cold_high)
+     - 346.96 mV (ff_cold_high)
+   * - swing_high
+     - at most 460 mV
+     - 409.14 mV (ss_hot_low)
+     - 384.63 mV (ss_hot_low)
+   * - swing_mc_low
+     - at least 340 mV
+     - 380.94 mV (sample 40)
+     - 361.42 mV (sample 27)
+   * - swing_mc_high
+     - at most 460 mV
+     - 411.21 mV (sample 28)
+     - 397.00 mV (sample 19)
+   * - supply_current
+     - at most 250 uA
+     - 154.40 uA (ss_hot_low)
+     - 175.53 uA (sf_hot_low)
+   * - startup
+     - at most 2 us
+     - 0.94 us (ff_cold_high)
+     - 1.49 us (ss_hot_low)
+   * - powerdown_current
+     - at most 1000 nA
+     - 12.00 nA (sf_hot_low)
+     - 12.01 nA (sf_hot_low)
+   * - linearity
+     - at most 10%
+     - 3.84% (fs_cold_high)
+     - 1.07% (ss_hot_low)
+   * - supply_pushing (stretch)
+     - at most 3 %/V
+     - 2.45 %/V (ss_hot_low)
+     - 3.03 %/V (ss_hot_low)
+   * - startup_fast (stretch)
+     - at most 0.5 us
+     - 0.94 us (ff_cold_high)
+     - 1.49 us (ss_hot_low)
+
+Every binding row holds on the extraction at the five corners and over the 40 samples. The tightest is swing_low at ff_cold_high, 6.96 mV above its limit. The extraction lowers the swing by 17 to 25 mV and slows the start-up by 0.3 to 0.8 us against the schematic, which has no wiring at all. The tune bench's frequencies at ss_hot_low were left out before the closure, because its coarse runs at VC of 2 V and above still slowed down in their windows (count and ``.meas`` 0.52% to 0.85% apart against the bench's 0.5%), so the coarse pass now measures from 1.8 to 2.8 us, the in-band runs from 1.8 to 2.4 us, and the pushing bench's seek from 1.6 to 2.2 us and its three supplies from 1.8 to 3.3 us. The pushing row is measured at all five corners again, and misses its stretch limit at ss_hot_low by 0.03 %/V.
+
+The aim of a swing within 380 to 420 mV is not met: the extraction spans 346.96 to 384.63 mV at the corners and 361.42 to 397.00 mV over the samples. Three attempts lowered the replica's current, each in a copy of the reduced netlist and the LVS netlist, run by ``signoff sim ... tune``. Each raised the swing, and each broke the oscillation at ff_cold_high with VC at 0.5 and 0.75 V, where VBN's loop relaxes with periods 100 to 146 ns apart, so the replica keeps 26 fingers and a 3 uA sink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica current
+     - Swing at the corners
+     - ff_cold_high at VC = 0.5 V
+   * - 26/24 of the tail less 3 uA (kept)
+     - 346.96 to 384.63 mV
+     - 11.72 MHz, 352.7 mV
+   * - 25/24 of the tail less 3 uA
+     - 372.42 to 409.41 mV
+     - count and ``.meas`` 4.83% apart, 583 mV
+   * - 26/24 of the tail less 4 uA
+     - 373.91 to 407.14 mV
+     - no regular oscillation
+   * - 26/24 of the tail less 3.5 uA
+     - 362.59 mV at ff_cold_high, 382.67 to 392.42 mV at tt (those two corners only)
+     - no regular oscillation
+
+Spec faults on the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract`` still writes no netlist of a layout that differs from its schematic: the former vtoi_open, which cut MCAS's drain in the drawer alone, stopped ``make reduced`` at vtoi with "the layout does not match the schematic: in the layout, port PM lacks 1 nfet_g5v0d10v5 source/drain". Both spec faults therefore now change the layout and the schematic alike: replica_double_w gives M5 a sizing entry of eight fingers that stage_loads' pattern and the schematic both take, and vtoi_open puts MCAS's drain on a net of its own in the schematic that the drawer follows. Each rebuilds with ``make reduced``, passes LVS, and is judged on the extracted block. In runs of the tune bench at tt and ss_hot_low on a copy with each patch, replica_double_w gave a swing of 1221 mV at tt, and vtoi_open tuning_high of 9.48 MHz at tt and 7.67 MHz at ss_hot_low. In the ``.ci/run`` of commit b6119a2 signoff's fault check caught both: replica_double_w on swing_high, with 1221 to 1425 mV at three corners and no in-band run at the other two, and vtoi_open on tuning_high, 7.67 to 11.72 MHz at the five corners. The other four faults were caught as before, six of six in 715 s.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+``signoff sim tests/cases/crossings.toml tune powerdown`` at the four crossings, on the same build's reduced extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tuning_low
+     - tuning_high
+     - swing
+     - supply current
+     - startup
+     - powerdown
+   * - ss_cold_low
+     - 9.11 MHz
+     - 42.94 MHz
+     - 373.5 to 375.8 mV
+     - 161.9 uA
+     - 1.23 us
+     - 1.34 nA
+   * - ff_hot_low
+     - 9.58 MHz
+     - 36.59 MHz
+     - 363.3 to 374.6 mV
+     - 169.0 uA
+     - 1.12 us
+     - 5.56 nA
+   * - ss_hot_low_caplow
+     - 9.35 MHz
+     - 33.89 MHz
+     - 369.9 to 383.9 mV
+     - 152.6 uA
+     - 1.30 us
+     - 1.96 nA
+   * - ff_cold_high_caphigh
+     - 9.58 MHz
+     - 47.32 MHz
+     - 359.7 to 366.6 mV
+     - 206.9 uA
+     - 0.96 us
+     - 1.86 nA
+
+Every binding row holds at every crossing, and none sets a new worst case: the five corners' worst figures stay ff_cold_high's swing and ss_hot_low's tuning_high and start-up. Linearity stays under 0.64%.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+With EN low the sequence's logic stays powered, so every gate leaks through its off device. An operating point of the reduced extraction at sf_hot_low, with every device's drain current printed, gives 12.01 nA from VDD, of which each inverter, nand or nor of the sequence whose output is high carries about 0.95 nA through its off nMOS (two fingers of 0.5 um by 0.5 um), a gate with two such nMOS in parallel 1.9 nA, and no bias or ring device more than 0.25 nA. The nMOS leak at 85 C in the sf corner: one off nFET of 1 um by 0.5 um at 2.8 V leaks 0.48 nA, and two fingers of 0.5 um leak 0.95 nA, because the leakage of a narrow finger does not scale with its width. The sub-block split of commit b747568 drew the logic's nMOS as two 0.5 um fingers where the schematic had one of 1 um, which accounts for the rise from 6.6 to 11.9 nA then. It stays 83 times under the 1000 nA limit.
+
+Run time
+~~~~~~~~
+
+``.ci/run`` of commit b6119a2, in a clean clone beside ../shared with an empty HOME under ``taskset -c 0,1``, ended with status 0 and SIGNOFF PASS in 43 min 33 s, 1101 tests passed. The table sets the benches against the plan's budget, each the sum over its runs' folders of the time from the deck to its post script's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - This run
+   * - tune bench, 5 corners
+     - 11 core-minutes
+     - 17.8 core-minutes (214 s a corner)
+   * - swing bench, 40 samples
+     - 18 core-minutes
+     - 26.8 core-minutes (40 s a sample)
+   * - powerdown and pushing, 5 corners
+     - 8 core-minutes
+     - 5.8 core-minutes
+   * - faults, with the two spec faults on the tune bench
+     - 17 minutes of tail
+     - 11 min 55 s for all six
+   * - whole run on 2 cores
+     - about 45 minutes
+     - 43 min 33 s (spec 25 min 46 s)
+
+The tune bench grew by its later windows. The model bench and its fault came after this run, so the timed runs of the tune bench were then shortened: the first and last in-band runs last 4.65 us with their window from 4.05 us, and the restart ends at 6.65 us, which takes 6 us from each corner. On the build of commit 5296333 the five corners gave the same tuning, swing and settling figures with the shorter windows as with the longer (``signoff sim ... tune``).
+
+The VCO's views
+---------------
+
+LEF abstract
+~~~~~~~~~~~~
+
+``make lef`` writes build/lef/ring_vco.lef from ring_vco's GDS: SIZE 257.46 by 269.95 um with ORIGIN at the layout's lower-left corner, eight pins (VDD and VSS with their met1 rails and met2 spines, the six signal pins on their met2 pads) and the rest of li1 to met4 as obstructions, merged per layer. signoff's lef check passed on it (size, 8 pins, 0 pieces of metal under no PIN or OBS) in the run below. Three broken copies of the file were each refused by the same check, one item each: the met1 obstructions left out (1,753 pieces of metal under no PIN or OBS), ORIGIN at 0 0 (a shape outside SIZE), and OUTP and OUTN swapped (a pin off its net's met2).
+
+Pins of the device cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+nfet_load and pfet_pair take ``met2_pins = true``: D, G and S each cross the ring on met2 to a pad on a router node, as the arrays' pins do, drawn by the same code in ``wurlay.mos``. Both cells stay clean in DRC and match in LVS, and their outlines grew to 70.5 and 71.1 um2 with the pads. tests/test_router.py routes a net to nfet_load's G, which the router refused before for want of a free node on the pin. The other 71 cells of ``make cells`` drew the same bytes as before.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+``make fit-model`` on the sign-off run of the ``.ci/run`` of commit b6119a2 wrote vco/model/params.va, whose frequency fits the 20 coarse runs (tt, ss_hot_low, ff_cold_high and sf_hot_low at VC = 0.5 to 2.5 V in 0.5 V steps) with an rms error of 0.73%. The model bench ran it beside the extracted block at VC = 0.75, 1.25, 1.75 and 2.25 V (``signoff sim signoff/vco.toml tune model`` on the build of commit 5296333, 6 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency error
+     - Settling-time error
+   * - tt
+     - 1.33% (0.75 V)
+     - 11.3% (0.75 V)
+   * - ss_hot_low
+     - 0.89%
+     - 15.4% (0.75 V)
+   * - ff_cold_high
+     - 0.24%
+     - 29.2% (0.75 V)
+   * - sf_hot_low
+     - 1.94% (0.75 V)
+     - 9.7%
+   * - fs_cold_high, not fitted
+     - 2.90% (2.25 V)
+     - 14.5% (0.75 V)
+
+The frequency holds within 3% at every corner, the corner left out of the fit included. The settling time does not hold within 10%: the block's, by the tune bench's rule, moves irregularly with VC, 1.263 us at 0.75 V and 0.789 us at 1.25 V at ff_cold_high, while the model's follows only the corner (0.85 to 0.89 us there). The model_restart row is on the pending list with the two fits that were also computed.
+
+At tt and the VC that gives 20 MHz on the extracted block (band_4 of the tune bench, 1.4199 V, 20.007 MHz and 376.1 mV), the model by hand: the knee lies at vt0 = 0.9198 V, the drive is 0.0685 ln(1 + e^(0.5002 / 0.0685)) = 0.5002 V, the V-to-I part 22.08 MHz/V x 0.5002 V / (1 + 0.5002 / 10.87) = 10.56 MHz, and with the offset's 9.553 MHz the frequency is 20.11 MHz, 0.52% above the block. The swing is sw0 + swf (f - 20 MHz) = 377.5 - 0.12 = 377.3 mV, 0.3% above the block. The neighbouring in-band runs lie 5.7% apart in frequency, and a swing halved would be 50% off. tests/test_model.py holds the compiled model's transient at tt and VC = 1.5 V to the fit's formula within 0.2%, its swing within 0.1% and its current with EN low within 0.1%.
+
+signoff's fault check planted tests/faults/model_gain.patch (the gain kv 5% high) in the final run below.

@@ -406,6 +406,17 @@ def test_tune_line_parses():
     assert (timed.edge, timed.start, timed.meas_f) == (5e-8, True, 0.0)
 
 
+@pytest.mark.parametrize("window, parses", [("4.04e-06", False), ("4.05e-06", True)])
+def test_a_timed_window_starts_4_us_after_its_edge(window, parses):
+    line = (f"tune: run=band_1 vc=1.3 file=band_1.dat window={window} end=4.65e-06 edge=5e-08 start=0 meas_f=0"
+            + RAILS)
+    if parses:
+        assert tune.parse_tune_line(line).window == pytest.approx(4.05e-6)
+    else:
+        with pytest.raises(tune.BenchError, match="window 3.99 us after EN, 4 us needed"):
+            tune.parse_tune_line(line)
+
+
 @pytest.mark.parametrize("line", [
     "tune: run=band_3 vc=1.65 file=band_3.dat window=1e-06 end=1.6e-06 edge=none start=0 meas_f=nan" + RAILS,
     "tune: run=band_3 vc=1.65 file=band_3.dat window=1e-06 end=1.6e-06 edge=none start=0 meas_f=" + RAILS,
