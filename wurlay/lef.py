@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wurlay.cell import replace
+from wurlay.checks.gates import read_layout
 from wurlay.router import read_netlist
 from wurlay.spec import SpecError
 from wurlay.tech import LAYERS
@@ -65,15 +66,9 @@ def inner_nets(path, table):
 def read_top(path, name=None):
     """The layout and the cell to abstract: the one named, else the file's only top cell."""
     path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: no such file")
-    if path.stat().st_size == 0:
+    if path.is_file() and path.stat().st_size == 0:
         raise LefError(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+    layout = read_layout(path, LefError)
     if name is not None:
         if not layout.has_cell(name):
             raise LefError(f"{path}: no cell {name}")

@@ -1,13 +1,11 @@
-import json
 import sys
 from collections import Counter
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from wurlay.checks import extract
-from wurlay.checks.gates import CheckError, read_top, region
+from wurlay.checks.gates import CheckError, load_record, read_top, region
 from wurlay.spec import DUMMY
 
 LAYERS = ("diff", "poly", "licon", "li", "mcon", "met1", "via")
@@ -30,12 +28,8 @@ class Place:
 
 def read_record(path):
     """Each finger of the array's record by its gate box (build/cells/NAME.json for build/gds/NAME.gds)."""
-    path = Path(path)
-    record_path = path.parent.parent / "cells" / f"{path.stem}.json"
-    if not record_path.is_file():
-        raise CheckError(f"{path}: no record of the cell's spec at {record_path}")
+    record_path, record = load_record(path, "an array cell")
     try:
-        record = json.loads(record_path.read_text())
         strips = {entry["row"]: entry["nets"] for entry in record["strips"]}
         devices = record["devices"]
         places = {}
@@ -51,7 +45,7 @@ def read_record(path):
                 raise CheckError(f"{record_path}: row {row + 1} finger {position + 1} lies between strips "
                                  f"{sides[0]} and {sides[1]}, not on {member['name']}'s source and drain")
             places[box] = Place(row, position, member["name"], member["gate"], sides[0] == member["source"])
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, IndexError, AttributeError) as error:
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
         raise CheckError(f"{record_path}: not an array cell record ({type(error).__name__}: {error})") from None
     return places
 

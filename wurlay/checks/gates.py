@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,15 +29,33 @@ class Gate:
         return self.w * self.l
 
 
-def read_top(path):
+def read_layout(path, error_type=CheckError):
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: no such file")
+        raise error_type(f"{path}: no such file")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+        raise error_type(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+    return layout
+
+
+def load_record(path, kind):
+    """The record that the drawer writes with the GDS (build/cells/NAME.json for build/gds/NAME.gds) and its
+    path; kind names the record, with its article, in the refusals."""
+    path = Path(path)
+    record_path = path.parent.parent / "cells" / f"{path.stem}.json"
+    if not record_path.is_file():
+        raise CheckError(f"{path}: no record of the cell's spec at {record_path}")
+    try:
+        return record_path, json.loads(record_path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{record_path}: not {kind} record ({type(error).__name__}: {error})") from None
+
+
+def read_top(path):
+    layout = read_layout(path)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, one expected")

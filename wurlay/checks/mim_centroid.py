@@ -1,13 +1,11 @@
-import json
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from wurlay.checks import extract
-from wurlay.checks.gates import CheckError, read_top
+from wurlay.checks.gates import CheckError, load_record, read_top
 from wurlay.spec import DUMMY
 from wurlay.tech import GRID
 
@@ -120,17 +118,13 @@ def read_record(path):
     It carries the spec's capacitors with their unit counts, every placed unit's letter and whether the
     spec asks for met2 pins.
     """
-    path = Path(path)
-    record_path = path.parent.parent / "cells" / f"{path.stem}.json"
-    if not record_path.is_file():
-        raise CheckError(f"{path}: no record of the cell's spec at {record_path}")
+    record_path, record = load_record(path, "a MiM cell")
     try:
-        record = json.loads(record_path.read_text())
         expected = {entry["top"]: entry["units"] for entry in record["capacitors"].values()}
         letters = [unit["letter"] for unit in record["units"]]
         bottom = record["bottom"]
         pins = record.get("met2_pins", False)
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError) as error:
         raise CheckError(f"{record_path}: not a MiM cell record ({type(error).__name__}: {error})") from None
     if (not expected or not all(isinstance(top, str) for top in expected)
             or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0
