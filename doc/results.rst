@@ -1973,7 +1973,7 @@ Behavioural model
      - 2.90% (2.25 V)
      - 14.5% (0.75 V)
 
-The frequency holds within 3% at every corner, the corner left out of the fit included. The settling time does not hold within 10%: the block's, by the tune bench's rule, moves irregularly with VC, 1.263 us at 0.75 V and 0.789 us at 1.25 V at ff_cold_high, while the model's follows only the corner (0.85 to 0.89 us there). The model_restart row is on the pending list with the two fits that were also computed.
+The frequency holds within 3% at every corner, the corner left out of the fit included. The settling time does not hold within 10%: the block's, by the tune bench's rule, moves irregularly with VC, 1.263 us at 0.75 V and 0.789 us at 1.25 V at ff_cold_high, while the model's follows only the corner (0.85 to 0.89 us there). Three more fits were computed on the tune bench's coarse runs without building them into the model: least squares over the corner, the offset current's share and the frequency (worst 25% at the bench's points), each corner's mean over the fitted runs (worst 32%), and linear interpolation in VC between the fitted runs (worst 23%, ff_cold_high at 1.25 V). The block's own settling time moves by 43% between points 0.25 V apart (0.881 and 1.258 us at ss_hot_low, 1.0 and 1.25 V) and by 60% over 0.5 V (1.263 and 0.788 us at ff_cold_high, 0.75 and 1.25 V), so no model smooth in VC holds 10% between the fitted points, and the model_restart row stays on the pending list as out of reach.
 
 At tt and the VC that gives 20 MHz on the extracted block (band_4 of the tune bench, 1.4199 V, 20.007 MHz and 376.1 mV), the model by hand: the knee lies at vt0 = 0.9198 V, the drive is 0.0685 ln(1 + e^(0.5002 / 0.0685)) = 0.5002 V, the V-to-I part 22.08 MHz/V x 0.5002 V / (1 + 0.5002 / 10.87) = 10.56 MHz, and with the offset's 9.553 MHz the frequency is 20.11 MHz, 0.52% above the block. The swing is sw0 + swf (f - 20 MHz) = 377.5 - 0.12 = 377.3 mV, 0.3% above the block. The neighbouring in-band runs lie 5.7% apart in frequency, and a swing halved would be 50% off. tests/test_model.py holds the compiled model's transient at tt and VC = 1.5 V to the fit's formula within 0.2%, its swing within 0.1% and its current with EN low within 0.1%.
 
