@@ -1712,7 +1712,7 @@ cd_array, in its pattern of that time (one capacitor a column, 14 and 13 units),
      - 37.04, 37.22 fF (0.48%)
      - 48.10, 48.89 fF (1.63%)
 
-Only cd_array's centre column holds two strips (OUTP and OUTN) in that pattern, and its five dummies tie on the right, beside OUTN's strip, while the column to its left has two. Centring a lone strip as well was tried and reverted: it took cd_array's OUTP and OUTN to 2.58% and mim_demo's TA and TB to 2.57% apart, where the lone strips at the 45 nm inset give 0.28% and 0.66%. mim_demo draws the same bytes as before. The closure after extraction replaced cd_array's pattern with one that holds a pair in every column (Closure after extraction, below).
+Only cd_array's centre column holds two strips (OUTP and OUTN) in that pattern, and its five inner dummies tie on the right, beside OUTN's strip, while the column to its left holds one inner dummy. Centring a lone strip as well was tried and reverted: it took cd_array's OUTP and OUTN to 2.58% and mim_demo's TA and TB to 2.57% apart, where the lone strips at the 45 nm inset give 0.28% and 0.66%. mim_demo draws the same bytes as before. The closure after extraction replaced cd_array's pattern with one that holds a pair in every column (Closure after extraction, below).
 
 Cuts of matched fingers
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1730,7 +1730,7 @@ Closure after extraction
 The block
 ~~~~~~~~~
 
-Every bench now loads OUTP and OUTN with 100 fF, which the plan's next release budgets for the ASK switch network with its filter, the loop's limiter and their wiring, and stage 3 takes 12 Cd units where stages 1 and 2 take 14. cd_array was redrawn so that every column holds one pair, alternating down the column (manual, MiM cells). Extracted alone by ``signoff extract`` and judged by ``python -m wurlay.checks.pair_caps``, its pairs came 0.04%, 0.45% and 0.11% apart, with 59.5 to 61.0 fF on each net. With the strips of a column at the least pitch of 0.8 um, the same pattern put 30.0 fF between n1p and n1n and 65.2 fF on each; spread over the column (commit ebfe7c0) they share 16.8 fF. Coupling between the two nets of a stage node counts twice against the differential swing, and the sizing, which counts coupling as if to ground, leaves that to the delay factor.
+Every bench now loads OUTP and OUTN with 100 fF, which the plan's next release budgets for the ASK switch network with its filter, the loop's limiter and their wiring, and stage 3 takes 12 Cd units where stages 1 and 2 take 14. cd_array was redrawn so that every column holds one pair, alternating down the column (manual, MiM cells). Drawn by the drawer of commit ebfe7c0 in the pattern of commit 4121495, extracted alone by ``signoff extract`` and judged by ``python -m wurlay.checks.pair_caps``, its pairs came 0.04%, 0.45% and 0.11% apart, with 59.5 to 61.0 fF on each net. With the strips of a column at the least pitch of 0.8 um, the same pattern put 30.0 fF between n1p and n1n and 65.2 fF on each; spread over the column (commit ebfe7c0) they share 16.8 fF. Coupling between the two nets of a stage node counts twice against the differential swing, and the sizing, which counts coupling as if to ground, leaves that to the delay factor.
 
 The sizing reads the six stage nodes from ring_vco's reduced extraction. ``make sizing`` on the block drawn from the committed sizing writes the same file again (``make sizing-check``), so the layout, the schematic and the sizing agree. The table gives each node at tt as the sizing counts it.
 
@@ -1762,7 +1762,7 @@ The sizing reads the six stage nodes from ring_vco's reduced extraction. ``make 
      - 180.7, 181.2 fF
      - 898.6, 899.1 fF
 
-The sizing takes the mean, 893.9 fF, against its target of 896.7 fF, and keeps 14 units. The cells and routes put 171.7 to 181.2 fF of wiring on each node, where the benches' stand-ins had counted 156.4 to 174.1 fF. ``vco/delay_factor.py`` on the tune bench's tt run of the extracted block (band_4, 20.016 MHz at VC = 1.4193 V, I2 = 25.45 uA) gave 1.6876, which the sizing takes as 1.688; on the final build the same run gave 1.6859 (band_4, 20.007 MHz at 1.4199 V).
+The sizing takes the mean, 893.9 fF, against its target of 896.7 fF, and keeps 14 units. The cells and routes put 171.7 to 181.2 fF of wiring on each node, where the benches' stand-ins had counted 156.4 to 174.1 fF. ``vco/delay_factor.py`` on the first tt run of the tune bench on the extracted block (``signoff sim``, on the working tree that became commit 4121495 while the sizing still had 1.672: band_4, 20.016 MHz at VC = 1.4193 V, I2 = 25.45 uA) gave 1.6876, which the sizing takes as 1.688. On the tt run of the ``.ci/run`` of commit b6119a2 it gave 1.6859 (band_4, 20.007 MHz at 1.4199 V).
 
 Rows on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1856,7 +1856,7 @@ Spec faults on the layout
 Corner crossings
 ~~~~~~~~~~~~~~~~
 
-``signoff sim tests/cases/crossings.toml tune powerdown`` at the four crossings, on the same build's reduced extraction:
+``signoff sim tests/cases/crossings.toml tune powerdown`` at the four crossings, on the reduced extraction of the build of the working tree that became commit 8a8c1c3, which the ``.ci/run`` of commit b6119a2 matched figure for figure at the five corners:
 
 .. list-table::
    :header-rows: 1
