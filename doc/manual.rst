@@ -904,4 +904,15 @@ where ``window`` to ``end`` is the steady window, ``edge`` the EN edge from whic
 
 ``tests/test_swing_post.py`` and ``tests/test_pushing_post.py`` hold both scripts to synthetic runs. ``tests/test_bench_points.py`` runs each deck once in ngspice with the sizing's corner header and holds it to a second simulation: the swing of sample 1's point_20 against a plain transient of the same sample at the same VC read with ``.meas`` (pp of V(OUTP) - V(OUTN) over the same window) within 1%, with the plain run's frequency within 0.1% of the bench's and the circuit without mismatch more than 1% away; and the pushing figure at tt against three plain transients at the bench's VC and 3.2, 3.3 and 3.4 V, whose ``.meas`` frequencies over 20 periods give the figure within 1%.
 
+``bench/jitter.py`` is the jitter bench, a command that signoff runs once for each corner on ring_vco's reduced extraction. An ngspice transient carries no device noise (``tests/test_transient_noise.py`` holds that premise), so the bench injects it. It writes its own decks in its run folder from ``bench/jitter.sp``, the block with its supplies and 100 fF loads, and runs each in its own ngspice process of one thread:
+
+1. ``seek_K``: 2.2 us transients from EN rising, the frequency counted over 1.6 to 2.2 us by the tune bench's crossing code, from VC = 1.45 V along the model's gain of 22 MHz/V and then by a secant through the last two runs, until a run lies within 1% of 20 MHz; four runs at most.
+2. ``op``: the operating point at that VC with EN high, every device terminal's voltage read, which must be balanced (V(OUTP) and V(OUTN) within 10 mV).
+3. ``densities``: a copy of every MOS device of the block alone, its four terminals held at their operating-point voltages by ideal sources, with the sum of the copies' drain currents as the output of one ``.noise`` run at 0.1, 1 and 10 MHz. Each copy's generators reach the output with a gain of 1 V/A and nothing of the others, so their contributions are the devices' drain-current densities: the white part is the sum of every generator but the flicker one at 1 MHz, and the flicker part's slope and level are fitted over the three points. A device gets sources when it carries at least 10 nA with at least 50 mV across it; this leaves out the off devices, the logic at rest and the switches that are fully on, whose thermal noise the kit gives negative. ``devices.txt`` lists every device with its current, voltage and densities.
+4. ``noise``, and at tt ``double`` and ``off``: a transient to 2.5 us plus 204 periods, with maximum step 1 ns, and each chosen device's noise current injected across its drain and source at 1, 2 and 0 times its densities. The run at 0 keeps its sources at zero so that it steps through the same breakpoints.
+
+The sources are ``trrandom`` and not ``trnoise``. ngspice 45 seeds its generator with its process id at start-up (a run under gdb showed srand called with the pid before the deck was read), and ngspice's source fills trnoise's Gaussian pool at start-up, so two runs of one trnoise deck gave two different waveforms under each of ``setseed 5`` with ``reset``, ``set rndseed=5`` in .spiceinit and ``-D rndseed=5``, and so did two transients in one process after ``setseed 5`` and ``reset`` each; trrandom draws from the generator that ``setseed`` sets, and a deck that calls ``setseed 1`` before its transient repeats bit for bit. White noise of one-sided density S is a Gaussian value held for 1 ns with variance S / (2 ns); its density falls as sinc^2, by 1.2% at 60 MHz. Flicker noise of density K / f^alpha is the sum of held values with hold times 2, 4, 8 ns and so on past the run's end (the Voss construction), the variance of each proportional to its hold time to the power alpha - 1 and the sum fitted to K / f^alpha between 1 / (run length) and 50 MHz, which it follows within 17% from 0.3 to 30 MHz. ``--seed N`` changes the seed; the bench's runs use 1.
+
+``bench/jitter_post.py`` reads the ``jitter:`` lines that the bench writes to run.log, takes each run's rising zero crossings of V(OUTP) - V(OUTN) after 2.5 us with the tune bench's code, and prints ``period_jitter_ps``, the standard deviation of the periods (sample form), and ``jitter_f_mhz``; at tt also ``double_jitter_ps``, ``off_jitter_ps``, ``doubling_ratio`` (double over noise) and ``floor_ratio`` (off over noise). It fails on a missing or garbled run line or waveform, a run without a regular oscillation by the tune bench's rule or with fewer than 200 periods, a run more than 2% from 20 MHz, and a ratio outside its window: 1.5 to 2.7 for the doubling and at most 0.2 for the floor. The project's rows jitter_doubling and jitter_floor in signoff/vco.toml hold the same windows at tt. ``tests/test_jitter.py`` holds the script to synthetic crossings with a known period jitter, each window just inside and outside in either order of the runs, one cycle, too few periods, noise alone, a wrong frequency and missing or garbled files; and it holds the sources to a second simulation, a white source's density within 5% and a flicker source's within 20% on a periodogram of its ngspice waveform, and the same seed to the same bytes.
+
 The plan's two spec faults were first planted on the schematic's template, ``vco/ring_vco.spice``, where they failed ``spec:swing_high/schematic`` and ``spec:tuning_high/schematic``. With the layout, signoff judges every row on the extraction alone and extracts no layout that differs from its schematic, so each fault now changes the layout's generators and the schematic alike: replica_double_w gives M5 a sizing entry of eight fingers that stage_loads' pattern and the schematic's M5 both take, and vtoi_open puts MCAS's drain on a net of its own in the template that the sub-block drawer follows. Each rebuilds with ``make reduced``, passes LVS, and must fail its row on the extracted block.
