@@ -1,29 +1,9 @@
-"""The jitter bench: ring_vco's period jitter at 20 MHz with seeded noise sources scaled to each device's
-.noise density. signoff runs it once for each corner as a command bench:
+"""The jitter bench, which signoff runs once for each corner as a command:
 
     .venv/bin/python bench/jitter.py [--seed N]
 
-It works in $SIGNOFF_DIR on the netlist $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, each step
-its own ngspice run of one thread, and prints the figures of bench/jitter_post.py:
-
-1. The VC that gives 20 MHz: short transients of bench/jitter.sp from EN rising, the frequency taken by
-   the tune bench's crossing code, VC moved by a secant until it lies within 1%.
-2. An operating point at that VC, with every node's voltage.
-3. The drain-current noise of every MOS device of the block that carries current with a voltage across
-   it: a copy of the device alone, each terminal held at its operating-point voltage by an ideal
-   source, whose drain current a .noise run reads, white (channel and resistance noise) and flicker
-   apart. The flicker part's slope and level are fitted at 0.1, 1 and 10 MHz.
-4. Transients of at least 200 periods after the start-up, with the noise current of each such device
-   injected across its drain and source, at 1 times the densities and, at the typical corner, at 2 times
-   and at 0 times. The run at 0 keeps its sources, so that it takes the same time steps as the others
-   and its jitter is the time step's floor.
-
-The noise sources are trrandom and not trnoise. In ngspice 45 trnoise draws its Gaussian values from a
-pool that the program fills once at start-up from a seed of its process id, before any deck or
-.spiceinit line runs, so no seed repeats it; trrandom draws from the generator that `setseed` sets, and
-its runs repeat bit for bit. White noise of one-sided density S is a Gaussian value held for NT with
-variance S / (2 NT); flicker noise of density K / f^alpha is the sum of such held values over hold times
-NT 2^k (the Voss construction), the variance of each scaled with its hold time to the power alpha - 1.
+It writes its decks into $SIGNOFF_DIR from bench/jitter.sp, the netlist $SIGNOFF_NETLIST and the models of
+$SIGNOFF_HEADER, runs each in its own ngspice process, and prints the figures of bench/jitter_post.py.
 """
 import argparse
 import math
@@ -278,10 +258,9 @@ def noise_deck(devices, voltages, header):
     lines.extend(f"+ + {term}" for term in terms[1:])
     lines.append("vin in 0 dc 0 ac 1\nrin in 0 1k")
     control = ["op"] + [f"print i(vd{k})" for k in range(len(devices))]
-    points = " ".join(f"{f:g}" for f in NOISE_POINTS)
     control += ["set sqrnoise", f"noise v(sum) vin dec 1 {NOISE_POINTS[0]:g} {NOISE_POINTS[-1]:g} 1",
                 "setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata densities.dat all"]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n", points
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def read_noise(path, count):
@@ -314,7 +293,7 @@ def read_noise(path, count):
 
 
 def noise_sources(runner, devices, voltages):
-    deck, _ = noise_deck(devices, voltages, runner.header)
+    deck = noise_deck(devices, voltages, runner.header)
     values = printed_values(runner.run("densities", deck))
     densities = read_noise(runner.folder / "densities.dat", len(devices))
     sources, table = [], []
@@ -372,6 +351,10 @@ def voss_variances(coefficient, alpha, holds, low, high):
     return scale * weight
 
 
+# trnoise would be the usual source, but ngspice 45 fills its Gaussian pool at start-up from a seed of the
+# process id, so no seed repeats it; trrandom draws from the generator that setseed sets and repeats bit for
+# bit. White noise of density S is a value held for NT with variance S / (2 NT), and flicker noise the sum
+# of held values over hold times NT 2^k (the Voss construction).
 def source_lines(sources, scale, end, outer):
     """The noise current sources of every device at scale times their densities."""
     lines = []

@@ -11,7 +11,6 @@ and of the run without sources to the first. It exits 1 when a file is missing o
 not oscillate regularly, has fewer than 200 periods after its settling time or lies off 20 MHz, or a
 ratio lies outside its window.
 """
-import math
 import os
 import re
 import sys

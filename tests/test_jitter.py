@@ -1,5 +1,3 @@
-import math
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +9,6 @@ import numpy as np
 import pytest
 
 import jitter
-import jitter_post
 from tune_post import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
