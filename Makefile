@@ -31,7 +31,7 @@ PAIRED := $(shell grep -l '^pairs *=' cells/*.toml cells/routed/*.toml)
 # the sub-block leaves that pair nets, as BLOCK/LEAF; each is written with its block
 PAIRED_LEAVES := $(shell python3 vco/blocks.py --list paired)
 
-.PHONY: all cells blocks schematic sizing sizing-check lef model fit-model check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending clean
+.PHONY: all cells blocks schematic sizing sizing-check lef model fit-model check mim-checks rings routes pair-caps coverage dummies route-benchmark sweep reduced test signoff pending datasheet clean
 
 all: cells schematic reduced lef model
 
@@ -186,6 +186,11 @@ test: .venv/installed
 
 signoff: all check
 	signoff run signoff/vco.toml
+
+# ring_vco's datasheet in build/datasheet/, from the last sign-off run, which it only reads; outside the default
+# build and never committed
+datasheet: | .venv/installed
+	$(PYTHON) vco/datasheet.py
 
 pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -12,14 +12,13 @@ not oscillate regularly, has fewer than 200 periods after its settling time or l
 ratio lies outside its window.
 """
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tune_post import BenchError, find_cycles, oscillation_fault, parse_number, read_waveform
+from tune_post import BenchError, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines, read_waveform
 
 KEYS = ("run", "file", "vc", "scale", "settle", "end")
 COLUMNS = ("time", "v(outp)", "v(outn)")
@@ -47,13 +46,7 @@ class Run:
 
 def parse_line(line, where):
     """The Run that one `jitter:` line of run.log describes."""
-    fields = line.strip().split(" ")
-    pairs = [field.partition("=") for field in fields[1:]]
-    if fields[0] != "jitter:" or tuple(key for key, _, _ in pairs) != KEYS or not all(mark for _, mark, _ in pairs):
-        raise BenchError(f"{where}: jitter line does not read as {' '.join(KEYS)} in that order")
-    text = {key: value for key, _, value in pairs}
-    if not re.fullmatch(r"[A-Za-z0-9_]+", text["run"]) or not text["file"]:
-        raise BenchError(f"{where}: run {text['run']!r} has no name of letters, digits and _, or no file")
+    text = parse_fields(line, "jitter", KEYS, where)
     numbers = {key: parse_number(key, text[key], where) for key in ("vc", "scale", "settle", "end")}
     if numbers["scale"] not in NAMES or NAMES[numbers["scale"]] != text["run"]:
         raise BenchError(f"{where}: run {text['run']} has scale {text['scale']}; the runs are "
@@ -64,14 +57,7 @@ def parse_line(line, where):
 
 
 def read_runs(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    runs = [parse_line(line, f"{path.name} line {number}")
-            for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-            if line.strip().startswith("jitter:")]
-    if not runs:
-        raise BenchError(f"{path}: no jitter: lines")
+    runs = read_lines(path, "jitter", parse_line)
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
         raise BenchError(f"{path}: a run is named twice")

@@ -1,12 +1,11 @@
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tune_post import (BenchError, count_frequency, find_cycles, oscillation_fault, parse_number, read_waveform,
-                       settling_time)
+from tune_post import (BenchError, count_frequency, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines,
+                       read_waveform, settling_time)
 
 KEYS = ("run", "vc", "file", "edge", "window", "end")
 COLUMNS = ("time", "v(outp)", "v(outn)", "v(moutp)", "v(moutn)")
@@ -30,13 +29,7 @@ class Side:
 
 
 def parse_line(line, where):
-    fields = line.strip().split(" ")
-    pairs = [field.partition("=") for field in fields[1:]]
-    if fields[0] != "model:" or tuple(key for key, _, _ in pairs) != KEYS or not all(mark for _, mark, _ in pairs):
-        raise BenchError(f"{where}: model line does not read as {' '.join(KEYS)} in that order")
-    text = {key: value for key, _, value in pairs}
-    if not re.fullmatch(r"[A-Za-z0-9_]+", text["run"]) or not text["file"]:
-        raise BenchError(f"{where}: run {text['run']!r} has no name of letters, digits and _, or no file")
+    text = parse_fields(line, "model", KEYS, where)
     numbers = {key: parse_number(key, text[key], where) for key in ("vc", "edge", "window", "end")}
     if not 0 <= numbers["edge"] < numbers["window"] < numbers["end"]:
         raise BenchError(f"{where}: edge, window and end of run {text['run']} are not in that order")
@@ -44,15 +37,7 @@ def parse_line(line, where):
 
 
 def read_runs(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    runs = [parse_line(line, f"{path.name} line {number}")
-            for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-            if line.strip().startswith("model:")]
-    if not runs:
-        raise BenchError(f"{path}: no model: lines")
-    return runs
+    return read_lines(path, "model", parse_line)
 
 
 def measure_side(run, waveform, side):

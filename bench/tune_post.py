@@ -100,6 +100,32 @@ def parse_number(key, text, where):
     return value
 
 
+def parse_fields(line, bench, keys, where):
+    """The values of one `BENCH:` line of run.log by key, which must come as keys in that order, with a run
+    name of letters, digits and _ and a file."""
+    fields = line.strip().split(" ")
+    pairs = [field.partition("=") for field in fields[1:]]
+    if fields[0] != f"{bench}:" or tuple(key for key, _, _ in pairs) != keys or not all(mark for _, mark, _ in pairs):
+        raise BenchError(f"{where}: {bench} line does not read as {' '.join(keys)} in that order")
+    text = {key: value for key, _, value in pairs}
+    if not re.fullmatch(r"[A-Za-z0-9_]+", text["run"]) or not text["file"]:
+        raise BenchError(f"{where}: run {text['run']!r} has no name of letters, digits and _, or no file")
+    return text
+
+
+def read_lines(path, bench, parse):
+    """parse applied to every `BENCH:` line of the file at path, with its place for messages."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    runs = [parse(line, f"{path.name} line {number}")
+            for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+            if line.strip().startswith(f"{bench}:")]
+    if not runs:
+        raise BenchError(f"{path}: no {bench}: lines")
+    return runs
+
+
 def parse_tune_line(line, where="run.log", bench="tune"):
     """The Run that one `tune:` line of run.log describes; the swing and pushing benches write their
     runs in the same form under their own names."""

@@ -55,8 +55,8 @@ Plan review
      - CI on 2 cores: the budgets add to about 76 core-minutes, and the two spec faults rerun the five-corner tune rows
      - high
      - a budget table with faults and the model bench, about 9 s a point, a whole run timed under taskset on 2 cores, windows and point counts cut first
-     - the timed 2-core run in doc/results.rst (part:timed_ci)
-     - partly: timed with the tune, swing, pushing and powerdown benches and the two spec faults on the schematic (26 min 51 s, commit 43670b7)
+     - the timed 2-core run in doc/results.rst, Run time
+     - yes; .ci/run of commit 94cbac3 with every bench and all seven faults on the extracted block took 40 min 59 s under taskset -c 0,1, with no window or point count cut
    * - 8
      - start-up with a 1 us bias time constant in a 3 us window: the final swing taken from the run's own end reads 1.93 us where the truth is 2.30 us
      - medium
@@ -86,7 +86,7 @@ Plan review
      - high
      - VBN's ceiling computed from the chain at the hot corners with 50 mV to spare, wider loads or a two-stage A1, the corner spread measured again at a load that meets the ceiling
      - vco/sizing.py ceiling check, tune bench at ss_hot_low and sf_hot_low
-     - yes; on ring_vco's reduced extraction in .ci/run of commit b6119a2, VBN's headroom at ss_hot_low was 260 mV and every swing row held (doc/results.rst, Closure after extraction)
+     - yes; on ring_vco's reduced extraction in .ci/run of commit b6119a2, VBN's headroom at ss_hot_low was 260 mV and every swing row held (the tune bench's vbn_headroom_mv and the datasheet's specification table)
    * - 13
      - centring tt on 400 mV puts ff_cold_high at 319 to 336 mV, and an 8:9 ratio cannot be drawn if every device must have equal fingers
      - high
@@ -142,8 +142,8 @@ The four cases below were found by reading the plan and the specification. Cases
      - jitter bench: ngspice adds no MOS noise to a transient run, so a plain deck reports only time-step error and passes whatever the circuit's jitter
      - medium
      - seeded trnoise current sources for the ring and bias devices, scaled to their .noise densities with flicker noise, and a check that the jitter doubles when their amplitude does
-     - the jitter bench (stretch:jitter, case:jitter_without_noise), and tests/test_transient_noise.py for the premise
-     - premise only
+     - the jitter bench (finding 19 of the plan's review), and tests/test_transient_noise.py for the premise
+     - yes; the jitter bench injects each conducting device's .noise density, flicker included, as seeded trrandom sources, because trnoise does not repeat under any seed in ngspice 45; in .ci/run of commit 94cbac3 the doubled sources raised the jitter 1.982 times and the run without them gave 0.017 of the figure at tt (doc/results.rst, Jitter)
 
 
 Third review
@@ -189,7 +189,7 @@ Once the schematic, the arrays and the MiM array had landed, they were measured 
      - high
      - sign off on the project's own reduction of Magic's netlist, parallel fingers merged and every capacitor kept, faults budgeted as a tail, the tune bench's coarse pass and windows cut first
      - ``wurlay/reduce.py``, run by ``make reduced`` after ``signoff extract`` on every array cell and cd_array, with ``extracted =`` in signoff/vco.toml so that signoff's LVS and pex checks hold the reduced netlists on every run; tests/test_reduce.py (device counts of tail_mirror and input_pair, a step and an AC run before and after reduction within 0.1%, a finger apart for each differing terminal, W, L or area, garbled and missing netlists refused); a timed 2-core run whenever a bench is added
-     - yes; .ci/run of commit b6119a2 with ring_vco's reduced extraction took 43 min 33 s under taskset -c 0,1 (doc/results.rst, Closure after extraction, Run time)
+     - yes; .ci/run of commit 94cbac3 with ring_vco's reduced extraction and every bench, the jitter bench included, took 40 min 59 s under taskset -c 0,1 (doc/results.rst, Run time)
    * - 25
      - a wrong model fit with CI green: signoff runs only benches whose figures a row names, and no row names the model bench's
      - medium
@@ -245,8 +245,8 @@ With the rings and the router built, the plan for assembling ring_vco was read o
      - the CI budget as tabulated left out the layout faults' rebuilds and the fourth cheap fault, about 64 minutes on 2 cores in all
      - medium
      - the omitted items enter the table, and the benches' coarse passes, windows and point counts are cut, never the rows, corners or samples
-     - the whole .ci/run timed under taskset -c 0,1 on a clean clone with the extracted block, every bench built so far and every fault: 30 min 24 s at commit c397a48 (doc/results.rst, Block assembly, Run time)
-     - yes for what is built; the jitter and model benches are still to be timed (part:timed_ci)
+     - the whole .ci/run timed under taskset -c 0,1 on a clean clone with the extracted block, every bench and every fault (doc/results.rst, Run time)
+     - yes; 40 min 59 s at commit 94cbac3, the jitter and model benches and their rows included
    * - 32
      - the ring's pairs by this router: input_pair gave OUTN left of OUTP and stage_loads OUTPk left of OUTNk, so neither pair mode could join them
      - high

@@ -829,6 +829,12 @@ With EN low the outputs rest at OUTP high and OUTN low, as the parked block does
 
 ``bench/model.sp`` runs the model beside the reduced extraction of ring_vco, each on its own supply and reference and with the same 100 fF loads, at VC = 0.75, 1.25, 1.75 and 2.25 V, each from EN rising at 50 ns to 3.2 us. ``bench/model_post.py`` counts each side's frequency over 2.2 to 3.2 us and times its settling from EN by the tune bench's rule (every later cycle within 1% of the final frequency and 10% of the final swing), and prints model_f_err_pct and model_restart_err_pct, the worst differences over the four points in percent of the block's. signoff/vco.toml holds them within 3% and 10% in the project's rows model_frequency and model_restart. The post script fails on a missing or garbled run line or waveform and on a side that does not oscillate or never settles.
 
+
+Datasheet
+~~~~~~~~~
+
+``make datasheet`` runs ``vco/datasheet.py`` after ``signoff run signoff/vco.toml`` and writes build/datasheet/ring_vco.md with its PNG plots. It reads the run's report.json and spec/values.csv, the tune bench's run folders, build/lef/ring_vco.lef and signoff/vco.toml with the limits that it includes, and never writes into the run. The document gives the circuit's description and block diagram, the pins from the LEF, the operating range from the corners, every row with its limit, the value at tt, the report's worst figure with its corner or sample and its result, f(VC), swing, start-up and supply current from the tune runs, the mismatch samples' swing, the outline with its pins, the model's and the jitter bench's figures, and a comparison with the measured VCO of "A 2.4 GHz Low Power ASK Transmitter for Wireless Capsule Endoscope Applications", section 4. Each table and plot names the run by the checkout's commit (marked dirty when tracked files differ) and report.json's time, which ``--commit`` and ``--date`` replace, and the document says whether the inputs that the run hashed still match the checkout. A missing or garbled input stops it with the file named. tests/test_datasheet.py builds it from the cut-down run in tests/fixtures/datasheet/ (written from a real run by its ``cut.py``) and holds every figure of its specification table to the report's.
+
 Benches
 ~~~~~~~
 

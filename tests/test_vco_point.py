@@ -12,7 +12,7 @@ from tests.spice import ngspice, write_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 # where the tune bench at tt on the extracted block runs nearest 20 MHz (band_4 at 1.4199 V, doc/results.rst,
-# Closure after extraction)
+# Sizing from the extraction)
 VC = 1.42
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 WINDOW = (1.4e-6, 2.4e-6)
