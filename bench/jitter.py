@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 import jitter_post
+from wurlay.reduce import Card, ReduceError, read_cards, words
 from tune_post import BenchError, count_frequency, find_cycles, oscillation_fault, read_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,15 +78,13 @@ class Source:
     alpha: float
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
+def statements(text, path):
+    """The words of each statement of a netlist or deck, continuations joined and comments dropped."""
+    try:
+        cards = [item for item in read_cards(text) if isinstance(item, Card)]
+    except ReduceError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return [words(card.text) for card in cards]
 
 
 def read_ring(path, name="ring_vco"):
@@ -95,23 +94,22 @@ def read_ring(path, name="ring_vco"):
     if not path.is_file():
         raise BenchError(f"{path}: no such netlist")
     ports, devices, inside = None, [], False
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            ports, inside = words[2:], True
+    for statement in statements(path.read_text(errors="replace"), path):
+        head = statement[0].lower()
+        if head == ".subckt" and len(statement) > 1 and statement[1].lower() == name:
+            ports, inside = statement[2:], True
         elif head == ".ends":
             inside = False
         elif inside and head[0] in "xm":
-            nets = [word for word in words[1:] if "=" not in word]
+            nets = [word for word in statement[1:] if "=" not in word]
             model = nets[-1].lower()
-            params = " ".join(word for word in words[1:] if "=" in word)
+            params = " ".join(word for word in statement[1:] if "=" in word)
             if model in MOS and len(nets) == 5:
-                devices.append(Device(words[0], *nets[:4], model, params))
+                devices.append(Device(statement[0], *nets[:4], model, params))
             elif model not in PASSIVE:
-                raise BenchError(f"{path}: {words[0]} is a {model}, which the jitter bench can neither copy nor skip")
+                raise BenchError(f"{path}: {statement[0]} is a {model}, which the jitter bench can neither copy nor skip")
         elif inside and head[0] not in "crd.":
-            raise BenchError(f"{path}: element {words[0]} inside {name} is of a kind the jitter bench does not read")
+            raise BenchError(f"{path}: element {statement[0]} inside {name} is of a kind the jitter bench does not read")
     if ports is None:
         raise BenchError(f"{path}: no subcircuit {name}")
     if not devices:
@@ -122,8 +120,7 @@ def read_ring(path, name="ring_vco"):
 def outer_nets(deck_text, ports):
     """ring_vco's ports by the bench deck's nets on its xdut line, so that a source inside the block
     names a port by the net outside it."""
-    for line in logical_lines(deck_text):
-        words = line.split()
+    for words in statements(deck_text, DECK.name):
         if words[0].lower() == "xdut":
             if len(words) != len(ports) + 2 or words[-1].lower() != "ring_vco":
                 raise BenchError(f"{DECK.name}: xdut connects {len(words) - 2} nets to ring_vco's {len(ports)} ports")

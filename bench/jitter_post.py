@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tune_post import BenchError, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines, read_waveform
+from tune_post import BenchError, check_end, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines, read_waveform
 
 KEYS = ("run", "file", "vc", "scale", "settle", "end")
 COLUMNS = ("time", "v(outp)", "v(outn)")
@@ -72,8 +72,7 @@ def periods(run, waveform):
     """The periods between consecutive rising differential zero crossings after the run's settling time.
     A window that does not hold a regular oscillation of at least PERIODS periods fails."""
     time = waveform["time"]
-    if time[-1] < run.end * (1 - 1e-6):
-        raise BenchError(f"run {run.name}: the waveform ends at {time[-1] * 1e6:.4g} us, short of {run.end * 1e6:.4g} us")
+    check_end(run.name, time, run.end)
     cycles = find_cycles(time, waveform["v(outp)"] - waveform["v(outn)"]).between(run.settle, run.end)
     fault = oscillation_fault(cycles)
     if fault:

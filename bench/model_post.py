@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tune_post import (BenchError, count_frequency, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines,
+from tune_post import (BenchError, check_end, count_frequency, find_cycles, oscillation_fault, parse_fields, parse_number, read_lines,
                        read_waveform, settling_time)
 
 KEYS = ("run", "vc", "file", "edge", "window", "end")
@@ -64,9 +64,7 @@ def measure_folder(folder):
     found = []
     for run in read_runs(folder / "run.log"):
         waveform = read_waveform(folder / run.file, COLUMNS)
-        if waveform["time"][-1] < run.end * (1 - 1e-6):
-            raise BenchError(f"run {run.name}: the waveform ends at {waveform['time'][-1] * 1e6:.4g} us, "
-                             f"before {run.end * 1e6:.4g} us")
+        check_end(run.name, waveform["time"], run.end)
         found.append((run, measure_side(run, waveform, "block"), measure_side(run, waveform, "model")))
     return found
 

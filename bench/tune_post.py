@@ -207,6 +207,12 @@ def read_waveform(path, columns=COLUMNS):
     return waveform
 
 
+def check_end(name, time, end):
+    """Fails when run name's waveform stops short of end."""
+    if time[-1] < end * (1 - 1e-6):
+        raise BenchError(f"run {name}: the waveform ends at {time[-1] * 1e6:.4g} us, short of {end * 1e6:.4g} us")
+
+
 def rising_crossings(time, d, hysteresis=HYSTERESIS):
     """Times at which d rises through zero, each counted once d has been below -hysteresis and then above +hysteresis."""
     time = np.asarray(time, float)

@@ -524,6 +524,18 @@ def oscillating(sheet, corner, restart=True):
     return sorted(results, key=lambda result: result.run.vc)
 
 
+def plot_runs(axes, results, x, y, style="o-", **options):
+    axes.plot([x(result) for result in results], [y(result) for result in results], style, **options)
+
+
+def finish(axes, xlabel, ylabel, title, **legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(**legend)
+
+
 def box(axes, x, y, width, height, text, colour="#e8eef7"):
     axes.add_patch(FancyBboxPatch((x, y), width, height, boxstyle="round,pad=0.02,rounding_size=0.08",
                                   facecolor=colour, edgecolor="0.25", linewidth=1))
@@ -611,14 +623,9 @@ def tuning_figure(sheet):
     figure, axes = new_figure(sheet)
     axes.axhspan(*BAND_MHZ, color="0.92", zorder=0, label=f"{BAND_MHZ[0]:g} to {BAND_MHZ[1]:g} MHz band")
     for colour, corner in zip(COLOURS, sheet.corners):
-        results = oscillating(sheet, corner.name, restart=False)
-        axes.plot([result.run.vc for result in results], [result.frequency / 1e6 for result in results], "o-",
-                  color=colour, markersize=3, label=corner.name)
-    axes.set_xlabel("VC (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title("f(VC), tune bench on the extracted block")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+        plot_runs(axes, oscillating(sheet, corner.name, restart=False), lambda result: result.run.vc,
+                  lambda result: result.frequency / 1e6, color=colour, markersize=3, label=corner.name)
+    finish(axes, "VC (V)", "frequency (MHz)", "f(VC), tune bench on the extracted block", fontsize=8)
     return figure
 
 
@@ -634,18 +641,15 @@ def swing_figure(sheet):
     shade_band(axes)
     for colour, corner in zip(COLOURS, sheet.corners):
         results = sorted(oscillating(sheet, corner.name, restart=False), key=lambda result: result.frequency)
-        axes.plot([result.frequency / 1e6 for result in results], [result.swing * 1e3 for result in results], "o-",
+        plot_runs(axes, results, lambda result: result.frequency / 1e6, lambda result: result.swing * 1e3,
                   color=colour, markersize=3, label=corner.name)
     low, high = swing_window(sheet)
     for bound in (low, high):
         if bound is not None:
             axes.axhline(bound, color="0.3", linestyle="--", linewidth=1,
                          label="swing window" if bound == low else None)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("swing of V(OUTP) - V(OUTN), peak to peak (mV)")
-    axes.set_title("Differential swing against frequency, with the swing window")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "frequency (MHz)", "swing of V(OUTP) - V(OUTN), peak to peak (mV)",
+           "Differential swing against frequency, with the swing window", fontsize=8)
     return figure
 
 
@@ -711,10 +715,9 @@ def current_figure(sheet, limit_ua=None):
         results = sorted(oscillating(sheet, corner.name), key=lambda result: result.frequency)
         steady = [result for result in results if result.run.edge is None]
         timed = [result for result in results if result.run.edge is not None]
-        axes.plot([result.frequency / 1e6 for result in steady], [result.current * 1e6 for result in steady], "o-",
-                  color=colour, markersize=3, label=corner.name)
-        axes.plot([result.frequency / 1e6 for result in timed], [result.current * 1e6 for result in timed], "o",
-                  color=colour, markersize=6, markerfacecolor="none")
+        frequency, current = (lambda result: result.frequency / 1e6), (lambda result: result.current * 1e6)
+        plot_runs(axes, steady, frequency, current, color=colour, markersize=3, label=corner.name)
+        plot_runs(axes, timed, frequency, current, "o", color=colour, markersize=6, markerfacecolor="none")
         at_target = sheet.tune[corner.name][1].get("idd_20mhz_ua")
         if at_target is not None:
             axes.plot([TARGET_MHZ], [at_target], "s", color=colour, markersize=7, markerfacecolor="none")
@@ -723,11 +726,8 @@ def current_figure(sheet, limit_ua=None):
     axes.axvline(TARGET_MHZ, color="0.5", linewidth=0.8)
     if limit_ua is not None:
         axes.axhline(limit_ua, color="0.3", linestyle="--", linewidth=1, label="limit")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("current from VDD with the reference (uA)")
-    axes.set_title("Supply current against frequency, tune bench")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    finish(axes, "frequency (MHz)", "current from VDD with the reference (uA)", "Supply current against frequency, tune bench",
+           fontsize=7, ncol=2)
     return figure
 
 
