@@ -523,10 +523,10 @@ Pins
      - active-high enable, full-swing logic from VDD
    * - VC
      - input
-     - control voltage, 0.5 to 2.5 V, gate load only
+     - control voltage, 0.5 to 2.5 V, gate load only, moved no faster than the loop filter moves it
    * - VREF
      - input
-     - 400 mV swing reference, valid before EN rises and held while EN is low
+     - 400 mV swing reference, valid before EN rises and held while EN is low. It feeds the V-to-I divider and sinks that current while EN is high, and the swing follows its voltage, so it needs a low-impedance source
    * - IBIAS
      - input
      - 2 uA reference current sunk by the block while EN is high, tied to VSS while EN is low
@@ -565,7 +565,7 @@ MS1 is a pMOS source follower from A1's output to VBN, in an n-well of its own o
 
 The replica source MI1 has 26 fingers against each tail's 24, and a sink of 3 uA (six fingers of the NB line) takes current from the replica drain. A constant sink is a larger share of I1 at low current, where the loads run at a small overdrive and their curvature narrows the swing, so it flattens the swing over the band and the corners. The finger ratio and the sink were chosen from schematic runs over the five corners, with the midpoint of the swing spread near 400 mV. On the extracted block the swing lies 17 to 25 mV lower, and less replica current (25/24 of the tail, or a sink of 3.5 or 4 uA) raised it but broke the oscillation at ff_cold_high with VC under 0.8 V, so both stay.
 
-A1's loop is compensated with the Miller capacitor (0.67 pF), a nulling resistor (a triode nMOS on VG) and a 2 pF capacitor on the replica drain. The loop's plant gain changes widely between the corners, because M5 runs close to saturation at the cold corners and deep in triode at the hot ones, and the capacitor on the replica drain keeps the loop stable where the plant gain is high.
+A1's loop is compensated with the Miller capacitor (0.67 pF), a nulling resistor (a triode nMOS on VG) and a 2 pF capacitor on the replica drain. The loop's plant gain changes widely between the corners, because M5 runs close to saturation at the cold corners and deep in triode at the hot ones, and the capacitor on the replica drain keeps the loop stable where the plant gain is high. A step of VC faster than the loop filter's response (a 1 uA charge pump into 0.42 pF, with 420 kOhm and 5.9 pF) can leave A1's loop in a lasting oscillation at the cold corners, which only EN falling ends.
 
 Start-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -41,8 +41,10 @@ PIN_DESCRIPTIONS = {
     "VDD": "supply",
     "VSS": "ground, substrate and sources",
     "EN": "active-high enable, full-swing logic from VDD",
-    "VC": "control voltage, gate load only",
-    "VREF": "swing reference, valid before EN rises and held while EN is low",
+    "VC": "control voltage, gate load only, moved no faster than the loop filter's response "
+    "(a 1 uA charge pump into 0.42 pF, with 420 kOhm and 5.9 pF)",
+    "VREF": "swing reference, valid before EN rises and held while EN is low. It sinks the V-to-I divider's "
+    "current while EN is high and the swing follows it, so it needs a low-impedance source",
     "IBIAS": "reference current, sunk while EN is high and tied to VSS while EN is low",
     "OUTP": "differential carrier, stage 3 output",
     "OUTN": "differential carrier, stage 3 output",
